@@ -1,0 +1,1 @@
+"""Measurement and run helpers of the clock synthesiser."""

@@ -1,0 +1,134 @@
+import numpy as np
+import pytest
+
+from pll import loop_measure as lm
+from pll.waves import WaveError, read_wrdata
+
+PERIOD = 8e-9
+
+
+def square(times, edges, width, high=1.2, rise=30e-12):
+    """A pulse train of given rising edges, built on a time grid."""
+    v = np.zeros_like(times)
+    for edge in edges:
+        v += np.clip((times - edge) / rise + 0.5, 0, 1) * high
+        v -= np.clip((times - edge - width) / rise + 0.5, 0, 1) * high
+    return v
+
+
+def test_crossings_rising_and_falling():
+    t = np.linspace(0, 10e-9, 10001)
+    v = square(t, [2e-9, 6e-9], 1e-9)
+    up = lm.crossings(t, v, 0.6, rising=True)
+    down = lm.crossings(t, v, 0.6, rising=False)
+    assert np.allclose(up, [2e-9, 6e-9], atol=1e-13)
+    assert np.allclose(down, [3e-9, 7e-9], atol=1e-13)
+
+
+def test_crossings_rejects_garbled():
+    with pytest.raises(lm.MeasureError):
+        lm.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(lm.MeasureError):
+        lm.crossings([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(lm.MeasureError):
+        lm.crossings([0, 1, 2], [0, np.nan, 0], 0.5)
+
+
+def test_phase_error_sign_and_size():
+    ref = np.arange(5) * PERIOD + 1e-9
+    div = ref + 40e-12
+    assert np.allclose(lm.phase_errors(ref, div, PERIOD), 40e-12)
+    assert np.allclose(lm.phase_errors(div, ref, PERIOD), -40e-12)
+
+
+def test_phase_error_slip_raises():
+    ref = np.arange(5) * PERIOD
+    div = np.delete(ref, 2) + 10e-12
+    with pytest.raises(lm.MeasureError):
+        lm.phase_errors(ref, div, PERIOD)
+
+
+def test_lock_error_takes_last_cycles_and_worst_magnitude():
+    errors = np.array([100, 50, 1, -3, 2, 1, 0, -1, 2, 1, 1, -7]) * 1e-12
+    assert lm.lock_error(errors, last=10) == pytest.approx(7e-12)
+    assert lm.lock_error(errors[::-1][2:], last=10) == pytest.approx(100e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.lock_error(errors[:5], last=10)
+
+
+def test_counts_and_miscounts():
+    t_osc = np.arange(0, 200) * 270e-12
+    div = t_osc[[0, 29, 59, 87, 118]]
+    counted = lm.counts_per_period(div, t_osc)
+    assert list(counted) == [29, 30, 28, 31]
+    assert lm.miscounts(counted, [29, 30, 28, 31]) == 0
+    assert lm.miscounts(counted, [30, 29, 28, 31]) == 2
+    with pytest.raises(lm.MeasureError):
+        lm.miscounts(counted, [29, 30])
+    with pytest.raises(lm.MeasureError):
+        lm.counts_per_period(div, t_osc[:50])
+
+
+def test_modulus_bits():
+    assert lm.modulus(0, 0) == 28
+    assert lm.modulus(0, 1) == 29
+    assert lm.modulus(1, 0) == 30
+    assert lm.modulus(1, 1) == 31
+
+
+def test_cycle_charges_and_sign():
+    t = np.linspace(0, 4 * PERIOD, 4001)
+    edges = np.arange(5) * PERIOD
+    # vctrl steps up by 10 mV in the first cycle and down by 10 mV in the third
+    vc = 0.6 + 0.01 * ((t > 0.5 * PERIOD) & (t < 2.5 * PERIOD))
+    v1 = np.full_like(t, 0.6)
+    q = lm.cycle_charges(t, vc, v1, edges, c1=9.5e-12, c2=1e-12)
+    assert q == pytest.approx([1e-14, 0, -1e-14, 0], abs=1e-18)
+    errors = np.array([20e-12, 0.5e-12, -20e-12, 30e-12])
+    charges = q + np.array([0, 0, 0, -1e-15])
+    wrong, judged = lm.wrong_sign_cycles(errors, charges, min_error=5e-12)
+    assert (wrong, judged) == (1, 3)
+    wrong, judged = lm.wrong_sign_cycles(-errors, charges, min_error=5e-12)
+    assert (wrong, judged) == (2, 3)
+
+
+def test_wrong_sign_rejects_mismatch():
+    with pytest.raises(lm.MeasureError):
+        lm.wrong_sign_cycles([1e-12, 2e-12], [1.0], 0)
+
+
+def test_average_power():
+    t = np.linspace(0, 1e-6, 1001)
+    i12 = np.full_like(t, 10e-3)
+    i33 = np.where(t < 0.5e-6, 0.0, 20e-3)
+    p = lm.average_power(t, [i12, i33], [1.2, 3.3], 0.5e-6, 1e-6)
+    assert p == pytest.approx(1.2 * 10e-3 + 3.3 * 20e-3, rel=1e-3)
+    p_early = lm.average_power(t, [i12, i33], [1.2, 3.3], 0.0, 0.5e-6)
+    assert p_early == pytest.approx(0.012, rel=1e-2)
+    with pytest.raises(lm.MeasureError):
+        lm.average_power(t, [i12], [1.2], 0.5e-6, 2e-6)
+
+
+def test_agreement_pct_both_orders():
+    a = np.array([100, 60, 20, 0]) * 1e-12
+    b = np.array([100, 50, 25, 0]) * 1e-12
+    assert lm.agreement_pct(a, b, 100e-12) == pytest.approx(10.0)
+    assert lm.agreement_pct(b, a, 100e-12) == pytest.approx(10.0)
+    with pytest.raises(lm.MeasureError):
+        lm.agreement_pct(a, b[:2], 100e-12)
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0.0 1.0 2.0\n 1e-9 1.5 2.5\n")
+    w = read_wrdata(good, ["a", "b"])
+    assert w["b"][1] == 2.5
+    assert w["time"][1] == 1e-9
+    with pytest.raises(WaveError):
+        read_wrdata(good, ["a"])
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0.0 x 1\n")
+    with pytest.raises(WaveError):
+        read_wrdata(bad, ["a", "b"])
+    with pytest.raises(WaveError):
+        read_wrdata(tmp_path / "missing.txt", ["a", "b"])
