@@ -1,0 +1,90 @@
+* cml2cmos
+
+.subckt cml2cmos vdd33 vdd vss inp inn clkout modin modoutp modoutn ibias
+
+** bias mirror
+XQbias ibias ibias ebias vss npn13G2 Nx=1                   $ 100 uA reference
+XRbias ebias vss vss rppd w=1u l=3.62u                      $ 1 kohm, 0.1 V degeneration
+XCbias ibias vss cap_cmim w=8u l=8u                         $ holds the mirror bases
+
+** input followers
+* Two VBE of shift leave room for the hv pmos drop above the pair.
+XQfp vdd33 inp followp vss npn13G2 Nx=1                     $ 50 uA
+XQfn vdd33 inn follown vss npn13G2 Nx=1                     $ 50 uA
+XQdp followp followp shiftp vss npn13G2 Nx=1                $ diode, second VBE of shift
+XQdn follown follown shiftn vss npn13G2 Nx=1                $ diode, second VBE of shift
+XQsinkp shiftp ibias esinkp vss npn13G2 Nx=1                $ 50 uA
+XQsinkn shiftn ibias esinkn vss npn13G2 Nx=1                $ 50 uA
+XResinkp esinkp vss vss rppd w=1u l=8.91u                   $ 2.36 kohm halves the reference current
+XResinkn esinkn vss vss rppd w=1u l=8.91u                   $ 2.36 kohm halves the reference current
+
+** input pair
+XQpairp dump shiftp pairtail vss npn13G2 Nx=1               $ 0.1 mA, fully steered by 0.3 V
+XQpairn sense shiftn pairtail vss npn13G2 Nx=1              $ matches the other side
+XQtail pairtail ibias etail vss npn13G2 Nx=1                $ 0.1 mA
+XRetail etail vss vss rppd w=1u l=3.62u                     $ 1 kohm
+XMdump dump dump vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u   $ same drop as the sense side
+XMsense sense sense vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u $ wide for a small drop, the pair keeps 1.3 V across it
+XMcopy fold sense vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u  $ 1:1, pole near 4 GHz
+
+** fold into the 1.2 V domain
+* When inn is high the copy pulls y down with 0.1 mA against a 50 uA pull-up, so y follows inp.
+XMfold fold fold vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u    $ 1:1 mirror, 0.1 mA
+XMdown y fold vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ 1:1 copy pulls y down with 0.1 mA
+XQpbias pbias ibias epbias vss npn13G2 Nx=1                 $ 50 uA
+XRepbias epbias vss vss rppd w=1u l=8.91u                   $ 2.36 kohm
+XMpbias pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ 50 uA reference for the pull-up
+XMup y pbias vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u          $ 50 uA, half the pull-down
+
+** clock output
+XMi1n yb y vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u    $ small input load on y
+XMi1p yb y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ twice the nmos width for a centred threshold
+XMi2n clkout yb vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u    $ drives eight latch clock pins, 25 fF
+XMi2p clkout yb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ twice the nmos width for a centred threshold
+
+** modulus return
+XMrn modinb modin vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ unit inverter for the complement of modin
+XMrp modinb modin vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ twice the nmos width
+XRloadn vdd33 modoutn vss rppd w=1u l=11.4u                 $ 3 kohm, 0.3 V swing at 0.1 mA
+XRloadp vdd33 modoutp vss rppd w=1u l=11.4u                 $ 3 kohm, 0.3 V swing at 0.1 mA
+XRdropmn modoutn cmodn vss rhigh w=1u l=12.07u              $ 18 kohm keeps the sink below vce_max
+XRdropmp modoutp cmodp vss rhigh w=1u l=12.07u              $ 18 kohm keeps the sink below vce_max
+XQmodn cmodn ibias emodn vss npn13G2 Nx=1                   $ 0.1 mA while modin is high
+XQmodp cmodp ibias emodp vss npn13G2 Nx=1                   $ 0.1 mA while modin is low
+XMswn emodn modin smodn vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 0.1 kohm on, small against 1 kohm
+XMswp emodp modinb smodp vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ matches the other switch
+XResmn smodn vss vss rppd w=1u l=3.62u                      $ 1 kohm
+XResmp smodp vss vss rppd w=1u l=3.62u                      $ 1 kohm
+
+** wire load
+Xw_ibias ibias vss cparasitic c=5f
+Xw_ebias ebias vss cparasitic c=1f
+Xw_shiftp shiftp vss cparasitic c=2f
+Xw_shiftn shiftn vss cparasitic c=2f
+Xw_followp followp vss cparasitic c=1f
+Xw_follown follown vss cparasitic c=1f
+Xw_esinkp esinkp vss cparasitic c=1f
+Xw_esinkn esinkn vss cparasitic c=1f
+Xw_dump dump vss cparasitic c=1f
+Xw_sense sense vss cparasitic c=2f
+Xw_pairtail pairtail vss cparasitic c=1f
+Xw_etail etail vss cparasitic c=1f
+Xw_fold fold vss cparasitic c=2f
+Xw_y y vss cparasitic c=2f
+Xw_pbias pbias vss cparasitic c=2f
+Xw_epbias epbias vss cparasitic c=1f
+Xw_yb yb vss cparasitic c=2f
+Xw_clkout clkout vss cparasitic c=5f
+Xw_modinb modinb vss cparasitic c=2f
+Xw_modoutn modoutn vss cparasitic c=4f
+Xw_modoutp modoutp vss cparasitic c=4f
+Xw_cmodn cmodn vss cparasitic c=1f
+Xw_cmodp cmodp vss cparasitic c=1f
+Xw_emodn emodn vss cparasitic c=1f
+Xw_emodp emodp vss cparasitic c=1f
+Xw_smodn smodn vss cparasitic c=1f
+Xw_smodp smodp vss cparasitic c=1f
+Xw_modin modin vss cparasitic c=2f
+Xw_inp inp vss cparasitic c=2f
+Xw_inn inn vss cparasitic c=2f
+.ends cml2cmos

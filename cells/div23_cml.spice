@@ -1,0 +1,130 @@
+* div23_cml
+
+.subckt div23_cml vdd33 vss clkp clkn modinp modinn p outp outn modoutp modoutn ibias
+
+** bias mirror
+XQbias ibias ibias ebias vss npn13G2 Nx=1                   $ 100 uA reference, 0.1 mA/unit in every mirror
+XRbias ebias vss vss rppd w=1u l=3.62u                      $ 1 kohm, 0.1 V degeneration
+XCbias ibias vss cap_cmim w=8u l=8u                         $ holds the mirror bases against clock kickback
+
+** clock level shift
+XQckp vdd33 clkp ckp vss npn13G2 Nx=1                       $ follower, 0.3 mA for 4.2 GHz into four clock pairs
+XQckn vdd33 clkn ckn vss npn13G2 Nx=1                       $ follower, 0.3 mA for 4.2 GHz into four clock pairs
+XRckp ckp sinkp vss rppd w=1u l=10.23u                      $ 2.7 kohm drops 0.8 V, so the sink stays below vce_max
+XRckn ckn sinkn vss rppd w=1u l=10.23u                      $ 2.7 kohm drops 0.8 V, so the sink stays below vce_max
+XQsinkp sinkp ibias esinkp vss npn13G2 Nx=3                 $ 0.3 mA
+XQsinkn sinkn ibias esinkn vss npn13G2 Nx=3                 $ 0.3 mA
+XResinkp esinkp vss vss rppd w=1u l=1.02u                   $ 333 ohm, Nx=3 copy of the reference
+XResinkn esinkn vss vss rppd w=1u l=1.02u                   $ 333 ohm, Nx=3 copy of the reference
+
+** gate reference
+* The OR inputs are single-ended against vref, half a swing below vdd33.
+XRref vdd33 vref vss rppd w=1u l=5.56u                      $ 1.5 kohm at 0.1 mA sets vref 0.15 V below vdd33
+XCref vdd33 vref cap_cmim w=8u l=8u                         $ holds vref while the OR gates switch
+XRdropref vref cref vss rhigh w=1u l=12.07u                 $ 18 kohm keeps the sink below vce_max
+XQref cref ibias eref vss npn13G2 Nx=1                      $ 0.1 mA
+XReref eref vss vss rppd w=1u l=3.62u                       $ 1 kohm
+
+** modulus bit level shift
+* xp is the complement of p at gate level; the switch opens the mirror's emitter.
+XRx vdd33 xp vss rppd w=1u l=11.4u                          $ 3 kohm, 0.3 V low level at 0.1 mA
+XRdropx xp cx vss rhigh w=1u l=12.07u                       $ 18 kohm keeps the sink below vce_max
+XQx cx ibias ex vss npn13G2 Nx=1                            $ 0.1 mA when p is high
+XMx ex p sx vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 0.1 kohm on, small against 1 kohm
+XRex sx vss vss rppd w=1u l=3.62u                           $ 1 kohm
+
+** prescaler latch A, transparent on clock low, d = nor(out, s)
+XQatrack atrack ckn atail vss npn13G2 Nx=1                  $ 0.3 mA per latch, 0.3 V swing into 1 kohm
+XQahold ahold ckp atail vss npn13G2 Nx=1                    $ clock pair, Nx=1 runs 0.3 mA near peak fT
+XQaout qa outp atrack vss npn13G2 Nx=1                      $ gate input, Nx=1 for the least load on the driving net
+XQas qa sp atrack vss npn13G2 Nx=1                          $ gate input, Nx=1 for the least load on the driving net
+XQaref qab vref atrack vss npn13G2 Nx=1                     $ reference side of the OR gate, Nx=1
+XQah1 qab qa ahold vss npn13G2 Nx=1                         $ hold pair, Nx=1 for the least load on the outputs
+XQah2 qa qab ahold vss npn13G2 Nx=1                         $ hold pair, Nx=1 for the least load on the outputs
+XQatail atail ibias aemit vss npn13G2 Nx=3                  $ 0.3 mA
+XRaemit aemit vss vss rppd w=1u l=1.02u                     $ 333 ohm
+XRqa vdd33 qa vss rppd w=1u l=3.62u                         $ 1 kohm, 0.3 V swing
+XRqab vdd33 qab vss rppd w=1u l=3.62u                       $ 1 kohm, 0.3 V swing
+
+** prescaler latch B, transparent on clock high
+XQbtrack btrack ckp btail vss npn13G2 Nx=1                  $ clock pair, Nx=1 runs 0.3 mA near peak fT
+XQbhold bhold ckn btail vss npn13G2 Nx=1                    $ clock pair, Nx=1 runs 0.3 mA near peak fT
+XQbd1 outn qa btrack vss npn13G2 Nx=1                       $ gate input, Nx=1 for the least load on the driving net
+XQbd2 outp qab btrack vss npn13G2 Nx=1                      $ gate input, Nx=1 for the least load on the driving net
+XQbh1 outn outp bhold vss npn13G2 Nx=1                      $ hold pair, Nx=1 for the least load on the outputs
+XQbh2 outp outn bhold vss npn13G2 Nx=1                      $ hold pair, Nx=1 for the least load on the outputs
+XQbtail btail ibias bemit vss npn13G2 Nx=3                  $ 0.3 mA
+XRbemit bemit vss vss rppd w=1u l=1.02u                     $ 333 ohm
+XRoutp vdd33 outp vss rppd w=1u l=3.62u                     $ 1 kohm, 0.3 V swing
+XRoutn vdd33 outn vss rppd w=1u l=3.62u                     $ 1 kohm, 0.3 V swing
+
+** end-of-cycle latch, transparent on clock low, d = modin and out
+XQmtrack mtrack ckn mtail vss npn13G2 Nx=1                  $ clock pair, Nx=1 runs 0.3 mA near peak fT
+XQmhold mhold ckp mtail vss npn13G2 Nx=1                    $ clock pair, Nx=1 runs 0.3 mA near peak fT
+XQmin modoutp modinn mtrack vss npn13G2 Nx=1                $ gate input, Nx=1 for the least load on the driving net
+XQmout modoutp outn mtrack vss npn13G2 Nx=1                 $ gate input, Nx=1 for the least load on the driving net
+XQmref modoutn vref mtrack vss npn13G2 Nx=1                 $ reference side of the OR gate, Nx=1
+XQmh1 modoutn modoutp mhold vss npn13G2 Nx=1                $ hold pair, Nx=1 for the least load on the outputs
+XQmh2 modoutp modoutn mhold vss npn13G2 Nx=1                $ hold pair, Nx=1 for the least load on the outputs
+XQmtail mtail ibias memit vss npn13G2 Nx=3                  $ 0.3 mA
+XRmemit memit vss vss rppd w=1u l=1.02u                     $ 333 ohm
+XRmodoutp vdd33 modoutp vss rppd w=1u l=3.62u               $ 1 kohm, 0.3 V swing
+XRmodoutn vdd33 modoutn vss rppd w=1u l=3.62u               $ 1 kohm, 0.3 V swing
+
+** swallow latch, transparent on clock high, d = modout and p
+XQstrack strack ckp stail vss npn13G2 Nx=1                  $ clock pair, Nx=1 runs 0.3 mA near peak fT
+XQshold shold ckn stail vss npn13G2 Nx=1                    $ clock pair, Nx=1 runs 0.3 mA near peak fT
+XQsmod sp modoutn strack vss npn13G2 Nx=1                   $ gate input, Nx=1 for the least load on the driving net
+XQsp sp xp strack vss npn13G2 Nx=1                          $ gate input, Nx=1 for the least load on the driving net
+XQsref sn vref strack vss npn13G2 Nx=1                      $ reference side of the OR gate, Nx=1
+XQsh1 sn sp shold vss npn13G2 Nx=1                          $ hold pair, Nx=1 for the least load on the outputs
+XQsh2 sp sn shold vss npn13G2 Nx=1                          $ hold pair, Nx=1 for the least load on the outputs
+XQstail stail ibias semit vss npn13G2 Nx=3                  $ 0.3 mA
+XRsemit semit vss vss rppd w=1u l=1.02u                     $ 333 ohm
+XRsp vdd33 sp vss rppd w=1u l=3.62u                         $ 1 kohm, 0.3 V swing
+XRsn vdd33 sn vss rppd w=1u l=3.62u                         $ 1 kohm, 0.3 V swing
+
+** wire load
+Xw_ckp ckp vss cparasitic c=5f
+Xw_ckn ckn vss cparasitic c=5f
+Xw_sinkp sinkp vss cparasitic c=1f
+Xw_sinkn sinkn vss cparasitic c=1f
+Xw_esinkp esinkp vss cparasitic c=1f
+Xw_esinkn esinkn vss cparasitic c=1f
+Xw_ibias ibias vss cparasitic c=5f
+Xw_ebias ebias vss cparasitic c=1f
+Xw_vref vref vss cparasitic c=5f
+Xw_cref cref vss cparasitic c=1f
+Xw_eref eref vss cparasitic c=1f
+Xw_xp xp vss cparasitic c=2f
+Xw_cx cx vss cparasitic c=1f
+Xw_ex ex vss cparasitic c=1f
+Xw_sx sx vss cparasitic c=1f
+Xw_atrack atrack vss cparasitic c=2f
+Xw_ahold ahold vss cparasitic c=2f
+Xw_atail atail vss cparasitic c=2f
+Xw_aemit aemit vss cparasitic c=1f
+Xw_qa qa vss cparasitic c=3f
+Xw_qab qab vss cparasitic c=3f
+Xw_btrack btrack vss cparasitic c=2f
+Xw_bhold bhold vss cparasitic c=2f
+Xw_btail btail vss cparasitic c=2f
+Xw_bemit bemit vss cparasitic c=1f
+Xw_outp outp vss cparasitic c=4f
+Xw_outn outn vss cparasitic c=4f
+Xw_mtrack mtrack vss cparasitic c=2f
+Xw_mhold mhold vss cparasitic c=2f
+Xw_mtail mtail vss cparasitic c=2f
+Xw_memit memit vss cparasitic c=1f
+Xw_modoutp modoutp vss cparasitic c=4f
+Xw_modoutn modoutn vss cparasitic c=4f
+Xw_strack strack vss cparasitic c=2f
+Xw_shold shold vss cparasitic c=2f
+Xw_stail stail vss cparasitic c=2f
+Xw_semit semit vss cparasitic c=1f
+Xw_sp sp vss cparasitic c=3f
+Xw_sn sn vss cparasitic c=3f
+Xw_modinp modinp vss cparasitic c=2f
+Xw_modinn modinn vss cparasitic c=2f
+Xw_p p vss cparasitic c=2f
+.ends div23_cml

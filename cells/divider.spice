@@ -1,0 +1,50 @@
+* divider
+* Timing at tt: p1 and p0 launched on div rising edge k set the period from edge k to edge k+1.
+* The cells sample them 2.36 ns (p1) and 2.45 ns (p0) after that edge, so they must be stable at
+* these pins from 2.0 to 2.8 ns after div rises. div rises 1.24 ns (slow 1.60, fast 0.98) after the
+* input clock edge that ends the count.
+
+.subckt divider vdd33 vdd vss clkp clkn p0 p1 div ib_div1 ib_div2 ib_c2c
+
+** modulus inputs
+Xbufp0 p0buf p0 vdd vss sg13g2_buf_2                        $ unit-size input, drives one switch gate
+Xbufp1 p1buf p1 vdd vss sg13g2_buf_2                        $ unit-size input, drives one switch gate
+Xtie high vdd vss sg13g2_tiehi                              $ p3 and p2 tied high
+
+** cml cells
+Xcell1 vdd33 vss clkp clkn mod2p mod2n p0buf out1p out1n mod1p mod1n ib_div1 div23_cml
+Xcell2 vdd33 vss out1p out1n mod3p mod3n p1buf out2p out2n mod2p mod2n ib_div2 div23_cml
+
+** conversion
+Xconv vdd33 vdd vss out2p out2n clk3 mod3 mod3p mod3n ib_c2c cml2cmos
+
+** cmos cells
+Xcell3 vdd vss clk3 mod4 high out3 mod3 div23_cmos
+Xcell4 vdd vss out3 high high out4 mod4 div23_cmos
+
+** output
+* div is the last cell's modout, which rises early in the end-of-cycle chain and so leaves the
+* modulus bits more than 2 ns to settle.
+Xbufdiv div mod4 vdd vss sg13g2_buf_4                       $ drives two detector clock pins, a logic buffer and wire, about 25 fF
+
+** wire load
+Xw_p0buf p0buf vss cparasitic c=5f
+Xw_p1buf p1buf vss cparasitic c=5f
+Xw_high high vss cparasitic c=2f
+Xw_out1p out1p vss cparasitic c=5f
+Xw_out1n out1n vss cparasitic c=5f
+Xw_mod1p mod1p vss cparasitic c=2f
+Xw_mod1n mod1n vss cparasitic c=2f
+Xw_mod2p mod2p vss cparasitic c=5f
+Xw_mod2n mod2n vss cparasitic c=5f
+Xw_out2p out2p vss cparasitic c=5f
+Xw_out2n out2n vss cparasitic c=5f
+Xw_mod3p mod3p vss cparasitic c=5f
+Xw_mod3n mod3n vss cparasitic c=5f
+Xw_clk3 clk3 vss cparasitic c=5f
+Xw_mod3 mod3 vss cparasitic c=5f
+Xw_out3 out3 vss cparasitic c=5f
+Xw_mod4 mod4 vss cparasitic c=5f
+Xw_out4 out4 vss cparasitic c=2f
+Xw_div div vss cparasitic c=10f
+.ends divider

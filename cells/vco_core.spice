@@ -1,0 +1,38 @@
+* Cross-coupled npn13G2 oscillator core on the regulated rail
+
+.subckt vco_core vosc vss tankp tankn ibias
+
+** switching pair
+* Bases are AC-coupled and held near 2.0 V, so the emitters sit near 1.1 V and
+* no collector sees more than 1.4 V of Vce at the peak of the 2.4 V tank swing.
+XQp tankp basen emit vss npn13G2 Nx=4  $ 1.1 mA per unit emitter at the 4.3 mA tail, fT 290 GHz
+XQn tankn basep emit vss npn13G2 Nx=4  $ same
+XCp tankp basep cap_cmim w=20u l=20u  $ 0.6 pF, 10x the base's large-signal input
+XCn tankn basen cap_cmim w=20u l=20u  $ same
+XRbp basep vbase vss rppd w=0.5u l=7u  $ 3.7 kOhm, 3% of the tank's loss
+XRbn basen vbase vss rppd w=0.5u l=7u  $ same
+
+** base bias
+XRtop vosc vbase vss rppd w=0.5u l=16u  $ 8.4 kOhm, 50 uA divider with the bottom leg
+XRbot vbase vss vss rppd w=0.5u l=74u  $ 38 kOhm, vbase 1.93 V under base current
+XCbase vbase vss cap_cmim w=20u l=20u  $ 0.6 pF, holds vbase against base current at 2f
+
+** tail mirror
+XQref ibias ibias refe vss npn13G2 Nx=1  $ 100 uA reference diode
+XRref refe vss vss rppd w=0.5u l=7u  $ 3.7 kOhm, 0.37 V of degeneration for matching
+XQtail emit ibias taile vss npn13G2 Nx=4  $ 4.3 mA, below the knee of Nx=4
+XRtail taile vss vss rppd w=5.8u l=1u  $ 57 Ohm, sets the 4.4 mA tail, 44x the reference
+XCtail ibias vss cap_cmim w=14u l=14u  $ 0.3 pF, filters the mirror's noise
+
+** wire load
+Xw_basep basep vss cparasitic c=5f
+Xw_basen basen vss cparasitic c=5f
+Xw_vbase vbase vss cparasitic c=3f
+Xw_emit emit vss cparasitic c=5f
+Xw_refe refe vss cparasitic c=1f
+Xw_taile taile vss cparasitic c=2f
+Xw_ibias ibias vss cparasitic c=3f
+Xw_tankp tankp vss cparasitic c=8f
+Xw_tankn tankn vss cparasitic c=8f
+
+.ends vco_core

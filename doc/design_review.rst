@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and working concrete cases through it. The first table holds the findings of that review and the second the cases of a later reading of the plan. Each row gives the failing case, its severity, the fix that is now in the design (or the reason for none) and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At N = 29.6 the div edge falls 0.1 to 0.4 ns after the rising reference edge. A carry launched on that edge by a kit flip-flop changes inside the same window, so some periods take the old modulus and a whole oscillator period (270 ps) lands on the detector.
+     - serious
+     - The carry and the DTC code are launched on the falling reference edge, the modulus bits are retimed by div, and the code is delayed one reference cycle to meet the count it corrects (``rtl/pll_sdm.sv``).
+     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6 and near an integer (``tests/test_pll_sdm.py``). Transistor loop at tt: ``loop.miscounts`` and ``loop.lock_error_ps`` (rows lock_count, lock_typical). The fast corner runs in CI and is listed when it misses.
+   * - 2
+     - A plain binary band search ends beside the target, 7 to 17 MHz off with the race's fixed offset, and vctrl settles outside the window. A target beyond band 63 makes auto-relock search without end.
+     - serious
+     - Races compare against the target offset by half a band step, the fixed offset is measured at cold start and subtracted, the last two bits race 64 cycles, and a final edge race sets band failure with no retry.
+     - Not built yet: ``pll_band`` and the model bench (row settled_control) are pending.
+   * - 3
+     - A 32-cycle KVCO race is uncertain by 30%, which moves fc to 1.35 MHz after a hop, and a 4-bit icp could not raise a low-gain corner.
+     - serious
+     - KVCO races of 1024 cycles, icp of 5 bits with 400 uA at code 16 (``cells/cp.spice`` has the 5-bit pump).
+     - Not built yet: ``pll_gain`` and the model bench (row loop_bandwidth) are pending.
+   * - 4
+     - The varactor taps and vref come from the bias block on unregulated vdd33, and 1 mV on a tap costs 1.5 ps pk-pk through the loop.
+     - serious
+     - Each tap and vref is low-passed in rppd and cap_cmim below 30 kHz inside ``cells/bias.spice``.
+     - Not built yet: the ripple bench (row supply_ripple) is pending.
+   * - 5
+     - 8 mA of output current gives exactly 400 mVppd at tt and 381 mV at the slow corner.
+     - serious
+     - A 10 mA output pair with its own 1 mA predriver (``cells/outbuf.spice``).
+     - Buffer bench at 3.78 GHz, driven by ``vco_buf`` and loaded with pad, ESD and 100 ohm, at every corner (row output_swing).
+   * - 6
+     - Varactor groups 0.2 V apart give a gain ratio of 1.45 to 1.70 against the 1.3 row once the tank's swing averages the C-V steps.
+     - serious
+     - Groups 0.35 V apart (taps 0.55, 0.90 and 1.25 V) and unit varactors switched in eight steps (``cells/vco_bank.spice``).
+     - One band measured at tt in 0.1 V steps before the bank was finished, then the vco bench at every corner (row kvco_ratio).
+   * - 7
+     - 64 bands of seven points each run 45 to 70 minutes a corner at the plan's own rate, past a bench's default 30 minutes.
+     - moderate
+     - One transient per band with vctrl stepped through the seven values, bands split over four processes, 100 steps a cycle only in the bands that set the range rows.
+     - The vco bench's CPU time, recorded at tt and at the slow corner in the bench notes of the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The KVCO races at the top and bottom varactor segments need N of 31.4 to 32.0 and 27.2 to 27.8, which the divider (28 to 31) cannot make, so KVCO reads about zero. Six bits of fraction resolve only 10% of a band's span.
+     - serious
+     - KVCO is to be measured in the bands that searches to 3.60, 3.69 and 3.78 GHz select, with an 8-bit search over 20 MHz either side, and the bandwidth row is to take its icp codes from the logic running that calibration.
+     - Not built yet: ``pll_gain`` is pending with this rule.
+   * - 2
+     - The first search after power-up runs with the 0.5 ns race offset still unknown, so an early bit can pick a band 13.9 MHz off, vctrl settles near 0.17 V, the edge race may set band failure, and the offset is never measured.
+     - serious
+     - The first band search after reset is to race 1024 cycles, which leaves about 0.2 MHz of offset.
+     - Not built yet: ``pll_seq`` and ``pll_band`` are pending with this rule and a cold-start case.
+   * - 3
+     - With 5% pump mismatch the loop rests at a 15 ps static offset, the early flag is constant below 11% DTC gain error, and sign-sign LMS stops far from the right gain.
+     - serious
+     - The flag's sampler is to get an adjustable delay servoed to a 50% flag, the model is to carry 20 ps of offset, and the noise budget is to use the resulting gain error.
+     - Not built yet: ``pll_lms`` and the noise budget are pending with this rule.
+   * - 4
+     - On integer channels (3.625 and 3.750 GHz) the residue never changes sign, every sign-sign update goes one way, the gain saturates and a healthy part reports calibration failure.
+     - serious
+     - LMS is to accept an update only when the residue's sign differs from that of the last accepted update, and the logic bench is to hop from 3.750 GHz.
+     - Not built yet: ``pll_lms`` and the logic bench are pending with this rule.
+   * - 5
+     - The lock detector is to count cycles within a window, but the detector gives the logic only a sign, and a loop stuck 10 MHz off slips once in 370 cycles, so 64 clean cycles report a false lock.
+     - serious
+     - The detector is to get an in-window output from flops that sample up and dn after a stated delay, wider than the static offset plus the uncalibrated DTC error, and the model is to use the same definition.
+     - Not built yet: ``pll_lock`` and the in-window output of ``pfd`` are pending with this rule.
+   * - 6
+     - At 30% overlap a target on the boundary of bands 31 and 32 is decided by the first 32-cycle race alone, so the chosen band can be 6.7 MHz off and vctrl can settle 4 mV from the window edge.
+     - serious
+     - After the sixth bit the search is to repeat a 64-cycle race at the adjacent boundary that an earlier bit decided and move one band if the result differs (0.54 us inside the 6 us budget).
+     - Not built yet: ``pll_band`` is pending with this rule, and the model bench's hops to targets beside band boundaries are to cover it.

@@ -1,0 +1,108 @@
+"""Period count and latency of the divider from a transient's waveforms."""
+
+import sys
+
+import numpy as np
+
+from pll.waves import read_wrdata
+
+BASE_MODULUS = 28
+TOLERANCE = 0.25
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times where value crosses level in one direction."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if rising:
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    v0, v1 = value[index], value[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * (-v0) / (v1 - v0)
+
+
+def logic_level(time, value, at, vdd):
+    """0 or 1 at time at, None where the level is neither."""
+    sample = np.interp(at, time, value)
+    if sample < 0.3 * vdd:
+        return 0
+    if sample > 0.7 * vdd:
+        return 1
+    return None
+
+
+def count_periods(div, p0, p1, f_in, vdd, t_start, min_periods, guard=20e-12):
+    """Compare every div period after t_start with the modulus set by p1, p0.
+
+    The bits launched at div edge k set the period from edge k to edge k+1, so we
+    read them just before edge k+1. A period with an unreadable bit is a miscount,
+    and so is each period short of min_periods.
+    """
+    t_div, v_div = div
+    if np.max(v_div) < 0.7 * vdd or np.min(v_div) > 0.3 * vdd:
+        raise ValueError("div does not toggle")
+    edges = crossings(t_div, v_div, vdd / 2)
+    edges = edges[edges >= t_start]
+    if len(edges) < 2:
+        raise ValueError(f"no whole div period after {t_start:g} s")
+    # periods that did not fit in the record are counted as wrong, never skipped
+    miscounts = max(min_periods - (len(edges) - 1), 0)
+    periods = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        bit0 = logic_level(*p0, end - guard, vdd)
+        bit1 = logic_level(*p1, end - guard, vdd)
+        counted = (end - start) * f_in
+        if bit0 is None or bit1 is None:
+            miscounts += 1
+            periods.append((start, counted, None))
+            continue
+        expected = BASE_MODULUS + 2 * bit1 + bit0
+        if abs(counted - expected) > TOLERANCE:
+            miscounts += 1
+        periods.append((start, counted, expected))
+    return miscounts, periods
+
+
+def chain_delay(end_time, stages):
+    """Latency from the input edge that launched end_time through the chain.
+
+    stages lists (edge times, label) from the last stage back to the input; each
+    step takes the latest edge of the stage before the later one.
+    """
+    t = end_time
+    for times, label in stages:
+        earlier = np.asarray(times)[np.asarray(times) < t]
+        if len(earlier) == 0:
+            raise ValueError(f"no {label} edge before {t:g} s")
+        t = earlier[-1]
+    return end_time - t
+
+
+def main(argv):
+    path, f_in, vdd, t_start, min_periods = argv[0], float(argv[1]), float(argv[2]), float(argv[3]), int(argv[4])
+    names = ["div", "p0", "p1", "clk", "out1", "out2", "clk3", "out3"]
+    data = read_wrdata(path, names)
+    waves = {name: (data["time"], data[name]) for name in names}
+    miscounts, periods = count_periods(waves["div"], waves["p0"], waves["p1"], f_in, vdd, t_start, min_periods)
+
+    # the edge that ends a count, traced back cell by cell
+    stages = [
+        (crossings(*waves["out3"], vdd / 2, rising=False), "out3 falling"),
+        (crossings(*waves["clk3"], vdd / 2), "clk3 rising"),
+        (crossings(*waves["out2"], 0.0), "out2 rising"),
+        (crossings(*waves["out1"], 0.0), "out1 rising"),
+        (crossings(*waves["clk"], 0.0), "clock rising"),
+    ]
+    first = periods[0][0]
+    delay = chain_delay(first, stages)
+    if not 0 < delay < 30 / f_in:
+        raise ValueError(f"implausible latency {delay:g} s")
+
+    print(f"periods_measured = {len(periods)}")
+    print(f"miscounts = {miscounts}")
+    print(f"div_delay_ps = {delay * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

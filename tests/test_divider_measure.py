@@ -1,0 +1,125 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pll.divider_measure import chain_delay, count_periods, crossings, main  # noqa: E402
+from pll.waves import WaveError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+F_IN = 4.2e9
+VDD = 1.2
+SEQUENCE = [0, 3, 1, 2, 3, 0, 2, 1, 1, 3, 0, 0, 2, 3, 1]
+
+
+def synthetic(values, extra=None, high_of=lambda n: 2e-9, launch=0.3e-9, step=5e-12):
+    """div and p waveforms where the bits launched at edge k set period k to k+1."""
+    extra = extra or {}
+    edges = [10e-9]
+    for k, value in enumerate(values):
+        edges.append(edges[-1] + (28 + value + extra.get(k, 0)) / F_IN)
+    time = np.arange(0, edges[-1] + 3e-9, step)
+    div = np.zeros_like(time)
+    for k, edge in enumerate(edges):
+        modulus = 28 + values[min(k, len(values) - 1)]
+        div[(time >= edge) & (time < edge + high_of(modulus))] = VDD
+    p0 = np.zeros_like(time)
+    p1 = np.zeros_like(time)
+    for k, value in enumerate(values):
+        after = time >= edges[k] + launch
+        p0[after] = VDD * (value & 1)
+        p1[after] = VDD * (value >> 1)
+    return (time, div), (time, p0), (time, p1), edges
+
+
+def test_known_answer():
+    div, p0, p1, _ = synthetic(SEQUENCE * 3)
+    miscounts, periods = count_periods(div, p0, p1, F_IN, VDD, 0, 40)
+    assert miscounts == 0
+    assert len(periods) == 45
+    assert [expected for _, _, expected in periods[:4]] == [28, 31, 29, 30]
+
+
+def test_wrong_periods_counted():
+    div, p0, p1, _ = synthetic(SEQUENCE * 3, extra={5: 1, 17: -1, 30: 2})
+    assert count_periods(div, p0, p1, F_IN, VDD, 0, 40)[0] == 3
+
+
+def test_swapped_bits_caught():
+    div, p0, p1, _ = synthetic(SEQUENCE * 3)
+    assert count_periods(div, p1, p0, F_IN, VDD, 0, 40)[0] > 0
+
+
+def test_late_bits_caught():
+    # bits applied one period late, the k+2 timing, must not pass
+    values = SEQUENCE * 3
+    div, _, _, _ = synthetic(values)
+    _, p0, p1, _ = synthetic(values[1:] + values[:1])
+    assert count_periods(div, p0, p1, F_IN, VDD, 0, 40)[0] > 30
+
+
+def test_falling_edge_caught():
+    div, p0, p1, _ = synthetic(SEQUENCE * 3, high_of=lambda n: (n - 20) * 0.2e-9)
+    inverted = (div[0], VDD - div[1])
+    assert count_periods(inverted, p0, p1, F_IN, VDD, 0, 40)[0] > 0
+
+
+def test_factor_of_two_caught():
+    div, p0, p1, _ = synthetic(SEQUENCE * 3)
+    assert count_periods(div, p0, p1, F_IN / 2, VDD, 0, 40)[0] == 45
+
+
+def test_undefined_bit_is_a_miscount():
+    div, p0, p1, edges = synthetic(SEQUENCE * 3)
+    time, value = p0
+    value = value.copy()
+    value[(time > edges[10] - 1e-9) & (time < edges[10] + 0.1e-9)] = VDD / 2
+    assert count_periods(div, (time, value), p1, F_IN, VDD, 0, 40)[0] == 1
+
+
+def test_short_record_counts_missing_periods():
+    div, p0, p1, _ = synthetic(SEQUENCE)
+    assert count_periods(div, p0, p1, F_IN, VDD, 0, 40)[0] == 25
+
+
+def test_no_period_after_start_raises():
+    div, p0, p1, _ = synthetic(SEQUENCE)
+    with pytest.raises(ValueError):
+        count_periods(div, p0, p1, F_IN, VDD, 1e-6, 40)
+
+
+def test_flat_div_raises():
+    div, p0, p1, _ = synthetic(SEQUENCE * 3)
+    with pytest.raises(ValueError):
+        count_periods((div[0], np.zeros_like(div[1])), p0, p1, F_IN, VDD, 0, 40)
+
+
+def test_crossings_direction():
+    time = np.linspace(0, 4, 401)
+    value = np.sin(2 * np.pi * time / 2)
+    assert np.allclose(crossings(time, value, 0.0), [2.0], atol=1e-9)
+    assert np.allclose(crossings(time, value, 0.0, rising=False), [1.0, 3.0], atol=1e-9)
+
+
+def test_chain_delay_known_answer():
+    stages = [
+        (np.array([1.0, 5.0, 9.0]), "b"),
+        (np.array([0.5, 4.0, 4.5, 8.0]), "a"),
+    ]
+    assert chain_delay(10.0, stages) == pytest.approx(2.0)
+    assert chain_delay(6.0, stages) == pytest.approx(1.5)
+
+
+def test_chain_delay_missing_edge_raises():
+    with pytest.raises(ValueError):
+        chain_delay(1.0, [(np.array([2.0]), "late")])
+
+
+@pytest.mark.parametrize("name", ["divider_garbled.txt", "divider_nan.txt", "divider_missing.txt"])
+def test_bad_files_raise(name):
+    with pytest.raises(WaveError):
+        main([str(CASES / name), "4.2e9", "1.2", "30e-9", "40"])

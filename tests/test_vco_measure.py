@@ -1,0 +1,137 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pll import vco_measure
+
+CASES = Path(__file__).parent / "cases"
+VCTRL = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+
+
+def line(f0, gain):
+    return [f0 + gain * (v - 0.3) for v in VCTRL]
+
+
+# waveform
+
+def test_frequency_of_known_sine():
+    time, value = vco_measure.read_wrdata(CASES / "vco_sine_4ghz.dat")
+    assert vco_measure.frequency(time, value, 0.2e-9, 2.1e-9) == pytest.approx(4.0e9, rel=1e-5)
+
+
+def test_first_crossing_is_the_rising_one():
+    time, value = vco_measure.read_wrdata(CASES / "vco_sine_4ghz.dat")
+    first = vco_measure.rising_crossings(time, value)[0]
+    # the file starts 30 degrees after a falling crossing, so the rising one is 150 degrees on
+    assert first == pytest.approx(5 / 12 / 4.0e9, abs=0.1e-12)
+
+
+def test_garbled_waveform_raises():
+    with pytest.raises(ValueError):
+        vco_measure.read_wrdata(CASES / "vco_garbled.dat")
+
+
+def test_missing_waveform_raises():
+    with pytest.raises(OSError):
+        vco_measure.read_wrdata(CASES / "vco_missing.dat")
+
+
+def test_window_outside_waveform_raises():
+    time, value = vco_measure.read_wrdata(CASES / "vco_sine_4ghz.dat")
+    with pytest.raises(ValueError):
+        vco_measure.frequency(time, value, 1.0e-9, 3.0e-9)
+
+
+def test_too_few_cycles_raises():
+    time = np.linspace(0, 1e-9, 200)
+    value = np.sin(2 * np.pi * 1.5e9 * time)
+    with pytest.raises(ValueError):
+        vco_measure.frequency(time, value, 0.0, 1e-9)
+
+
+# band figures
+
+def test_overlap_of_known_bands():
+    # spans 20 MHz, steps 10 and 15 MHz: overlaps 50% and 25%
+    table = {0: line(4.000e9, 33.3e6), 1: line(3.990e9, 33.3e6), 2: line(3.975e9, 33.3e6)}
+    assert vco_measure.overlap_min_pct(table) == pytest.approx(25.0, abs=0.1)
+
+
+def test_overlap_picks_worst_in_either_order():
+    wide_gap = {0: line(4.000e9, 33.3e6), 1: line(3.985e9, 33.3e6), 2: line(3.975e9, 33.3e6)}
+    gap_last = {0: line(4.000e9, 33.3e6), 1: line(3.990e9, 33.3e6), 2: line(3.975e9, 33.3e6)}
+    assert vco_measure.overlap_min_pct(wide_gap) == pytest.approx(25.0, abs=0.1)
+    assert vco_measure.overlap_min_pct(gap_last) == pytest.approx(25.0, abs=0.1)
+
+
+def test_gap_gives_negative_overlap():
+    table = {0: line(4.000e9, 33.3e6), 1: line(3.970e9, 33.3e6)}
+    assert vco_measure.overlap_min_pct(table) == pytest.approx(-50.0, abs=0.2)
+
+
+def test_missing_band_raises():
+    with pytest.raises(ValueError):
+        vco_measure.overlap_min_pct({0: line(4.0e9, 30e6), 2: line(3.98e9, 30e6)})
+
+
+def test_kvco_ratio_of_known_curve():
+    freqs = [3.7e9, 3.703e9, 3.706e9, 3.709e9, 3.712e9, 3.716e9, 3.720e9]
+    assert vco_measure.kvco_ratio(VCTRL, {5: freqs}) == pytest.approx(40 / 30, rel=1e-6)
+
+
+def test_kvco_ratio_worst_in_either_order():
+    steep_first = {0: line(3.7e9, 40e6), 1: line(3.69e9, 30e6)}
+    steep_last = {0: line(3.7e9, 30e6), 1: line(3.69e9, 40e6)}
+    assert vco_measure.kvco_ratio(VCTRL, steep_first) == pytest.approx(4 / 3, rel=1e-6)
+    assert vco_measure.kvco_ratio(VCTRL, steep_last) == pytest.approx(4 / 3, rel=1e-6)
+
+
+def test_kvco_mean_in_hz_per_volt():
+    assert vco_measure.kvco_mean(VCTRL, {0: line(3.7e9, 32e6)}) == pytest.approx(32e6, rel=1e-6)
+
+
+def test_non_monotonic_band_raises():
+    freqs = line(3.7e9, 32e6)
+    freqs[3] -= 10e6
+    with pytest.raises(ValueError):
+        vco_measure.kvco_ratio(VCTRL, {0: freqs})
+
+
+def test_mismatched_lists_raise():
+    with pytest.raises(ValueError):
+        vco_measure.kvco_ratio(VCTRL, {0: [3.7e9, 3.71e9]})
+
+
+def test_setting_nearest_centre():
+    # both bands reach 3.70 GHz, band 1 does it at 0.6 V and band 0 at 0.3 V
+    table = {0: line(3.700e9, 32e6), 1: line(3.6904e9, 32e6)}
+    band, volts = vco_measure.setting_for(3.70e9, VCTRL, table)
+    assert band == 1
+    assert volts == pytest.approx(0.6, abs=1e-6)
+
+
+def test_setting_out_of_range_raises():
+    with pytest.raises(ValueError):
+        vco_measure.setting_for(3.0e9, VCTRL, {0: line(3.7e9, 32e6)})
+
+
+# trapezoidal correction
+
+def test_trap_correction_of_known_step():
+    # 50 steps a cycle: trapezoidal integration reads 0.131% low, tan(x)/x - 1 at x = pi/50
+    corrected = vco_measure.trap_corrected(4.0e9, 1 / (50 * 4.0e9))
+    assert corrected == pytest.approx(4.0e9 * 1.001318, rel=1e-6)
+    assert corrected > 4.0e9
+
+
+def test_trap_correction_rejects_coarse_step():
+    with pytest.raises(ValueError):
+        vco_measure.trap_corrected(4.0e9, 1 / (3 * 4.0e9))
+    with pytest.raises(ValueError):
+        vco_measure.trap_corrected(4.0e9, 0.0)
+
+
+def test_median_step_of_case():
+    time, _ = vco_measure.read_wrdata(CASES / "vco_sine_4ghz.dat")
+    assert vco_measure.median_step(time, 0.0, 2.2e-9) == pytest.approx(2.2e-9 / 352, rel=1e-4)
