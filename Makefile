@@ -1,28 +1,27 @@
-# Clock synthesiser: builds, tests, benches and sign-off
+# Clock synthesiser: set-up, tests, benches and sign-off
 
 PYTHON ?= python3
 CONFIG ?= signoff/pll.toml
 CORNER ?= tt
-BUILD := build
 
-.PHONY: all build test signoff bench-% tables plots clean
+.PHONY: setup test signoff bench-% tables clean
 
-all: build
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
-build:
-	@true
-
-test: build
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: setup
 	signoff run $(CONFIG)
 
-bench-%: build
+bench-%: setup
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 tables:
-	$(PYTHON) design/tables.py
+	$(PYTHON) design/tables.py tt
+	$(PYTHON) design/tables.py slow
+	$(PYTHON) design/tables.py fast
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf build
