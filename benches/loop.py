@@ -30,6 +30,9 @@ STEP = 100e-12
 SETTLE_CYCLES = 120
 FIT_STOP = 11e-9
 FIT_FROM = 5e-9
+# Clock-to-div delay of the divider bench at each corner (div_delay_ps). The fit runs
+# cannot tell which oscillator edge ended a count, so the model takes the bench's figure.
+DIV_DELAY = {"tt": 1242e-12, "slow": 1603e-12, "fast": 984e-12}
 MIN_ERROR = 5e-12
 WARM_CYCLES = 8
 OFFSETS = [0.0] * WARM_CYCLES + [40e-12] * 5 + [-40e-12] * 5
@@ -67,16 +70,7 @@ def fit_point(args):
     band, vctrl, env, vvp = args
     setup = tl.Setup(band=band, vctrl=vctrl, icp=0, reset_release=1.0, stop=FIT_STOP)
     waves = transistor(setup, f"fit_b{band}_v{vctrl:.2f}", env, vvp)
-    freq = tl.frequency(waves, FIT_FROM)
-    osc = tl.oscillator_edges(waves)
-    div = tl.rising(waves, "div", env["vdd"])
-    div = div[div > FIT_FROM]
-    if div.size == 0:
-        raise lm.MeasureError("no div edge in the fit run")
-    # the divider's delay from the oscillator edge that ends its count
-    before = osc[osc < div[0]]
-    tdiv = div[0] - before[-1] if before.size else np.nan
-    return band, vctrl, freq, tdiv
+    return band, vctrl, tl.frequency(waves, FIT_FROM)
 
 
 def fit_oscillator(env, vvp, pool):
@@ -95,8 +89,7 @@ def fit_oscillator(env, vvp, pool):
     volts = np.array([p[1] for p in sweep])
     freqs = np.array([p[2] for p in sweep])
     k2, k1, f0 = np.polyfit(volts - 0.6, freqs, 2)
-    tdiv = float(np.nanmedian([p[3] for p in sweep]))
-    return band, {"f0": f0, "k1": k1, "k2": k2, "v0": 0.6, "tdiv": tdiv}, sweep
+    return band, {"f0": f0, "k1": k1, "k2": k2, "v0": 0.6}, sweep
 
 
 # DTC fit
@@ -182,16 +175,15 @@ def main():
         dtc_job = pool.submit(fit_dtc, env)
         band, osc, sweep = fit_oscillator(env, vvp, pool)
         dtc_t0, dtc_lsb = dtc_job.result()
-    fit = model.Fit(f0=osc["f0"], k1=osc["k1"], k2=osc["k2"], v0=osc["v0"], tdiv=osc["tdiv"],
-                    dtc_t0=dtc_t0, dtc_lsb=dtc_lsb)
+    fit = model.Fit(f0=osc["f0"], k1=osc["k1"], k2=osc["k2"], v0=osc["v0"],
+                    tdiv=DIV_DELAY[os.environ.get("SIGNOFF_CORNER", "tt")], dtc_t0=dtc_t0, dtc_lsb=dtc_lsb)
     vlock = model.locked_vctrl(fit, N)
     gain = model.dtc_gain(fit, N)
-    for band_, volts, freq, _ in sweep:
+    for band_, volts, freq in sweep:
         print(f"fit_f_ghz_b{band_}_v{int(round(volts * 100))} = {freq / 1e9:.6f}")
     print(f"fit_band = {band}")
     print(f"fit_vctrl_lock_v = {vlock:.4f}")
     print(f"fit_kvco_mhz_per_v = {osc['k1'] / 1e6:.2f}")
-    print(f"fit_tdiv_ps = {osc['tdiv'] * 1e12:.1f}")
     print(f"fit_dtc_lsb_ps = {dtc_lsb * 1e12:.4f}")
     print(f"dtc_gain_code = {gain}")
 
