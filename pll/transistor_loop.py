@@ -231,7 +231,8 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file, op_file=None, initi
     ]
     if op_file:
         lines += [
-            f".ic v(vctrl)={setup.vctrl} v(xlpf.mid)={setup.vctrl}",
+            # An operating point ignores .ic, so a source holds vctrl (and C1 through R1)
+            f"vop_ctrl vctrl vss dc {setup.vctrl}",
             ".control",
             "set num_threads=1",
             "op",

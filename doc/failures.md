@@ -22,7 +22,26 @@ Each failure met while designing, with its cause and its fix.
 - **Bench read a stale code.** During warm-up a div edge that led or met its reference edge read the previous code. The bench now uses the code present at the div edge, which moves only on falling edges.
 - **Icarus sensitivity warnings** on constant part-selects inside `always_comb`. The datapath is written as continuous assignments.
 
-## Oscillator and output buffers
+## Oscillator
+
+- **Parasitic 12 GHz oscillation.** The first bank had no fixed tank capacitor, so the tank held only 0.18 pF. A fixed cap_cmim pair of 1.24 pF is now in the bank.
+- **Timestep too small at the first step, at node vctrl.** The rfmode=1 varactors fail with a first step of 48 to 57 fs and pass at 43 fs, and the outcome also depended on their geometry. Every transient now has a print step of 1 ps and sets its accuracy with the maximum step.
+- **`.ic` across the tank forced 45 mA through the coil**, which gave NaN in the npn13G2 thermal node. A 1 mA current pulse of 50 ps starts the oscillator instead.
+- **KVCO ripple from the taps.** The varactor's C-V step sits at a Vgs of about 0.38 V, so with the taps at 0.55, 0.90 and 1.25 V the steps fall at vctrl 0.17, 0.52 and 0.87 V, the last on the window's top edge, and the tank's swing falls from 0.34 to 0.24 V between band 0 and band 63. Group weights of 0.6 to 1 to 1 and a gate divider that gives the vb3 group 0.54 of the swing brought the ratio at tt from 1.36 to 1.62 down to 1.26.
+- **KVCO ratio 1.57 at slow and 1.53 at fast (open).** The C-V steps move with Vt by about 0.1 V over process and temperature, while the taps stay put. Taps derived from a replica varactor's threshold are the planned fix.
+- **Unit varactor capacitance not proportional to width**, because of about 2.4 fF a finger. The binary weights are set by finger count.
+- **Equalising capacitors gave 30 to 60% of their design step**, lost to the junctions of the series switches. They were resized from a fit of measured capacitance against the band bits.
+- **Overlap read 27.9% between bands 3 and 4** because those bands ran at 100 and 50 steps a cycle, whose trapezoidal errors differ by 3.6 MHz. The bench corrects each point with f = tan(pi f h) / (pi h), and 50 and 100 steps now agree within 0.1 MHz.
+
+## Divider
+
+- **No operating point for the divider chain.** The DC solve of the latch loops fails, so the divider bench ramps supplies, bias currents and the clock's common mode over 2 ns from zero with `uic`.
+- **cml2cmos pair in saturation.** The hv PMOS load dropped 1.4 V and left the pair 0.27 V. The load is 10 um wide and the input is shifted down by two VBE.
+- **Vce over the 1.6 V limit** on current sinks under vdd33 outputs (2 to 3 V by hand calculation). Each sink has a series drop resistor (18 kohm rhigh or 2.7 kohm rppd). Not yet checked in simulation.
+- **A `$` comment with no space before it** was read as part of the netlist. Every inline comment has a space before it.
+- **cml2cmos is slow (open):** 530 to 555 ps from the CML input to the CMOS clock at tt. The chain still counts correctly at every corner.
+
+## Output buffers
 
 - **Divider clock level.** The first `vco_buf` fed `divp`/`divn` through followers at 2.28 V, but `div23_cml` expects CML levels near vdd33. The outputs are now the pair's collectors, and the followers are gone, which also saves 0.6 mA.
 - **Buffer bench had no operating point** with the real divider as load, because `div23_cml` has none when its clock sits exactly at vdd33 on one side. The bench ramps vdd33 and the tank's common mode from zero over 2 ns.
@@ -50,3 +69,7 @@ Each failure met while designing, with its cause and its fix.
 - **XSPICE flip-flops** add a default 1 ns delay, so the counter skipped cycles. Every flop's delays are set.
 - **Divider latency.** The divider takes p launched at div edge k for the period that edge opens, but the accumulator was first built for the next period. The open-loop error jumped by 270 ps at each change of carry. The accumulator is built with a latency of 0.
 - **Accumulator reset state.** Code 512 and modulus 0 after reset give wrong phase errors for two cycles. Runs start with the pump at code 0 and close the loop at reference edge 3.
+
+## Whole synthesiser
+
+- **No operating point for the whole synthesiser.** Besides the divider, the solver found no operating point of the regulator loaded by the oscillator core, and bisecting by block gave different culprits for different element orders. A transistor run therefore starts from three partial operating points: everything but the divider with the regulator replaced by a 2.4 V source, the bias block and the regulator with the core's current as load, and the divider settled alone from ramped supplies. The run then begins from those voltages as initial conditions.

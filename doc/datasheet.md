@@ -1,0 +1,48 @@
+# Datasheet: fractional-N clock synthesiser, 3.60 to 3.78 GHz
+
+The synthesiser multiplies a 125 MHz reference by N = 28.8 to 30.24. A first-order 24-bit accumulator sets the divider's modulus (28 to 31) every reference cycle, and the DTC delays the reference by the accumulator's residue, so the detector compares edges that are aligned apart from the DTC's error. The oscillator is an npn13G2 LC core on its own 2.4 V regulator. Its tank holds 64 bands of about 10 MHz with a fine-tuning gain near 32 MHz/V.
+
+Every figure below is from a schematic simulation (no layout is drawn yet) in ngspice with the kit's models. Figures named "model" come from the behavioural loop. ngspice devices are noiseless in transient, so no random jitter is given here.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| vdd | 1.14 to 1.26 V |
+| vdd33 | 3.135 to 3.465 V |
+| Temperature | -40 to 125 C |
+| Reference | 125 MHz, 1.2 V CMOS |
+| Output | CML, 50 ohm back-terminated, into 100 ohm differential |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vdd33, vss | supply | 1.2 V logic and pump, 3.3 V bias, regulator, CML and output |
+| ref | in | 125 MHz reference |
+| code[9:0] | in | DTC code from `pll_sdm` |
+| p1, p0 | in | divider modulus, N = 28 + 2 p1 + p0, launched on the rising edge of div |
+| band[5:0] | in | oscillator band, code 0 the highest frequency |
+| icp[4:0] | in | pump current, 25 uA a step, 400 uA at code 16 |
+| preset | in | drives vctrl to vpre (0.6 V) |
+| div | out | divided clock, one rising edge a period |
+| early | out | refd led div at the last edge pair |
+| outp, outn | out | clock to the converter |
+
+## Blocks
+
+| Block | Supply | Current | Notes |
+|---|---|---|---|
+| bias | vdd33 | 0.06 mA plus its outputs | Brokaw bandgap, taps filtered at 16 kHz |
+| ldo | vdd33 | 0.46 mA plus the core | 2.41 V, PSRR 44.6 dB at 1 MHz or better |
+| vco_core | vosc | 4.44 mA | npn13G2 pair, Nx=4 each |
+| vco_bank | vdd | none | three-group varactor, switched units, cap bank with equalisers |
+| vco_buf | vdd33 | 1.98 mA | one CML pair and two followers |
+| divider | vdd33, vdd | 4.20 mA, 0.33 mA | two CML 2/3 cells, cml2cmos, two CMOS 2/3 cells |
+| dtc | vdd | 0.15 mA | 10-bit binary MIM load, 0.47 ps LSB at tt |
+| pfd, cp | vdd | 0.65 mA | kit flip-flops, current steering with replica amplifier |
+| outbuf | vdd33 | 10.95 mA | 10 mA pair and 1 mA predriver |
+
+## Performance
+
+RESULTS_TABLE
