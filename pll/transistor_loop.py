@@ -106,6 +106,11 @@ def top_instances(with_divider, vosc=None):
     return lines + wires
 
 
+def operating_point(op_file):
+    """Control lines that print every node of an operating point to op_file."""
+    return [".control", "set num_threads=1", "op", f"print all > {op_file}", "quit", ".endc", ".end"]
+
+
 def regulator_deck(header, netlist, vdd33, load, op_file):
     """Operating point of the bias block and the regulator with the core's current as load."""
     lines = [
@@ -119,18 +124,8 @@ def regulator_deck(header, netlist, vdd33, load, op_file):
     ]
     lines += [f"rop_{net} {net} vss 7k" for net in ("ib_cp", "ib_vco", "ib_buf", "ib_div1", "ib_div2",
                                                       "ib_c2c", "ib_out")]
-    lines += [
-        "xldo vdd33 vss vref vosc ldo",
-        f"iload vosc vss dc {load}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        f"print all > {op_file}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    lines += ["xldo vdd33 vss vref vosc ldo", f"iload vosc vss dc {load}"]
+    return "\n".join(lines + operating_point(op_file)) + "\n"
 
 
 def divider_deck(header, netlist, vdd, vdd33, clock, raw_file):
@@ -230,18 +225,9 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file, op_file=None, initi
         ".options method=trap",
     ]
     if op_file:
-        lines += [
-            # An operating point ignores .ic, so a source holds vctrl (and C1 through R1)
-            f"vop_ctrl vctrl vss dc {setup.vctrl}",
-            ".control",
-            "set num_threads=1",
-            "op",
-            f"print all > {op_file}",
-            "quit",
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
+        # An operating point ignores .ic, so a source holds vctrl (and C1 through R1)
+        lines.append(f"vop_ctrl vctrl vss dc {setup.vctrl}")
+        return "\n".join(lines + operating_point(op_file)) + "\n"
     start = dict(initial or {})
     start.update({"vctrl": setup.vctrl, "xlpf.mid": setup.vctrl})
     items = [f"v({node})={value:.9g}" for node, value in sorted(start.items())]

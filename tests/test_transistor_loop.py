@@ -1,0 +1,72 @@
+import numpy as np
+import pytest
+
+from pll import loop_measure as lm
+from pll import transistor_loop as tl
+
+
+def op_text(count, bad=None):
+    lines = [f"xbias.n{index} = {0.1 * index:.4e}" for index in range(count)]
+    lines += ["vdd = 1.2", "vldoop#branch = -4.4e-03", "n.xcore.q1#flow = 1"]
+    if bad:
+        lines.append(bad)
+    return "\n".join(lines) + "\n"
+
+
+def test_read_op_keeps_circuit_nodes(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(op_text(60))
+    volts = tl.read_op(path)
+    assert volts["xbias.n7"] == pytest.approx(0.7)
+    assert volts["vldoop#branch"] == pytest.approx(-4.4e-3)
+    assert "vdd" not in volts
+    assert "n.xcore.q1#flow" not in volts
+
+
+def test_read_op_rejects_bad_files(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(op_text(60, bad="xcp.vbp = nan"))
+    with pytest.raises(tl.SimulationError):
+        tl.read_op(path)
+    path.write_text(op_text(60, bad="xcp.vbp = garbage"))
+    with pytest.raises(tl.SimulationError):
+        tl.read_op(path)
+    path.write_text(op_text(5))
+    with pytest.raises(tl.SimulationError):
+        tl.read_op(path)
+    with pytest.raises(tl.SimulationError):
+        tl.read_op(tmp_path / "missing.txt")
+
+
+def tank(freq, stop=20e-9, step=2e-12):
+    t = np.arange(0, stop, step)
+    v = 0.3 * np.sin(2 * np.pi * freq * t)
+    return {"time": t, "tankp": 2.4 + v / 2, "tankn": 2.4 - v / 2}
+
+
+def test_frequency_of_the_tank():
+    assert tl.frequency(tank(3.7e9), 5e-9) == pytest.approx(3.7e9, rel=1e-4)
+    assert tl.frequency(tank(1.85e9), 5e-9) == pytest.approx(1.85e9, rel=1e-4)
+    with pytest.raises(lm.MeasureError):
+        tl.frequency(tank(3.7e9, stop=6e-9), 5e-9)
+
+
+def test_expected_moduli_reads_bits_after_each_edge():
+    t = np.linspace(0, 40e-9, 40001)
+    div = np.array([1e-9, 9e-9, 17e-9, 25e-9])
+    # p0 high in the first period only, p1 high from the second period on
+    p0 = np.where(t < 8e-9, 1.2, 0.0)
+    p1 = np.where(t > 9.4e-9, 1.2, 0.0)
+    waves = {"time": t, "p0": p0, "p1": p1}
+    assert list(tl.expected_moduli(waves, div, 1.2)) == [29, 30, 30]
+    swapped = {"time": t, "p0": p1, "p1": p0}
+    assert list(tl.expected_moduli(swapped, div, 1.2)) == [30, 29, 29]
+
+
+def test_reference_edges_of_the_source():
+    text = tl.pwl_clock([2e-9, 10e-9], 1.2, 20e-9)
+    numbers = [float(x) for x in text[4:-1].split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    rising = [t for t, v, v_next in zip(times, levels, levels[1:]) if v == 0 and v_next > 0]
+    assert rising == pytest.approx([2e-9, 10e-9])
+    assert np.all(np.diff(times) > 0)

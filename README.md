@@ -15,7 +15,32 @@ This IP is the sampling clock of an RF-sampling data converter. A charge-pump PL
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from ngspice on the schematic netlists with the kit's models (no layout is drawn yet), at the locked corners tt (1.2 V, 3.3 V, 27 C), slow (ss, 1.14 V, 3.135 V, 125 C, worst-case passives and npn) and fast (ff, 1.26 V, 3.465 V, -40 C, best-case). Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| Lowest frequency of any band (GHz) | at most 3.60 | 3.383 | 3.228 | 3.561 | schematic, vco bench |
+| Highest frequency of any band (GHz) | at least 3.78 | 4.017 | 3.837 | 4.222 | schematic, vco bench |
+| Least band overlap (%) | at least 30 | 43.3 | 33.8 | 51.1 | schematic, vco bench |
+| KVCO max/min | at most 1.3 | 1.259 | 1.571 (miss) | 1.526 (miss) | schematic, vco bench |
+| Mean KVCO (MHz/V) | | 33.9 | 27.7 | 41.3 | schematic, vco bench |
+| DTC span (ps) | at least 278 | 477.4 | 736.3 | 295.5 | schematic, dtc bench |
+| Divider miscounts, 4.2 GHz, 28 to 31 | 0 | 0 | 0 | 0 | schematic, divider bench |
+| Output swing at 3.78 GHz (mVppd) | at least 400 | 521.7 | 527.6 | 509.4 | schematic, buffer bench |
+LOOP_ROWS
+
+The loop is judged by the specification's two runs, because the whole transistor loop settling from a 100 ps error would take far over 30 minutes of one core. The settling run has the DTC, detector, pump, filter and bias on transistors and the oscillator and divider as behavioural blocks fitted at that corner. The ten-cycle run is the whole synthesiser on transistors (about 1000 devices with the kit's standard cells), started in lock, with the reference moved 40 ps late for five cycles and 40 ps early for five, so that the pump must correct both ways.
+
+### Bench notes
+
+| Bench | What it runs | CPU at tt |
+|---|---|---|
+| vco | 64 bands, one transient each with vctrl stepped 0.3 to 0.9 V, over four processes | 59 min (3513 s); 65 min at slow |
+| divider | 44 periods at 4.2 GHz with the modulus changed every period | 19 min |
+| dtc | one transient, codes 0 to 1023 on falling reference edges | 1.6 min |
+| buffer | 262 cycles at 3.78 GHz | 0.5 min |
+| loop | band search and fit on transistors, DTC fit, the model and settling runs, the ten-cycle run | LOOP_CPU |
+
 
 ## Set-up and use
 
