@@ -19,7 +19,7 @@ First review
      - At N = 29.6 the div edge falls 0.1 to 0.4 ns after the rising reference edge. A carry launched on that edge by a kit flip-flop changes inside the same window, so some periods take the old modulus and a whole oscillator period (270 ps) lands on the detector.
      - serious
      - The carry and the DTC code are launched on the falling reference edge, the modulus bits are retimed by div, and the code is delayed one reference cycle to meet the count it corrects (``rtl/pll_sdm.sv``).
-     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6 and near an integer (``tests/test_pll_sdm.py``). Transistor loop at tt: ``loop.miscounts`` and ``loop.lock_error_ps`` (rows lock_count, lock_typical). The fast corner runs in CI and is listed when it misses.
+     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Loop bench at tt: lock_error 6.85 ps in the settling run, but 7 miscounts in the ten-cycle run on transistors, traced to the first divider cell's p0 swallow and listed as open. The fast corner gives no figure yet.
    * - 2
      - A plain binary band search ends beside the target, 7 to 17 MHz off with the race's fixed offset, and vctrl settles outside the window. A target beyond band 63 makes auto-relock search without end.
      - serious
@@ -39,17 +39,17 @@ First review
      - 8 mA of output current gives exactly 400 mVppd at tt and 381 mV at the slow corner.
      - serious
      - A 10 mA output pair with its own 1 mA predriver (``cells/outbuf.spice``).
-     - Buffer bench at 3.78 GHz, driven by ``vco_buf`` and loaded with pad, ESD and 100 ohm, at every corner (row output_swing).
+     - Buffer bench at 3.78 GHz, driven by ``vco_buf`` and loaded with pad, ESD and 100 ohm, at every corner (row output_swing): 521.7, 527.6 and 509.4 mVppd at tt, slow and fast, and 469 mVppd with slow devices and fast passives at 125 C.
    * - 6
      - Varactor groups 0.2 V apart give a gain ratio of 1.45 to 1.70 against the 1.3 row once the tank's swing averages the C-V steps.
      - serious
      - Groups 0.35 V apart (taps 0.55, 0.90 and 1.25 V) and unit varactors switched in eight steps (``cells/vco_bank.spice``).
-     - One band measured at tt in 0.1 V steps before the bank was finished, then the vco bench at every corner (row kvco_ratio).
+     - One band measured at tt in 0.1 V steps before the bank was finished (ratio 1.48 in band 0 with the groups as first drawn), then the vco bench at every corner (row kvco_ratio): 1.259 at tt, and 1.571 and 1.526 at slow and fast, which stand in the pending list.
    * - 7
      - 64 bands of seven points each run 45 to 70 minutes a corner at the plan's own rate, past a bench's default 30 minutes.
      - moderate
      - One transient per band with vctrl stepped through the seven values, bands split over four processes, 100 steps a cycle only in the bands that set the range rows.
-     - The vco bench's CPU time, recorded at tt and at the slow corner in the bench notes of the README.
+     - The vco bench's CPU time: 3513 s at tt and 3907 s at the slow corner over four processes (15 and 16 minutes of wall time), recorded in the bench notes of the README. Its time limit is 80 minutes for a loaded machine.
 
 Second review
 -------------

@@ -65,13 +65,18 @@ def pwl_clock(edges, high, stop):
     return f"pwl({text})"
 
 
-# Order in which the top level's instances are written. The operating point of the
-# whole circuit converged in this order and failed in the order of cells/pll_top.spice.
-ORDER = ["xdtc", "xpfd", "xcp", "xbias", "xlpf", "xldo", "xcoil", "xcore", "xbank", "xvbuf",
-         "xdiv", "xout"]
+# Orders in which the top level's instances are written. The solver's search for the
+# operating point depends on the element order: the first order converged where that of
+# cells/pll_top.spice failed, and an operating point that fails is tried in the next one.
+ORDERS = [
+    ["xdtc", "xpfd", "xcp", "xbias", "xlpf", "xldo", "xcoil", "xcore", "xbank", "xvbuf", "xdiv", "xout"],
+    ["xbias", "xldo", "xcoil", "xcore", "xbank", "xvbuf", "xdiv", "xout", "xdtc", "xpfd", "xcp", "xlpf"],
+    ["xcoil", "xcore", "xbank", "xvbuf", "xdiv", "xout", "xdtc", "xpfd", "xcp", "xlpf", "xldo", "xbias"],
+]
+ORDER = ORDERS[0]
 
 
-def top_instances(with_divider, vosc=None):
+def top_instances(with_divider, vosc=None, order=ORDER):
     """Instance lines of pll_top, flattened into the deck with the top level's net names.
 
     Without the divider (for the operating point) its inputs get stand-in loads: the
@@ -90,11 +95,11 @@ def top_instances(with_divider, vosc=None):
             wires.append(line)
         else:
             body[name] = line
-    missing = set(ORDER) ^ set(body)
+    missing = set(order) ^ set(body)
     if missing:
         raise SimulationError(f"pll_top instances differ from the deck's list: {sorted(missing)}")
     lines = []
-    for name in ORDER:
+    for name in order:
         if name == "xldo" and vosc is not None:
             lines.append(f"vldoop vosc vss dc {vosc}")
             continue
@@ -163,7 +168,7 @@ def divider_deck(header, netlist, vdd, vdd33, clock, raw_file):
     return "\n".join(lines) + "\n"
 
 
-def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file, op_file=None, initial=None):
+def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file, op_file=None, initial=None, order=ORDER):
     """Deck text of one transistor run of the whole synthesiser.
 
     With op_file, the deck is the operating point of everything but the divider, printed
@@ -213,7 +218,7 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file, op_file=None, initi
         lines.append(f"vband{index} band{index}_a 0 dc {vdd * bit}")
         lines.append(f"xbband{index} band{index} band{index}_a vlog vss sg13g2_buf_2")
     lines += ["", "** synthesiser"]
-    lines += top_instances(with_divider=op_file is None, vosc=VOSC if op_file else None)
+    lines += top_instances(with_divider=op_file is None, vosc=VOSC if op_file else None, order=order)
     lines += [
         "",
         "** converter input",
@@ -298,8 +303,15 @@ def run(setup, name, workdir, header, netlist, vvp, vdd, vdd33):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     op_file = workdir / f"{name}_op.txt"
-    _ngspice(deck(setup, header, netlist, vvp, vdd, vdd33, None, op_file=op_file),
-             f"{name}_op", workdir, op_file)
+    for attempt, order in enumerate(ORDERS):
+        op_file.unlink(missing_ok=True)
+        try:
+            _ngspice(deck(setup, header, netlist, vvp, vdd, vdd33, None, op_file=op_file, order=order),
+                     f"{name}_op{attempt}", workdir, op_file)
+            break
+        except SimulationError:
+            if attempt == len(ORDERS) - 1:
+                raise
     start = read_op(op_file)
     load = -start.pop("vldoop#branch")
     reg_file = workdir / f"{name}_regulator.txt"

@@ -45,4 +45,4 @@ Every figure below is from a schematic simulation (no layout is drawn yet) in ng
 
 ## Performance
 
-RESULTS_TABLE
+The rows of the specification, with the run behind each figure, are in the README's results table. The whole synthesiser draws 76.35 mW from both supplies at tt and 3.70 GHz (schematic, ten-cycle run of the loop bench), against the 90 mW limit.
