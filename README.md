@@ -27,14 +27,14 @@ Every figure is from ngspice on the schematic netlists with the kit's models (no
 | DTC span (ps) | at least 278 | 477.4 | 736.3 | 295.5 | schematic, dtc bench |
 | Divider miscounts, 4.2 GHz, 28 to 31 | 0 | 0 | 0 | 0 | schematic, divider bench |
 | Output swing at 3.78 GHz (mVppd) | at least 400 | 521.7 | 527.6 | 509.4 | schematic, buffer bench |
-| Largest detector error, last ten cycles (ps) | at most 20 | 6.85 | not finished | no figure | schematic, loop bench, settling run |
-| Divider periods off the modulus sequence | 0 | 7 of 17 (miss) | not finished | no figure | schematic, loop bench, ten-cycle run |
-| Cycles whose pump charge opposes the error | 0 | 0 of 10 | not finished | no figure | schematic, loop bench, ten-cycle run |
-| Model against settling run on a 100 ps step (%) | at most 20 | 28.4 (miss) | not finished | no figure | model and schematic, loop bench |
+| Largest detector error, last ten cycles (ps) | at most 20 | 6.85 | no figure | no figure | schematic, loop bench, settling run |
+| Divider periods off the modulus sequence | 0 | 7 of 17 (miss) | no figure | no figure | schematic, loop bench, ten-cycle run |
+| Cycles whose pump charge opposes the error | 0 | 0 of 10 | no figure | no figure | schematic, loop bench, ten-cycle run |
+| Model against settling run on a 100 ps step (%) | at most 20 | 28.4 (miss) | no figure | no figure | model and schematic, loop bench |
 | Power, both supplies, 3.70 GHz (mW) | at most 90 | 76.35 | | | schematic, loop bench, ten-cycle run |
 | Behavioural model, last ten cycles (ps) | | 0.82 | | | model, loop bench |
 
-At tt the loop settles from a 100 ps phase error to 6.85 ps in the settling run. The ten-cycle run on transistors shows the pump correcting with the right sign in all ten judged cycles, but the first CML divider cell does not swallow a cycle for p0 in the whole synthesiser, so the loop is not in lock there (errors of -1.5 to -1.9 ns) and seven periods miscount. At fast the loop bench finds no operating point, so it gives no figure, and slow had not finished when this table was written. These rows stand in `signoff/pending`.
+At tt the loop settles from a 100 ps phase error to 6.85 ps in the settling run. The ten-cycle run on transistors shows the pump correcting with the right sign in all ten judged cycles, but the first CML divider cell does not swallow a cycle for p0 in the whole synthesiser, so the loop is not in lock there (errors of -1.5 to -1.9 ns) and seven periods miscount. At fast the loop bench finds no operating point, and at slow the ten-cycle run stops at 14 ns with a time step too small in the first divider cell, so the bench gives no figure at either. These rows stand in `signoff/pending`.
 
 The loop is judged by the specification's two runs, because the whole transistor loop settling from a 100 ps error would take far over 30 minutes of one core. The settling run has the DTC, detector, pump, filter and bias on transistors and the oscillator and divider as behavioural blocks fitted at that corner. The ten-cycle run is the whole synthesiser on transistors (about 1000 devices with the kit's standard cells), started in lock, with the reference moved 40 ps late for five cycles and 40 ps early for five, so that the pump must correct both ways.
 

@@ -75,5 +75,6 @@ Each failure met while designing, with its cause and its fix.
 - **No operating point for the whole synthesiser.** Besides the divider, the solver found no operating point of the regulator loaded by the oscillator core, and bisecting by block gave different culprits for different element orders. A transistor run therefore starts from three partial operating points: everything but the divider with the regulator replaced by a 2.4 V source, the bias block and the regulator with the core's current as load, and the divider settled alone from ramped supplies. The run then begins from those voltages as initial conditions.
 - **vctrl left its preset value in the first transistor runs.** An operating point ignores `.ic`, so the filter's capacitors came out at 0.98 V and pulled vctrl there, which read a KVCO of 10.6 MHz/V. A source now holds vctrl in the operating-point run.
 - **The first divider cell does not swallow for p0 in the whole synthesiser (open).** In the ten-cycle run at tt every period set to 29 counts 28, while 28 and 30 count right, so the loop runs fast and sits 1.5 to 1.9 ns off lock. The divider bench, driven at 4.2 GHz from a 50 ohm source, counts every modulus right, so the drive from `vco_buf` (786 mVppd at vdd33 to vdd33 - 0.4 V) is the first suspect.
+- **Ten-cycle run stops at the slow corner (open).** The transient ends at 14 ns with a time step too small at the modulus input transistor of the first CML divider cell, so the loop bench gives no figure at slow.
 - **No operating point at the fast corner (open).** For band 63 of the loop bench's fit, the operating point of the synthesiser less its divider fails at the bandgap's Q1 in each of three element orders, so the loop bench gives no figure at fast.
 - **Transistor pump slower than the model.** The settling run's charge per cycle fits about 290 uA with a -2 fC offset against the model's ideal 400 uA, so the two responses to a 100 ps step differ by 28.4% of the step. The model is to take its pump from the pump bench.
