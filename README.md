@@ -34,9 +34,9 @@ Every figure is from ngspice on the schematic netlists with the kit's models (no
 | Power, both supplies, 3.70 GHz (mW) | at most 90 | 76.35 | | | schematic, loop bench, ten-cycle run |
 | Behavioural model, last ten cycles (ps) | | 0.82 | | | model, loop bench |
 
-At tt the loop settles from a 100 ps phase error to 6.85 ps in the settling run. The ten-cycle run on transistors shows the pump correcting with the right sign in all ten judged cycles, but the first CML divider cell does not swallow a cycle for p0 in the whole synthesiser, so the loop is not in lock there (errors of -1.5 to -1.9 ns) and seven periods miscount. At fast the loop bench finds no operating point, and at slow the ten-cycle run stops at 14 ns with a time step too small in the first divider cell, so the bench gives no figure at either. These rows stand in `signoff/pending`.
+At tt the loop settles from a 100 ps phase error to 6.85 ps in the settling run. In the ten-cycle run on transistors the pump's charge had the sign of the error in all ten judged cycles, but every one of those errors was negative, so only one sign was exercised. The first CML divider cell does not swallow a cycle for p0 in the whole synthesiser, so the loop is not in lock there (errors of -1.5 to -1.9 ns) and seven periods miscount. At fast the loop bench finds no operating point, and at slow the ten-cycle run stops at 14 ns with a time step too small in the first divider cell, so the bench gives no figure at either. These rows stand in `signoff/pending`.
 
-The loop is judged by the specification's two runs, because the whole transistor loop settling from a 100 ps error would take far over 30 minutes of one core. The settling run has the DTC, detector, pump, filter and bias on transistors and the oscillator and divider as behavioural blocks fitted at that corner. The ten-cycle run is the whole synthesiser on transistors (about 1000 devices with the kit's standard cells), started in lock, with the reference moved 40 ps late for five cycles and 40 ps early for five, so that the pump must correct both ways.
+The loop is judged by the specification's two runs, because the whole transistor loop settling from a 100 ps error would take far over 30 minutes of one core. The settling run has the DTC, detector, pump, filter and bias on transistors and the oscillator and divider as behavioural blocks fitted at that corner. The ten-cycle run is the whole synthesiser on transistors, with the kit's standard cells, started from the locked vctrl with its reference edge aligned to a div edge, and with the reference moved 40 ps late for five cycles and 40 ps early for five, so that the pump must correct both ways.
 
 ### Bench notes
 
