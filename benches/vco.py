@@ -175,17 +175,14 @@ def main():
     netlist_text = Path(netlist).read_text(errors="replace")
     add_stdcells = "sg13g2_stdcell" not in header_text and "sg13g2_stdcell" not in netlist_text
 
-    # the netlist holds the bench's own cell, so the core and the buffer come from cells/
+    # the bench's cells (vco_core, vco_bank, vco_buf) all come from the sign-off netlist
     includes = []
-    for cell in ("vco_core", "vco_buf"):
-        path = ROOT / "cells" / f"{cell}.spice"
-        if f".subckt {cell} " not in netlist_text.lower() and path.exists():
-            includes.append(path)
-    defined = netlist_text.lower() + "".join(path.read_text().lower() for path in includes)
-    if ".subckt vco_core " not in defined:
-        print("vco_core is in neither the netlist nor cells/", file=sys.stderr)
-        return 1
-    with_buffer = ".subckt vco_buf " in defined
+    defined = netlist_text.lower()
+    for cell in ("vco_core", "vco_bank", "vco_buf"):
+        if f".subckt {cell} " not in defined:
+            print(f"{cell} is not in the netlist", file=sys.stderr)
+            return 1
+    with_buffer = True
 
     bands = list(range(BANDS)) if not args.bands else [int(b) for b in args.bands.split(",")]
     jobs = []

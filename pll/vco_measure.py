@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from pll.loop_measure import crossings
+
 
 def read_wrdata(path):
     """Time and value columns of an ngspice wrdata file with one vector."""
@@ -18,12 +20,7 @@ def read_wrdata(path):
 
 def rising_crossings(time, value):
     """Times where value crosses zero going up, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+    return crossings(time, value, 0.0, rising=True, name="tank")
 
 
 def frequency(time, value, start, stop, min_cycles=4):
