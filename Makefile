@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: setup test signoff bench-% tables clean
+.PHONY: setup test signoff bench-% crossings tables clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -17,6 +17,15 @@ signoff: setup
 
 bench-%: setup
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSINGS ?= slow_cold fast_hot_low slow_mos_fast_passives
+CROSSING_BENCHES ?= dtc buffer divider pump bias ldo
+crossings: setup
+	mkdir -p build
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim design/crossings.toml $$bench --corner $$corner || echo "crossing run failed: $$bench $$corner"; \
+	done; done 2>&1 | tee build/crossings.log
 
 tables:
 	$(PYTHON) design/tables.py tt
