@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: setup test signoff bench-% tables clean
+.PHONY: setup test signoff bench-% divider-window tables clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -17,6 +17,10 @@ signoff: setup
 
 bench-%: setup
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# Sampling windows of the divider cells, outside CI (about an hour a corner on two cores)
+divider-window: setup
+	signoff sim $(CONFIG) divider_window --corner $(CORNER)
 
 tables:
 	$(PYTHON) design/tables.py tt

@@ -1,29 +1,43 @@
-Divider chain, moduli 28 to 31 changed every period at 4.2 GHz
+Divider chain from vco_buf at 3.2, 3.7 and 4.3 GHz, moduli 28 to 31 changed every period
 
 .include ../cells/divider.spice
 
-.param fin=4.2g tper={1/fin} tedge=30p rsource=50 swing=0.2 tstop=345n trelease=20n
+.param f1=3.2g f2=3.7g f3=4.3g t1=88n t2=160n tstop=222n
+.param vtank=0.3 vosc=2.4 rtank=100 rsource=50 tramp=2n trelease=10n
 .csparam tstop={tstop}
 .options method=trap
 
 ** supplies
-* Supplies and bias ramp up over 2 ns, because the chain of latches has no
-* operating point that the DC solver can find.
-Vdd33 vdd33 0 pwl(0 0 2n {vdd33})
-Vdd vdd 0 pwl(0 0 2n {vdd})
-Vlogic vlogic 0 pwl(0 0 2n {vdd})
+* Supplies, bias and the tank's common mode ramp up over 2 ns, because the chain of
+* latches has no operating point that the DC solver can find.
+Vdd33 vdd33 0 pwl(0 0 {tramp} {vdd33})
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vlogic vlogic 0 pwl(0 0 {tramp} {vdd})
 
 ** bias currents
-Ibdiv1 0 ib_div1 pwl(0 0 2n 100u)
-Ibdiv2 0 ib_div2 pwl(0 0 2n 100u)
-Ibc2c 0 ib_c2c pwl(0 0 2n 100u)
+Ibdiv1 0 ib_div1 pwl(0 0 {tramp} 100u)
+Ibdiv2 0 ib_div2 pwl(0 0 {tramp} 100u)
+Ibc2c 0 ib_c2c pwl(0 0 {tramp} 100u)
+Ibbuf vdd33 ib_buf pwl(0 0 {tramp} 100u)
+Ibout vdd33 ib_out pwl(0 0 {tramp} 100u)
 
-** input clock
-Vcm clkcm 0 pwl(0 0 2n {vdd33-0.2})
-Vclkp clksrcp clkcm pulse({-swing/2} {swing/2} 3n {tedge} {tedge} {tper/2-tedge} {tper})
-Vclkn clksrcn clkcm pulse({swing/2} {-swing/2} 3n {tedge} {tedge} {tper/2-tedge} {tper})
-Rclkp clksrcp clkp {rsource}
-Rclkn clksrcn clkn {rsource}
+** tank
+* The tank steps from f1 to f2 at t1 and to f3 at t2 with its phase continuous.
+* rtank is half of the tank's 232 ohm parallel loss.
+Vtank_cm tank_cm 0 pwl(0 0 {tramp} {vosc})
+Btankp tank_srcp tank_cm v = {vtank} * sin(2 * pi * (time < t1 ? f1 * time : (time < t2 ? f1 * t1 + f2 * (time - t1) : f1 * t1 + f2 * (t2 - t1) + f3 * (time - t2))))
+Btankn tank_srcn tank_cm v = {-vtank} * sin(2 * pi * (time < t1 ? f1 * time : (time < t2 ? f1 * t1 + f2 * (time - t1) : f1 * t1 + f2 * (t2 - t1) + f3 * (time - t2))))
+Rtankp tank_srcp tankp {rtank}
+Rtankn tank_srcn tankn {rtank}
+
+** oscillator buffer and its output-buffer load
+Xbuf vdd33 0 tankp tankn ib_buf clkp clkn bufp bufn vco_buf
+Xout vdd33 0 bufp bufn ib_out outp outn outbuf
+Rload outp outn 100
+Xw_bufp bufp 0 cparasitic c=15f
+Xw_bufn bufn 0 cparasitic c=15f
+Xw_clkp clkp 0 cparasitic c=20f
+Xw_clkn clkn 0 cparasitic c=20f
 
 ** divider
 Xdiv vdd33 vdd 0 clkp clkn p0 p1 div ib_div1 ib_div2 ib_c2c divider
@@ -51,12 +65,7 @@ set num_threads=1
 set wr_singlescale
 save v(div) v(p0) v(p1) v(clkp) v(clkn) v(xdiv.out1p) v(xdiv.out1n) v(xdiv.out2p) v(xdiv.out2n) v(xdiv.clk3) v(xdiv.out3) i(vdd33) i(vdd)
 tran 2p $&tstop 0 5p uic
-meas tran idd33avg avg i(vdd33) from=30n to=$&tstop
-meas tran iddavg avg i(vdd) from=30n to=$&tstop
-let idd33_div_ma = -idd33avg * 1000
-let idd_div_ma = -iddavg * 1000
-echo "idd33_div_ma = $&idd33_div_ma"
-echo "idd_div_ma = $&idd_div_ma"
+rusage time
 let clk = v(clkp) - v(clkn)
 let out1 = v(xdiv.out1p) - v(xdiv.out1n)
 let out2 = v(xdiv.out2p) - v(xdiv.out2n)

@@ -1,6 +1,7 @@
-"""Divider bench figures from the waveforms the deck leaves in its run folder."""
+"""Divider bench figures from the waveforms and log the deck leaves in its run folder."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,4 +11,13 @@ from pll.divider_measure import main  # noqa: E402
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = os.environ.get("SIGNOFF_VDD", "1.2")
-main([str(run / "divider_waves.txt"), "4.2e9", vdd, "30e-9", "40"])
+
+# judged periods: the LFSR starts at 10 ns, and each frequency step gets one period to settle
+main([str(run / "divider_waves.txt"), vdd,
+      "3.2e9:12e-9:88e-9:7", "3.7e9:96e-9:160e-9:7", "4.3e9:167e-9:222e-9:7"])
+
+log = (run / "run.log").read_text(errors="replace")
+cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+if not cpu:
+    sys.exit("no analysis time in run.log")
+print(f"cpu_min = {float(cpu[-1]) / 60:.2f}")

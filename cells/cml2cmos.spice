@@ -1,6 +1,6 @@
 * cml2cmos
 
-.subckt cml2cmos vdd33 vdd vss inp inn clkout modin modoutp modoutn ibias
+.subckt cml2cmos vdd33 vdd vss inp inn ckp ckn clkout modin modoutp modoutn ibias
 
 ** bias mirror
 XQbias ibias ibias ebias vss npn13G2 Nx=1                   $ 100 uA reference
@@ -45,16 +45,53 @@ XMi2p clkout yb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=
 ** modulus return
 XMrn modinb modin vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ unit inverter for the complement of modin
 XMrp modinb modin vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ twice the nmos width
-XRloadn vdd33 modoutn vss rppd w=1u l=11.4u                 $ 3 kohm, 0.3 V swing at 0.1 mA
-XRloadp vdd33 modoutp vss rppd w=1u l=11.4u                 $ 3 kohm, 0.3 V swing at 0.1 mA
-XRdropmn modoutn cmodn vss rhigh w=1u l=12.07u              $ 18 kohm keeps the sink below vce_max
-XRdropmp modoutp cmodp vss rhigh w=1u l=12.07u              $ 18 kohm keeps the sink below vce_max
+XRloadn vdd33 retn vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swing at 0.1 mA
+XRloadp vdd33 retp vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swing at 0.1 mA
+XRdropmn retn cmodn vss rhigh w=1u l=12.07u                 $ 18 kohm keeps the sink below vce_max
+XRdropmp retp cmodp vss rhigh w=1u l=12.07u                 $ 18 kohm keeps the sink below vce_max
 XQmodn cmodn ibias emodn vss npn13G2 Nx=1                   $ 0.1 mA while modin is high
 XQmodp cmodp ibias emodp vss npn13G2 Nx=1                   $ 0.1 mA while modin is low
 XMswn emodn modin smodn vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 0.1 kohm on, small against 1 kohm
 XMswp emodp modinb smodp vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ matches the other switch
 XResmn smodn vss vss rppd w=1u l=3.62u                      $ 1 kohm
 XResmp smodp vss vss rppd w=1u l=3.62u                      $ 1 kohm
+
+** modulus retiming on the previous cell's clock
+* The return crosses this converter twice, 0.8 to 2 ns over corners, so it reaches the
+* previous cell through a flop on that cell's clock. The flop changes on the falling
+* clock edge, half a period from the edge on which the cell samples it.
+XQrfp vdd33 ckp rckp vss npn13G2 Nx=1                       $ clock follower, 0.1 mA into two clock pairs
+XQrfn vdd33 ckn rckn vss npn13G2 Nx=1                       $ clock follower, 0.1 mA into two clock pairs
+XRrdp rckp rsinkp vss rhigh w=1u l=5.36u                    $ 8 kohm drops 0.8 V, so the sink stays below vce_max
+XRrdn rckn rsinkn vss rhigh w=1u l=5.36u                    $ 8 kohm drops 0.8 V, so the sink stays below vce_max
+XQrsp rsinkp ibias ersp vss npn13G2 Nx=1                    $ 0.1 mA
+XQrsn rsinkn ibias ersn vss npn13G2 Nx=1                    $ 0.1 mA
+XRersp ersp vss vss rppd w=1u l=3.62u                       $ 1 kohm, copy of the reference
+XRersn ersn vss vss rppd w=1u l=3.62u                       $ 1 kohm, copy of the reference
+
+* master, transparent on clock high
+XQmtrack mtrack rckp mtail vss npn13G2 Nx=1                 $ 0.1 mA runs at 100 GHz fT, for a 2.15 GHz clock
+XQmhold mhold rckn mtail vss npn13G2 Nx=1
+XQmdp mn retp mtrack vss npn13G2 Nx=1
+XQmdn mp retn mtrack vss npn13G2 Nx=1
+XQmhp mn mp mhold vss npn13G2 Nx=1
+XQmhn mp mn mhold vss npn13G2 Nx=1
+XQmtail mtail ibias emtail vss npn13G2 Nx=1                 $ 0.1 mA
+XRemtail emtail vss vss rppd w=1u l=3.62u                   $ 1 kohm
+XRmp vdd33 mp vss rppd w=1u l=11.4u                         $ 3 kohm, 0.3 V swing
+XRmn vdd33 mn vss rppd w=1u l=11.4u                         $ 3 kohm, 0.3 V swing
+
+* slave, transparent on clock low
+XQstrack strack rckn stail vss npn13G2 Nx=1                 $ 0.1 mA, as the master
+XQshold shold rckp stail vss npn13G2 Nx=1
+XQsdp modoutn mp strack vss npn13G2 Nx=1
+XQsdn modoutp mn strack vss npn13G2 Nx=1
+XQshp modoutn modoutp shold vss npn13G2 Nx=1
+XQshn modoutp modoutn shold vss npn13G2 Nx=1
+XQstail stail ibias estail vss npn13G2 Nx=1                 $ 0.1 mA
+XRestail estail vss vss rppd w=1u l=3.62u                   $ 1 kohm
+XRsp vdd33 modoutp vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swing
+XRsn vdd33 modoutn vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swing
 
 ** wire load
 Xw_ibias ibias vss cparasitic c=5f
@@ -87,4 +124,24 @@ Xw_smodp smodp vss cparasitic c=1f
 Xw_modin modin vss cparasitic c=2f
 Xw_inp inp vss cparasitic c=2f
 Xw_inn inn vss cparasitic c=2f
+Xw_retp retp vss cparasitic c=2f
+Xw_retn retn vss cparasitic c=2f
+Xw_ckp ckp vss cparasitic c=2f
+Xw_ckn ckn vss cparasitic c=2f
+Xw_rckp rckp vss cparasitic c=2f
+Xw_rckn rckn vss cparasitic c=2f
+Xw_rsinkp rsinkp vss cparasitic c=1f
+Xw_rsinkn rsinkn vss cparasitic c=1f
+Xw_ersp ersp vss cparasitic c=1f
+Xw_ersn ersn vss cparasitic c=1f
+Xw_mtrack mtrack vss cparasitic c=1f
+Xw_mhold mhold vss cparasitic c=1f
+Xw_mtail mtail vss cparasitic c=1f
+Xw_emtail emtail vss cparasitic c=1f
+Xw_mp mp vss cparasitic c=2f
+Xw_mn mn vss cparasitic c=2f
+Xw_strack strack vss cparasitic c=1f
+Xw_shold shold vss cparasitic c=1f
+Xw_stail stail vss cparasitic c=1f
+Xw_estail estail vss cparasitic c=1f
 .ends cml2cmos

@@ -1,8 +1,7 @@
 * divider
-* Timing at tt: p1 and p0 launched on div rising edge k set the period from edge k to edge k+1.
-* The cells sample them 2.36 ns (p1) and 2.45 ns (p0) after that edge, so they must be stable at
-* these pins from 2.0 to 2.8 ns after div rises. div rises 1.24 ns (slow 1.60, fast 0.98) after the
-* input clock edge that ends the count.
+* p1 and p0 launched on div rising edge k set the period from edge k to edge k+1. div rises
+* about 1.25 ns after the input clock edge that ends the count at tt, at 3.2 to 4.3 GHz.
+* The modulus return from cell 3 crosses cml2cmos twice and is retimed there on out1.
 
 .subckt divider vdd33 vdd vss clkp clkn p0 p1 div ib_div1 ib_div2 ib_c2c
 
@@ -16,7 +15,7 @@ Xcell1 vdd33 vss clkp clkn mod2p mod2n p0buf out1p out1n mod1p mod1n ib_div1 div
 Xcell2 vdd33 vss out1p out1n mod3p mod3n p1buf out2p out2n mod2p mod2n ib_div2 div23_cml
 
 ** conversion
-Xconv vdd33 vdd vss out2p out2n clk3 mod3 mod3p mod3n ib_c2c cml2cmos
+Xconv vdd33 vdd vss out2p out2n out1p out1n clk3 mod3 mod3p mod3n ib_c2c cml2cmos
 
 ** cmos cells
 Xcell3 vdd vss clk3 mod4 high out3 mod3 div23_cmos

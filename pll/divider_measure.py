@@ -32,20 +32,23 @@ def logic_level(time, value, at, vdd):
     return None
 
 
-def count_periods(div, p0, p1, f_in, vdd, t_start, min_periods, guard=20e-12):
+def count_periods(div, p0, p1, f_in, vdd, t_start, min_periods, guard=20e-12, t_stop=None):
     """Compare every div period after t_start with the modulus set by p1, p0.
 
     The bits launched at div edge k set the period from edge k to edge k+1, so we
     read them just before edge k+1. A period with an unreadable bit is a miscount,
-    and so is each period short of min_periods.
+    and so is each period short of min_periods. Only periods that start at or after
+    t_start and end by t_stop are judged.
     """
     t_div, v_div = div
     if np.max(v_div) < 0.7 * vdd or np.min(v_div) > 0.3 * vdd:
         raise ValueError("div does not toggle")
     edges = crossings(t_div, v_div, vdd / 2)
     edges = edges[edges >= t_start]
+    if t_stop is not None:
+        edges = edges[edges <= t_stop]
     if len(edges) < 2:
-        raise ValueError(f"no whole div period after {t_start:g} s")
+        raise ValueError(f"no whole div period from {t_start:g} s")
     # periods that did not fit in the record are counted as wrong, never skipped
     miscounts = max(min_periods - (len(edges) - 1), 0)
     periods = []
@@ -79,12 +82,26 @@ def chain_delay(end_time, stages):
     return end_time - t
 
 
+def parse_segment(text):
+    """f_in:t_from:t_to:min_periods, one constant input frequency."""
+    fields = text.split(":")
+    if len(fields) != 4:
+        raise ValueError(f"segment {text!r} is not f_in:t_from:t_to:min_periods")
+    f_in, t_from, t_to, min_periods = float(fields[0]), float(fields[1]), float(fields[2]), int(fields[3])
+    if not (f_in > 0 and 0 <= t_from < t_to and min_periods > 0):
+        raise ValueError(f"segment {text!r} is out of range")
+    return f_in, t_from, t_to, min_periods
+
+
 def main(argv):
-    path, f_in, vdd, t_start, min_periods = argv[0], float(argv[1]), float(argv[2]), float(argv[3]), int(argv[4])
+    """path vdd segment...; each segment is f_in:t_from:t_to:min_periods."""
+    if len(argv) < 3:
+        raise ValueError("usage: divider_measure.py waves.txt vdd f_in:t_from:t_to:min_periods ...")
+    path, vdd = argv[0], float(argv[1])
+    segments = [parse_segment(text) for text in argv[2:]]
     names = ["div", "p0", "p1", "clk", "out1", "out2", "clk3", "out3"]
     data = read_wrdata(path, names)
     waves = {name: (data["time"], data[name]) for name in names}
-    miscounts, periods = count_periods(waves["div"], waves["p0"], waves["p1"], f_in, vdd, t_start, min_periods)
 
     # the edge that ends a count, traced back cell by cell
     stages = [
@@ -94,14 +111,24 @@ def main(argv):
         (crossings(*waves["out1"], 0.0), "out1 rising"),
         (crossings(*waves["clk"], 0.0), "clock rising"),
     ]
-    first = periods[0][0]
-    delay = chain_delay(first, stages)
-    if not 0 < delay < 30 / f_in:
-        raise ValueError(f"implausible latency {delay:g} s")
+    total, measured, lines = 0, 0, []
+    for f_in, t_from, t_to, min_periods in segments:
+        miscounts, periods = count_periods(waves["div"], waves["p0"], waves["p1"], f_in, vdd,
+                                           t_from, min_periods, t_stop=t_to)
+        delay = chain_delay(periods[0][0], stages)
+        if not 0 < delay < 30 / f_in:
+            raise ValueError(f"implausible latency {delay:g} s at {f_in:g} Hz")
+        total += miscounts
+        measured += len(periods)
+        for start, counted, expected in periods:
+            lines.append(f"# {f_in / 1e9:.2f} GHz period at {start * 1e9:.3f} ns: "
+                         f"{counted:.2f} cycles for {expected}")
+        lines.append(f"div_delay_ps = {delay * 1e12:.1f}")
 
-    print(f"periods_measured = {len(periods)}")
-    print(f"miscounts = {miscounts}")
-    print(f"div_delay_ps = {delay * 1e12:.1f}")
+    for line in lines:
+        print(line)
+    print(f"periods_measured = {measured}")
+    print(f"miscounts = {total}")
 
 
 if __name__ == "__main__":

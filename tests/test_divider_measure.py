@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pll.divider_measure import chain_delay, count_periods, crossings, main  # noqa: E402
+from pll.divider_measure import chain_delay, count_periods, crossings, main, parse_segment  # noqa: E402
 from pll.waves import WaveError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -119,7 +119,56 @@ def test_chain_delay_missing_edge_raises():
         chain_delay(1.0, [(np.array([2.0]), "late")])
 
 
+def test_stop_time_limits_the_judged_periods():
+    div, p0, p1, edges = synthetic(SEQUENCE * 3, extra={30: 1})
+    miscounts, periods = count_periods(div, p0, p1, F_IN, VDD, 0, 20, t_stop=edges[25] + 1e-12)
+    assert (miscounts, len(periods)) == (0, 25)
+    # the stretched period 30 is judged only when the window reaches it
+    assert count_periods(div, p0, p1, F_IN, VDD, edges[20], 5, t_stop=edges[40])[0] == 1
+
+
+def test_segments_at_two_frequencies():
+    # the first half counted at f, the second at f * 29 / 28: each must use its own rate
+    div, p0, p1, edges = synthetic([1] * 20)
+    first = count_periods(div, p0, p1, F_IN, VDD, 0, 10, t_stop=edges[10])
+    wrong_rate = count_periods(div, p0, p1, F_IN * 29 / 28, VDD, 0, 10, t_stop=edges[10])
+    assert first[0] == 0
+    assert wrong_rate[0] == 10
+
+
+def test_parse_segment():
+    assert parse_segment("3.7e9:96e-9:160e-9:7") == (3.7e9, 96e-9, 160e-9, 7)
+    for text in ["3.7e9:96e-9:160e-9", "3.7e9:160e-9:96e-9:7", "0:1e-9:2e-9:3", "a:b:c:d", "3.7e9:1e-9:2e-9:0"]:
+        with pytest.raises(ValueError):
+            parse_segment(text)
+
+
+def test_main_known_answer(tmp_path, capsys):
+    div, p0, p1, edges = synthetic(SEQUENCE * 2)
+    time = div[0]
+    # clock and cell outputs that give the chain's delay: out3 falls 1 ns before each div edge
+    clk = np.sin(2 * np.pi * F_IN * time)
+    out3 = np.ones_like(time) * VDD
+    for edge in edges:
+        out3[(time >= edge - 1e-9) & (time < edge - 0.5e-9)] = 0
+    rows = np.column_stack([time, div[1], p0[1], p1[1], clk, clk, clk, out3 * 0 + VDD / 2 + 0.1 * clk, out3])
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, rows)
+    main([str(path), "1.2", f"4.2e9:0:{edges[12] + 1e-10}:12", f"4.2e9:{edges[12] - 1e-10}:{edges[-1] + 1e-10}:18"])
+    out = capsys.readouterr().out
+    assert "miscounts = 0" in out
+    assert "periods_measured = 30" in out
+    # a wrong rate in the second segment counts every one of its periods
+    main([str(path), "1.2", f"4.2e9:0:{edges[12] + 1e-10}:12", f"4.4e9:{edges[12] - 1e-10}:{edges[-1] + 1e-10}:18"])
+    assert "miscounts = 18" in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("name", ["divider_garbled.txt", "divider_nan.txt", "divider_missing.txt"])
 def test_bad_files_raise(name):
     with pytest.raises(WaveError):
-        main([str(CASES / name), "4.2e9", "1.2", "30e-9", "40"])
+        main([str(CASES / name), "1.2", "4.2e9:30e-9:100e-9:4"])
+
+
+def test_no_segment_raises():
+    with pytest.raises(ValueError):
+        main([str(CASES / "divider_garbled.txt"), "1.2"])
