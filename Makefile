@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: setup test signoff bench-% crossings tables clean
+.PHONY: setup test signoff bench-% crossings tables clean divider-window
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -26,6 +26,10 @@ crossings: setup
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim design/crossings.toml $$bench --corner $$corner || echo "crossing run failed: $$bench $$corner"; \
 	done; done 2>&1 | tee build/crossings.log
+
+# Sampling windows of the divider cells, outside CI (about an hour a corner on two cores)
+divider-window: setup
+	signoff sim $(CONFIG) divider_window --corner $(CORNER)
 
 tables:
 	$(PYTHON) design/tables.py tt
