@@ -13,11 +13,13 @@ module pll_sdm #(
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        div_i,
+  input  logic        restart_i,
   input  logic [23:0] frac_i,
   input  logic [1:0]  nint_i,
   input  logic [9:0]  gain_i,
   output logic [1:0]  p_o,
-  output logic [9:0]  code_o
+  output logic [9:0]  code_o,
+  output logic        residue_o
 );
 
   localparam int unsigned ResidueBits = 12;
@@ -31,7 +33,12 @@ module pll_sdm #(
   logic [ResidueBits+9:0]  product;
   logic [9:0]              code_d;
   logic [9:0]              code_q [CodeStages];
+  logic                    residue_q [CodeStages];
   logic [1:0]              p_q;
+  logic                    restart_q;
+  logic [1:0]              start_modulus_q;
+  logic                    first_q;
+  logic                    first_set_n;
 
   // accumulator step
   assign {carry, acc_d} = {1'b0, acc_q} + {1'b0, frac_i};
@@ -50,9 +57,26 @@ module pll_sdm #(
     if (!rst_ni) begin
       acc_q     <= 24'h800000;  // first code is gain / 2
       modulus_q <= 2'd0;
+    end else if (restart_i) begin
+      acc_q     <= 24'h800000;
+      modulus_q <= modulus_d;
     end else begin
       acc_q     <= acc_d;
       modulus_q <= modulus_d;
+    end
+  end
+
+  // Race restart. While restart_i is high the divider is stopped and the accumulator holds its
+  // reset value. The divider starts again on the rising reference edge after restart_i falls,
+  // and that start stands for a div edge, so its first period takes the modulus of the first
+  // accumulator step, kept in start_modulus_q until the first real div edge.
+  always_ff @(negedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      restart_q       <= 1'b0;
+      start_modulus_q <= 2'd0;
+    end else begin
+      restart_q <= restart_i;
+      if (restart_q && !restart_i) start_modulus_q <= modulus_d;
     end
   end
 
@@ -60,10 +84,17 @@ module pll_sdm #(
   // it corrects.
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      for (int i = 0; i < CodeStages; i++) code_q[i] <= CodeReset;
+      for (int i = 0; i < CodeStages; i++) begin
+        code_q[i]    <= CodeReset;
+        residue_q[i] <= 1'b0;
+      end
     end else begin
-      code_q[0] <= code_d;
-      for (int i = 1; i < CodeStages; i++) code_q[i] <= code_q[i-1];
+      code_q[0]    <= code_d;
+      residue_q[0] <= residue[ResidueBits-1];
+      for (int i = 1; i < CodeStages; i++) begin
+        code_q[i]    <= code_q[i-1];
+        residue_q[i] <= residue_q[i-1];
+      end
     end
   end
 
@@ -77,7 +108,20 @@ module pll_sdm #(
     end
   end
 
-  assign p_o    = p_q;
-  assign code_o = code_q[CodeStages-1];
+  // restart_i comes straight from a flop and falls while div is stopped, so it can set first_q
+  // asynchronously without a recovery hazard
+  assign first_set_n = rst_ni & ~restart_i;
+
+  always_ff @(posedge div_i or negedge first_set_n) begin
+    if (!first_set_n) begin
+      first_q <= 1'b1;
+    end else begin
+      first_q <= 1'b0;
+    end
+  end
+
+  assign p_o       = first_q ? start_modulus_q : p_q;
+  assign code_o    = code_q[CodeStages-1];
+  assign residue_o = residue_q[CodeStages-1];
 
 endmodule

@@ -79,11 +79,13 @@ module pll_sdm_cosim #(
     .clk_i,
     .rst_ni (rst_n),
     .div_i,
+    .restart_i (1'b0),
     .frac_i (frac),
     .nint_i (nint),
     .gain_i (gain),
     .p_o,
-    .code_o
+    .code_o,
+    .residue_o ()
   );
 
 endmodule

@@ -23,11 +23,13 @@ module pll_sdm_tb;
     .clk_i  (clk),
     .rst_ni (rst_n),
     .div_i  (div),
+    .restart_i (1'b0),
     .frac_i (frac),
     .nint_i (nint),
     .gain_i (gain),
     .p_o    (p),
-    .code_o (code)
+    .code_o (code),
+    .residue_o ()
   );
 
   always #(TRef / 2) clk = ~clk;

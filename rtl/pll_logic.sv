@@ -1,0 +1,249 @@
+// Logic of the synthesiser on the buffered reference clock: registers, sequencer, band search,
+// gain calibration, accumulator, LMS and lock detection.
+
+module pll_logic (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        div_i,
+  input  logic        early_i,
+  input  logic        inwin_i,
+
+  // register port
+  input  logic        reg_we_i,
+  input  logic [3:0]  reg_addr_i,
+  input  logic [31:0] reg_wdata_i,
+  output logic [31:0] reg_rdata_o,
+
+  // divider and DTC
+  output logic [1:0]  p_o,
+  output logic [9:0]  code_o,
+  output logic        restart_o,
+
+  // oscillator, pump and detector
+  output logic [5:0]  band_o,
+  output logic [4:0]  icp_o,
+  output logic        preset_o,
+  output logic [1:0]  vpre_o,
+  output logic [5:0]  flag_delay_o,
+
+  // status
+  output logic        lock_o,
+  output logic        loss_o,
+  output logic        band_fail_o,
+  output logic        cal_fail_o,
+  output logic        refused_o
+);
+
+  localparam logic [28:0] NMin = 29'd469762048;  // 28.0
+
+  logic        early_q, inwin_q;
+  logic        residue, residue_q, residue_lms_q;
+
+  logic        enable, autorelock;
+  logic [28:0] channel;
+  logic        channel_write;
+  logic [23:0] half_step;
+  logic [9:0]  gain_init;
+
+  logic        search, search_long, offset_start;
+  logic [28:0] target;
+  logic        band_done, band_fast, band_fail;
+  logic        racing;
+  logic [28:0] band_race_n;
+  logic [1:0]  band_vpre;
+  logic signed [23:0] race_offset;
+
+  logic        gain_clear, gain_start, gain_calc;
+  logic [1:0]  gain_segment;
+  logic        gain_race;
+  logic [28:0] gain_race_n;
+  logic [1:0]  gain_vpre;
+  logic        gain_done, gain_fail;
+  logic [4:0]  gain_icp;
+  logic [23:0] kvco;
+
+  logic        lms_load, lms_scale, lms_run, lms_fail;
+  logic [12:0] n_old;
+  logic [9:0]  gain;
+  logic [5:0]  lms_delay;
+
+  logic        lock_enable, lock, slip;
+  logic [1:0]  seq_vpre;
+  logic        seq_band_fail;
+  logic [3:0]  state;
+
+  logic [28:0] sdm_n;
+  logic [1:0]  nint;
+  logic [23:0] frac;
+
+  // detector flags and the residue that goes with each flag
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      early_q       <= 1'b0;
+      inwin_q       <= 1'b0;
+      residue_q     <= 1'b0;
+      residue_lms_q <= 1'b0;
+    end else begin
+      early_q       <= early_i;
+      inwin_q       <= inwin_i;
+      residue_q     <= residue;
+      residue_lms_q <= residue_q;
+    end
+  end
+
+  pll_regs u_regs (
+    .clk_i,
+    .rst_ni,
+    .we_i            (reg_we_i),
+    .addr_i          (reg_addr_i),
+    .wdata_i         (reg_wdata_i),
+    .rdata_o         (reg_rdata_o),
+    .enable_o        (enable),
+    .autorelock_o    (autorelock),
+    .channel_o       (channel),
+    .channel_write_o (channel_write),
+    .half_step_o     (half_step),
+    .gain_init_o     (gain_init),
+    .lock_i          (lock),
+    .slip_i          (slip),
+    .band_fail_i     (seq_band_fail),
+    .cal_fail_i      (cal_fail_o),
+    .band_i          (band_o),
+    .icp_i           (icp_o),
+    .gain_i          (gain),
+    .state_i         (state),
+    .kvco_i          (kvco),
+    .offset_i        (race_offset),
+    .loss_o,
+    .refused_o
+  );
+
+  pll_seq u_seq (
+    .clk_i,
+    .rst_ni,
+    .enable_i        (enable),
+    .autorelock_i    (autorelock),
+    .channel_i       (channel),
+    .channel_write_i (channel_write),
+    .search_o        (search),
+    .search_long_o   (search_long),
+    .offset_o        (offset_start),
+    .target_o        (target),
+    .band_done_i     (band_done),
+    .band_fail_i     (band_fail),
+    .gain_clear_o    (gain_clear),
+    .gain_start_o    (gain_start),
+    .gain_segment_o  (gain_segment),
+    .gain_calc_o     (gain_calc),
+    .gain_done_i     (gain_done),
+    .gain_fail_i     (gain_fail),
+    .gain_vpre_i     (gain_vpre),
+    .icp_i           (gain_icp),
+    .lms_load_o      (lms_load),
+    .lms_scale_o     (lms_scale),
+    .lms_run_o       (lms_run),
+    .n_old_o         (n_old),
+    .lms_fail_i      (lms_fail),
+    .lock_enable_o   (lock_enable),
+    .lock_i          (lock),
+    .slip_i          (slip),
+    .preset_o,
+    .vpre_o          (seq_vpre),
+    .icp_o,
+    .band_fail_o     (seq_band_fail),
+    .cal_fail_o,
+    .state_o         (state)
+  );
+
+  pll_band u_band (
+    .clk_i,
+    .rst_ni,
+    .search_i    (search),
+    .long_i      (search_long),
+    .offset_i    (offset_start),
+    .race_i      (gain_race),
+    .target_i    (target),
+    .half_step_i (half_step),
+    .race_n_i    (gain_race_n),
+    .race_long_i (1'b1),
+    .early_i     (early_q),
+    .band_o,
+    .restart_o,
+    .racing_o    (racing),
+    .race_n_o    (band_race_n),
+    .vpre_o      (band_vpre),
+    .done_o      (band_done),
+    .fast_o      (band_fast),
+    .fail_o      (band_fail),
+    .offset_o    (race_offset)
+  );
+
+  pll_gain u_gain (
+    .clk_i,
+    .rst_ni,
+    .clear_i     (gain_clear),
+    .start_i     (gain_start),
+    .segment_i   (gain_segment),
+    .centre_i    (target),
+    .race_o      (gain_race),
+    .race_n_o    (gain_race_n),
+    .vpre_o      (gain_vpre),
+    .race_done_i (band_done),
+    .race_fast_i (band_fast),
+    .done_o      (gain_done),
+    .calc_i      (gain_calc),
+    .n_i         (channel),
+    .icp_o       (gain_icp),
+    .fail_o      (gain_fail),
+    .kvco_o      (kvco)
+  );
+
+  pll_lms u_lms (
+    .clk_i,
+    .rst_ni,
+    .load_i       (lms_load),
+    .gain_init_i  (gain_init),
+    .enable_i     (lms_run),
+    .early_i      (early_q),
+    .residue_i    (residue_lms_q),
+    .scale_i      (lms_scale),
+    .n_old_i      (n_old),
+    .n_new_i      (channel[28:16]),
+    .gain_o       (gain),
+    .flag_delay_o (lms_delay),
+    .fail_o       (lms_fail)
+  );
+
+  pll_lock u_lock (
+    .clk_i,
+    .rst_ni,
+    .enable_i (lock_enable),
+    .inwin_i  (inwin_q),
+    .lock_o   (lock),
+    .slip_o   (slip)
+  );
+
+  // accumulator on the race fraction while racing, else on the channel
+  assign sdm_n = racing ? band_race_n : channel;
+  assign nint  = (sdm_n < NMin) ? 2'd0 : sdm_n[25:24];
+  assign frac  = (sdm_n < NMin) ? 24'd0 : sdm_n[23:0];
+
+  pll_sdm u_sdm (
+    .clk_i,
+    .rst_ni,
+    .div_i,
+    .restart_i (restart_o),
+    .frac_i    (frac),
+    .nint_i    (nint),
+    .gain_i    (gain),
+    .p_o,
+    .code_o,
+    .residue_o (residue)
+  );
+
+  assign vpre_o       = (band_vpre != 2'd0) ? band_vpre : seq_vpre;
+  assign flag_delay_o = lms_run ? lms_delay : 6'd32;
+  assign lock_o       = lock;
+  assign band_fail_o  = seq_band_fail;
+
+endmodule
