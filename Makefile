@@ -29,7 +29,7 @@ crossings: setup
 
 # Sampling windows of the divider cells, outside CI (about an hour a corner on two cores)
 divider-window: setup
-	signoff sim $(CONFIG) divider_window --corner $(CORNER)
+	signoff sim design/sweeps.toml divider_window --corner $(CORNER)
 
 tables:
 	$(PYTHON) design/tables.py tt
