@@ -21,3 +21,18 @@ cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
 if not cpu:
     sys.exit("no analysis time in run.log")
 print(f"cpu_min = {float(cpu[-1]) / 60:.2f}")
+
+# npn13G2 ratings, from ngspice's own check at every time step; start-up is the first 10 ns
+exceeded = re.findall(r"Instance: (\S+) .*?Time: (\S+) \|(V\w+)\|=(\S+) has exceeded", log)
+worst = {}
+for instance, time, kind, value in exceeded:
+    phase = "start-up" if float(time) < 10e-9 else "running"
+    key = (instance, kind, phase)
+    if key not in worst or float(value) > worst[key][0]:
+        worst[key] = (float(value), float(time))
+for (instance, kind, phase), (value, time) in sorted(worst.items()):
+    print(f"# {phase} {instance}: {kind} {value:.3f} V at {time * 1e9:.2f} ns")
+print(f"npn_over_rating_startup = {len({k[0] for k in worst if k[2] == 'start-up'})}")
+print(f"npn_over_rating_running = {len({k[0] for k in worst if k[2] == 'running'})}")
+if len(exceeded) >= 1000000:
+    sys.exit("rating warnings hit maxwarns, the check is incomplete")

@@ -8,24 +8,29 @@ XRbias ebias vss vss rppd w=1u l=3.62u                      $ 1 kohm, 0.1 V dege
 XCbias ibias vss cap_cmim w=8u l=8u                         $ holds the mirror bases
 
 ** input followers
-* Two VBE of shift leave room for the hv pmos drop above the pair.
+* One VBE of shift keeps the pair's collectors within vce_max, on the idle side too, where
+* the collector rises to about 0.5 V below vdd33.
 XQfp vdd33 inp followp vss npn13G2 Nx=1                     $ 50 uA
 XQfn vdd33 inn follown vss npn13G2 Nx=1                     $ 50 uA
-XQdp followp followp shiftp vss npn13G2 Nx=1                $ diode, second VBE of shift
-XQdn follown follown shiftn vss npn13G2 Nx=1                $ diode, second VBE of shift
-XQsinkp shiftp ibias esinkp vss npn13G2 Nx=1                $ 50 uA
-XQsinkn shiftn ibias esinkn vss npn13G2 Nx=1                $ 50 uA
+XRdropfp followp sinkp vss rhigh w=1u l=13.4u               $ 20 kohm drops 1 V, so the sink stays below vce_max
+XRdropfn follown sinkn vss rhigh w=1u l=13.4u               $ 20 kohm drops 1 V, so the sink stays below vce_max
+XQsinkp sinkp ibias esinkp vss npn13G2 Nx=1                 $ 50 uA
+XQsinkn sinkn ibias esinkn vss npn13G2 Nx=1                 $ 50 uA
 XResinkp esinkp vss vss rppd w=1u l=8.91u                   $ 2.36 kohm halves the reference current
 XResinkn esinkn vss vss rppd w=1u l=8.91u                   $ 2.36 kohm halves the reference current
 
 ** input pair
-XQpairp dump shiftp pairtail vss npn13G2 Nx=1               $ 0.1 mA, fully steered by 0.3 V
-XQpairn sense shiftn pairtail vss npn13G2 Nx=1              $ matches the other side
-XQtail pairtail ibias etail vss npn13G2 Nx=1                $ 0.1 mA
+XQpairp dump followp pairtail vss npn13G2 Nx=1               $ 0.1 mA, fully steered by 0.3 V
+XQpairn sense follown pairtail vss npn13G2 Nx=1              $ matches the other side
+XRdroptail pairtail tailc vss rppd w=1u l=14.5u              $ 4 kohm drops 0.4 V, so the tail stays below vce_max
+XQtail tailc ibias etail vss npn13G2 Nx=1                   $ 0.1 mA
 XRetail etail vss vss rppd w=1u l=3.62u                     $ 1 kohm
 XMdump dump dump vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u   $ same drop as the sense side
-XMsense sense sense vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u $ wide for a small drop, the pair keeps 1.3 V across it
-XMcopy fold sense vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u  $ 1:1, pole near 4 GHz
+XMsense sense sense vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u $ wide for a small drop above the pair
+XMcopy foldtop sense vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u  $ 1:1, pole near 4 GHz
+* The diode takes a VBE off the copy's drain, which would see 3.03 V at the fast corner
+* against the hv card's 3.0 V.
+XQfoldtop foldtop foldtop fold vss npn13G2 Nx=1               $ diode, 0.1 mA
 
 ** fold into the 1.2 V domain
 * When inn is high the copy pulls y down with 0.1 mA against a 50 uA pull-up, so y follows inp.
@@ -54,6 +59,8 @@ XQmodp cmodp ibias emodp vss npn13G2 Nx=1                   $ 0.1 mA while modin
 XMswn emodn modin smodn vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 0.1 kohm on, small against 1 kohm
 XMswp emodp modinb smodp vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ matches the other switch
 XResmn smodn vss vss rppd w=1u l=3.62u                      $ 1 kohm
+XRkeepmn emodn vss vss rhigh w=0.5u l=33.5u                 $ 100 kohm holds the emitter while the switch is open
+XRkeepmp emodp vss vss rhigh w=0.5u l=33.5u                 $ 100 kohm holds the emitter while the switch is open
 XResmp smodp vss vss rppd w=1u l=3.62u                      $ 1 kohm
 
 ** modulus retiming on the previous cell's clock
@@ -62,8 +69,8 @@ XResmp smodp vss vss rppd w=1u l=3.62u                      $ 1 kohm
 * clock edge, half a period from the edge on which the cell samples it.
 XQrfp vdd33 ckp rckp vss npn13G2 Nx=1                       $ clock follower, 0.1 mA into two clock pairs
 XQrfn vdd33 ckn rckn vss npn13G2 Nx=1                       $ clock follower, 0.1 mA into two clock pairs
-XRrdp rckp rsinkp vss rhigh w=1u l=5.36u                    $ 8 kohm drops 0.8 V, so the sink stays below vce_max
-XRrdn rckn rsinkn vss rhigh w=1u l=5.36u                    $ 8 kohm drops 0.8 V, so the sink stays below vce_max
+XRrdp rckp rsinkp vss rhigh w=1u l=6.7u                     $ 10 kohm drops 1 V, so the sink stays below vce_max
+XRrdn rckn rsinkn vss rhigh w=1u l=6.7u                     $ 10 kohm drops 1 V, so the sink stays below vce_max
 XQrsp rsinkp ibias ersp vss npn13G2 Nx=1                    $ 0.1 mA
 XQrsn rsinkn ibias ersn vss npn13G2 Nx=1                    $ 0.1 mA
 XRersp ersp vss vss rppd w=1u l=3.62u                       $ 1 kohm, copy of the reference
@@ -76,7 +83,8 @@ XQmdp mn retp mtrack vss npn13G2 Nx=1
 XQmdn mp retn mtrack vss npn13G2 Nx=1
 XQmhp mn mp mhold vss npn13G2 Nx=1
 XQmhn mp mn mhold vss npn13G2 Nx=1
-XQmtail mtail ibias emtail vss npn13G2 Nx=1                 $ 0.1 mA
+XRmdrop mtail mtailc vss rppd w=1u l=14.5u                   $ 4 kohm drops 0.4 V, so the tail stays below vce_max
+XQmtail mtailc ibias emtail vss npn13G2 Nx=1                $ 0.1 mA
 XRemtail emtail vss vss rppd w=1u l=3.62u                   $ 1 kohm
 XRmp vdd33 mp vss rppd w=1u l=11.4u                         $ 3 kohm, 0.3 V swing
 XRmn vdd33 mn vss rppd w=1u l=11.4u                         $ 3 kohm, 0.3 V swing
@@ -88,7 +96,8 @@ XQsdp modoutn mp strack vss npn13G2 Nx=1
 XQsdn modoutp mn strack vss npn13G2 Nx=1
 XQshp modoutn modoutp shold vss npn13G2 Nx=1
 XQshn modoutp modoutn shold vss npn13G2 Nx=1
-XQstail stail ibias estail vss npn13G2 Nx=1                 $ 0.1 mA
+XRsdrop stail stailc vss rppd w=1u l=14.5u                   $ 4 kohm drops 0.4 V, so the tail stays below vce_max
+XQstail stailc ibias estail vss npn13G2 Nx=1                $ 0.1 mA
 XRestail estail vss vss rppd w=1u l=3.62u                   $ 1 kohm
 XRsp vdd33 modoutp vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swing
 XRsn vdd33 modoutn vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swing
@@ -96,17 +105,19 @@ XRsn vdd33 modoutn vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swin
 ** wire load
 Xw_ibias ibias vss cparasitic c=5f
 Xw_ebias ebias vss cparasitic c=1f
-Xw_shiftp shiftp vss cparasitic c=2f
-Xw_shiftn shiftn vss cparasitic c=2f
-Xw_followp followp vss cparasitic c=1f
-Xw_follown follown vss cparasitic c=1f
+Xw_followp followp vss cparasitic c=2f
+Xw_follown follown vss cparasitic c=2f
+Xw_sinkp sinkp vss cparasitic c=1f
+Xw_sinkn sinkn vss cparasitic c=1f
 Xw_esinkp esinkp vss cparasitic c=1f
 Xw_esinkn esinkn vss cparasitic c=1f
 Xw_dump dump vss cparasitic c=1f
 Xw_sense sense vss cparasitic c=2f
 Xw_pairtail pairtail vss cparasitic c=1f
+Xw_tailc tailc vss cparasitic c=1f
 Xw_etail etail vss cparasitic c=1f
 Xw_fold fold vss cparasitic c=2f
+Xw_foldtop foldtop vss cparasitic c=1f
 Xw_y y vss cparasitic c=2f
 Xw_pbias pbias vss cparasitic c=2f
 Xw_epbias epbias vss cparasitic c=1f
@@ -137,11 +148,13 @@ Xw_ersn ersn vss cparasitic c=1f
 Xw_mtrack mtrack vss cparasitic c=1f
 Xw_mhold mhold vss cparasitic c=1f
 Xw_mtail mtail vss cparasitic c=1f
+Xw_mtailc mtailc vss cparasitic c=1f
 Xw_emtail emtail vss cparasitic c=1f
 Xw_mp mp vss cparasitic c=2f
 Xw_mn mn vss cparasitic c=2f
 Xw_strack strack vss cparasitic c=1f
 Xw_shold shold vss cparasitic c=1f
 Xw_stail stail vss cparasitic c=1f
+Xw_stailc stailc vss cparasitic c=1f
 Xw_estail estail vss cparasitic c=1f
 .ends cml2cmos

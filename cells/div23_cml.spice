@@ -10,8 +10,8 @@ XCbias ibias vss cap_cmim w=8u l=8u                         $ holds the mirror b
 ** clock level shift
 XQckp vdd33 clkp ckp vss npn13G2 Nx=1                       $ follower, 0.3 mA for 4.2 GHz into four clock pairs
 XQckn vdd33 clkn ckn vss npn13G2 Nx=1                       $ follower, 0.3 mA for 4.2 GHz into four clock pairs
-XRckp ckp sinkp vss rppd w=1u l=10.23u                      $ 2.7 kohm drops 0.8 V, so the sink stays below vce_max
-XRckn ckn sinkn vss rppd w=1u l=10.23u                      $ 2.7 kohm drops 0.8 V, so the sink stays below vce_max
+XRckp ckp sinkp vss rppd w=1u l=12.5u                       $ 3.3 kohm drops 1 V, so the sink stays below vce_max
+XRckn ckn sinkn vss rppd w=1u l=12.5u                       $ 3.3 kohm drops 1 V, so the sink stays below vce_max
 XQsinkp sinkp ibias esinkp vss npn13G2 Nx=3                 $ 0.3 mA
 XQsinkn sinkn ibias esinkn vss npn13G2 Nx=3                 $ 0.3 mA
 XResinkp esinkp vss vss rppd w=1u l=1.02u                   $ 333 ohm, Nx=3 copy of the reference
@@ -21,9 +21,8 @@ XResinkn esinkn vss vss rppd w=1u l=1.02u                   $ 333 ohm, Nx=3 copy
 * The OR inputs are single-ended against vref, half a swing below vdd33.
 XRref vdd33 vref vss rppd w=1u l=5.56u                      $ 1.5 kohm at 0.1 mA sets vref 0.15 V below vdd33
 XCref vdd33 vref cap_cmim w=8u l=8u                         $ holds vref while the OR gates switch
-XRdropref vref cref vss rhigh w=1u l=12.07u                 $ 18 kohm keeps the sink below vce_max
-XQref cref ibias eref vss npn13G2 Nx=1                      $ 0.1 mA
-XReref eref vss vss rppd w=1u l=3.62u                       $ 1 kohm
+* A divider, not a current sink, so that no transistor sees vdd33 while the bias starts.
+XRrefdown vref vss vss rppd w=1u l=112.2u                   $ 31 kohm, 0.1 mA, the same film as the top so the ratio holds
 
 ** modulus bit level shift
 * xp is the complement of p at gate level; the switch opens the mirror's emitter.
@@ -32,6 +31,7 @@ XRdropx xp cx vss rhigh w=1u l=12.07u                       $ 18 kohm keeps the 
 XQx cx ibias ex vss npn13G2 Nx=1                            $ 0.1 mA when p is high
 XMx ex p sx vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 0.1 kohm on, small against 1 kohm
 XRex sx vss vss rppd w=1u l=3.62u                           $ 1 kohm
+XRkeepx ex vss vss rhigh w=0.5u l=33.5u                     $ 100 kohm holds the emitter while the switch is open
 
 ** prescaler latch A, transparent on clock low, d = nor(out, s)
 XQatrack atrack ckn atail vss npn13G2 Nx=1                  $ 0.3 mA per latch, 0.3 V swing into 1 kohm
@@ -94,8 +94,6 @@ Xw_esinkn esinkn vss cparasitic c=1f
 Xw_ibias ibias vss cparasitic c=5f
 Xw_ebias ebias vss cparasitic c=1f
 Xw_vref vref vss cparasitic c=5f
-Xw_cref cref vss cparasitic c=1f
-Xw_eref eref vss cparasitic c=1f
 Xw_xp xp vss cparasitic c=2f
 Xw_cx cx vss cparasitic c=1f
 Xw_ex ex vss cparasitic c=1f

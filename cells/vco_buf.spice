@@ -5,7 +5,8 @@
 ** bias mirror
 XMbias ibias ibias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u  $ 5 uA/um, gm/ID 6.4, VGS 0.92 V
 XMtail tail ibias vss vss sg13_hv_nmos w=200u l=1u ng=20 as=31.9p ad=29p ps=226.4u pd=205.8u  $ 1 mA, 10x the diode
-XMbase vbase ibias vss vss sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u  $ 50 uA, half the diode
+XMbase basesink ibias vss vss sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u  $ 50 uA, half the diode
+XQbase vbase vbase basesink vss npn13G2 Nx=1  $ diode, keeps the sink's VDS a VBE under the hv card's 3.0 V
 
 ** base bias
 * The bases are AC-coupled and held 0.5 V below vdd33, so they track the supply. Fed from the
@@ -35,6 +36,7 @@ Xw_tankn tankn vss cparasitic c=3f
 Xw_ibias ibias vss cparasitic c=5f
 Xw_tail tail vss cparasitic c=3f
 Xw_vbase vbase vss cparasitic c=3f
+Xw_basesink basesink vss cparasitic c=1f
 Xw_basep basep vss cparasitic c=2f
 Xw_basen basen vss cparasitic c=2f
 Xw_divp divp vss cparasitic c=5f

@@ -172,3 +172,35 @@ def test_bad_files_raise(name):
 def test_no_segment_raises():
     with pytest.raises(ValueError):
         main([str(CASES / "divider_garbled.txt"), "1.2"])
+
+
+def window_module():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import divider_window
+    return divider_window
+
+
+@pytest.mark.parametrize("knob", ["cell1", "cell2", "return", "cell3"])
+def test_window_delays_one_input(knob):
+    window = window_module()
+    instance, pins, delayed, _ = window.KNOBS[knob]
+    text = window.delayed_divider(knob, 150e-12)
+    lines = [line for line in text.splitlines() if line.startswith(instance + " ")]
+    assert len(lines) == 1 and delayed in lines[0]
+    moved = [net for net, out in zip(pins.split(), delayed.split()) if net != out]
+    assert text.count("td=1.5e-10") == len(moved) > 0
+    assert ".subckt divider_window " in text
+
+
+def test_window_zero_delay_has_no_line():
+    window = window_module()
+    text = window.delayed_divider("cell1", 0.0)
+    assert "Tline" not in text
+    assert "Eout_mod2p mod2p_d vss mod2p vss 1" in text
+
+
+def test_window_unknown_pins_raise(monkeypatch):
+    window = window_module()
+    monkeypatch.setitem(window.KNOBS, "cell1", ("Xcell1", "nosuch pins", "nosuch_d pins", 1))
+    with pytest.raises(ValueError):
+        window.delayed_divider("cell1", 1e-10)
