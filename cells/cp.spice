@@ -1,85 +1,177 @@
-* Current-steering charge pump with replica matching and preset
+* Current-steering charge pump with per-code replica, dump steering and preset of both filter nodes
 
-.subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl
+.subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl c1
 
 ** bias
-XMbin ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ 25 uA at 0.63 V, inside the 0.5 V compliance of the bias block
-XMbmir vbp ib_cp vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMbp vbp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u  $ pump unit as diode, gm/ID 12
+* Both sides of the input mirror are self-cascoded, so its output sees the same drain
+* voltage as its input and the 1:2 ratio holds whatever vbp does.
+XMbint ib_cp ib_cp bx vss sg13_lv_nmos w=32u l=2u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ 25 uA in, upper half of a self-cascode
+XMbinb bx ib_cp vss vss sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ W/L 8 times smaller, sits in triode near 0.1 V
+XMboutt vbp ib_cp by vss sg13_lv_nmos w=64u l=2u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u  $ 50 uA to the pump diode
+XMboutb by ib_cp vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+XMbp vbp vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=29.58p ad=27.84p ps=213.9u pd=201.3u  $ two pump units as the diode
 
-** control decode
-* Preset turns every source and sink off, so the pump cannot fight the preset buffer.
-Xpinv presetb preset vdd vss sg13g2_inv_1
-Xen0 en0 preset icp0 vdd vss sg13g2_nor2b_1
-Xenb0 enb0 en0 vdd vss sg13g2_inv_1
-Xen1 en1 preset icp1 vdd vss sg13g2_nor2b_1
-Xenb1 enb1 en1 vdd vss sg13g2_inv_1
-Xen2 en2 preset icp2 vdd vss sg13g2_nor2b_1
-Xenb2 enb2 en2 vdd vss sg13g2_inv_1
-Xen3 en3 preset icp3 vdd vss sg13g2_nor2b_1
-Xenb3 enb3 en3 vdd vss sg13g2_inv_1
-Xen4 en4 preset icp4 vdd vss sg13g2_nor2b_1
-Xenb4 enb4 en4 vdd vss sg13g2_inv_1
+** amplifier tails
+XMtp vtn vbp vdd vdd sg13_lv_pmos w=36u l=1u ng=6 as=6.96p ad=5.22p ps=50.32u pd=37.74u  $ 9.4 uA
+XMtn vtn vtn vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+** code decode
+Xenb0 enb0 icp0 vdd vss sg13g2_inv_1
+Xen0 en0 enb0 vdd vss sg13g2_inv_1
+Xenb1 enb1 icp1 vdd vss sg13g2_inv_1
+Xen1 en1 enb1 vdd vss sg13g2_inv_1
+Xenb2 enb2 icp2 vdd vss sg13g2_inv_1
+Xen2 en2 enb2 vdd vss sg13g2_inv_1
+Xenb3 enb3 icp3 vdd vss sg13g2_inv_1
+Xen3 en3 enb3 vdd vss sg13g2_inv_1
+Xenb4 enb4 icp4 vdd vss sg13g2_inv_1
+Xen4 en4 enb4 vdd vss sg13g2_inv_1
+
+** off-selector drivers
+* A disabled segment reaches dump through a cascode like the steering switch's, so
+* its sources sit at the same drain voltage as when enabled.
+XMgpo0p gpo0 enb0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgpo0n gpo0 enb0 vcp vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgno0p gno0 en0 vcn vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgno0n gno0 en0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgpo1p gpo1 enb1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgpo1n gpo1 enb1 vcp vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgno1p gno1 en1 vcn vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgno1n gno1 en1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgpo2p gpo2 enb2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgpo2n gpo2 enb2 vcp vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgno2p gno2 en2 vcn vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgno2n gno2 en2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgpo3p gpo3 enb3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgpo3n gpo3 enb3 vcp vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgno3p gno3 en3 vcn vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgno3n gno3 en3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgpo4p gpo4 enb4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgpo4n gpo4 enb4 vcp vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgno4p gno4 en4 vcn vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMgno4n gno4 en4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 ** switched sources and sinks
-XMsrc0 src gp0 vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u  $ 25 uA unit, gm/ID 12, 0.15 V of Vds leaves room for the switch
-XMgp0n vbp en0 gp0 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMgp0p vbp enb0 gp0 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMgpoff0 gp0 en0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsnk0 snk gn0 vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 25 uA unit, gm/ID 12
-XMgn0n vbn en0 gn0 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMgn0p vbn enb0 gn0 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMgnoff0 gn0 enb0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsrc1 src gp1 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 as=4.35p ad=3.48p ps=32.9u pd=26.32u  $ 50 uA
-XMgp1n vbp en1 gp1 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMgp1p vbp enb1 gp1 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMgpoff1 gp1 en1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsnk1 snk gn1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XMgn1n vbn en1 gn1 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMgn1p vbn enb1 gn1 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMgnoff1 gn1 enb1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsrc2 src gp2 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 as=7.83p ad=6.96p ps=59.22u pd=52.64u  $ 100 uA
-XMgp2n vbp en2 gp2 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMgp2p vbp enb2 gp2 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMgpoff2 gp2 en2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsnk2 snk gn2 vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMgn2n vbn en2 gn2 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMgn2p vbn enb2 gn2 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMgnoff2 gn2 enb2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsrc3 src gp3 vdd vdd sg13_lv_pmos w=96u l=0.5u ng=32 as=14.79p ad=13.92p ps=111.9u pd=105.3u  $ 200 uA
-XMgp3n vbp en3 gp3 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMgp3p vbp enb3 gp3 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMgpoff3 gp3 en3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsnk3 snk gn3 vss vss sg13_lv_nmos w=32u l=0.5u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
-XMgn3n vbn en3 gn3 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMgn3p vbn enb3 gn3 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMgnoff3 gn3 enb3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsrc4 src gp4 vdd vdd sg13_lv_pmos w=192u l=0.5u ng=64 as=28.71p ad=27.84p ps=217.1u pd=210.6u  $ 400 uA
-XMgp4n vbp en4 gp4 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMgp4p vbp enb4 gp4 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMgpoff4 gp4 en4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsnk4 snk gn4 vss vss sg13_lv_nmos w=64u l=0.5u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
-XMgn4n vbn en4 gn4 vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMgn4p vbn enb4 gn4 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMgnoff4 gn4 enb4 vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* A disabled segment stays biased and sends its current to dump, so it is ready
+* the moment its bit is set. The replica has one eighth of every segment.
+XMsrc0 dp0 vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=15.66p ad=13.92p ps=113.2u pd=100.6u  $ 1 unit, gm/ID 18, saturated from 0.15 V
+XMpon0 dp0 enb0 src vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ 25 mV at slow
+XMpoff0 dp0 gpo0 dump vdd sg13_lv_pmos w=1.45u l=0.13u as=0.4205p ad=0.4205p ps=3.48u pd=3.48u  $ cascode at the up switch's density at code 22
+XMsnk0 dn0 vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ gm/ID 18
+XMnon0 dn0 en0 snk vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMnoff0 dn0 gno0 dump vss sg13_lv_nmos w=0.545u l=0.13u as=0.158p ad=0.158p ps=1.67u pd=1.67u
+XMrsrc0 rp0 vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u
+XMrpon0 rp0 enb0 rsrc vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMrpoff0 rp0 gpo0 dump vdd sg13_lv_pmos w=0.25u l=0.13u as=0.0725p ad=0.0725p ps=1.08u pd=1.08u
+XMrsnk0 rn0 vbn vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMrnon0 rn0 en0 rsnk vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMrnoff0 rn0 gno0 dump vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMsrc1 dp1 vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=29.58p ad=27.84p ps=213.9u pd=201.3u  $ 2 units
+XMpon1 dp1 enb1 src vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMpoff1 dp1 gpo1 dump vdd sg13_lv_pmos w=2.9u l=0.13u as=0.841p ad=0.841p ps=6.38u pd=6.38u
+XMsnk1 dn1 vbn vss vss sg13_lv_nmos w=64u l=1u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
+XMnon1 dn1 en1 snk vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+XMnoff1 dn1 gno1 dump vss sg13_lv_nmos w=1.09u l=0.13u as=0.3161p ad=0.3161p ps=2.76u pd=2.76u
+XMrsrc1 rp1 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u
+XMrpon1 rp1 enb1 rsrc vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMrpoff1 rp1 gpo1 dump vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMrsnk1 rn1 vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+XMrnon1 rn1 en1 rsnk vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMrnoff1 rn1 gno1 dump vss sg13_lv_nmos w=0.188u l=0.13u as=0.05452p ad=0.05452p ps=0.956u pd=0.956u
+XMsrc2 dp2 vbp vdd vdd sg13_lv_pmos w=384u l=1u ng=64 as=57.42p ad=55.68p ps=415.1u pd=402.6u  $ 4 units
+XMpon2 dp2 enb2 src vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMpoff2 dp2 gpo2 dump vdd sg13_lv_pmos w=5.8u l=0.13u ng=2 as=1.682p ad=0.841p ps=12.76u pd=6.38u
+XMsnk2 dn2 vbn vss vss sg13_lv_nmos w=128u l=1u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u
+XMnon2 dn2 en2 snk vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMnoff2 dn2 gno2 dump vss sg13_lv_nmos w=2.18u l=0.13u as=0.6322p ad=0.6322p ps=4.94u pd=4.94u
+XMrsrc2 rp2 vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u
+XMrpon2 rp2 enb2 rsrc vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMrpoff2 rp2 gpo2 dump vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMrsnk2 rn2 vbn vss vss sg13_lv_nmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMrnon2 rn2 en2 rsnk vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMrnoff2 rn2 gno2 dump vss sg13_lv_nmos w=0.376u l=0.13u as=0.109p ad=0.109p ps=1.332u pd=1.332u
+XMsrc3 dp3 vbp vdd vdd sg13_lv_pmos w=768u l=1u ng=128 as=113.1p ad=111.4p ps=817.7u pd=805.1u  $ 8 units
+XMpon3 dp3 enb3 src vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
+XMpoff3 dp3 gpo3 dump vdd sg13_lv_pmos w=11.6u l=0.13u ng=4 as=2.523p ad=1.682p ps=19.14u pd=12.76u
+XMsnk3 dn3 vbn vss vss sg13_lv_nmos w=256u l=1u ng=64 as=38.28p ad=37.12p ps=283.1u pd=274.6u
+XMnon3 dn3 en3 snk vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMnoff3 dn3 gno3 dump vss sg13_lv_nmos w=4.36u l=0.13u ng=2 as=1.264p ad=0.6322p ps=9.88u pd=4.94u
+XMrsrc3 rp3 vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=15.66p ad=13.92p ps=113.2u pd=100.6u
+XMrpon3 rp3 enb3 rsrc vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+XMrpoff3 rp3 gpo3 dump vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMrsnk3 rn3 vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMrnon3 rn3 en3 rsnk vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XMrnoff3 rn3 gno3 dump vss sg13_lv_nmos w=0.752u l=0.13u as=0.2181p ad=0.2181p ps=2.084u pd=2.084u
+XMsrc4 dp4 vbp vdd vdd sg13_lv_pmos w=1536u l=1u ng=256 as=224.5p ad=222.7p ps=1623u pd=1610u  $ 16 units
+XMpon4 dp4 enb4 src vdd sg13_lv_pmos w=128u l=0.13u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u
+XMpoff4 dp4 gpo4 dump vdd sg13_lv_pmos w=23.2u l=0.13u ng=8 as=4.205p ad=3.364p ps=31.9u pd=25.52u
+XMsnk4 dn4 vbn vss vss sg13_lv_nmos w=512u l=1u ng=128 as=75.4p ad=74.24p ps=557.7u pd=549.1u
+XMnon4 dn4 en4 snk vss sg13_lv_nmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
+XMnoff4 dn4 gno4 dump vss sg13_lv_nmos w=8.72u l=0.13u ng=4 as=1.897p ad=1.264p ps=14.82u pd=9.88u
+XMrsrc4 rp4 vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=29.58p ad=27.84p ps=213.9u pd=201.3u
+XMrpon4 rp4 enb4 rsrc vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMrpoff4 rp4 gpo4 dump vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMrsnk4 rn4 vbn vss vss sg13_lv_nmos w=64u l=1u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
+XMrnon4 rn4 en4 rsnk vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XMrnoff4 rn4 gno4 dump vss sg13_lv_nmos w=1.504u l=0.13u as=0.4362p ad=0.4362p ps=3.588u pd=3.588u
+
+** switch drivers
+* Preset holds every switch on the dump side. Each path is a gate, an inv_4 and a
+* last inverter of our own, so the four edges see the same delay and stay under 100 ps.
+* The last inverter swings an up switch between vdd and vcp, and a down switch between
+* vss and vcn, so a switch that is on works as the cascode of its sources.
+Xpinv presetb preset vdd vss sg13g2_inv_1
+Xgup0 gup0 up presetb vdd vss sg13g2_nand2_2
+Xgup1 gup1 gup0 vdd vss sg13g2_inv_4
+Xgud0 gud0 upb preset vdd vss sg13g2_nor2_2
+Xgud1 gud1 gud0 vdd vss sg13g2_inv_4
+Xgdn0 gdn0 dnb preset vdd vss sg13g2_nor2_2
+Xgdn1 gdn1 gdn0 vdd vss sg13g2_inv_4
+Xgdd0 gdd0 dn presetb vdd vss sg13g2_nand2_2
+Xgdd1 gdd1 gdd0 vdd vss sg13g2_inv_4
+XMgupp gup gup1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMgupn gup gup1 vcp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ pulls down to vcp only
+XMgudp gud gud1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMgudn gud gud1 vcp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+XMgdnp gdn gdn1 vcn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u  $ pulls up to vcn only
+XMgdnn gdn gdn1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+XMgddp gdd gdd1 vcn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMgddn gdd gdd1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+
+** cascode levels
+* Each level comes from four units in series with their share of the switch at code 22,
+* fed more current than the units give (10% up, 25% down), which holds them at the edge of
+* saturation. Neither level depends on vbn, so the matching loop cannot pull it away.
+XMcpr cpr vbp vdd vdd sg13_lv_pmos w=384u l=1u ng=64 as=57.42p ad=55.68p ps=415.1u pd=402.6u  $ four up units
+XMcpd cpr vcp vcp vdd sg13_lv_pmos w=5.8u l=0.13u as=1.682p ad=1.682p ps=12.18u pd=12.18u  $ the up switch's share at code 22
+XMcpst vcp ib_cp cpx vss sg13_lv_nmos w=140.8u l=2u ng=32 as=21.69p ad=20.42p ps=159.5u pd=150.1u  $ 110 uA, 4.4 times the input
+XMcpsb cpx ib_cp vss vss sg13_lv_nmos w=17.6u l=4u ng=4 as=3.828p ad=2.552p ps=28.14u pd=18.76u
+XCcp vcp vdd cap_cmim w=51.6u l=51.6u  $ 4 pF, the drivers' low rail
+XMcnr cnr vnd vss vss sg13_lv_nmos w=128u l=1u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u  $ four down units, biased apart from the matching loop
+XMnbp vnd vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=15.66p ad=13.92p ps=113.2u pd=100.6u  $ one up unit into a down unit as diode
+XMnbd vnd vnd vss vss sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMcnd vcn vcn cnr vss sg13_lv_nmos w=2.2u l=0.13u as=0.638p ad=0.638p ps=4.98u pd=4.98u  $ the down switch's share at code 22
+XMcns vcn vbp vdd vdd sg13_lv_pmos w=480u l=1u ng=80 as=71.34p ad=69.6p ps=515.8u pd=503.2u  $ 125 uA, five up units
+XCcn vcn vss cap_cmim w=51.6u l=51.6u  $ 4 pF, the drivers' high rail
 
 ** steering switches
-XMupsw src upb vctrl vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=3.48p ad=2.9p ps=27.48u pd=22.9u  $ minimum length for the least channel charge
-XMupdump src up dump vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=3.48p ad=2.9p ps=27.48u pd=22.9u
-XMdnsw snk dn vctrl vss sg13_lv_nmos w=10u l=0.13u ng=5 as=1.74p ad=1.74p ps=13.74u pd=13.74u  $ minimum length for the least channel charge
-XMdndump snk dnb dump vss sg13_lv_nmos w=10u l=0.13u ng=5 as=1.74p ad=1.74p ps=13.74u pd=13.74u
+XMupsw src gup vctrl vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ cascode when on, 50 mV at code 31, slow
+XMupdump src gud dump vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMdnsw snk gdn vctrl vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u  $ cascode when on
+XMdndump snk gdd dump vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u
 
 ** replica branch
-XMrsrc rsrc vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 as=4.35p ad=3.48p ps=32.9u pd=26.32u  $ two units
-XMrupsw rsrc vss vrep vdd sg13_lv_pmos w=2.5u l=0.13u as=0.725p ad=0.725p ps=5.58u pd=5.58u  $ switch scaled to two of 16 units
-XMrdnsw rsnk vdd vrep vss sg13_lv_nmos w=1.25u l=0.13u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u
-XMrsnk rsnk vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+* The replica and the idle pump both land on dump, and the amplifier holds dump at
+* vctrl through vbn, which sets every sink equal to its source.
+XMrupsw rsrc vcp dump vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ one eighth of the up switch
+XMrdnsw rsnk vcn dump vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XRz vbn vbnz vss rppd w=1u l=6u  $ 1.6 kohm nulls the right-half-plane zero
-XCc vbnz vrep cap_cmim w=25.8u l=25.8u  $ 1 pF Miller capacitor across the replica sink
+XCc vbnz dump cap_cmim w=25.8u l=25.8u  $ 1 pF Miller capacitor across the replica sink
 
 ** replica amplifier
-XMrant ratn ib_cp vss vss sg13_lv_nmos w=0.4u l=1u as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ 10 uA tail, a copy of the bias diode
-XMran1 rana vrep ratn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ weak inversion, works from 0.5 V of input
+* Two input pairs in parallel keep the gain up from 0.3 to 0.9 V of vctrl.
+XMrant ratn vtn vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ 40 uA tail, so dump follows vctrl within a cycle
+XMran1 rana dump ratn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ weak inversion, works from 0.5 V of input
 XMran2 ranb vctrl ratn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
 XMrapa rana rana vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMrapb ranb ranb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -87,8 +179,8 @@ XMrapao vbn rana vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=
 XMrapbo rax ranb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMranx rax rax vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMranxo vbn rax vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMraqt ratp vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.392p ad=0.696p ps=10.76u pd=5.38u  $ 10 uA tail, a copy of the pump unit
-XMraq1 raqa vrep ratp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ weak inversion, works up to 0.6 V of input
+XMraqt ratp vbp vdd vdd sg13_lv_pmos w=144u l=1u ng=24 as=22.62p ad=20.88p ps=163.5u pd=151u  $ 37.5 uA tail
+XMraq1 raqa dump ratp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ weak inversion, works up to 0.6 V of input
 XMraq2 raqb vctrl ratp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
 XMrama raqa raqa vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMramb raqb raqb vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -97,52 +189,81 @@ XMrambo ray raqb vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=
 XMrapy ray ray vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMrapyo vbn ray vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-** dump buffer input
-XMselctrln vctrl presetb dsel vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMselctrlp vctrl preset dsel vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMselpren vpre preset dsel vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMselprep vpre presetb dsel vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-** dump buffer
-XMdbnt dbtn ib_cp vss vss sg13_lv_nmos w=0.4u l=1u as=0.116p ad=0.116p ps=1.38u pd=1.38u  $ 10 uA tail, a copy of the bias diode
-XMdbntb dbtnb ib_cp vss vss sg13_lv_nmos w=1.6u l=1u ng=4 as=0.348p ad=0.232p ps=4.14u pd=2.76u  $ 40 uA more while preset drives C1 through R1
-XMdbntsw dbtn preset dbtnb vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMdbqtb dbtpb vbp vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=8 as=3.48p ad=2.784p ps=26.9u pd=21.52u
-XMdbqtsw dbtp presetb dbtpb vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMdbn1 dbna dsel dbtn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ weak inversion, works from 0.5 V of input
-XMdbn2 dbnb dump dbtn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
-XMdbpa dbna dbna vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMdbpb dbnb dbnb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMdbpao dump dbna vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ output mirror x4
-XMdbpbo dbx dbnb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMdbnx dbx dbx vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMdbnxo dump dbx vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=0.87p ad=0.58p ps=7.74u pd=5.16u
-XMdbqt dbtp vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.392p ad=0.696p ps=10.76u pd=5.38u  $ 10 uA tail, a copy of the pump unit
-XMdbq1 dbqa dsel dbtp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ weak inversion, works up to 0.6 V of input
-XMdbq2 dbqb dump dbtp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
-XMdbma dbqa dbqa vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMdbmb dbqb dbqb vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMdbmao dump dbqa vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=0.87p ad=0.58p ps=7.74u pd=5.16u
-XMdbmbo dby dbqb vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMdbpy dby dby vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMdbpyo dump dby vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
-XCdump dump vss cap_cmim w=25.8u l=25.8u  $ 1 pF holds dump while one side steers
+** dump
+XCdump dump vss cap_cmim w=36.5u l=36.5u  $ 2 pF holds dump while one side steers
 
-** preset switch
-XMpren dump preset vctrl vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u  $ 250 ohm, 2 mV at the 8 uA that C1 draws through R1
-XMprep dump presetb vctrl vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+** preset buffer
+* A buffer of its own drives vctrl and C1 to vpre. Were dump to do it, a sink current
+* above the sources could pull dump, vctrl and the replica's reference to ground together.
+XMpbntsw pbtn preset pbtns vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ tails run in preset only
+XMpbnt pbtns vtn vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ 40 uA, x4 at the output slews C1 and C2 together
+XMpbptsw pbtp presetb pbtps vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMpbqt pbtps vbp vdd vdd sg13_lv_pmos w=144u l=1u ng=24 as=22.62p ad=20.88p ps=163.5u pd=151u  $ 37.5 uA
+XMpbn1 pbna vpre pbtn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ weak inversion, works from 0.5 V of input
+XMpbn2 pbnb pre pbtn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
+XMpbpa pbna pbna vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMpbpb pbnb pbnb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMpbpao pre pbna vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ output mirror x4
+XMpbpbo pbx pbnb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMpbnx pbx pbx vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMpbnxo pre pbx vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=0.87p ad=0.58p ps=7.74u pd=5.16u
+XMpbq1 pbqa vpre pbtp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ weak inversion, works up to 0.6 V of input
+XMpbq2 pbqb pre pbtp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
+XMpbma pbqa pbqa vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMpbmb pbqb pbqb vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMpbmao pre pbqa vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=0.87p ad=0.58p ps=7.74u pd=5.16u
+XMpbmbo pby pbqb vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMpbpy pby pby vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMpbpyo pre pby vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XCpre pre vss cap_cmim w=12u l=12u  $ 0.2 pF keeps pre steady between the switches
+
+** preset switches
+XMpren pre preset vctrl vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMprep pre presetb vctrl vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMprec1n pre preset c1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u  $ C1 directly, not through R1
+XMprec1p pre presetb c1 vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 
 ** wire load
-Xw_vbp vbp vss cparasitic c=2f
-Xw_vbn vbn vss cparasitic c=2f
+Xw_vbp vbp vss cparasitic c=30f
+Xw_vbn vbn vss cparasitic c=30f
 Xw_vbnz vbnz vss cparasitic c=2f
+Xw_bx bx vss cparasitic c=2f
+Xw_by by vss cparasitic c=2f
+Xw_vtn vtn vss cparasitic c=2f
 Xw_presetb presetb vss cparasitic c=2f
-Xw_src src vss cparasitic c=2f
-Xw_snk snk vss cparasitic c=2f
-Xw_dump dump vss cparasitic c=2f
+Xw_src src vss cparasitic c=20f
+Xw_snk snk vss cparasitic c=20f
+Xw_dump dump vss cparasitic c=30f
 Xw_rsrc rsrc vss cparasitic c=2f
 Xw_rsnk rsnk vss cparasitic c=2f
-Xw_vrep vrep vss cparasitic c=2f
-Xw_dsel dsel vss cparasitic c=2f
+Xw_gup0 gup0 vss cparasitic c=2f
+Xw_vcp vcp vss cparasitic c=10f
+Xw_gpo0 gpo0 vss cparasitic c=2f
+Xw_gno0 gno0 vss cparasitic c=2f
+Xw_gpo1 gpo1 vss cparasitic c=2f
+Xw_gno1 gno1 vss cparasitic c=2f
+Xw_gpo2 gpo2 vss cparasitic c=2f
+Xw_gno2 gno2 vss cparasitic c=2f
+Xw_gpo3 gpo3 vss cparasitic c=2f
+Xw_gno3 gno3 vss cparasitic c=2f
+Xw_gpo4 gpo4 vss cparasitic c=2f
+Xw_gno4 gno4 vss cparasitic c=2f
+Xw_vcn vcn vss cparasitic c=10f
+Xw_cpr cpr vss cparasitic c=5f
+Xw_cnr cnr vss cparasitic c=5f
+Xw_vnd vnd vss cparasitic c=2f
+Xw_cpx cpx vss cparasitic c=2f
+Xw_gup1 gup1 vss cparasitic c=2f
+Xw_gup gup vss cparasitic c=10f
+Xw_gud0 gud0 vss cparasitic c=2f
+Xw_gud1 gud1 vss cparasitic c=2f
+Xw_gud gud vss cparasitic c=10f
+Xw_gdn0 gdn0 vss cparasitic c=2f
+Xw_gdn1 gdn1 vss cparasitic c=2f
+Xw_gdn gdn vss cparasitic c=10f
+Xw_gdd0 gdd0 vss cparasitic c=2f
+Xw_gdd1 gdd1 vss cparasitic c=2f
+Xw_gdd gdd vss cparasitic c=10f
 Xw_en0 en0 vss cparasitic c=2f
 Xw_en1 en1 vss cparasitic c=2f
 Xw_en2 en2 vss cparasitic c=2f
@@ -153,16 +274,26 @@ Xw_enb1 enb1 vss cparasitic c=2f
 Xw_enb2 enb2 vss cparasitic c=2f
 Xw_enb3 enb3 vss cparasitic c=2f
 Xw_enb4 enb4 vss cparasitic c=2f
-Xw_gp0 gp0 vss cparasitic c=2f
-Xw_gp1 gp1 vss cparasitic c=2f
-Xw_gp2 gp2 vss cparasitic c=2f
-Xw_gp3 gp3 vss cparasitic c=2f
-Xw_gp4 gp4 vss cparasitic c=2f
-Xw_gn0 gn0 vss cparasitic c=2f
-Xw_gn1 gn1 vss cparasitic c=2f
-Xw_gn2 gn2 vss cparasitic c=2f
-Xw_gn3 gn3 vss cparasitic c=2f
-Xw_gn4 gn4 vss cparasitic c=2f
+Xw_dp0 dp0 vss cparasitic c=2f
+Xw_dp1 dp1 vss cparasitic c=2f
+Xw_dp2 dp2 vss cparasitic c=2f
+Xw_dp3 dp3 vss cparasitic c=2f
+Xw_dp4 dp4 vss cparasitic c=2f
+Xw_dn0 dn0 vss cparasitic c=2f
+Xw_dn1 dn1 vss cparasitic c=2f
+Xw_dn2 dn2 vss cparasitic c=2f
+Xw_dn3 dn3 vss cparasitic c=2f
+Xw_dn4 dn4 vss cparasitic c=2f
+Xw_rp0 rp0 vss cparasitic c=2f
+Xw_rp1 rp1 vss cparasitic c=2f
+Xw_rp2 rp2 vss cparasitic c=2f
+Xw_rp3 rp3 vss cparasitic c=2f
+Xw_rp4 rp4 vss cparasitic c=2f
+Xw_rn0 rn0 vss cparasitic c=2f
+Xw_rn1 rn1 vss cparasitic c=2f
+Xw_rn2 rn2 vss cparasitic c=2f
+Xw_rn3 rn3 vss cparasitic c=2f
+Xw_rn4 rn4 vss cparasitic c=2f
 Xw_ratn ratn vss cparasitic c=2f
 Xw_rana rana vss cparasitic c=2f
 Xw_ranb ranb vss cparasitic c=2f
@@ -171,16 +302,17 @@ Xw_ratp ratp vss cparasitic c=2f
 Xw_raqa raqa vss cparasitic c=2f
 Xw_raqb raqb vss cparasitic c=2f
 Xw_ray ray vss cparasitic c=2f
-Xw_dbtn dbtn vss cparasitic c=2f
-Xw_dbna dbna vss cparasitic c=2f
-Xw_dbnb dbnb vss cparasitic c=2f
-Xw_dbx dbx vss cparasitic c=2f
-Xw_dbtp dbtp vss cparasitic c=2f
-Xw_dbqa dbqa vss cparasitic c=2f
-Xw_dbqb dbqb vss cparasitic c=2f
-Xw_dby dby vss cparasitic c=2f
-Xw_dbtnb dbtnb vss cparasitic c=2f
-Xw_dbtpb dbtpb vss cparasitic c=2f
+Xw_pbtn pbtn vss cparasitic c=2f
+Xw_pbna pbna vss cparasitic c=2f
+Xw_pbnb pbnb vss cparasitic c=2f
+Xw_pbx pbx vss cparasitic c=2f
+Xw_pbtp pbtp vss cparasitic c=2f
+Xw_pbqa pbqa vss cparasitic c=2f
+Xw_pbqb pbqb vss cparasitic c=2f
+Xw_pby pby vss cparasitic c=2f
+Xw_pbtns pbtns vss cparasitic c=2f
+Xw_pbtps pbtps vss cparasitic c=2f
+Xw_pre pre vss cparasitic c=2f
 Xw_vctrl vctrl vss cparasitic c=5f
 
 .ends cp

@@ -1,11 +1,12 @@
 * Second-order passive loop filter
 
-.subckt lpf vctrl vss
+.subckt lpf vctrl c1 vss
 
 ** zero
-XR1 vctrl mid vss rppd w=1u l=23.06u b=4  $ 31.0 kohm, five 23 um legs
-XC1a mid vss cap_cmim w=56.25u l=56.25u  $ C1 = 9.5 pF in two plates under the 5625 um2 MIM limit
-XC1b mid vss cap_cmim w=56.25u l=56.25u
+* C1 has its own port, so the pump's preset can drive it directly rather than through R1.
+XR1 vctrl c1 vss rppd w=1u l=23.06u b=4  $ 31.0 kohm, five 23 um legs
+XC1a c1 vss cap_cmim w=56.25u l=56.25u  $ C1 = 9.5 pF in two plates under the 5625 um2 MIM limit
+XC1b c1 vss cap_cmim w=56.25u l=56.25u
 
 ** pole
 * C2 is drawn at 0.59 pF. The pump's output junctions, the varactor bias network
@@ -13,7 +14,7 @@ XC1b mid vss cap_cmim w=56.25u l=56.25u
 XC2 vctrl vss cap_cmim w=19.8u l=19.8u
 
 ** wire load
-Xw_mid mid vss cparasitic c=5f
+Xw_c1 c1 vss cparasitic c=5f
 Xw_vctrl vctrl vss cparasitic c=10f
 
 .ends lpf

@@ -17,11 +17,11 @@ xdiv vdd33 vdd vss divp divn p0 p1 div ib_div1 ib_div2 ib_c2c divider
 
 ** reference path and detector
 xdtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 refd dtc
-xpfd vdd vss refd div up upb dn dnb early pfd
+xpfd vdd vss refd div up upb dn dnb early inwin pfd
 
 ** pump and filter
-xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl cp
-xlpf vctrl vss lpf
+xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl c1 cp
+xlpf vctrl c1 vss lpf
 
 ** output
 xout vdd33 vss bufp bufn ib_out outp outn outbuf
