@@ -25,3 +25,17 @@ tables:
 
 clean:
 	rm -rf build
+
+.PHONY: logic-cosim logic-bench logic-reset logic-synth
+
+logic-cosim:
+	sh logic/build_cosim.sh build/logic
+
+logic-bench:
+	$(PYTHON) benches/logic.py
+
+logic-reset:
+	$(PYTHON) benches/reset.py
+
+logic-synth:
+	yosys -q -p "read_slang rtl/pll_logic.sv rtl/pll_regs.sv rtl/pll_seq.sv rtl/pll_band.sv rtl/pll_gain.sv rtl/pll_sdm.sv rtl/pll_lms.sv rtl/pll_lock.sv --top pll_logic; synth -top pll_logic; stat"

@@ -47,7 +47,7 @@ module pll_lms #(
   logic [24:0]          lhs, rhs;
 
   assign accept = enable_i && !scaling_q && !fail_q && (!last_valid_q || residue_i != last_q);
-  assign lower  = early_i ^ ~residue_i;
+  assign lower  = early_i ^ residue_i;
   assign trial  = gain_q | (10'd1 << bit_q);
   assign lhs    = (25'(trial) * 25'd2 - 25'd1) * 25'(n_new_q);
   assign rhs    = 25'(scale_gain_q) * 25'd2 * 25'(n_old_q);
