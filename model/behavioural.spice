@@ -190,17 +190,18 @@ bearly early vss v=v(vdd)*v(earlya)
 
 
 ** charge pump
-* Icp = code * I(ib_cp), 400 uA at code 16 from 25 uA, steered ideally by up and dn.
-* preset pulls vctrl to vpre through gpre.
+* Icp(code) is the fitted pump at codes c1 to c3, linear between them and from zero at
+* code 0 to c1. The offset charge flows as imis while up and dn overlap, which gives the fitted
+* charge per cycle at zero error. preset pulls vctrl to vpre through gpre.
 .subckt cp_model vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl
-+ gpre=1m rbias=28k
++ c1=8 i1=200u c2=16 i2=400u c3=24 i3=600u imis=0 gpre=1m
 
-vbias ib_cp ibin 0
-rbias ibin vss {rbias}
 bhalf half vss v=0.5*v(vdd)
 bcode code vss v=u(v(icp0)-v(half)) + 2*u(v(icp1)-v(half)) + 4*u(v(icp2)-v(half))
 + + 8*u(v(icp3)-v(half)) + 16*u(v(icp4)-v(half))
-bpump vss vctrl i=v(code)*i(vbias)*(min(max(v(up)/v(vdd), 0), 1) - min(max(v(dn)/v(vdd), 0), 1))
+bup uplevel vss v=min(max(v(up)/v(vdd), 0), 1)
+bdn dnlevel vss v=min(max(v(dn)/v(vdd), 0), 1)
+bpump vss vctrl i=pwl(v(code), 0, 0, c1, i1, c2, i2, c3, i3)*(v(uplevel) - v(dnlevel)) + {imis}*v(uplevel)*v(dnlevel)
 bpreset vss vctrl i=gpre*u(v(preset)-v(half))*(v(vpre) - v(vctrl))
 .ends cp_model
 

@@ -1,16 +1,24 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pll import model
+from model import loop as model
 from pll.loop_measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 TREF = 8e-9
 FVCO = 3.7e9
 TDIV = 400e-12
+
+
+def typical(**changes):
+    """A fit with the architecture's loop values, for tests only."""
+    values = dict(f0=3.7e9, k1=32e6, k2=0.0, v0=0.6, tdiv=1.24e-9, tsample=2.4e-9, dtc_t0=300e-12,
+                  dtc_lsb=0.4e-12, treset=100e-12, r1=31e3, c1=9.5e-12, c2=0.74e-12, c_vco=0.1e-12,
+                  icp_codes=(8, 16, 24), icp_amps=(200e-6, 400e-6, 600e-6), q_offset=0.0)
+    values.update(changes)
+    return model.Fit(**values)
 
 
 def pulses(t, edges, width, high=1.2, rise=30e-12):
@@ -126,25 +134,24 @@ def test_raw_truncated_or_missing_raises(tmp_path):
 
 
 def test_tuning_curve_and_plan():
-    fit = model.Fit(f0=3.7e9, k1=32e6, k2=-8e6, v0=0.6)
+    fit = typical(k2=-8e6)
     v = model.locked_vctrl(fit, 29.7)
     assert model.frequency(fit, v) == pytest.approx(29.7 * 125e6, rel=1e-12)
     assert v == pytest.approx(0.6 + (32 - np.sqrt(32**2 - 4 * 8 * 12.5)) / 16)
-    assert model.locked_vctrl(model.Fit(k2=0), 29.6) == pytest.approx(0.6)
-    assert model.locked_vctrl(model.Fit(k2=0), 29.6 + 32e6 / 125e6) == pytest.approx(1.6)
+    assert model.locked_vctrl(typical(), 29.6) == pytest.approx(0.6)
+    assert model.locked_vctrl(typical(), 29.6 + 32e6 / 125e6) == pytest.approx(1.6)
     assert model.split_n(29.6) == (1, 10066330)
     assert model.split_n(28.0) == (0, 0)
     assert model.split_n(31.0) == (3, 0)
     with pytest.raises(model.ModelError):
         model.split_n(31.5)
-    assert model.dtc_gain(model.Fit(dtc_lsb=0.4e-12), 29.6) == 676
-    assert model.dtc_gain(model.Fit(dtc_lsb=0.8e-12), 29.6) == 338
+    assert model.dtc_gain(typical(dtc_lsb=0.4e-12), 29.6) == 676
+    assert model.dtc_gain(typical(dtc_lsb=0.8e-12), 29.6) == 338
 
 
-@pytest.mark.skipif(not all(shutil.which(tool) for tool in ("ngspice", "openvaf", "iverilog")),
-                    reason="needs ngspice, openvaf and iverilog")
 def test_behavioural_loop_locks(tmp_path):
-    result = model.run_loop("behavioural", model.Fit(), n=29.6, cycles=40, tstep=5e-12,
+    # needs ngspice, openvaf and iverilog: a missing tool fails here
+    result = model.run_loop("behavioural", typical(), n=29.6, cycles=40, tstep=5e-12,
                             workdir=tmp_path)
     assert result.error.size == 40
     assert result.error[0] == pytest.approx(100e-12, abs=1e-12)
@@ -161,7 +168,7 @@ def test_mixed_deck_buffers_every_cell_input(tmp_path):
     header.write_text(".param vdd=1.2\n.param vdd33=3.3\n")
     netlist.write_text("* cells\n")
     deck = tmp_path / "loop.sp"
-    model.write_deck(deck, "mixed", model.Fit(), 29.6, 16, 0.6, 2e-9, 50e-9, 5e-12,
+    model.write_deck(deck, "mixed", typical(), 29.6, 16, 0.6, 2e-9, 50e-9, 5e-12,
                      "sdm.vvp", "vco.osdi", close_time=22e-9, netlist=netlist, header=header)
     text = deck.read_text()
     lines = text.splitlines()

@@ -1,0 +1,553 @@
+# Block runs at one corner through the sign-off header and netlist, and the fits they give
+
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import fit as mf
+from model.loop import Fit, FREF, icp_code, read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+EDGE = 30e-12
+TREF = 1 / FREF
+
+# oscillator runs
+FIT_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+FIT_VCTRL = (0.3, 0.6, 0.9)
+OSC_START = 6e-9
+OSC_SETTLE = 5e-9
+OSC_WINDOW = 2e-9
+STEPS_PER_CYCLE = 50
+
+# pump runs: div edge behind refd in each cycle, the first cycle is left out
+PUMP_ERRORS = (0.0, 0.0, 100e-12, -100e-12, 50e-12, -50e-12)
+PUMP_STEP = 10e-12
+
+# divider run
+DIV_START = 12e-9
+DIV_PERIODS = 14
+
+
+class BlockError(RuntimeError):
+    """A block run that failed, or whose output could not be measured."""
+
+
+@dataclass
+class Corner:
+    header: Path
+    netlist: Path
+    workdir: Path
+    vdd: float
+    vdd33: float
+
+
+def corner_from_env():
+    """The corner of a command bench, from the variables that signoff sets."""
+    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD33")
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise BlockError(f"{', '.join(missing)} not set: not a known corner")
+    return Corner(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                  Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                  float(os.environ["SIGNOFF_VDD33"]))
+
+
+# Netlist
+
+def subckt_ports(text, cell):
+    """Port names of .subckt cell in a netlist, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [p.lower() for p in ports if "=" not in p]
+    raise BlockError(f"cell {cell} is not in the netlist")
+
+
+def instance(name, cell, nets, ports):
+    """An instance line with each port on nets[port] (or the port's own name)."""
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise BlockError(f"{cell}: no net for port(s) {', '.join(missing)}")
+    return f"{name} {' '.join(nets[p] for p in ports)} {cell}"
+
+
+class Runner:
+    """Writes and runs the block decks of one corner, one ngspice at a time."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.folder = Path(corner.workdir) / "blocks"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.text = Path(corner.netlist).read_text(errors="replace")
+        header = Path(corner.header).read_text(errors="replace")
+        self.stdcells = "sg13g2_stdcell" not in header + self.text
+        self.cpu = 0.0
+        self.env = dict(os.environ)
+        if "SPICE_USERINIT_DIR" not in self.env:
+            kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+            lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / n}" for n in KIT_OSDI]
+            (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+            self.env["SPICE_USERINIT_DIR"] = str(self.folder)
+
+    def cell(self, name, cell, **nets):
+        """Every port on the net of its own name unless nets says otherwise."""
+        ports = subckt_ports(self.text, cell)
+        return instance(name, cell, {p: p for p in ports} | DEFAULT_NETS | nets, ports)
+
+    def run(self, name, title, body, control, raw=True):
+        deck = self.folder / f"{name}.sp"
+        lines = [title, f".include {self.corner.header}"]
+        if self.stdcells:
+            lines.append(f".include {os.path.expandvars(STDCELLS)}")
+        lines += [f".include {self.corner.netlist}", f".include {ROOT / 'cells' / 'coil.spice'}", ""]
+        lines += body + ["", ".options method=trap", ".control", "set num_threads=1",
+                         "set filetype=binary"] + control + [".endc", ".end", ""]
+        deck.write_text("\n".join(lines))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as out:
+            code = subprocess.call(["ngspice", "-b", deck.name], cwd=self.folder, env=self.env,
+                                   stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = log.read_text(errors="replace")
+        if code != 0 or re.search(r"^Error|aborted|simulation interrupted|doAnalyses", text,
+                                  re.IGNORECASE | re.MULTILINE):
+            raise BlockError(f"{name}: ngspice failed (exit {code}), see {log}")
+        return read_raw(self.folder / f"{name}.raw") if raw else None
+
+
+DEFAULT_NETS = {"vss": "0"}
+
+
+def supplies(corner):
+    return ["** supplies", f"Vdd vdd 0 {corner.vdd}", f"Vdd33 vdd33 0 {corner.vdd33}"]
+
+
+def driven(net, level):
+    """A static logic level on net through a kit buffer."""
+    src = f"{net}_src"
+    return [f"V{net} {src} 0 {level}", f"X{net}_buf {net} {src} vdd 0 sg13g2_buf_2"]
+
+
+def crossings(t, v, level, rising=True):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    hit = (v[:-1] < 0) & (v[1:] >= 0) if rising else (v[:-1] > 0) & (v[1:] <= 0)
+    idx = np.nonzero(hit)[0]
+    return t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+# Oscillator
+
+def band_lines(band):
+    lines = []
+    for bit in range(6):
+        lines += driven(f"band{bit}", "{vdd}" if (band >> bit) & 1 else 0)
+    return lines
+
+
+# The solver finds no operating point of the regulator loaded by the running core, nor a
+# first step of the core with the bias block's taps in the deck. The bias block and the
+# regulator therefore get their own operating point, with the core's current from the power
+# budget as the regulator's load and each bias current into 0.8 V (about a receiver's diode),
+# and the oscillator runs from the voltages and currents found there.
+CORE_LOAD = 4.3e-3
+BIAS_NETS = ("ib_cp", "ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_c2c", "ib_out")
+
+
+def bias_point(runner):
+    body = supplies(runner.corner) + [
+        "", "** bias and regulator", runner.cell("Xbias", "bias", vss="0"),
+        runner.cell("Xldo", "ldo", vss="0"), f"Iload vosc 0 {CORE_LOAD}", "", "** receivers"]
+    body += [f"V{net} {net} 0 0.8" for net in BIAS_NETS]
+    names = ["vosc", "vb1", "vb2", "vb3", "vpre"]
+    lets = [f"let {n}_op = v({n})" for n in names] + [f"let {n}_op = i(v{n})" for n in BIAS_NETS]
+    echo = " ".join(f"{n} = $&{n}_op" for n in names + list(BIAS_NETS))
+    runner.run("bias", "Bias and regulator operating point", body,
+               ["op", *lets, f"echo {echo} > bias.txt"], raw=False)
+    text = (runner.folder / "bias.txt").read_text()
+    point = {}
+    for name in names + list(BIAS_NETS):
+        match = re.search(rf"\b{name} = ([-+0-9.eE]+)", text)
+        if not match:
+            raise BlockError(f"bias: no {name} in the operating point")
+        point[name] = float(match.group(1))
+    if not 1.5 < point["vosc"] < runner.corner.vdd33 or not 10e-6 < point["ib_vco"] < 1e-3:
+        raise BlockError(f"bias: implausible operating point {point}")
+    return point
+
+
+def oscillator_body(runner, band, control_pwl):
+    c, bias = runner.corner, runner.bias
+    body = supplies(c) + [
+        "", "** bias and regulated supply, from their own operating point",
+        f"Vosc vosc 0 {bias['vosc']:.6g}", f"Vvb1 vb1 0 {bias['vb1']:.6g}",
+        f"Vvb2 vb2 0 {bias['vb2']:.6g}", f"Vvb3 vb3 0 {bias['vb3']:.6g}",
+        f"Iib_vco vdd33 ib_vco {bias['ib_vco']:.6g}", f"Iib_buf vdd33 ib_buf {bias['ib_buf']:.6g}",
+        "", "** band", *band_lines(band),
+        "", "** control", f"Vctrl vctrlsrc 0 pwl({control_pwl})",
+        "XRctrl vctrlsrc vctrl 0 rppd w=1u l=3.8u",
+        "", "** oscillator",
+        runner.cell("Xcore", "vco_core", vss="0", ibias="ib_vco"),
+        runner.cell("Xbank", "vco_bank", vss="0"),
+        "Xcoil tankp tankn vosc coil",
+        "Ikick tankp tankn pwl(0 0 20p 1m 70p 1m 90p 0)",
+        "", "** buffer",
+        runner.cell("Xbuf", "vco_buf", vss="0", ibias="ib_buf"),
+        "", "** divider and output buffer input replicas"]
+    for net in ("divp", "divn", "bufp", "bufn"):
+        body += [f"XQ{net} vdd33 {net} {net}_e 0 npn13G2 Nx=1",
+                 f"XR{net} {net}_e 0 0 rppd w=0.5u l=7.6u"]
+    return body
+
+
+def oscillator_band(runner, band):
+    """f at FIT_VCTRL in one band, corrected for the trapezoidal step."""
+    points, t = [(0.0, FIT_VCTRL[0])], OSC_START + OSC_SETTLE + OSC_WINDOW
+    ends = [t]
+    for volts in FIT_VCTRL[1:]:
+        points += [(t, points[-1][1]), (t + 100e-12, volts)]
+        t += OSC_SETTLE + OSC_WINDOW
+        ends.append(t)
+    pwl = " ".join(f"{a:.4g} {b:g}" for a, b in points)
+    step = 1 / (4.1e9 * STEPS_PER_CYCLE)
+    body = oscillator_body(runner, band, pwl)
+    waves = runner.run(f"osc_b{band:02d}", f"Oscillator at band {band}", body,
+                       ["save tankp tankn", f"tran 1p {t:.4g} 0 {step:.4g}",
+                        f"write osc_b{band:02d}.raw tankp tankn"])
+    time, diff = waves["time"], waves["tankp"] - waves["tankn"]
+    middle = (time > ends[1] - OSC_WINDOW) & (time <= ends[1])
+    swing = {"amplitude": float(np.max(np.abs(diff[middle]))),
+             "common": float(np.mean((waves["tankp"] + waves["tankn"])[middle] / 2))}
+    freqs = []
+    for end in ends:
+        up = crossings(time, diff, 0.0)
+        up = up[(up > end - OSC_WINDOW) & (up <= end)]
+        if up.size < 4:
+            raise BlockError(f"band {band}: the oscillator does not run")
+        inside = (time > end - OSC_WINDOW) & (time <= end)
+        h = float(np.median(np.diff(time[inside])))
+        freqs.append(mf.trap_corrected((up.size - 1) / (up[-1] - up[0]), h))
+    return freqs, swing
+
+
+def fit_oscillator(runner, bands=FIT_BANDS):
+    runner.bias = bias_point(runner)
+    table, swings = {}, {}
+    for band in bands:
+        table[band], swings[band] = oscillator_band(runner, band)
+    coeffs = [mf.fit_tuning(FIT_VCTRL, table[b]) for b in bands]
+    tuning = mf.Tuning(bands, *zip(*coeffs))
+    return tuning, table, swings
+
+
+# Pump
+
+def pump_run(runner, code, vctrl):
+    """Charge into a held vctrl per reference cycle, with div behind refd by PUMP_ERRORS."""
+    pts = ["0 0"]
+    for k, error in enumerate(PUMP_ERRORS):
+        t = 2e-9 + k * TREF + error
+        pts += [f"{t:.6e} 0", f"{t + EDGE:.6e} {{vdd}}", f"{t + TREF / 2:.6e} {{vdd}}",
+                f"{t + TREF / 2 + EDGE:.6e} 0"]
+    stop = 2e-9 + (len(PUMP_ERRORS) - 0.5) * TREF
+    body = supplies(runner.corner) + [
+        "", "** bias, from its own operating point", f"Iib vdd ib_cp {runner.bias['ib_cp']:.6g}",
+        f"Vpre vpresrc 0 {runner.bias['vpre']:.6g}", "Rpre vpresrc vpre 10k",
+        "", "** reference and divider",
+        f"Vrefd refdsrc 0 pulse(0 {{vdd}} 2n {EDGE} {EDGE} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
+        "Rrefd refdsrc refdin 50", "Xrefdbuf refd refdin vdd 0 sg13g2_buf_2",
+        f"Vdiv divsrc 0 pwl({' '.join(pts)})", "Rdiv divsrc divin 50",
+        "Xdivbuf div divin vdd 0 sg13g2_buf_2",
+        "", "** pump code"]
+    for bit in range(5):
+        body += driven(f"icp{bit}", "{vdd}" if (code >> bit) & 1 else 0)
+    body += driven("preset", 0)
+    body += ["", "** detector, pump and filter",
+             runner.cell("Xpfd", "pfd", vss="0"),
+             runner.cell("Xcp", "cp", vss="0"),
+             runner.cell("Xlpf", "lpf", vss="0"),
+             "", "** held control", f"Vhold vctrl 0 {vctrl}"]
+    name = f"pump_c{code}_v{int(round(vctrl * 100))}"
+    waves = runner.run(name, f"Detector and pump, code {code}, vctrl {vctrl} V", body,
+                       ["save i(vhold) up", f"tran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}",
+                        f"write {name}.raw i(vhold) up"])
+    bounds = 2e-9 + (np.arange(len(PUMP_ERRORS) + 1) - 0.5) * TREF
+    bounds[0], bounds[-1] = waves["time"][0], min(bounds[-1], waves["time"][-1])
+    charges = mf.cycle_charges(waves["time"], waves["i(vhold)"], bounds)
+    errors = np.array(PUMP_ERRORS)[1:]
+    icp, q0, residual = mf.fit_pump(errors, charges[1:])
+    # up's width at zero error is the detector's reset overlap
+    half = runner.corner.vdd / 2
+    rise = crossings(waves["time"], waves["up"], half)
+    fall = crossings(waves["time"], waves["up"], half, rising=False)
+    start = 2e-9 + 0.5 * TREF
+    rise, fall = rise[rise > start], fall[fall > start]
+    if rise.size == 0 or fall.size == 0 or fall[0] < rise[0]:
+        raise BlockError(f"{name}: no up pulse at zero error")
+    return {"icp": icp, "q0": q0, "residual": residual, "treset": float(fall[0] - rise[0])}
+
+
+# Filter
+
+def filter_admittance(runner):
+    """Y(f) of vctrl with the filter, the idle pump, the bank and the top-level wire."""
+    body = supplies(runner.corner) + [
+        "", "** bias, from its own operating point", f"Iib vdd ib_cp {runner.bias['ib_cp']:.6g}",
+        f"Vpre vpre 0 {runner.bias['vpre']:.6g}", f"Vosc vosc 0 {runner.bias['vosc']:.6g}",
+        *(f"V{tap} {tap} 0 {runner.bias[tap]:.6g}" for tap in ("vb1", "vb2", "vb3")),
+        "", "** idle detector", *driven("refd", 0), *driven("div", 0)]
+    for bit in range(5):
+        body += driven(f"icp{bit}", "{vdd}" if bit == 4 else 0)
+    body += driven("preset", 0)
+    body += [*band_lines(32),
+             "", "** blocks on vctrl",
+             runner.cell("Xpfd", "pfd", vss="0"), runner.cell("Xcp", "cp", vss="0"),
+             runner.cell("Xlpf", "lpf", vss="0"), runner.cell("Xbank", "vco_bank", vss="0"),
+             "Xcoil tankp tankn vosc coil", top_wire("vctrl"),
+             "", "** bank alone",
+             runner.cell("Xbankb", "vco_bank", vss="0", vctrl="vctrlb", tankp="tankpb", tankn="tanknb"),
+             "Xcoilb tankpb tanknb vosc coil",
+             "", "** probes", "Vprobe vctrl 0 dc 0.6 ac 1", "Vprobeb vctrlb 0 dc 0.6 ac 1"]
+    runner.run("filter", "Loop filter admittance at vctrl", body,
+               ["save i(vprobe) i(vprobeb)", "ac dec 5 30k 30meg", "set wr_singlescale",
+                "wrdata filter.txt real(i(vprobe)) imag(i(vprobe)) real(i(vprobeb)) imag(i(vprobeb))"],
+               raw=False)
+    try:
+        data = np.loadtxt(runner.folder / "filter.txt", ndmin=2)
+    except ValueError as err:
+        raise BlockError(f"filter: garbled AC output ({err})") from err
+    if data.shape[1] != 5 or data.shape[0] < 6:
+        raise BlockError("filter: garbled AC output")
+    # each probe's current flows out of its node into the source, so Y = -I / V
+    return data[:, 0], -(data[:, 1] + 1j * data[:, 2]), -(data[:, 3] + 1j * data[:, 4])
+
+
+def fit_filter(runner):
+    """R1, C1 and C2 at vctrl (C2 with every parasitic), and the bank's own part of C2."""
+    freqs, admittance, bank = filter_admittance(runner)
+    r1, c1, c2 = mf.fit_filter(freqs, admittance)
+    c_vco = float(np.median(bank.imag / (2 * np.pi * freqs)))
+    if not 0 < c_vco < c2:
+        raise BlockError(f"filter: bank load of {c_vco * 1e15:.1f} fF on vctrl")
+    return r1, c1, c2, c_vco
+
+
+def top_wire(net):
+    """The top level's estimated wire load on net, from the top-level netlist."""
+    text = (ROOT / "cells" / "pll_top.spice").read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[1] == net and words[3] == "cparasitic":
+            return f"Xw_{net} {' '.join(words[1:])}".replace(f" vss ", " 0 ")
+    raise BlockError(f"no wire load on {net} in the top level")
+
+
+# DTC
+
+DTC_CODES = (0, 0, 1023, 512, 256, 768)
+
+
+def fit_dtc(runner):
+    """Delay from ref to refd at each code, one code a reference period, launched after the fall."""
+    body = supplies(runner.corner) + [
+        "", "** reference",
+        f"Vref refsrc 0 pulse(0 {{vdd}} 2n {EDGE} {EDGE} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
+        "Rref refsrc refin 50", "Xrefbuf ref refin vdd 0 sg13g2_buf_2", "", "** code"]
+    for bit in range(10):
+        pts, level = ["0 0"], 0
+        for k, code in enumerate(DTC_CODES):
+            new = (code >> bit) & 1
+            if new != level:
+                t = 2e-9 + (k - 0.5) * TREF + 0.2e-9
+                pts += [f"{t:.6e} {level * runner.corner.vdd}", f"{t + EDGE:.6e} {new * runner.corner.vdd}"]
+                level = new
+        body += [f"Vcode{bit} code{bit}_src 0 pwl({' '.join(pts)})",
+                 f"Xcode{bit}_buf code{bit} code{bit}_src vdd 0 sg13g2_buf_2"]
+    body += ["", "** converter and detector load", runner.cell("Xdtc", "dtc", vss="0"),
+             *driven("div", 0), runner.cell("Xpfd", "pfd", vss="0")]
+    stop = 2e-9 + (len(DTC_CODES) - 0.4) * TREF
+    waves = runner.run("dtc", "DTC delay against code", body,
+                       ["save ref refd", f"tran 5p {stop:.4g} 0 5p", "write dtc.raw ref refd"])
+    half = runner.corner.vdd / 2
+    t_ref = crossings(waves["time"], waves["ref"], half)
+    t_refd = crossings(waves["time"], waves["refd"], half)
+    if t_ref.size < len(DTC_CODES) or t_refd.size < len(DTC_CODES):
+        raise BlockError("dtc: too few edges")
+    delays = t_refd[:len(DTC_CODES)] - t_ref[:len(DTC_CODES)]
+    return mf.fit_dtc(DTC_CODES[1:], delays[1:])
+
+
+# Divider
+
+def divider_run(runner, f_clock, amplitude, vosc):
+    """vco_buf and the divider from a tank-like clock, with p0 and p1 stepped at walking offsets.
+
+    The clock stands in for the tank at f_clock with the fitted oscillator's swing, through
+    50 ohm a side. p0 steps every 7.9 ns and p1 every 8.6 ns, so their steps walk through
+    the div period and the counts bound the moment each bit is taken.
+    """
+    period = 1 / f_clock
+    stop = DIV_START + DIV_PERIODS * 29.5 * period
+    body = [
+        "** supplies", f"Vdd vdd 0 pwl(0 0 2n {runner.corner.vdd})",
+        f"Vdd33 vdd33 0 pwl(0 0 2n {runner.corner.vdd33})",
+        "", "** bias currents"]
+    for net in ("ib_buf", "ib_div1", "ib_div2", "ib_c2c"):
+        body.append(f"I{net} vdd33 {net} pwl(0 0 2n {runner.bias[net]:.6g})")
+    body += [
+        "", "** tank-like clock",
+        f"Vcm tankcm 0 pwl(0 0 2n {vosc})",
+        f"Vclkp tankps tankcm sin(0 {amplitude / 2} {f_clock} 3n)",
+        f"Vclkn tankns tankcm sin(0 {-amplitude / 2} {f_clock} 3n)",
+        "Rclkp tankps tankp 50", "Rclkn tankns tankn 50",
+        "", "** buffer and divider",
+        runner.cell("Xbuf", "vco_buf", vss="0", ibias="ib_buf"),
+        "XQbufp vdd33 bufp bufp_e 0 npn13G2 Nx=1", "XRbufp bufp_e 0 0 rppd w=0.5u l=7.6u",
+        "XQbufn vdd33 bufn bufn_e 0 npn13G2 Nx=1", "XRbufn bufn_e 0 0 rppd w=0.5u l=7.6u",
+        f"Xdiv vdd33 vdd 0 divp divn p0 p1 div ib_div1 ib_div2 ib_c2c divider",
+        "", "** detector load", *driven("refd", 0), runner.cell("Xpfd", "pfd", vss="0"),
+        "", "** modulus bits"]
+    for bit, step in ((0, 7.9e-9), (1, 8.6e-9)):
+        pts, level, t = ["0 0"], 0, DIV_START
+        while t < stop:
+            level ^= 1
+            pts += [f"{t:.6e} {(1 - level) * runner.corner.vdd}", f"{t + EDGE:.6e} {level * runner.corner.vdd}"]
+            t += step
+        body += [f"Vp{bit} p{bit}_src 0 pwl({' '.join(pts)})",
+                 f"Xp{bit}_buf p{bit} p{bit}_src vdd 0 sg13g2_buf_2"]
+    step_max = period / STEPS_PER_CYCLE
+    waves = runner.run("divider", "Divider from vco_buf", [f".include {ROOT / 'cells' / 'divider.spice'}"] + body,
+                       ["save div p0 p1", f"tran {step_max:.4g} {stop:.4g} 0 {step_max:.4g} uic",
+                        "write divider.raw div p0 p1"])
+    return waves
+
+
+def fit_divider(runner, f_clock, amplitude, vosc):
+    """Delay from the clock crossing to div, and the moment after div each modulus bit is taken.
+
+    The delay is found modulo one clock period from the clock's known phase. Whole periods of it
+    cannot be told apart at the divider's ports and change only the loop's latency (about 0.2
+    degrees of margin a period at 2 MHz), so the model takes the fewest whole periods that put
+    it past 1 ns, the depth of the chain's slowest stage.
+    """
+    waves = divider_run(runner, f_clock, amplitude, vosc)
+    vdd = runner.corner.vdd
+    period = 1 / f_clock
+    t_div = crossings(waves["time"], waves["div"], vdd / 2)
+    t_div = t_div[t_div > DIV_START - 2e-9]
+    if t_div.size < 6:
+        raise BlockError(f"divider: {t_div.size} div edges")
+    counts = np.round(np.diff(t_div) * f_clock)
+    if np.any(np.abs(np.diff(t_div) * f_clock - counts) > 0.05) or np.any((counts < 28) | (counts > 31)):
+        raise BlockError(f"divider: periods of {np.round(np.diff(t_div) * f_clock, 2)} clock cycles")
+    # sin() source rises through zero at 3 ns + k periods
+    lag = ((t_div - 3e-9) / period) % 1.0
+    spread = np.max(np.abs(np.angle(np.exp(2j * np.pi * (lag - lag[0]))))) / (2 * np.pi)
+    if spread > 0.1:
+        raise BlockError(f"divider: div edges wander by {spread:.2f} of a clock period")
+    delay = float(np.angle(np.mean(np.exp(2j * np.pi * lag))) / (2 * np.pi) % 1.0) * period
+    while delay < 1e-9:
+        delay += period
+    windows = []
+    for bit, weight in ((0, 1), (1, 2)):
+        t_p = crossings(waves["time"], waves[f"p{bit}"], vdd / 2, rising=True)
+        t_n = crossings(waves["time"], waves[f"p{bit}"], vdd / 2, rising=False)
+        times = np.concatenate(([0.0], t_p, t_n))
+        levels = np.concatenate(([0], np.ones(t_p.size, int), np.zeros(t_n.size, int)))
+        order = np.argsort(times)
+        windows.append(mf.sampling_window(t_div, counts, 28, times[order], levels[order], weight))
+    return delay, windows, counts
+
+
+# Whole corner
+
+def fit_corner(corner, band=None, n=29.6, log=print):
+    """Runs every block at the corner and returns (Fit for the band nearest N at 0.6 V, details).
+
+    details holds the tuning table (model.fit.Tuning), the pump fit per code and vctrl, the
+    divider's sampling windows and the CPU seconds of the block runs.
+    """
+    runner = Runner(corner)
+    tuning, table, swings = fit_oscillator(runner)
+    log(f"oscillator fitted in {len(table)} bands, {runner.cpu:.0f} CPU s")
+
+    # band nearest N at 0.6 V
+    target = n * FREF
+    if band is None:
+        band = band_for(tuning, target)
+    f0, k1, k2 = tuning.coefficients(band)
+
+    # pump at the codes the calibration can choose, and across the window at code 16
+    codes = set()
+    for b in FIT_BANDS:
+        for n_edge in N_EDGES:
+            for error in CAL_ERRORS:
+                codes.add(icp_code(calibration_kvco(tuning, b) * (1 + error), n_edge))
+    low, high = min(codes | {16}), max(codes | {16})
+    fitted_codes = sorted({low if low < 16 else 15, 16, high if high > 16 else 17})
+    pump = {}
+    for code in fitted_codes:
+        pump[(code, 0.6)] = pump_run(runner, code, 0.6)
+    for volts in PUMP_VCTRL:
+        if volts != 0.6:
+            pump[(16, volts)] = pump_run(runner, 16, volts)
+    log(f"pump fitted at codes {fitted_codes}, {runner.cpu:.0f} CPU s")
+
+    r1, c1, c2, c_vco = fit_filter(runner)
+    dtc_t0, dtc_lsb = fit_dtc(runner)
+    log(f"filter and DTC fitted, {runner.cpu:.0f} CPU s")
+
+    nearest = min(swings, key=lambda b: abs(tuning.frequency(b, 0.6) - target))
+    tdiv, windows, counts = fit_divider(runner, target, swings[nearest]["amplitude"],
+                                        swings[nearest]["common"])
+    log(f"divider fitted, {runner.cpu:.0f} CPU s")
+    # the later bit decides when p must be stable, so the model takes p at the middle of its window
+    tsample = max((a + b) / 2 for a, b in windows)
+
+    centre = pump[(16, 0.6)]
+    fit = Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=tdiv, tsample=tsample, dtc_t0=dtc_t0,
+              dtc_lsb=dtc_lsb, treset=centre["treset"], r1=r1, c1=c1, c2=c2, c_vco=c_vco,
+              icp_codes=tuple(fitted_codes), icp_amps=tuple(pump[(c, 0.6)]["icp"] for c in fitted_codes),
+              q_offset=centre["q0"])
+    details = {"band": band, "tuning": tuning, "table": table, "swings": swings, "pump": pump,
+               "windows": windows, "counts": counts, "cpu_s": runner.cpu}
+    return fit, details
+
+
+N_EDGES = (28.8, 30.24)
+CAL_ERRORS = (-0.02, 0.02)
+PUMP_VCTRL = (0.36, 0.6, 0.84)
+
+
+SEGMENT_TARGETS = (3.60e9, 3.69e9, 3.78e9)
+
+
+def band_for(tuning, target, vctrl=0.6):
+    """The band whose frequency at vctrl is nearest target, over the fitted range."""
+    bands = np.arange(int(tuning.bands[0]), int(tuning.bands[-1]) + 1)
+    return int(bands[np.argmin([abs(tuning.frequency(b, vctrl) - target) for b in bands])])
+
+
+def calibration_kvco(tuning, band):
+    """KVCO as pll_gain measures it, (f(0.9) - f(0.3)) / 0.6 V, in the segment nearest the band.
+
+    The segments are the bands that searches to 3.60, 3.69 and 3.78 GHz select.
+    """
+    segments = [band_for(tuning, target) for target in SEGMENT_TARGETS]
+    entry = min(segments, key=lambda s: abs(s - band))
+    return float((tuning.frequency(entry, 0.9) - tuning.frequency(entry, 0.3)) / 0.6)
