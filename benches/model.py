@@ -30,6 +30,8 @@ def print_fit(fit, details):
     for (code, volts), pump in sorted(details["pump"].items()):
         print(f"pump code {code} at {volts} V: {pump['icp'] * 1e6:.1f} uA, offset {pump['q0'] * 1e15:.2f} fC, "
               f"reset overlap {pump['treset'] * 1e12:.0f} ps, worst residual {pump['residual'] * 1e15:.2f} fC")
+    if details["divider_error"]:
+        print(f"divider: {details['divider_error']}")
     for bit, (low, high) in enumerate(details["windows"]):
         print(f"divider takes p{bit} between {low * 1e9:.2f} and {high * 1e9:.2f} ns after div")
     print(f"fit_r1_kohm = {fit.r1 / 1e3:.2f}")
@@ -39,7 +41,8 @@ def print_fit(fit, details):
     print(f"fit_icp16_ua = {fit.icp(16) * 1e6:.1f}")
     print(f"fit_pump_offset_fc = {fit.q_offset * 1e15:.2f}")
     print(f"fit_div_delay_ps = {fit.tdiv * 1e12:.1f}")
-    print(f"fit_div_sample_ns = {fit.tsample * 1e9:.2f}")
+    if details["windows"]:
+        print(f"fit_div_sample_ns = {fit.tsample * 1e9:.2f}")
     print(f"fit_dtc_lsb_ps = {fit.dtc_lsb * 1e12:.4f}")
     print(f"fit_dtc_delay0_ps = {fit.dtc_t0 * 1e12:.1f}")
 
@@ -67,16 +70,22 @@ def bandwidth_rows(fit, details):
 def main():
     corner = blocks.corner_from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
-    fit, details = blocks.fit_corner(corner, log=lambda text: print(text, flush=True))
+    fit, details = blocks.fit_corner(corner, log=lambda text: print(text, flush=True), strict=False)
     print_fit(fit, details)
     bandwidth_rows(fit, details)
     print(f"block_cpu_min = {details['cpu_s'] / 60:.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
+    # The hops need the divider's sampling moment, so a divider that ignores p fails the bench
+    # after the rows that need only its delay.
+    if details["divider_error"]:
+        print(f"model bench failed: {details['divider_error']}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (blocks.BlockError, mf.FitError, loop.ModelError, OSError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         sys.exit(1)

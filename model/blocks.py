@@ -31,12 +31,21 @@ PUMP_ERRORS = (0.0, 0.0, 100e-12, -100e-12, 50e-12, -50e-12)
 PUMP_STEP = 10e-12
 
 # divider run
-DIV_START = 12e-9
-DIV_PERIODS = 14
+DIV_START = 8e-9
+DIV_PERIODS = 10
+P_STEPS = (3.7e-9, 4.3e-9)
 
 
 class BlockError(RuntimeError):
     """A block run that failed, or whose output could not be measured."""
+
+
+class DividerError(BlockError):
+    """A divider whose count does not follow its modulus; its delay was still measured."""
+
+    def __init__(self, delay, message):
+        super().__init__(message)
+        self.delay = delay
 
 
 @dataclass
@@ -398,8 +407,8 @@ def divider_run(runner, f_clock, amplitude, vosc):
     """vco_buf and the divider from a tank-like clock, with p0 and p1 stepped at walking offsets.
 
     The clock stands in for the tank at f_clock with the fitted oscillator's swing, through
-    50 ohm a side. p0 steps every 7.9 ns and p1 every 8.6 ns, so their steps walk through
-    the div period and the counts bound the moment each bit is taken.
+    50 ohm a side. p0 and p1 step every P_STEPS, so their steps walk through the div period
+    and the counts bound the moment each bit is taken.
     """
     period = 1 / f_clock
     stop = DIV_START + DIV_PERIODS * 29.5 * period
@@ -422,7 +431,7 @@ def divider_run(runner, f_clock, amplitude, vosc):
         f"Xdiv vdd33 vdd 0 divp divn p0 p1 div ib_div1 ib_div2 ib_c2c divider",
         "", "** detector load", *driven("refd", 0), runner.cell("Xpfd", "pfd", vss="0"),
         "", "** modulus bits"]
-    for bit, step in ((0, 7.9e-9), (1, 8.6e-9)):
+    for bit, step in enumerate(P_STEPS):
         pts, level, t = ["0 0"], 0, DIV_START
         while t < stop:
             level ^= 1
@@ -463,6 +472,9 @@ def fit_divider(runner, f_clock, amplitude, vosc):
     delay = float(np.angle(np.mean(np.exp(2j * np.pi * lag))) / (2 * np.pi) % 1.0) * period
     while delay < 1e-9:
         delay += period
+    if np.unique(counts).size < 2:
+        raise DividerError(delay, f"divider: every period counts {counts[0]:.0f} while p0 and p1 step, "
+                         f"so the count does not follow the modulus")
     windows = []
     for bit, weight in ((0, 1), (1, 2)):
         t_p = crossings(waves["time"], waves[f"p{bit}"], vdd / 2, rising=True)
@@ -476,11 +488,13 @@ def fit_divider(runner, f_clock, amplitude, vosc):
 
 # Whole corner
 
-def fit_corner(corner, band=None, n=29.6, log=print):
+def fit_corner(corner, band=None, n=29.6, log=print, strict=True):
     """Runs every block at the corner and returns (Fit for the band nearest N at 0.6 V, details).
 
     details holds the tuning table (model.fit.Tuning), the pump fit per code and vctrl, the
-    divider's sampling windows and the CPU seconds of the block runs.
+    divider's sampling windows and the CPU seconds of the block runs. With strict False a
+    divider whose count does not follow p leaves tsample NaN and its reason in
+    details['divider_error'], for a bench whose equations need only the divider's delay.
     """
     runner = Runner(corner)
     tuning, table, swings = fit_oscillator(runner)
@@ -513,11 +527,18 @@ def fit_corner(corner, band=None, n=29.6, log=print):
     log(f"filter and DTC fitted, {runner.cpu:.0f} CPU s")
 
     nearest = min(swings, key=lambda b: abs(tuning.frequency(b, 0.6) - target))
-    tdiv, windows, counts = fit_divider(runner, target, swings[nearest]["amplitude"],
-                                        swings[nearest]["common"])
-    log(f"divider fitted, {runner.cpu:.0f} CPU s")
+    try:
+        tdiv, windows, counts = fit_divider(runner, target, swings[nearest]["amplitude"],
+                                            swings[nearest]["common"])
+    except DividerError as err:
+        if strict:
+            raise
+        tdiv, windows, counts, divider_error = err.delay, [], [], str(err)
+    else:
+        divider_error = None
+    log(f"divider run done, {runner.cpu:.0f} CPU s")
     # the later bit decides when p must be stable, so the model takes p at the middle of its window
-    tsample = max((a + b) / 2 for a, b in windows)
+    tsample = max((a + b) / 2 for a, b in windows) if windows else float("nan")
 
     centre = pump[(16, 0.6)]
     fit = Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=tdiv, tsample=tsample, dtc_t0=dtc_t0,
@@ -525,7 +546,8 @@ def fit_corner(corner, band=None, n=29.6, log=print):
               icp_codes=tuple(fitted_codes), icp_amps=tuple(pump[(c, 0.6)]["icp"] for c in fitted_codes),
               q_offset=centre["q0"])
     details = {"band": band, "tuning": tuning, "table": table, "swings": swings, "pump": pump,
-               "windows": windows, "counts": counts, "cpu_s": runner.cpu}
+               "windows": windows, "counts": counts, "cpu_s": runner.cpu,
+               "divider_error": divider_error}
     return fit, details
 
 

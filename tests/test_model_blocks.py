@@ -1,0 +1,53 @@
+import numpy as np
+import pytest
+
+from model import blocks
+
+NETLIST = """* cells
+.subckt cp vdd vss up upb dn dnb icp0 icp1
++ icp2 icp3 icp4 preset vpre ib_cp vctrl c1
+XM1 a b c d sg13_lv_nmos w=1u l=1u
+.ends cp
+.subckt lpf vctrl vss w=1u
+.ends lpf
+"""
+
+
+def test_ports_follow_continuation_lines_and_skip_parameters():
+    ports = blocks.subckt_ports(NETLIST, "cp")
+    assert ports[:3] == ["vdd", "vss", "up"] and ports[-1] == "c1" and len(ports) == 16
+    assert blocks.subckt_ports(NETLIST, "LPF") == ["vctrl", "vss"]
+
+
+def test_instance_by_port_name():
+    ports = blocks.subckt_ports(NETLIST, "lpf")
+    assert blocks.instance("Xlpf", "lpf", {"vctrl": "vc", "vss": "0"}, ports) == "Xlpf vc 0 lpf"
+
+
+def test_missing_cell_or_port_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.subckt_ports(NETLIST, "pfd")
+    with pytest.raises(blocks.BlockError):
+        blocks.instance("Xlpf", "lpf", {"vctrl": "vc"}, ["vctrl", "vss"])
+
+
+def test_crossings_of_a_known_sine_both_ways():
+    t = np.linspace(0, 0.99e-9, 9901)
+    v = np.sin(2 * np.pi * 4e9 * t)
+    up = blocks.crossings(t, v, 0.0)
+    down = blocks.crossings(t, v, 0.0, rising=False)
+    assert up == pytest.approx(np.arange(1, 4) * 250e-12, abs=1e-15)
+    assert down == pytest.approx(125e-12 + np.arange(4) * 250e-12, abs=1e-15)
+
+
+def test_corner_without_signoff_variables_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(blocks.BlockError):
+        blocks.corner_from_env()
+
+
+def test_top_wire_is_read_from_the_top_level():
+    line = blocks.top_wire("vctrl")
+    assert line.startswith("Xw_vctrl vctrl 0 cparasitic c=")
+    with pytest.raises(blocks.BlockError):
+        blocks.top_wire("no_such_net")
