@@ -1,15 +1,19 @@
 #!/usr/bin/env python3
 # Model bench: block fits at the corner, loop bandwidth and margin over bands and N
 
+import argparse
 import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
 from model import fit as mf  # noqa: E402
+from model import hops  # noqa: E402
 from model import loop  # noqa: E402
 
 SETTLED_VCTRL = (0.36, 0.6, 0.84)
@@ -67,12 +71,66 @@ def bandwidth_rows(fit, details):
                     print(f"phase_margin_deg = {margin:.2f}")
 
 
+HOP_START = 28.8
+HOP_END = 30.24
+HOP_SPACING = 8e-6
+HOP_FIRST = 1e-6
+# simulated time allowed for the cold start (band search, lock, race offset and gain calibration)
+COLD_START = 600e-6
+
+
+def hop_targets(tuning):
+    """3.60 to 3.78 GHz and back, then 0.5 MHz either side of the band boundaries nearest 3.62,
+    3.69 and 3.76 GHz."""
+    targets = [HOP_END, HOP_START]
+    for centre in (3.62e9, 3.69e9, 3.76e9):
+        band = blocks.band_for(tuning, centre)
+        boundary = (tuning.frequency(band, 0.6) + tuning.frequency(band + 1, 0.6)) / 2
+        targets += [(boundary - 0.5e6) / loop.FREF, (boundary + 0.5e6) / loop.FREF]
+    return targets
+
+
+def hop_rows(fit, details, corner):
+    tuning = details["tuning"]
+    targets = hop_targets(tuning)
+    centre = blocks.band_for(tuning, 3.69e9)
+    step = tuning.frequency(centre, 0.6) - tuning.frequency(centre + 1, 0.6)
+    half_step = int(round(step / 2 / loop.FREF * 2**hops.FRAC_BITS))
+    gain = loop.dtc_gain(fit, HOP_START)
+    stop = COLD_START + HOP_FIRST + len(targets) * HOP_SPACING
+    waves, cpu, writes = hops.run(fit, tuning, targets, HOP_START, stop, corner.workdir / "hops", gain,
+                                  half_step, first=HOP_FIRST, spacing=HOP_SPACING)
+    print(f"hop run: {cpu / 60:.2f} CPU minutes, half band step {step / 2e6:.2f} MHz, DTC gain {gain}")
+    t, ph, vctrl = waves["time"], waves["ph"], waves["vctrl"]
+    if np.any(waves["band_fail"] > 0.6) or np.any(waves["cal_fail"] > 0.6):
+        raise hops.ModelError("the logic flagged a band or calibration failure")
+    ends = writes[1:] + [stop]
+    for k, (n, start, end) in enumerate(zip(targets, writes, ends)):
+        target = n * loop.FREF
+        try:
+            settle = hops.settle_time(t, ph, start, end, target)
+            note = ""
+        except hops.ModelError as err:
+            settle, note = end - start, f" (not settled before the next write: {err})"
+        volts = hops.settled_vctrl(t, vctrl, end)
+        print(f"hop {k} to {target / 1e9:.6f} GHz written at {start * 1e6:.2f} us: settled in "
+              f"{settle * 1e6:.2f} us{note}, vctrl {volts:.3f} V")
+        if k < 2:
+            print(f"lock_time_us = {settle * 1e6:.3f}")
+        print(f"vctrl_margin_mv = {min(volts - 0.3, 0.9 - volts) * 1e3:.1f}")
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--hops", action="store_true", help="run the hops after the fits")
+    args = parser.parse_args()
     corner = blocks.corner_from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     fit, details = blocks.fit_corner(corner, log=lambda text: print(text, flush=True), strict=False)
     print_fit(fit, details)
     bandwidth_rows(fit, details)
+    if args.hops and not details["divider_error"]:
+        hop_rows(fit, details, corner)
     print(f"block_cpu_min = {details['cpu_s'] / 60:.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     # The hops need the divider's sampling moment, so a divider that ignores p fails the bench

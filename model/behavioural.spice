@@ -192,7 +192,8 @@ bearly early vss v=v(vdd)*v(earlya)
 ** charge pump
 * Icp(code) is the fitted pump at codes c1 to c3, linear between them and from zero at
 * code 0 to c1. The offset charge flows as imis while up and dn overlap, which gives the fitted
-* charge per cycle at zero error. preset pulls vctrl to vpre through gpre.
+* charge per cycle at zero error. preset turns the pump off, as in the cell, and pulls vctrl
+* to vpre through gpre.
 .subckt cp_model vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl
 + c1=8 i1=200u c2=16 i2=400u c3=24 i3=600u imis=0 gpre=1m
 
@@ -201,7 +202,8 @@ bcode code vss v=u(v(icp0)-v(half)) + 2*u(v(icp1)-v(half)) + 4*u(v(icp2)-v(half)
 + + 8*u(v(icp3)-v(half)) + 16*u(v(icp4)-v(half))
 bup uplevel vss v=min(max(v(up)/v(vdd), 0), 1)
 bdn dnlevel vss v=min(max(v(dn)/v(vdd), 0), 1)
-bpump vss vctrl i=pwl(v(code), 0, 0, c1, i1, c2, i2, c3, i3)*(v(uplevel) - v(dnlevel)) + {imis}*v(uplevel)*v(dnlevel)
+bpump vss vctrl i=(1 - u(v(preset)-v(half)))*(pwl(v(code), 0, 0, c1, i1, c2, i2, c3, i3)
++ *(v(uplevel) - v(dnlevel)) + {imis}*v(uplevel)*v(dnlevel))
 bpreset vss vctrl i=gpre*u(v(preset)-v(half))*(v(vpre) - v(vctrl))
 .ends cp_model
 
@@ -212,3 +214,28 @@ r1 vctrl mid {r1}
 c1 mid vss {c1}
 c2 vctrl vss {c2}
 .ends lpf_model
+
+
+** in-window flag
+* Two samplers, window after each refd edge and after each div edge: up still high after
+* refd means div is late, dn still high after div means refd is late. inwin is high when
+* neither was, judged again at every edge.
+.subckt inwin_model vdd vss refd div up dn inwin window=200p tedge=30p
+
+.param tlogic=1p
+
+bhalf half vss v=0.5*v(vdd)
+aslice [%vd(refd half) %vd(div half) %vd(up half) %vd(dn half)] [refdd divd upd dnd] win_slice
+.model win_slice adc_bridge in_low=0 in_high=0 rise_delay={tlogic} fall_delay={tlogic}
+adelayr refdd refw win_delay
+adelayd divd divw win_delay
+.model win_delay d_buffer rise_delay={window} fall_delay={tlogic}
+alate upd refw null null late laten win_ff
+aearly dnd divw null null lead leadn win_ff
+.model win_ff d_dff clk_delay={tlogic} rise_delay={tlogic} fall_delay={tlogic}
+aflag [late lead] flag win_nor
+.model win_nor d_nor rise_delay={tlogic} fall_delay={tlogic}
+aout [flag] [flaga] win_out
+.model win_out dac_bridge out_low=0 out_high=1 t_rise={tedge} t_fall={tedge}
+binwin inwin vss v=v(vdd)*v(flaga)
+.ends inwin_model
