@@ -116,13 +116,18 @@ def cycle_charges(t, v_ctrl, v_c1, t_edges, c1, c2):
     return c1 * np.diff(v1) + c2 * np.diff(vc)
 
 
-def wrong_sign_cycles(errors, charges, min_error):
+MIN_EACH_SIGN = 3
+
+
+def wrong_sign_cycles(errors, charges, min_error, min_each=MIN_EACH_SIGN):
     """Cycles whose pump charge opposes the phase error.
 
     A positive error (div lags) must give a positive charge, which raises
     vctrl and the oscillator frequency. Cycles with |error| below min_error
-    are not judged because the pump's static offset sets their sign. Returns
-    (wrong, judged).
+    are not judged because the pump's static offset sets their sign. Unless
+    each sign of error is judged in at least min_each cycles the count proves
+    nothing (a dead source reads 0 wrong when every error has one sign), so
+    that raises. Returns (wrong, judged).
     """
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
@@ -131,8 +136,40 @@ def wrong_sign_cycles(errors, charges, min_error):
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
         raise MeasureError("non-finite error or charge")
     judged = np.abs(errors) >= min_error
+    late = int(np.count_nonzero(judged & (errors > 0)))
+    early = int(np.count_nonzero(judged & (errors < 0)))
+    if late < min_each or early < min_each:
+        raise MeasureError(f"{late} positive and {early} negative errors judged, "
+                           f"{min_each} of each needed")
     wrong = judged & (np.sign(errors) != np.sign(charges))
     return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def charge_ratio(errors, charges, min_error):
+    """Least-squares slope of charge against error over the judged cycles, in A.
+
+    In lock the pump's charge is Icp times the error plus a small offset, so the
+    slope with an intercept is the pump current the loop sees.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size != charges.size:
+        raise MeasureError(f"{errors.size} errors against {charges.size} charges")
+    judged = np.abs(errors) >= min_error
+    if np.count_nonzero(errors[judged] > 0) < 1 or np.count_nonzero(errors[judged] < 0) < 1:
+        raise MeasureError("charge ratio needs judged errors of both signs")
+    if not (np.all(np.isfinite(errors[judged])) and np.all(np.isfinite(charges[judged]))):
+        raise MeasureError("non-finite error or charge")
+    slope, _ = np.polyfit(errors[judged], charges[judged], 1)
+    return float(slope)
+
+
+def outside_window(vctrl, low=0.3, high=0.9):
+    """Indices of the samples of vctrl outside the control window."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    if vctrl.size == 0 or not np.all(np.isfinite(vctrl)):
+        raise MeasureError("no finite vctrl samples")
+    return np.nonzero((vctrl < low) | (vctrl > high))[0]
 
 
 def average_power(t, currents, volts, t_start, t_stop):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +7,7 @@ from pll import loop_measure as lm
 from pll.waves import WaveError, read_wrdata
 
 PERIOD = 8e-9
+CASES = Path(__file__).parent / "cases"
 
 
 def square(times, edges, width, high=1.2, rise=30e-12):
@@ -76,7 +79,7 @@ def test_modulus_bits():
     assert lm.modulus(1, 1) == 31
 
 
-def test_cycle_charges_and_sign():
+def test_cycle_charges():
     t = np.linspace(0, 4 * PERIOD, 4001)
     edges = np.arange(5) * PERIOD
     # vctrl steps up by 10 mV in the first cycle and down by 10 mV in the third
@@ -84,17 +87,67 @@ def test_cycle_charges_and_sign():
     v1 = np.full_like(t, 0.6)
     q = lm.cycle_charges(t, vc, v1, edges, c1=9.5e-12, c2=1e-12)
     assert q == pytest.approx([1e-14, 0, -1e-14, 0], abs=1e-18)
-    errors = np.array([20e-12, 0.5e-12, -20e-12, 30e-12])
-    charges = q + np.array([0, 0, 0, -1e-15])
-    wrong, judged = lm.wrong_sign_cycles(errors, charges, min_error=5e-12)
-    assert (wrong, judged) == (1, 3)
-    wrong, judged = lm.wrong_sign_cycles(-errors, charges, min_error=5e-12)
-    assert (wrong, judged) == (2, 3)
 
 
-def test_wrong_sign_rejects_mismatch():
+SIGN_ERRORS = np.array([30, 28, 25, 2, -31, -29, -26, 40]) * 1e-12
+SIGN_CHARGES = np.array([12, 11, -10, 0.5, -12, -11, -10, 16]) * 1e-15
+
+
+def test_wrong_sign_known_answer_both_orders():
+    # one wrong cycle (25 ps with -10 fC); 2 ps is below the threshold
+    assert lm.wrong_sign_cycles(SIGN_ERRORS, SIGN_CHARGES, 5e-12) == (1, 7)
+    assert lm.wrong_sign_cycles(SIGN_ERRORS[::-1], SIGN_CHARGES[::-1], 5e-12) == (1, 7)
+    # a pump of the wrong polarity is wrong in every judged cycle
+    assert lm.wrong_sign_cycles(SIGN_ERRORS, -SIGN_CHARGES, 5e-12) == (6, 7)
+
+
+def test_wrong_sign_fails_one_sided():
+    # the first loop's case: every error near -1.6 ns, a dead up source reads 0 wrong
+    errors, charges = np.loadtxt(CASES / "loop_one_sided.txt", unpack=True)
+    with pytest.raises(lm.MeasureError):
+        lm.wrong_sign_cycles(errors, charges, 5e-12)
+    # two of one sign are not enough
+    with pytest.raises(lm.MeasureError):
+        lm.wrong_sign_cycles(SIGN_ERRORS[[0, 1, 4, 5, 6]], SIGN_CHARGES[[0, 1, 4, 5, 6]], 5e-12)
+
+
+def test_wrong_sign_fails_empty_and_unjudged():
+    with pytest.raises(lm.MeasureError):
+        lm.wrong_sign_cycles([], [], 5e-12)
+    # no cycle passes the threshold
+    with pytest.raises(lm.MeasureError):
+        lm.wrong_sign_cycles([1e-12, -2e-12, 3e-12], [1e-16, -1e-16, 1e-16], 5e-12)
+
+
+def test_wrong_sign_rejects_mismatch_and_nan():
     with pytest.raises(lm.MeasureError):
         lm.wrong_sign_cycles([1e-12, 2e-12], [1.0], 0)
+    errors = SIGN_ERRORS.copy()
+    errors[2] = np.nan
+    with pytest.raises(lm.MeasureError):
+        lm.wrong_sign_cycles(errors, SIGN_CHARGES, 5e-12)
+
+
+def test_charge_ratio_is_the_pump_current():
+    errors = np.array([40, 35, 30, -40, -35, -30, 1]) * 1e-12
+    charges = 400e-6 * errors - 2e-15
+    charges[-1] = 5e-15  # below the threshold, not used
+    assert lm.charge_ratio(errors, charges, 5e-12) == pytest.approx(400e-6, rel=1e-6)
+    assert lm.charge_ratio(errors[::-1], charges[::-1], 5e-12) == pytest.approx(400e-6, rel=1e-6)
+    assert lm.charge_ratio(errors, charges / 2, 5e-12) == pytest.approx(200e-6, rel=1e-6)
+    with pytest.raises(lm.MeasureError):
+        lm.charge_ratio(np.abs(errors), charges, 5e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.charge_ratio(errors, charges[:3], 5e-12)
+
+
+def test_outside_window():
+    assert list(lm.outside_window([0.6, 0.31, 0.29, 0.9, 0.95])) == [2, 4]
+    assert list(lm.outside_window([0.95, 0.9, 0.29, 0.31, 0.6])) == [0, 2]
+    with pytest.raises(lm.MeasureError):
+        lm.outside_window([])
+    with pytest.raises(lm.MeasureError):
+        lm.outside_window([0.6, np.nan])
 
 
 def test_average_power():
