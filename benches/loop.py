@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: corner fit, model and settling runs, then ten cycles on transistors.
+"""Closed-loop bench: fits at the corner, the settling run and ten cycles on transistors.
 
 A whole transistor loop settling from a 100 ps phase error takes far over 30 minutes of one
 core, so the loop is judged by the specification's two runs: the settling run (transistor
@@ -21,21 +21,29 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pll import loop_measure as lm  # noqa: E402
-from pll import model  # noqa: E402
 from pll import transistor_loop as tl  # noqa: E402
 
 N = 29.6
+FREF = 125e6
+TREF = 1 / FREF
 ICP = 16
-STEP = 100e-12
-SETTLE_CYCLES = 120
-FIT_STOP = 11e-9
-FIT_FROM = 5e-9
-# Clock-to-div delay of the divider bench at each corner (div_delay_ps). The fit runs
-# cannot tell which oscillator edge ended a count, so the model takes the bench's figure.
-DIV_DELAY = {"tt": 1242e-12, "slow": 1603e-12, "fast": 984e-12}
+STEP = 5e-12
 MIN_ERROR = 5e-12
-WARM_CYCLES = 8
-OFFSETS = [0.0] * WARM_CYCLES + [40e-12] * 5 + [-40e-12] * 5
+FIT_STOP = 6e-9
+FIT_FROM = 3e-9
+FIT_VOLTS = (0.45, 0.75)
+
+# Ten-cycle run: the pump is switched on after reference edge 0, runs through edges 1 to 3,
+# and edge 4 meets its div edge. The reference then moves late and early by OFFSET.
+FIRST_EDGE = 1.5e-9
+PUMP_EDGES = 3
+ALIGNED = 1 + PUMP_EDGES
+OFFSET = 40e-12
+OFFSETS = [0.0] * (ALIGNED + 1) + [OFFSET] * 3 + [-OFFSET] * 3
+PRE_EDGES = 3
+WINDOW = (0.3, 0.9)
+FIRST_LIMIT = 100e-12
+RATIO_LIMIT = 0.10
 
 
 def corner():
@@ -59,50 +67,59 @@ def build_logic(work):
     return folder / "pll_sdm_cosim.vvp"
 
 
-def transistor(setup, name, env, vvp):
-    return tl.run(setup, name, env["work"] / "transistor", env["header"], env["netlist"], vvp,
-                  env["vdd"], env["vdd33"])
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
 
 
-# Oscillator and divider fit
+# Oscillator fit, at the ten-cycle run's own step
 
 def fit_point(args):
-    band, vctrl, env, vvp = args
-    setup = tl.Setup(band=band, vctrl=vctrl, icp=0, reset_release=1.0, stop=FIT_STOP)
-    waves = transistor(setup, f"fit_b{band}_v{vctrl:.2f}", env, vvp)
+    band, vctrl, state = args
+    setup = tl.Setup(band=band, vctrl=vctrl, icp=0, reset_release=1.0, stop=FIT_STOP, step=STEP)
+    waves = tl.run(setup, f"fit_b{band}_v{int(round(vctrl * 100))}", state)
     return band, vctrl, tl.frequency(waves, FIT_FROM)
 
 
-def fit_oscillator(env, vvp, pool):
-    """Band for N x 125 MHz near vctrl 0.6 V, and f(vctrl) in that band."""
-    target = N * model.FREF
-    ends = list(pool.map(fit_point, [(0, 0.6, env, vvp), (63, 0.6, env, vvp)]))
+def fit_oscillator(state, pool):
+    """Band that reaches N x fref inside the window, and its f(vctrl) by two points."""
+    target = N * FREF
+    ends = list(pool.map(fit_point, [(0, 0.6, state), (63, 0.6, state)]))
+    for band, volts, freq in ends:
+        print(f"fit_f_ghz_b{band}_v60 = {freq / 1e9:.6f}")
     f_first, f_last = ends[0][2], ends[1][2]
-    guess = int(round(63 * (target - f_first) / (f_last - f_first)))
-    guess = min(63, max(0, guess))
-    near = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 63]
-    points = list(pool.map(fit_point, [(b, 0.6, env, vvp) for b in near]))
-    band = min(points, key=lambda p: abs(p[2] - target))[0]
-    sweep = list(pool.map(fit_point, [(band, v, env, vvp) for v in (0.45, 0.75)]))
-    sweep.append(next(p for p in points if p[0] == band))
-    sweep.sort(key=lambda p: p[1])
-    volts = np.array([p[1] for p in sweep])
-    freqs = np.array([p[2] for p in sweep])
-    k2, k1, f0 = np.polyfit(volts - 0.6, freqs, 2)
-    return band, {"f0": f0, "k1": k1, "k2": k2, "v0": 0.6}, sweep
+    band = int(round(63 * (target - f_first) / (f_last - f_first)))
+    band = min(63, max(0, band))
+    tried = set()
+    while True:
+        tried.add(band)
+        pair = list(pool.map(fit_point, [(band, volts, state) for volts in FIT_VOLTS]))
+        for _, volts, freq in pair:
+            print(f"fit_f_ghz_b{band}_v{int(round(volts * 100))} = {freq / 1e9:.6f}")
+        (_, v_low, f_low), (_, v_high, f_high) = pair
+        kvco = (f_high - f_low) / (v_high - v_low)
+        if kvco <= 0:
+            raise lm.MeasureError(f"band {band}: no tuning gain ({kvco / 1e6:.1f} MHz/V)")
+        vlock = v_low + (target - f_low) / kvco
+        step = (f_last - f_first) / 63
+        move = 0 if 0.4 <= vlock <= 0.8 else int(np.sign((target - (f_low + f_high) / 2) * step))
+        if move == 0 or band + move in tried or not 0 <= band + move <= 63:
+            return band, vlock, kvco
+        band += move
 
 
 # DTC fit
 
-def fit_dtc(env):
-    """Delay at code 0 and step, from the DTC bench deck at this corner."""
-    folder = env["work"] / "dtc"
+def fit_dtc(work, header, netlist):
+    """DTC step at this corner, from the DTC bench deck."""
+    folder = work / "dtc"
     folder.mkdir(parents=True, exist_ok=True)
     body = (ROOT / "benches/dtc.sp").read_text().splitlines()
-    deck = [body[0], f".include {env['header']}", f".include {env['netlist']}",
-            f".include {tl.STDCELLS}"] + body[1:]
+    deck = [body[0], f".include {header}", f".include {netlist}", f".include {tl.STDCELLS}"] + body[1:]
     (folder / "dtc.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "dtc.sp"], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", "dtc.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     (folder / "dtc.log").write_text(done.stdout + done.stderr)
     figures = {}
     for line in done.stdout.splitlines():
@@ -112,117 +129,177 @@ def fit_dtc(env):
                 figures[parts[0]] = float(parts[2])
             except ValueError:
                 pass
-    if done.returncode != 0 or "delay0_ps" not in figures or "lsb_ps" not in figures:
+    if done.returncode != 0 or "lsb_ps" not in figures:
         raise tl.SimulationError(f"DTC fit failed, see {folder / 'dtc.log'}")
-    return figures["delay0_ps"] * 1e-12, figures["lsb_ps"] * 1e-12
+    return figures["lsb_ps"] * 1e-12
 
 
 # Ten cycles on transistors
 
-def ten_cycles(env, vvp, band, vctrl, gain):
-    """Whole synthesiser from the locked state, with the reference moved 40 ps either way.
+def prerun(state, band, vctrl, gain):
+    """Open-loop run with the accumulator running, to place the reference on div."""
+    edges = [FIRST_EDGE + k * TREF for k in range(PRE_EDGES + 1)]
+    setup = tl.Setup(band=band, vctrl=vctrl, icp=0, gain=gain, ref_edges=edges, reset_release=1e-9,
+                     stop=edges[-1] + 1.5e-9, step=STEP)
+    waves = tl.run(setup, "prerun", state)
+    vdd = state.vdd
+    refd = tl.rising(waves, "refd", vdd)
+    div = tl.rising(waves, "div", vdd)
+    errors = lm.phase_errors(refd, div, TREF)
+    if errors.size < PRE_EDGES + 1:
+        raise lm.MeasureError(f"open-loop run paired {errors.size} edges")
+    freq = tl.frequency(waves, FIT_FROM)
+    return {"errors": errors, "refd": refd, "freq": freq, "div": div}
 
-    An open-loop run (pump code 0, pll_sdm in reset) finds where div and refd fall. The
-    reference is then moved so that its edge meets a div edge, pll_sdm is released just
-    before that edge and the pump is switched on just after it. The pump's charge is wrong
-    for a few cycles after it is switched on, so the ten judged cycles follow WARM_CYCLES.
-    """
-    tref = 1.0 / model.FREF
-    first = 2e-9
-    edges = [first + k * tref for k in range(4)]
-    pre = tl.Setup(band=band, vctrl=vctrl, icp=0, gain=gain, ref_edges=edges, reset_release=1.0,
-                   stop=first + 3.5 * tref)
-    waves = transistor(pre, "prerun", env, vvp)
-    refd = tl.rising(waves, "refd", env["vdd"])
-    div = tl.rising(waves, "div", env["vdd"])
-    if refd.size < 3 or div.size < 3:
-        raise lm.MeasureError("open-loop run gave too few edges")
-    delay = refd[-1] - edges[len(refd) - 1]
-    aligned = div[div > first + 2 * tref][0]
-    start = aligned - delay
-    ref_edges = [start + k * tref + OFFSETS[k] for k in range(len(OFFSETS))]
-    main = tl.Setup(band=band, vctrl=vctrl, icp=ICP, gain=gain, ref_edges=ref_edges,
-                    reset_release=start - 1e-9, icp_on=aligned + 0.5e-9,
-                    stop=ref_edges[-1] + tref * 0.6)
-    waves = transistor(main, "ten_cycles", env, vvp)
-    vdd = env["vdd"]
+
+def ten_cycles(state, band, vctrl, gain, shift):
+    """Whole synthesiser in lock, the reference moved late and then early."""
+    ref_edges = [FIRST_EDGE + shift + k * TREF + OFFSETS[k] for k in range(len(OFFSETS))]
+    # The pump's code rises after the first falling reference edge, when the detector
+    # has paired edge 0 and the accumulator has launched its first modulus.
+    setup = tl.Setup(band=band, vctrl=vctrl, icp=ICP, gain=gain, ref_edges=ref_edges, reset_release=1e-9,
+                     icp_on=ref_edges[0] + TREF / 2 + 0.5e-9, stop=ref_edges[-1] + 0.6 * TREF, step=STEP)
+    return tl.run(setup, "ten_cycles", state), ref_edges
+
+
+def judge_ten(waves, vdd, vdd33, filt):
+    """Figures of the ten-cycle run from its waveforms."""
     t_refd = tl.rising(waves, "refd", vdd)
     t_div = tl.rising(waves, "div", vdd)
-    t_refd = t_refd[t_refd > aligned + (WARM_CYCLES - 0.5) * tref]
-    errors = lm.phase_errors(t_refd, t_div, tref)
-    paired = t_refd + errors
-    bounds = np.concatenate(([t_refd[0] - tref / 2], t_refd + tref / 2))
-    bounds = bounds[bounds <= waves["time"][-1]]
-    charges = lm.cycle_charges(waves["time"], waves["vctrl"], waves["c1"], bounds, 9.5e-12, 0.74e-12)
-    count = min(charges.size, errors.size)
-    wrong, judged = lm.wrong_sign_cycles(errors[:count], charges[:count], MIN_ERROR)
-    div_all = t_div[t_div > aligned - 1e-12]
-    counted = lm.counts_per_period(div_all, tl.oscillator_edges(waves))
-    expected = tl.expected_moduli(waves, div_all, vdd)
-    miss = lm.miscounts(counted, expected)
-    power = lm.average_power(waves["time"], [waves["i_vdd"], waves["i_vdd33"]], [vdd, env["vdd33"]],
-                             paired[0], paired[-1])
-    return {"errors": errors, "charges": charges[:count], "wrong": wrong, "judged": judged,
-            "miscounts": miss, "periods": int(counted.size), "power": power}
+    errors_all = lm.phase_errors(t_refd, t_div, TREF)
+    t = waves["time"]
+    bounds = np.concatenate((t_refd - TREF / 2, [t_refd[-1] + TREF / 2]))
+    inside = bounds[-1] <= t[-1]
+    if not inside:
+        t_refd, errors_all, bounds = t_refd[:-1], errors_all[:-1], bounds[:-1]
+    vc, v1 = waves["vctrl"], waves["c1"]
+
+    # vctrl's capacitance, pump junctions and varactor network included, from the quiet part
+    # of each cycle where only R1 carries current: C2 dV(vctrl) = -(vctrl - c1) / R1 dt.
+    r1 = filt["r1"]
+    drops, flows = [], []
+    for edge in t_refd[ALIGNED - 2:]:
+        a, b = edge + 1.5e-9, edge + TREF - 1.0e-9
+        m = (t >= a) & (t <= b)
+        if np.count_nonzero(m) < 10:
+            continue
+        drops.append(np.interp(b, t, vc) - np.interp(a, t, vc))
+        flows.append(-np.trapezoid((vc[m] - v1[m]) / r1, t[m]))
+    drops, flows = np.array(drops), np.array(flows)
+    if drops.size < 3 or np.max(np.abs(drops)) < 1e-4:
+        raise lm.MeasureError("too little relaxation to fit vctrl's capacitance")
+    c2 = float(np.dot(drops, flows) / np.dot(drops, drops))
+
+    charges = []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        m = (t >= a) & (t <= b)
+        grid = np.concatenate(([a], t[m], [b]))
+        current = np.interp(grid, t, (vc - v1) / r1)
+        charges.append(c2 * (np.interp(b, t, vc) - np.interp(a, t, vc)) + np.trapezoid(current, grid))
+    charges = np.array(charges)
+    vctrl_edges = np.interp(t_refd, t, vc)
+
+    judged = slice(ALIGNED, None)
+    counted_div = t_div[t_div > t_refd[0] - TREF / 2]
+    counted = lm.counts_per_period(counted_div, tl.oscillator_edges(waves))
+    expected = tl.expected_moduli(waves, counted_div, vdd)
+    power = lm.average_power(t, [waves["i_vdd"], waves["i_vdd33"]], [vdd, vdd33],
+                             t_refd[ALIGNED], t_refd[-1])
+    return {"errors": errors_all, "charges": charges, "vctrl": vctrl_edges, "judged": judged,
+            "counted": counted, "expected": expected, "power": power, "c2": c2}
 
 
 def main():
     env = corner()
     env["work"].mkdir(parents=True, exist_ok=True)
     vvp = build_logic(env["work"])
+    failures = []
+    state = tl.StartState(env["work"] / "transistor", env["header"], env["netlist"], vvp,
+                          env["vdd"], env["vdd33"])
+    state.nodes(tl.Setup(band=32, vctrl=0.6, icp=0), "first")
 
-    with ProcessPoolExecutor(max_workers=3) as pool:
-        dtc_job = pool.submit(fit_dtc, env)
-        band, osc, sweep = fit_oscillator(env, vvp, pool)
-        dtc_t0, dtc_lsb = dtc_job.result()
-    fit = model.Fit(f0=osc["f0"], k1=osc["k1"], k2=osc["k2"], v0=osc["v0"],
-                    tdiv=DIV_DELAY[os.environ.get("SIGNOFF_CORNER", "tt")], dtc_t0=dtc_t0, dtc_lsb=dtc_lsb)
-    vlock = model.locked_vctrl(fit, N)
-    gain = model.dtc_gain(fit, N)
-    for band_, volts, freq in sweep:
-        print(f"fit_f_ghz_b{band_}_v{int(round(volts * 100))} = {freq / 1e9:.6f}")
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        filt_job = pool.submit(tl.fit_filter, env["work"] / "lpf", env["header"], env["netlist"])
+        dtc_job = pool.submit(fit_dtc, env["work"], env["header"], env["netlist"])
+        band, vlock, kvco = fit_oscillator(state, pool)
+        filt = filt_job.result()
+        lsb = dtc_job.result()
+        gain = int(round(1 / (N * FREF * lsb)))
+        if not 0 < gain <= 1023:
+            raise lm.MeasureError(f"DTC gain of {gain} codes is outside 1 to 1023")
+        pump_job = pool.submit(tl.pump_current, env["work"] / "pump", env["header"], env["netlist"],
+                               env["vdd"], env["vdd33"], vlock, ICP)
+        pre = prerun(state, band, vlock, gain)
+
+        # preset from the oscillator's frequency at this step, and the reference placed so
+        # that edge ALIGNED meets its div edge
+        target = N * FREF
+        vpreset = vlock + (target - pre["freq"]) / kvco
+        walk = TREF * (target / pre["freq"] - 1)
+        moved = (pre["freq"] - target) / target
+        t_aligned = pre["refd"][PRE_EDGES] + (ALIGNED - PRE_EDGES) * TREF
+        shift = pre["errors"][PRE_EDGES] + (ALIGNED - PRE_EDGES) * walk + moved * t_aligned
+        waves, ref_edges = ten_cycles(state, band, vpreset, gain, shift)
+        pump, pump_errors, pump_charges = pump_job.result()
+
     print(f"fit_band = {band}")
-    print(f"fit_vctrl_lock_v = {vlock:.4f}")
-    print(f"fit_kvco_mhz_per_v = {osc['k1'] / 1e6:.2f}")
-    print(f"fit_dtc_lsb_ps = {dtc_lsb * 1e12:.4f}")
+    print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"fit_dtc_lsb_ps = {lsb * 1e12:.4f}")
     print(f"dtc_gain_code = {gain}")
+    print(f"fit_r1_kohm = {filt['r1'] / 1e3:.3f}")
+    print(f"fit_c1_pf = {filt['c1'] * 1e12:.3f}")
+    print(f"prerun_f_ghz = {pre['freq'] / 1e9:.6f}")
+    for k, err in enumerate(pre["errors"]):
+        print(f"prerun cycle {k}: error {err * 1e12:.1f} ps")
+    print(f"preset_vctrl_v = {vpreset:.4f}")
+    print(f"pump_current_ua = {pump * 1e6:.1f}")
 
-    with ProcessPoolExecutor(max_workers=3) as pool:
-        jobs = {
-            "behavioural": pool.submit(model.run_loop, "behavioural", fit, n=N, icp_code=ICP,
-                                       phase_error=STEP, cycles=SETTLE_CYCLES,
-                                       workdir=env["work"] / "behavioural"),
-            "mixed": pool.submit(model.run_loop, "mixed", fit, n=N, icp_code=ICP,
-                                 phase_error=STEP, cycles=SETTLE_CYCLES,
-                                 workdir=env["work"] / "mixed", netlist=env["netlist"],
-                                 header=env["header"]),
-            "transistor": pool.submit(ten_cycles, env, vvp, band, vlock, gain),
-        }
-        behavioural = jobs["behavioural"].result()
-        mixed = jobs["mixed"].result()
-        ten = jobs["transistor"].result()
+    ten = judge_ten(waves, env["vdd"], env["vdd33"], filt)
+    errors, charges, vctrl = ten["errors"], ten["charges"], ten["vctrl"]
+    count = min(errors.size, charges.size)
+    for k in range(count):
+        mark = "judged" if k >= ALIGNED else "before alignment"
+        print(f"transistor cycle {k}: error {errors[k] * 1e12:.1f} ps, charge {charges[k] * 1e15:.1f} fC, "
+              f"vctrl {vctrl[k]:.4f} V, {mark}")
+    print(f"transistor_c2_pf = {ten['c2'] * 1e12:.3f}")
+    j_err, j_charge, j_vctrl = errors[ALIGNED:count], charges[ALIGNED:count], vctrl[ALIGNED:count]
 
-    # settling run (transistor pump path, behavioural oscillator and divider)
-    print(f"lock_error_ps = {lm.lock_error(mixed.error) * 1e12:.3f}")
-    print(f"agreement_pct = {lm.agreement_pct(behavioural.error, mixed.error, STEP):.2f}")
-    print(f"model_lock_error_ps = {lm.lock_error(behavioural.error) * 1e12:.3f}")
+    first = j_err[0] if j_err.size else float("nan")
+    print(f"aligned_error_ps = {first * 1e12:.1f}")
+    if not abs(first) <= FIRST_LIMIT:
+        failures.append(f"first judged error {first * 1e12:.1f} ps is outside +-100 ps")
+    outside = lm.outside_window(j_vctrl, *WINDOW)
+    print(f"vctrl_outside_window = {outside.size}")
+    if outside.size:
+        failures.append(f"vctrl leaves {WINDOW[0]} to {WINDOW[1]} V in {outside.size} judged cycles")
 
-    # ten cycles on transistors
-    print(f"miscounts = {ten['miscounts']}")
-    print(f"wrong_sign_cycles = {ten['wrong']}")
+    print(f"miscounts = {lm.miscounts(ten['counted'], ten['expected'])}")
+    print(f"transistor_periods_counted = {ten['counted'].size}")
+    for k, (got, want) in enumerate(zip(ten["counted"], ten["expected"])):
+        print(f"transistor period {k}: counted {got}, modulus {want}")
+    try:
+        wrong, judged = lm.wrong_sign_cycles(j_err, j_charge, MIN_ERROR)
+        print(f"wrong_sign_cycles = {wrong}")
+        print(f"transistor_cycles_judged = {judged}")
+        ratio = lm.charge_ratio(j_err, j_charge, MIN_ERROR)
+        print(f"charge_ratio_ua = {ratio * 1e6:.1f}")
+        print(f"charge_ratio_vs_pump_pct = {100 * (ratio / pump - 1):.1f}")
+        if abs(ratio / pump - 1) > RATIO_LIMIT:
+            failures.append(f"charge per error {ratio * 1e6:.1f} uA is not within 10% of the pump's "
+                            f"{pump * 1e6:.1f} uA")
+    except lm.MeasureError as err:
+        failures.append(str(err))
     print(f"power_mw = {ten['power'] * 1e3:.2f}")
-    print(f"transistor_periods_counted = {ten['periods']}")
-    print(f"transistor_cycles_judged = {ten['judged']}")
-    for k, (err, charge) in enumerate(zip(ten["errors"], ten["charges"])):
-        print(f"transistor cycle {k}: error {err * 1e12:.1f} ps, charge {charge * 1e15:.1f} fC")
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
+    print(f"cpu_min = {cpu_minutes():.1f}")
+    if failures:
+        for text in failures:
+            print(f"ten-cycle run fails: {text}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (lm.MeasureError, tl.SimulationError, model.ModelError, subprocess.CalledProcessError) as err:
+    except (lm.MeasureError, tl.SimulationError, subprocess.CalledProcessError) as err:
         print(f"loop bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 """Decks of the whole synthesiser on transistors, with pll_sdm co-simulated."""
 
 import os
+import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,13 +13,17 @@ from pll.model import read_raw
 from pll.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells/pll_top.spice"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TREF = 8e-9
 EDGE = 30e-12
-BENCH_NODES = {"vdd", "vdd33", "vss", "vlog", "refsrc", "refin", "ref", "rst_n", "div", "p0", "p1",
-               "preset"} | {f"code{i}" for i in range(10)} | {f"band{i}" for i in range(6)} | {
-               f"icp{i}" for i in range(5)}
 VOSC = 2.4
+
+# Top-level ports the bench drives through kit buffers, and those it only loads
+DRIVEN = {"ref", "preset", "p0", "p1"} | {f"code{i}" for i in range(10)} | {
+    f"band{i}" for i in range(6)} | {f"icp{i}" for i in range(5)}
+SUPPLIES = {"vdd", "vdd33", "vss"}
+OUTPUTS = {"div", "early", "inwin", "outp", "outn"}
 SAVED = ["tankp", "tankn", "refd", "div", "vctrl", "c1", "p0", "p1", "i_vdd", "i_vdd33"]
 
 
@@ -36,10 +41,10 @@ class Setup:
     nint: int = 1
     gain: int = 675
     ref_edges: list = field(default_factory=list)
-    reset_release: float = 1.0    # s; past the stop time keeps pll_sdm in reset
+    reset_release: float = 1e-9   # s; past the stop time keeps pll_sdm in reset
     icp_on: float = 0.0           # s; the pump's code is 0 before this time
     stop: float = 30e-9
-    max_step: float = 4e-12
+    step: float = 5e-12           # fixed time step, also the oscillator fit's
 
 
 def bits(value, width):
@@ -65,124 +70,43 @@ def pwl_clock(edges, high, stop):
     return f"pwl({text})"
 
 
-# Orders in which the top level's instances are written. The solver's search for the
-# operating point depends on the element order: the first order converged where that of
-# cells/pll_top.spice failed, and an operating point that fails is tried in the next one.
-ORDERS = [
-    ["xdtc", "xpfd", "xcp", "xbias", "xlpf", "xldo", "xcoil", "xcore", "xbank", "xvbuf", "xdiv", "xout"],
-    ["xbias", "xldo", "xcoil", "xcore", "xbank", "xvbuf", "xdiv", "xout", "xdtc", "xpfd", "xcp", "xlpf"],
-    ["xcoil", "xcore", "xbank", "xvbuf", "xdiv", "xout", "xdtc", "xpfd", "xcp", "xlpf", "xldo", "xbias"],
-]
-ORDER = ORDERS[0]
+def top_ports(path=TOP):
+    """Port names of pll_top, in order, from its .subckt line."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise SimulationError(f"no top level: {err}") from err
+    match = re.search(r"^\.subckt\s+pll_top\s+(.*?)(?=^(?!\+))", text, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError(f"{path}: no .subckt pll_top line")
+    ports = match.group(1).replace("\n+", " ").split()
+    unknown = [port for port in ports if port not in DRIVEN | SUPPLIES | OUTPUTS]
+    if unknown:
+        raise SimulationError(f"pll_top has ports the bench does not know: {unknown}")
+    return ports
 
 
-def top_instances(with_divider, vosc=None, order=ORDER):
-    """Instance lines of pll_top, flattened into the deck with the top level's net names.
-
-    Without the divider (for the operating point) its inputs get stand-in loads: the
-    divider's latch loops have no operating point that the solver reaches. With vosc,
-    the regulator is replaced by a source of that voltage, because the solver does not
-    find the operating point of the regulator loaded by the oscillator core either.
-    """
-    text = (ROOT / "cells/pll_top.spice").read_text()
-    body, wires = {}, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith(("*", ".", "+")):
-            continue
-        name = words[0].lower()
-        if name.startswith("xw_"):
-            wires.append(line)
-        else:
-            body[name] = line
-    missing = set(order) ^ set(body)
-    if missing:
-        raise SimulationError(f"pll_top instances differ from the deck's list: {sorted(missing)}")
-    lines = []
-    for name in order:
-        if name == "xldo" and vosc is not None:
-            lines.append(f"vldoop vosc vss dc {vosc}")
-            continue
-        if name == "xdiv" and not with_divider:
-            lines += ["vdivop div 0 dc 0", "rop_divp divp vdd33 1k", "rop_divn divn vdd33 1k",
-                      "rop_div1 ib_div1 vss 7k", "rop_div2 ib_div2 vss 7k", "rop_c2c ib_c2c vss 7k"]
-            continue
-        lines.append(body[name])
-    return lines + wires
+# Stand-ins used only to find a start state: the solver reaches no operating point for the
+# divider's latch loops, nor for the regulator loaded by the oscillator core. A subcircuit
+# defined ahead of the netlist wins over the netlist's own.
+HINT_STANDINS = """\
+.subckt ldo vdd33 vss vref vosc
+vhold vosc vss dc {vosc}
+.ends ldo
+.subckt divider vdd33 vdd vss clkp clkn p0 p1 div ib_div1 ib_div2 ib_c2c
+rp clkp vdd33 1k
+rn clkn vdd33 1k
+r1 ib_div1 vss 7k
+r2 ib_div2 vss 7k
+r3 ib_c2c vss 7k
+vdiv div vss dc 0
+.ends divider
+"""
 
 
-def operating_point(op_file):
-    """Control lines that print every node of an operating point to op_file."""
-    return [".control", "set num_threads=1", "op", f"print all > {op_file}", "quit", ".endc", ".end"]
-
-
-def regulator_deck(header, netlist, vdd33, load, op_file):
-    """Operating point of the bias block and the regulator with the core's current as load."""
+def _sources(setup, vvp, vdd, vdd33):
+    """Supplies, reference, accumulator and the kit buffers on every digital input."""
     lines = [
-        "regulator operating point",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {STDCELLS}",
-        f"vdd33 vdd33 0 {vdd33}",
-        "vvss vss 0 0",
-        "xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
-    ]
-    lines += [f"rop_{net} {net} vss 7k" for net in ("ib_cp", "ib_vco", "ib_buf", "ib_div1", "ib_div2",
-                                                      "ib_c2c", "ib_out")]
-    lines += ["xldo vdd33 vss vref vosc ldo", f"iload vosc vss dc {load}"]
-    return "\n".join(lines + operating_point(op_file)) + "\n"
-
-
-def divider_deck(header, netlist, vdd, vdd33, clock, raw_file):
-    """Divider alone, supplies and bias ramped from zero, settled with a static clock.
-
-    Its last point stands in for the divider's operating point.
-    """
-    lines = [
-        "divider start state",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {STDCELLS}",
-        f".include {ROOT / 'cells/divider.spice'}",
-        "vvss vss 0 0",
-        f"vdd33 vdd33 0 pwl(0 0 1n {vdd33})",
-        f"vdd vdd 0 pwl(0 0 1n {vdd})",
-        f"vdivp divp 0 pwl(0 0 1n {clock[0]})",
-        f"vdivn divn 0 pwl(0 0 1n {clock[1]})",
-        "vp0 p0 0 dc 0",
-        "vp1 p1 0 dc 0",
-    ]
-    lines += [f"i{net} 0 {net} pwl(0 0 1n 100u)" for net in ("ib_div1", "ib_div2", "ib_c2c")]
-    lines += [
-        "xdiv vdd33 vdd vss divp divn p0 p1 div ib_div1 ib_div2 ib_c2c divider",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        "tran 1p 8n 0 5p uic",
-        f"write {raw_file} all",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file, op_file=None, initial=None, order=ORDER):
-    """Deck text of one transistor run of the whole synthesiser.
-
-    With op_file, the deck is the operating point of everything but the divider, printed
-    to op_file. With initial (a dict of node voltages from such a run), the transient
-    starts from those voltages without an operating point of its own.
-    """
-    lines = [
-        "whole synthesiser on transistors",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {STDCELLS}",
-        f".include {ROOT / 'cells/coil.spice'}",
-        f".include {ROOT / 'cells/divider.spice'}",
-        "",
         "** supplies",
         f"vdd vdd 0 {vdd}",
         "vvss vss 0 0",
@@ -217,40 +141,103 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file, op_file=None, initi
     for index, bit in enumerate(bits(setup.band, 6)):
         lines.append(f"vband{index} band{index}_a 0 dc {vdd * bit}")
         lines.append(f"xbband{index} band{index} band{index}_a vlog vss sg13g2_buf_2")
-    lines += ["", "** synthesiser"]
-    lines += top_instances(with_divider=op_file is None, vosc=VOSC if op_file else None, order=order)
-    lines += [
-        "",
-        "** converter input",
-        "rload outp outn 100",
-        "cpadp outp vss 80f",
-        "cpadn outn vss 80f",
-        "",
-        "** start state",
-        ".options method=trap",
-    ]
+    return lines
+
+
+def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, initial=None):
+    """Deck text of one run of the whole synthesiser, pll_top included as written.
+
+    With op_file, the deck is the start-state hint: an operating point with the regulator
+    and divider replaced by stand-ins and vctrl held, printed to op_file. Otherwise it is
+    the transient from initial (node voltages), at a fixed step, written to wave_file.
+    """
+    ports = top_ports()
+    lines = ["whole synthesiser on transistors", f".include {header}"]
+    if op_file:
+        lines += [".param vosc=" + f"{VOSC}", HINT_STANDINS]
+    lines += [f".include {netlist}", f".include {STDCELLS}", f".include {ROOT / 'cells/coil.spice'}"]
+    if not op_file:
+        lines.append(f".include {ROOT / 'cells/divider.spice'}")
+    lines += [f".include {TOP}", ""]
+    lines += _sources(setup, vvp, vdd, vdd33)
+    lines += ["", "** synthesiser", f"xtop {' '.join(ports)} pll_top", "",
+              "** converter input", "rload outp outn 100", "cpadp outp vss 80f", "cpadn outn vss 80f",
+              "", ".options method=trap"]
     if op_file:
         # An operating point ignores .ic, so a source holds vctrl (and C1 through R1)
-        lines.append(f"vop_ctrl vctrl vss dc {setup.vctrl}")
-        return "\n".join(lines + operating_point(op_file)) + "\n"
+        lines += [f"vop_ctrl xtop.vctrl vss dc {setup.vctrl}", ".control", "set num_threads=1", "op",
+                  f"print all > {op_file}", "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
     start = dict(initial or {})
-    start.update({"vctrl": setup.vctrl, "xlpf.mid": setup.vctrl})
+    start.update({"xtop.vctrl": setup.vctrl, "xtop.xlpf.mid": setup.vctrl})
     items = [f"v({node})={value:.9g}" for node, value in sorted(start.items())]
     for index in range(0, len(items), 8):
         lines.append(".ic " + " ".join(items[index:index + 8]))
+    step = f"{setup.step:.4e}"
     lines += [
         "",
         "** start kick",
         # A current pulse into the tank starts the oscillator. An .ic across the tank
         # would drive tens of mA through the coil at t = 0.
-        "ikick tankp tankn pulse(0 1m 10p 10p 10p 50p 1)",
+        "ikick xtop.tankp xtop.tankn pulse(0 1m 10p 10p 10p 50p 1)",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"tran 1p {setup.stop:.6e} 0 {setup.max_step:.3e}",
-        f"wrdata {wave_file} v(tankp) v(tankn) v(refd) v(div) v(vctrl)"
-        " v(xlpf.mid) v(p0) v(p1) i(vdd) i(vdd33)",
+        f"tran {step} {setup.stop:.6e} 0 {step}",
+        f"wrdata {wave_file} v(xtop.tankp) v(xtop.tankn) v(xtop.refd) v(div) v(xtop.vctrl)"
+        " v(xtop.xlpf.mid) v(p0) v(p1) i(vdd) i(vdd33)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def regulator_deck(header, netlist, vdd33, load, op_file):
+    """Operating point of the bias block and the regulator with the core's current as load."""
+    lines = [
+        "regulator operating point",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd33 vdd33 0 {vdd33}",
+        "vvss vss 0 0",
+        "xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
+    ]
+    lines += [f"rop_{net} {net} vss 7k" for net in ("ib_cp", "ib_vco", "ib_buf", "ib_div1", "ib_div2",
+                                                      "ib_c2c", "ib_out")]
+    lines += ["xldo vdd33 vss vref vosc ldo", f"iload vosc vss dc {load}"]
+    return "\n".join(lines + [".control", "set num_threads=1", "op", f"print all > {op_file}",
+                              "quit", ".endc", ".end"]) + "\n"
+
+
+def divider_deck(header, netlist, vdd, vdd33, clock, raw_file):
+    """Divider alone, supplies and bias ramped from zero, settled with a static clock.
+
+    Its last point stands in for the divider's operating point.
+    """
+    lines = [
+        "divider start state",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells/divider.spice'}",
+        "vvss vss 0 0",
+        f"vdd33 vdd33 0 pwl(0 0 1n {vdd33})",
+        f"vdd vdd 0 pwl(0 0 1n {vdd})",
+        f"vdivp divp 0 pwl(0 0 1n {clock[0]})",
+        f"vdivn divn 0 pwl(0 0 1n {clock[1]})",
+        "vp0 p0 0 dc 0",
+        "vp1 p1 0 dc 0",
+    ]
+    lines += [f"i{net} 0 {net} pwl(0 0 1n 100u)" for net in ("ib_div1", "ib_div2", "ib_c2c")]
+    lines += [
+        "xdiv vdd33 vdd vss divp divn p0 p1 div ib_div1 ib_div2 ib_c2c divider",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "tran 1p 8n 0 5p uic",
+        f"write {raw_file} all",
         "quit",
         ".endc",
         ".end",
@@ -259,7 +246,7 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file, op_file=None, initi
 
 
 def read_op(path, minimum=50):
-    """Node voltages of the circuit, and the regulator stand-in's current, from `print all`."""
+    """Node voltages, and the regulator stand-in's current, from `print all`."""
     volts = {}
     try:
         text = Path(path).read_text()
@@ -270,17 +257,34 @@ def read_op(path, minimum=50):
         if len(parts) != 2:
             continue
         name, value = parts[0].strip(), parts[1].strip()
-        if name != "vldoop#branch" and ("#" in name or name in BENCH_NODES or name.endswith(("_a", "_d"))):
-            continue
         try:
-            volts[name] = float(value)
+            number = float(value)
         except ValueError as err:
             raise SimulationError(f"unreadable operating point line: {line}") from err
+        if number != number:
+            raise SimulationError(f"operating point has NaN at {name}")
+        if name.endswith("#branch"):
+            if name.endswith("xldo.vhold#branch"):
+                volts["vosc#branch"] = number
+            continue
+        if "#" in name:
+            continue
+        volts[name] = number
     if len(volts) < minimum:
         raise SimulationError(f"operating point has only {len(volts)} nodes")
-    if any(value != value for value in volts.values()):
-        raise SimulationError("operating point has NaN nodes")
     return volts
+
+
+def circuit_nodes(volts, prefix=""):
+    """Nodes inside the top level, renamed as the main deck sees them."""
+    out = {}
+    for name, value in volts.items():
+        if name.endswith("#branch"):
+            continue
+        full = prefix + name
+        if full.startswith("xtop."):
+            out[full] = value
+    return out
 
 
 def _ngspice(deck_text, name, workdir, product):
@@ -289,46 +293,64 @@ def _ngspice(deck_text, name, workdir, product):
     log_file = workdir / f"{name}.log"
     with open(log_file, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, env=os.environ.copy())
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=os.environ.copy())
     text = log_file.read_text(errors="replace")
-    if result.returncode != 0 or _errors_only(text) or not product.exists():
+    if result.returncode != 0 or _errors_only(text) or not Path(product).exists():
         raise SimulationError(f"{name}: ngspice failed, see {log_file}")
 
 
-def run(setup, name, workdir, header, netlist, vvp, vdd, vdd33):
-    """Runs one deck from the operating point of all but the divider.
+class StartState:
+    """Start state of the whole synthesiser at one corner, from three hint runs.
 
-    Returns the waveforms with supply currents as drawn.
+    The divider's settled state does not depend on the band, so it is found once.
     """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    op_file = workdir / f"{name}_op.txt"
-    for attempt, order in enumerate(ORDERS):
+
+    def __init__(self, workdir, header, netlist, vvp, vdd, vdd33):
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.header, self.netlist, self.vvp = header, netlist, vvp
+        self.vdd, self.vdd33 = vdd, vdd33
+        self.divider = None
+
+    def nodes(self, setup, name):
+        op_file = self.workdir / f"{name}_op.txt"
         op_file.unlink(missing_ok=True)
-        try:
-            _ngspice(deck(setup, header, netlist, vvp, vdd, vdd33, None, op_file=op_file, order=order),
-                     f"{name}_op{attempt}", workdir, op_file)
-            break
-        except SimulationError:
-            if attempt == len(ORDERS) - 1:
-                raise
-    start = read_op(op_file)
-    load = -start.pop("vldoop#branch")
-    reg_file = workdir / f"{name}_regulator.txt"
-    _ngspice(regulator_deck(header, netlist, vdd33, load, reg_file), f"{name}_regulator", workdir,
-             reg_file)
-    regulator = read_op(reg_file, minimum=10)
-    start.update({node: value for node, value in regulator.items() if node.startswith("xldo.")})
-    start["vosc"] = regulator["vosc"]
-    raw_file = workdir / f"{name}_divider.raw"
-    _ngspice(divider_deck(header, netlist, vdd, vdd33, (start["divp"], start["divn"]), raw_file),
-             f"{name}_divider", workdir, raw_file)
-    divider = read_raw(raw_file)
-    start.update({node: float(values[-1]) for node, values in divider.items()
-                  if node.startswith("xdiv.")})
-    wave_file = workdir / f"{name}.txt"
-    _ngspice(deck(setup, header, netlist, vvp, vdd, vdd33, wave_file, initial=start),
-             name, workdir, wave_file)
+        _ngspice(deck(setup, self.header, self.netlist, self.vvp, self.vdd, self.vdd33, op_file=op_file),
+                 f"{name}_op", self.workdir, op_file)
+        hint = read_op(op_file)
+        load = -hint["vosc#branch"]
+        start = {node: value for node, value in circuit_nodes(hint).items()
+                 if not node.startswith(("xtop.xldo.", "xtop.xdiv."))}
+        reg_file = self.workdir / f"{name}_regulator.txt"
+        _ngspice(regulator_deck(self.header, self.netlist, self.vdd33, load, reg_file),
+                 f"{name}_regulator", self.workdir, reg_file)
+        regulator = read_op(reg_file, minimum=10)
+        start.update(circuit_nodes({k: v for k, v in regulator.items() if k.startswith("xldo.")},
+                                   "xtop."))
+        start["xtop.vosc"] = regulator["vosc"]
+        if self.divider is None:
+            raw_file = self.workdir / "divider.raw"
+            _ngspice(divider_deck(self.header, self.netlist, self.vdd, self.vdd33,
+                                  (hint["xtop.divp"], hint["xtop.divn"]), raw_file),
+                     "divider", self.workdir, raw_file)
+            state = read_raw(raw_file)
+            self.divider = {"xtop." + node: float(values[-1]) for node, values in state.items()
+                            if node.startswith("xdiv.")}
+            self.divider["div"] = float(state["div"][-1])
+        start.update(self.divider)
+        return start
+
+
+def run(setup, name, state):
+    """Runs one transient of the whole synthesiser from its start state.
+
+    Returns the waveforms with supply currents as drawn, and the CPU seconds of ngspice.
+    """
+    start = state.nodes(setup, name)
+    wave_file = state.workdir / f"{name}.txt"
+    _ngspice(deck(setup, state.header, state.netlist, state.vvp, state.vdd, state.vdd33, wave_file,
+                  initial=start), name, state.workdir, wave_file)
     waves = read_wrdata(wave_file, SAVED)
     waves["i_vdd"] = -waves["i_vdd"]
     waves["i_vdd33"] = -waves["i_vdd33"]
@@ -347,10 +369,12 @@ def oscillator_edges(waves):
     return lm.crossings(waves["time"], waves["tankp"] - waves["tankn"], 0.0, rising=True, name="tank")
 
 
-def frequency(waves, t_start):
-    """Mean oscillator frequency after t_start."""
+def frequency(waves, t_start, t_stop=None):
+    """Mean oscillator frequency between t_start and t_stop."""
     edges = oscillator_edges(waves)
     edges = edges[edges > t_start]
+    if t_stop is not None:
+        edges = edges[edges < t_stop]
     if edges.size < 10:
         raise lm.MeasureError(f"{edges.size} oscillator cycles after {t_start:.3e} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
@@ -373,3 +397,130 @@ def expected_moduli(waves, t_div, vdd):
         p0 = np.interp(edge + 1.5e-9, t, waves["p0"]) > vdd / 2
         out.append(lm.modulus(p1, p0))
     return np.array(out)
+
+
+# Block runs at the corner
+
+def filter_deck(header, netlist, out_file):
+    """Admittance of the loop filter at vctrl, at 1 kHz and 100 MHz."""
+    lines = [
+        "loop filter admittance",
+        f".include {header}",
+        f".include {netlist}",
+        "vtest vctrl 0 dc 0.6 ac 1",
+        "vvss vss 0 0",
+        "xlpf vctrl vss lpf",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1k 1k",
+        "let y = -i(vtest)",
+        "print real(y) imag(y) > " + f"{out_file}.low",
+        "ac lin 1 100meg 100meg",
+        "let y = -i(vtest)",
+        "print real(y) imag(y) > " + f"{out_file}.high",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _admittance(path):
+    """Real and imaginary parts printed by `print real(y) imag(y)`."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise SimulationError(f"no admittance: {err}") from err
+    parts = {}
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 3 and words[1] == "=" and words[0] in ("real(y)", "imag(y)"):
+            try:
+                parts[words[0]] = float(words[2])
+            except ValueError as err:
+                raise SimulationError(f"unreadable admittance line: {line}") from err
+    if len(parts) != 2:
+        raise SimulationError(f"{path}: no admittance lines")
+    return parts["real(y)"], parts["imag(y)"]
+
+
+def fit_filter(workdir, header, netlist):
+    """R1, C1 and C2 of the loop filter at this corner's passives, from two AC points.
+
+    At 100 MHz C1 is a short beside R1, so Y = 1/R1 + jwC2; at 1 kHz Y = jw(C1 + C2).
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    out = workdir / "lpf_y.txt"
+    Path(f"{out}.high").unlink(missing_ok=True)
+    _ngspice(filter_deck(header, netlist, out), "lpf", workdir, f"{out}.high")
+    g_high, b_high = _admittance(f"{out}.high")
+    _, b_low = _admittance(f"{out}.low")
+    if g_high <= 0 or b_high <= 0 or b_low <= 0:
+        raise SimulationError("loop filter admittance has the wrong sign")
+    c2 = b_high / (2 * np.pi * 100e6)
+    c1 = b_low / (2 * np.pi * 1e3) - c2
+    return {"r1": 1.0 / g_high, "c1": c1, "c2": c2}
+
+
+def pump_deck(header, netlist, vdd, vdd33, vhold, icp, div_edges, ref_edges, stop, wave_file):
+    """Bias, detector and pump with vctrl held at vhold, driven by refd and div edges."""
+    lines = [
+        "detector and pump at the locked control voltage",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {STDCELLS}",
+        f"vdd vdd 0 {vdd}",
+        f"vdd33 vdd33 0 {vdd33}",
+        f"vlog vlog 0 {vdd}",
+        "vvss vss 0 0",
+        "xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
+    ]
+    lines += [f"rop_{net} {net} vss 7k" for net in ("ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_c2c",
+                                                      "ib_out")]
+    lines += [f"vrefsrc refsrc 0 {pwl_clock(ref_edges, vdd, stop)}", "rrefsrc refsrc refin 50",
+              "xrefbuf refd refin vlog vss sg13g2_buf_2",
+              f"vdivsrc divsrc 0 {pwl_clock(div_edges, vdd, stop)}", "rdivsrc divsrc divin 50",
+              "xdivbuf div divin vlog vss sg13g2_buf_2"]
+    for index, bit in enumerate(bits(icp, 5)):
+        lines.append(f"vicp{index} icp{index}_a 0 dc {vdd * bit}")
+        lines.append(f"xbicp{index} icp{index} icp{index}_a vlog vss sg13g2_buf_2")
+    lines += ["vpreset preset_a 0 dc 0", "xbpreset preset preset_a vlog vss sg13g2_buf_2",
+              "xpfd vdd vss refd div up upb dn dnb early pfd",
+              "xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl cp",
+              "* a source holds vctrl at the locked voltage and meters the pump's charge",
+              f"vhold vctrl 0 dc {vhold}",
+              ".options method=trap",
+              ".control", "set num_threads=1", "set wr_singlescale",
+              f"tran 2p {stop:.6e} 0 5p",
+              f"wrdata {wave_file} i(vhold)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_current(workdir, header, netlist, vdd, vdd33, vhold, icp, error=40e-12, cycles=6):
+    """Pump current seen through the detector: slope of charge per cycle against error.
+
+    div leads and lags refd by error in turns, two cycles each, and the charge of each
+    cycle is taken from the source that holds vctrl.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    first = 2e-9
+    ref_edges = [first + k * TREF for k in range(cycles)]
+    signs = [(-1) ** (k // 2) for k in range(cycles)]
+    div_edges = [edge + sign * error for edge, sign in zip(ref_edges, signs)]
+    stop = ref_edges[-1] + 0.75 * TREF
+    wave_file = workdir / "pump.txt"
+    _ngspice(pump_deck(header, netlist, vdd, vdd33, vhold, icp, div_edges, ref_edges, stop, wave_file),
+             "pump", workdir, wave_file)
+    waves = read_wrdata(wave_file, ["i_hold"])
+    t, current = waves["time"], waves["i_hold"]
+    bounds = np.array(ref_edges[1:] + [ref_edges[-1] + TREF]) - TREF / 2
+    charges = np.array([np.trapezoid(current[(t >= a) & (t <= b)], t[(t >= a) & (t <= b)])
+                        for a, b in zip(bounds[:-1], bounds[1:])])
+    errors = np.array(div_edges[1:]) - np.array(ref_edges[1:])
+    errors = errors[:charges.size]
+    # The first cycle of each pair follows a change of sign; only the second is used.
+    keep = np.array([k % 2 == 0 for k in range(charges.size)])
+    return lm.charge_ratio(errors[keep], charges[keep], 1e-12), errors, charges

@@ -6,8 +6,9 @@ from pll import transistor_loop as tl
 
 
 def op_text(count, bad=None):
-    lines = [f"xbias.n{index} = {0.1 * index:.4e}" for index in range(count)]
-    lines += ["vdd = 1.2", "vldoop#branch = -4.4e-03", "n.xcore.q1#flow = 1"]
+    lines = [f"xtop.xbias.n{index} = {0.1 * index:.4e}" for index in range(count)]
+    lines += ["xtop.xldo.vhold#branch = -4.4e-03", "n.xtop.xcore.q1#flow = 1", "vdd#branch = -1e-3",
+              "ref = 1.2"]
     if bad:
         lines.append(bad)
     return "\n".join(lines) + "\n"
@@ -17,18 +18,23 @@ def test_read_op_keeps_circuit_nodes(tmp_path):
     path = tmp_path / "op.txt"
     path.write_text(op_text(60))
     volts = tl.read_op(path)
-    assert volts["xbias.n7"] == pytest.approx(0.7)
-    assert volts["vldoop#branch"] == pytest.approx(-4.4e-3)
-    assert "vdd" not in volts
-    assert "n.xcore.q1#flow" not in volts
+    assert volts["xtop.xbias.n7"] == pytest.approx(0.7)
+    assert volts["vosc#branch"] == pytest.approx(-4.4e-3)
+    assert "vdd#branch" not in volts
+    assert "n.xtop.xcore.q1#flow" not in volts
+    inside = tl.circuit_nodes(volts)
+    assert "ref" not in inside and "vosc#branch" not in inside
+    assert len(inside) == 60
+    assert tl.circuit_nodes({"xldo.mid": 2.0, "vosc": 2.4}, "xtop.") == {"xtop.xldo.mid": 2.0,
+                                                                          "xtop.vosc": 2.4}
 
 
 def test_read_op_rejects_bad_files(tmp_path):
     path = tmp_path / "op.txt"
-    path.write_text(op_text(60, bad="xcp.vbp = nan"))
+    path.write_text(op_text(60, bad="xtop.xcp.vbp = nan"))
     with pytest.raises(tl.SimulationError):
         tl.read_op(path)
-    path.write_text(op_text(60, bad="xcp.vbp = garbage"))
+    path.write_text(op_text(60, bad="xtop.xcp.vbp = garbage"))
     with pytest.raises(tl.SimulationError):
         tl.read_op(path)
     path.write_text(op_text(5))
@@ -70,3 +76,45 @@ def test_reference_edges_of_the_source():
     rising = [t for t, v, v_next in zip(times, levels, levels[1:]) if v == 0 and v_next > 0]
     assert rising == pytest.approx([2e-9, 10e-9])
     assert np.all(np.diff(times) > 0)
+
+
+TOP_TEXT = """* top
+.subckt pll_top vdd vdd33 vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ band0 band1 band2 band3 band4 band5 icp0 icp1 icp2 icp3 icp4 preset p0 p1 div early outp outn
+xbias vdd33 vss bias
+.ends pll_top
+"""
+
+
+def test_top_ports_read_in_order(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(TOP_TEXT)
+    ports = tl.top_ports(path)
+    assert ports[:4] == ["vdd", "vdd33", "vss", "ref"]
+    assert ports[-4:] == ["div", "early", "outp", "outn"]
+    assert len(ports) == 32
+    assert tl.top_ports() == tl.top_ports(tl.TOP)
+
+
+def test_top_ports_reject_unknown_and_missing(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(TOP_TEXT.replace(" early ", " lockdet "))
+    with pytest.raises(tl.SimulationError):
+        tl.top_ports(path)
+    path.write_text("* no top here\n")
+    with pytest.raises(tl.SimulationError):
+        tl.top_ports(path)
+    with pytest.raises(tl.SimulationError):
+        tl.top_ports(tmp_path / "missing.spice")
+
+
+def test_admittance_lines(tmp_path):
+    path = tmp_path / "y.txt"
+    path.write_text("real(y) = 3.2e-05\nimag(y) = 6.4e-08\n")
+    assert tl._admittance(path) == (pytest.approx(3.2e-5), pytest.approx(6.4e-8))
+    path.write_text("real(y) = 3.2e-05\n")
+    with pytest.raises(tl.SimulationError):
+        tl._admittance(path)
+    path.write_text("real(y) = abc\nimag(y) = 6.4e-08\n")
+    with pytest.raises(tl.SimulationError):
+        tl._admittance(path)
