@@ -29,8 +29,8 @@ TREF = 1 / FREF
 ICP = 16
 STEP = 5e-12
 MIN_ERROR = 5e-12
-FIT_STOP = 6e-9
-FIT_FROM = 3e-9
+FIT_STOP = 5e-9
+FIT_FROM = 2.5e-9
 FIT_VOLTS = (0.45, 0.75)
 
 # Ten-cycle run: the pump is switched on after reference edge 0, runs through edges 1 to 3,
@@ -40,7 +40,7 @@ PUMP_EDGES = 3
 ALIGNED = 1 + PUMP_EDGES
 OFFSET = 40e-12
 OFFSETS = [0.0] * (ALIGNED + 1) + [OFFSET] * 3 + [-OFFSET] * 3
-PRE_EDGES = 3
+PRE_EDGES = 2
 WINDOW = (0.3, 0.9)
 FIRST_LIMIT = 100e-12
 RATIO_LIMIT = 0.10
@@ -107,31 +107,6 @@ def fit_oscillator(state, pool):
         if move == 0 or band + move in tried or not 0 <= band + move <= 63:
             return band, vlock, kvco
         band += move
-
-
-# DTC fit
-
-def fit_dtc(work, header, netlist):
-    """DTC step at this corner, from the DTC bench deck."""
-    folder = work / "dtc"
-    folder.mkdir(parents=True, exist_ok=True)
-    body = (ROOT / "benches/dtc.sp").read_text().splitlines()
-    deck = [body[0], f".include {header}", f".include {netlist}", f".include {tl.STDCELLS}"] + body[1:]
-    (folder / "dtc.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "dtc.sp"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    (folder / "dtc.log").write_text(done.stdout + done.stderr)
-    figures = {}
-    for line in done.stdout.splitlines():
-        parts = line.replace("=", " = ").split()
-        if len(parts) >= 3 and parts[1] == "=":
-            try:
-                figures[parts[0]] = float(parts[2])
-            except ValueError:
-                pass
-    if done.returncode != 0 or "lsb_ps" not in figures:
-        raise tl.SimulationError(f"DTC fit failed, see {folder / 'dtc.log'}")
-    return figures["lsb_ps"] * 1e-12
 
 
 # Ten cycles on transistors
@@ -220,10 +195,10 @@ def main():
 
     with ProcessPoolExecutor(max_workers=2) as pool:
         filt_job = pool.submit(tl.fit_filter, env["work"] / "lpf", env["header"], env["netlist"])
-        dtc_job = pool.submit(fit_dtc, env["work"], env["header"], env["netlist"])
+        dtc_job = pool.submit(tl.fit_dtc, env["work"] / "dtc", env["header"], env["netlist"], env["vdd"])
         band, vlock, kvco = fit_oscillator(state, pool)
         filt = filt_job.result()
-        lsb = dtc_job.result()
+        lsb, _ = dtc_job.result()
         gain = int(round(1 / (N * FREF * lsb)))
         if not 0 < gain <= 1023:
             raise lm.MeasureError(f"DTC gain of {gain} codes is outside 1 to 1023")

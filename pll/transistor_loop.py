@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -144,12 +145,14 @@ def _sources(setup, vvp, vdd, vdd33):
     return lines
 
 
-def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, initial=None):
+def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, initial=None,
+         nodeset=None):
     """Deck text of one run of the whole synthesiser, pll_top included as written.
 
     With op_file, the deck is the start-state hint: an operating point with the regulator
     and divider replaced by stand-ins and vctrl held, printed to op_file. Otherwise it is
     the transient from initial (node voltages), at a fixed step, written to wave_file.
+    nodeset gives the hint's solver a start for some nodes.
     """
     ports = top_ports()
     lines = ["whole synthesiser on transistors", f".include {header}"]
@@ -165,6 +168,9 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
               "", ".options method=trap"]
     if op_file:
         # An operating point ignores .ic, so a source holds vctrl (and C1 through R1)
+        items = [f"v({node})={value:.9g}" for node, value in sorted((nodeset or {}).items())]
+        for index in range(0, len(items), 8):
+            lines.append(".nodeset " + " ".join(items[index:index + 8]))
         lines += [f"vop_ctrl xtop.vctrl vss dc {setup.vctrl}", ".control", "set num_threads=1", "op",
                   f"print all > {op_file}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -291,13 +297,24 @@ def _ngspice(deck_text, name, workdir, product):
     deck_file = workdir / f"{name}.sp"
     deck_file.write_text(deck_text)
     log_file = workdir / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_file, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=workdir, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                 env=os.environ.copy())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_file, "a") as log:
+        log.write(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}\n")
     text = log_file.read_text(errors="replace")
     if result.returncode != 0 or _errors_only(text) or not Path(product).exists():
         raise SimulationError(f"{name}: ngspice failed, see {log_file}")
+
+
+# Load of the regulator while the bias block's own operating point is found, about the
+# oscillator core's current. The regulator is solved again with the core's real current.
+REGULATOR_LOAD = 4.4e-3
+BIAS_NETS = {f"xtop.{net}" for net in ("vbg", "vref", "vb1", "vb2", "vb3", "vpre", "ib_cp", "ib_vco",
+                                       "ib_buf", "ib_div1", "ib_div2", "ib_c2c", "ib_out")}
 
 
 class StartState:
@@ -313,22 +330,28 @@ class StartState:
         self.vdd, self.vdd33 = vdd, vdd33
         self.divider = None
 
-    def nodes(self, setup, name):
-        op_file = self.workdir / f"{name}_op.txt"
-        op_file.unlink(missing_ok=True)
-        _ngspice(deck(setup, self.header, self.netlist, self.vvp, self.vdd, self.vdd33, op_file=op_file),
-                 f"{name}_op", self.workdir, op_file)
-        hint = read_op(op_file)
-        load = -hint["vosc#branch"]
-        start = {node: value for node, value in circuit_nodes(hint).items()
-                 if not node.startswith(("xtop.xldo.", "xtop.xdiv."))}
+    def _regulator(self, name, load):
         reg_file = self.workdir / f"{name}_regulator.txt"
+        reg_file.unlink(missing_ok=True)
         _ngspice(regulator_deck(self.header, self.netlist, self.vdd33, load, reg_file),
                  f"{name}_regulator", self.workdir, reg_file)
-        regulator = read_op(reg_file, minimum=10)
-        start.update(circuit_nodes({k: v for k, v in regulator.items() if k.startswith("xldo.")},
-                                   "xtop."))
-        start["xtop.vosc"] = regulator["vosc"]
+        return circuit_nodes(read_op(reg_file, minimum=10), "xtop.")
+
+    def nodes(self, setup, name):
+        # The bias block alone has one operating point, which starts the solver of the hint.
+        bias = self._regulator(f"{name}_bias", REGULATOR_LOAD)
+        bias = {node: value for node, value in bias.items()
+                if node.startswith("xtop.xbias.") or node in BIAS_NETS}
+        op_file = self.workdir / f"{name}_op.txt"
+        op_file.unlink(missing_ok=True)
+        _ngspice(deck(setup, self.header, self.netlist, self.vvp, self.vdd, self.vdd33, op_file=op_file,
+                      nodeset=bias), f"{name}_op", self.workdir, op_file)
+        hint = read_op(op_file)
+        start = {node: value for node, value in circuit_nodes(hint).items()
+                 if not node.startswith(("xtop.xldo.", "xtop.xdiv."))}
+        regulator = self._regulator(name, -hint["vosc#branch"])
+        start.update({node: value for node, value in regulator.items() if node.startswith("xtop.xldo.")})
+        start["xtop.vosc"] = regulator["xtop.vosc"]
         if self.divider is None:
             raw_file = self.workdir / "divider.raw"
             _ngspice(divider_deck(self.header, self.netlist, self.vdd, self.vdd33,
@@ -524,3 +547,72 @@ def pump_current(workdir, header, netlist, vdd, vdd33, vhold, icp, error=40e-12,
     # The first cycle of each pair follows a change of sign; only the second is used.
     keep = np.array([k % 2 == 0 for k in range(charges.size)])
     return lm.charge_ratio(errors[keep], charges[keep], 1e-12), errors, charges
+
+
+def dtc_deck(header, netlist, vdd, codes, wave_file):
+    """DTC driven by its reference buffer and loaded by the detector, one code a period.
+
+    Each code is launched 0.2 ns after a falling reference edge, as the logic launches it.
+    """
+    first = 2e-9
+    ref_edges = [first + k * TREF for k in range(len(codes))]
+    stop = ref_edges[-1] + TREF / 2
+    lines = [
+        "DTC step at the corner",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {STDCELLS}",
+        f"vdd vdd 0 {vdd}",
+        f"vlog vlog 0 {vdd}",
+        "vvss vss 0 0",
+        f"vrefsrc refsrc 0 {pwl_clock(ref_edges, vdd, stop)}",
+        "rrefsrc refsrc refin 50",
+        "xrefbuf ref refin vlog vss sg13g2_buf_2",
+    ]
+    for bit in range(10):
+        points = ["0 0"]
+        level = 0.0
+        for edge, code in zip(ref_edges, codes):
+            new = vdd * ((code >> bit) & 1)
+            launch = edge - TREF / 2 + 0.2e-9
+            if new != level and launch > 0:
+                points += [f"{launch:.6e} {level:g}", f"{launch + EDGE:.6e} {new:g}"]
+            elif new != level:
+                points = [f"0 {new:g}"]
+            level = new
+        lines += [f"vcode{bit} code{bit}_a 0 pwl({' '.join(points)})",
+                  f"xbc{bit} code{bit} code{bit}_a vlog vss sg13g2_buf_2"]
+    codes_text = " ".join(f"code{bit}" for bit in range(10))
+    lines += [f"xdtc vdd vss ref {codes_text} refd dtc",
+              "vdivlow divlow_a 0 dc 0", "xbdiv div divlow_a vlog vss sg13g2_buf_2",
+              "xpfd vdd vss refd div up upb dn dnb early pfd",
+              ".options method=trap",
+              ".control", "set num_threads=1", "set wr_singlescale",
+              f"tran 2p {stop:.6e} 0 5p",
+              f"wrdata {wave_file} v(ref) v(refd)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ref_edges
+
+
+def fit_dtc(workdir, header, netlist, vdd):
+    """DTC step in s a code, from the delay at codes 0 and 1023 at this corner.
+
+    Each code is held two periods and the second is measured, so the code before it
+    does not enter.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    codes = [0, 0, 1023, 1023]
+    wave_file = workdir / "dtc.txt"
+    text, ref_edges = dtc_deck(header, netlist, vdd, codes, wave_file)
+    _ngspice(text, "dtc", workdir, wave_file)
+    waves = read_wrdata(wave_file, ["ref", "refd"])
+    t_ref = lm.crossings(waves["time"], waves["ref"], vdd / 2, name="ref")
+    t_refd = lm.crossings(waves["time"], waves["refd"], vdd / 2, name="refd")
+    if t_ref.size != len(codes) or t_refd.size != len(codes):
+        raise lm.MeasureError(f"DTC run gave {t_ref.size} reference and {t_refd.size} refd edges")
+    delay = t_refd - t_ref
+    lsb = (delay[3] - delay[1]) / 1023
+    if not lsb > 0:
+        raise lm.MeasureError(f"DTC delay falls with the code ({lsb * 1e12:.4f} ps a code)")
+    return lsb, delay[1]
