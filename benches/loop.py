@@ -30,7 +30,7 @@ ICP = 16
 STEP = 5e-12
 MIN_ERROR = 5e-12
 FIT_STOP = 5e-9
-FIT_FROM = 2.5e-9
+FIT_FROM = 2.0e-9
 FIT_VOLTS = (0.45, 0.75)
 
 # Ten-cycle run: the pump is switched on after reference edge 0, runs through edges 1 to 3,
