@@ -14,19 +14,18 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from pll import vco_measure  # noqa: E402
+from pll.waves import WaveError, read_wrdata  # noqa: E402
 
 BANDS = 64
 VCTRL = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
-RANGE_BANDS = {0, 1, 2, 3, 60, 61, 62, 63}
 TARGET_HZ = 3.70e9
+CELLS = ("bias", "ldo", "vco_core", "vco_bank", "vco_buf")
 
 # timing of one band, seconds
-STARTUP = 6e-9
-SETTLE = 7e-9
-WINDOW = 3e-9
+STARTUP = 5e-9
+SETTLE = 1.8e-9
+WINDOW = 1.4e-9
 RAMP = 100e-12
-
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def band_estimate(band):
@@ -46,62 +45,34 @@ def control_source():
     return " ".join(f"{t:.4g} {v:g}" for t, v in points)
 
 
-def load_lines(with_buffer):
-    if not with_buffer:
-        return [
-            "** buffer input replica",
-            "XQinp vdd33 tankp in_tail 0 npn13G2 Nx=1",
-            "XQinn vdd33 tankn in_tail 0 npn13G2 Nx=1",
-            "XRin_tail in_tail 0 0 rppd w=2u l=6u",
-            "Xw_tankp tankp 0 cparasitic c=20f",
-            "Xw_tankn tankn 0 cparasitic c=20f",
-        ]
-    lines = [
-        "** buffer",
-        "Iib_buf vdd33 ib_buf 100u",
-        "Xbuf vdd33 0 tankp tankn ib_buf divp divn bufp bufn vco_buf",
-        "",
-        "** divider and output buffer input replicas",
-    ]
-    for net in ("divp", "divn", "bufp", "bufn"):
-        lines += [
-            f"XQ{net} vdd33 {net} {net}_emit 0 npn13G2 Nx=1",
-            f"XR{net} {net}_emit 0 0 rppd w=0.5u l=7.6u",
-        ]
-    return lines
-
-
-def write_deck(folder, band, header, netlist, includes, steps_per_cycle, with_buffer, add_stdcells):
+def write_deck(folder, band, header, netlist, steps_per_cycle):
     period = 1.0 / (band_estimate(band) * 1.03)
     step = period / steps_per_cycle
-    stop = point_end(len(VCTRL) - 1)
-    bits = [(band >> k) & 1 for k in range(6)]
+    stop = point_end(len(VCTRL) - 1) + 2 * step
     lines = [
         f"vco bench, band {band}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'coil.spice'}",
-    ]
-    lines += [f".include {path}" for path in includes]
-    if add_stdcells:
-        lines.append(f".include {os.path.expandvars(STDCELLS)}")
-    lines += [
         "",
         "** supplies",
         "Vvdd vdd 0 {vdd}",
         "Vvdd33 vdd33 0 {vdd33}",
-        "Vvosc vosc 0 2.4",
         "",
-        "** bias",
-        "Iib_vco vdd33 ibias 100u",
-        "Vvb1 vb1 0 0.55",
-        "Vvb2 vb2 0 0.90",
-        "Vvb3 vb3 0 1.25",
+        "** bias and regulator",
+        "Xbias vdd33 0 vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
+        "Xldo vdd33 0 vref vosc ldo",
+        "* other receivers, as their diode voltage at the unit current",
+        "XRl_cp ib_cp 0 0 rppd w=0.5u l=60u",
+        "XRl_div1 ib_div1 0 0 rppd w=0.5u l=15u",
+        "XRl_div2 ib_div2 0 0 rppd w=0.5u l=15u",
+        "XRl_c2c ib_c2c 0 0 rppd w=0.5u l=15u",
+        "XRl_out ib_out 0 0 rppd w=0.5u l=15u",
         "",
         "** band code",
     ]
-    for k, bit in enumerate(bits):
-        level = "{vdd}" if bit else "0"
+    for k in range(6):
+        level = "{vdd}" if (band >> k) & 1 else "0"
         lines += [f"Vcode{k} code{k} 0 {level}", f"Xdrive{k} band{k} code{k} vdd 0 sg13g2_buf_2"]
     lines += [
         "",
@@ -110,30 +81,58 @@ def write_deck(folder, band, header, netlist, includes, steps_per_cycle, with_bu
         "XRctrl vsource vctrl 0 rppd w=1u l=3.8u",
         "",
         "** oscillator",
-        "Xcore vosc 0 tankp tankn ibias vco_core",
+        "Xcore vosc 0 tankp tankn ib_vco vco_core",
         "Xbank vdd 0 tankp tankn vctrl band0 band1 band2 band3 band4 band5 vb1 vb2 vb3 vco_bank",
         "Xcoil tankp tankn vosc coil",
         "",
         "** start-up kick",
         "Ikick tankp tankn PWL(0 0 20p 1m 70p 1m 90p 0)",
         "",
+        "** buffer and its loads",
+        "Xbuf vdd33 0 tankp tankn ib_buf divp divn bufp bufn vco_buf",
     ]
-    lines += load_lines(with_buffer)
+    for net in ("divp", "divn", "bufp", "bufn"):
+        lines += [
+            f"XQ{net} vdd33 {net} {net}_emit 0 npn13G2 Nx=1",
+            f"XR{net} {net}_emit 0 0 rppd w=0.5u l=7.6u",
+        ]
     lines += [
         "",
         ".options method=trap",
         "",
         ".control",
         "set num_threads=1",
-        "save v(tankp) v(tankn)",
+        "set wr_singlescale",
+        "* Newton, gmin and source stepping, then a power-up from the all-off state",
+        "optran 1 1 1 200n 150u 0",
+        "save v(tankp) v(tankn) v(vosc) v(vbg)",
         f"tran 1p {stop:.4g} 0 {step:.4g}",
-        f"wrdata band{band:02d}.dat v(tankp)-v(tankn)",
+        "let tank = v(tankp) - v(tankn)",
+        f"wrdata band{band:02d}.dat tank v(vosc) v(vbg)",
         ".endc",
         ".end",
     ]
     deck = folder / f"band{band:02d}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def band_frequencies(path):
+    """Corrected frequency at every control point of one band's waveform.
+
+    The operating point must have the regulator and the bandgap up, or the
+    run started from a wrong state.
+    """
+    wave = read_wrdata(path, ["tank", "vosc", "vbg"])
+    if not (2.2 < wave["vosc"][0] < 2.6 and 1.1 < wave["vbg"][0] < 1.3):
+        raise ValueError(f"operating point off: vosc {wave['vosc'][0]:.3f} V, vbg {wave['vbg'][0]:.3f} V")
+    time, value = wave["time"], wave["tank"]
+    freqs = []
+    for index in range(len(VCTRL)):
+        start, stop = point_end(index) - WINDOW, point_end(index)
+        raw = vco_measure.frequency(time, value, start, stop)
+        freqs.append(vco_measure.trap_corrected(raw, vco_measure.median_step(time, start, stop)))
+    return freqs
 
 
 def run_band(job):
@@ -145,17 +144,11 @@ def run_band(job):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
-    failed = code != 0 or "rror" in text or "aborted" in text
-    if failed:
+    if code != 0 or "rror" in text or "aborted" in text:
         return band, None, cpu, f"ngspice failed on band {band}, see {log}"
     try:
-        time, value = vco_measure.read_wrdata(folder / f"band{band:02d}.dat")
-        freqs = []
-        for index in range(len(VCTRL)):
-            start, stop = point_end(index) - WINDOW, point_end(index)
-            raw = vco_measure.frequency(time, value, start, stop)
-            freqs.append(vco_measure.trap_corrected(raw, vco_measure.median_step(time, start, stop)))
-    except (OSError, ValueError) as error:
+        freqs = band_frequencies(folder / f"band{band:02d}.dat")
+    except (OSError, ValueError, WaveError) as error:
         return band, None, cpu, f"band {band}: {error}"
     return band, freqs, cpu, None
 
@@ -163,34 +156,22 @@ def run_band(job):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bands", help="comma-separated subset of bands, for design runs")
-    parser.add_argument("--steps", type=int, help="time steps a cycle in every band")
-    parser.add_argument("--processes", type=int, default=4)
+    parser.add_argument("--steps", type=int, default=50, help="time steps a cycle")
+    parser.add_argument("--processes", type=int, default=2)
     args = parser.parse_args()
 
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    header_text = Path(header).read_text(errors="replace")
-    netlist_text = Path(netlist).read_text(errors="replace")
-    add_stdcells = "sg13g2_stdcell" not in header_text and "sg13g2_stdcell" not in netlist_text
-
-    # the bench's cells (vco_core, vco_bank, vco_buf) all come from the sign-off netlist
-    includes = []
-    defined = netlist_text.lower()
-    for cell in ("vco_core", "vco_bank", "vco_buf"):
-        if f".subckt {cell} " not in defined:
-            print(f"{cell} is not in the netlist", file=sys.stderr)
-            return 1
-    with_buffer = True
+    defined = Path(netlist).read_text(errors="replace").lower()
+    missing = [cell for cell in CELLS if f".subckt {cell} " not in defined]
+    if missing:
+        print(f"not in the netlist: {', '.join(missing)}", file=sys.stderr)
+        return 1
 
     bands = list(range(BANDS)) if not args.bands else [int(b) for b in args.bands.split(",")]
-    jobs = []
-    for band in bands:
-        steps = args.steps or (100 if band in RANGE_BANDS else 50)
-        jobs.append((folder, band, write_deck(folder, band, header, netlist, includes, steps, with_buffer, add_stdcells)))
-    # longest runs first, so the four processes finish together
-    jobs.sort(key=lambda job: job[1] not in RANGE_BANDS)
+    jobs = [(folder, band, write_deck(folder, band, header, netlist, args.steps)) for band in bands]
 
     table, errors, cpu_total = {}, [], 0.0
     with multiprocessing.Pool(args.processes) as pool:
@@ -201,8 +182,9 @@ def main():
             else:
                 table[band] = freqs
 
-    print(f"load: {'vco_buf with replica loads' if with_buffer else 'replica of the buffer input'}")
-    print(f"ngspice_cpu_s = {cpu_total:.0f}")
+    simulated_ns = len(bands) * point_end(len(VCTRL) - 1) * 1e9
+    print(f"cpu_min = {cpu_total / 60:.1f}")
+    print(f"cpu_s_per_ns = {cpu_total / simulated_ns:.3f}")
     if errors:
         for error in errors:
             print(error, file=sys.stderr)

@@ -1,4 +1,4 @@
-* bias: npn13G2 bandgap, filtered reference taps and bias currents
+* bias: npn13G2 bandgap, varactor taps from threshold replicas, filtered references and bias currents
 .subckt bias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out
 
 ** bandgap core
@@ -16,52 +16,47 @@ XCc x vss cap_cmim w=58u l=58u  $ 5 pF, dominant pole of the loop
 XMf pg x vtop vss sg13_hv_nmos w=22u l=0.9u ng=2 as=6.38p ad=3.19p ps=45.16u pd=22.58u  $ gm/ID 11.7 at 25 uA
 XMd pg pg vdd33 vdd33 sg13_hv_pmos w=28u l=1.6u ng=4 as=6.09p ad=4.06p ps=43.74u pd=29.16u  $ unit 25 uA, gm/ID 6, L 1.6u
 XCpg pg vdd33 cap_cmim w=58u l=58u  $ 5 pF, holds the mirror gate to vdd33 against ripple and kickback
-* Units of 2 kOhm, 50 mV each at 25 uA. The core taps unit 21 at its own 1.03 V, so
-* the ladder current is that voltage over 41.3 kOhm of rppd and tracks the loop filter.
-XRL25 vtop vbg vss rppd w=1u l=7.47u
-XRL24 vbg tap23 vss rppd w=1u l=7.47u
-XRL23 tap23 tap22 vss rppd w=1u l=7.47u
-XRL22 tap22 tap21 vss rppd w=1u l=7.47u
-XRL21a tap21 core vss rppd w=1u l=2.69u  $ 0.35 unit
-XRL21b core tap20 vss rppd w=1u l=4.76u  $ 0.65 unit
-XRL20 tap20 tap19 vss rppd w=1u l=7.47u
-XRL19 tap19 tap18 vss rppd w=1u l=7.47u
-XRL18 tap18 tap17 vss rppd w=1u l=7.47u
-XRL17 tap17 tap16 vss rppd w=1u l=7.47u
-XRL16 tap16 tap15 vss rppd w=1u l=7.47u
-XRL15 tap15 tap14 vss rppd w=1u l=7.47u
-XRL14 tap14 tap13 vss rppd w=1u l=7.47u
-XRL13 tap13 tap12 vss rppd w=1u l=7.47u
-XRL12 tap12 tap11 vss rppd w=1u l=7.47u
-XRL11 tap11 tap10 vss rppd w=1u l=7.47u
-XRL10 tap10 tap9 vss rppd w=1u l=7.47u
-XRL9 tap9 tap8 vss rppd w=1u l=7.47u
-XRL8 tap8 tap7 vss rppd w=1u l=7.47u
-XRL7 tap7 tap6 vss rppd w=1u l=7.47u
-XRL6 tap6 tap5 vss rppd w=1u l=7.47u
-XRL5 tap5 tap4 vss rppd w=1u l=7.47u
-XRL4 tap4 tap3 vss rppd w=1u l=7.47u
-XRL3 tap3 tap2 vss rppd w=1u l=7.47u
-XRL2 tap2 tap1 vss rppd w=1u l=7.47u
-XRL1 tap1 vss vss rppd w=1u l=7.47u
+* The ladder current is the core's own 1.03 V over 41.3 kOhm of rppd, so it tracks the loop
+* filter. Segments are whole multiples of the 2 kOhm unit, 50 mV each at 25 uA, each
+* 3% long for the heads that the unit ladder had.
+XRL25 vtop vbg vss rppd w=1u l=7.47u  $ 1 unit
+XRL24 vbg core vss rppd w=1u l=25.6u  $ 3.35 units, the core sits at 20.65 units
+XRL21 core tap12 vss rppd w=1u l=66.7u  $ 8.65 units
+XRL12 tap12 vss vss rppd w=1u l=92.6u  $ 12 units, vpre at 0.6 V
 
 ** start-up
-* XMs1 pulls the mirror gate down until the core node passes about 0.7 V.
-XMs3 su vss vdd33 vdd33 sg13_hv_pmos w=0.3u l=20u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ weak pull-up, 1.5 uA
-XMs2 su core vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ overpowers XMs3 at 1 V
+* A divider, not a pull-up device, holds su at 0.55 of vdd33 while the core is off, so XMs1 and
+* XMs2 never see more than 1.9 V, and a supply ramp from zero always ends on the one running state.
+XRs1 vdd33 su vss rhigh w=0.5u l=400u  $ 1 MOhm, 1.6 uA while off
+XRs2 su vss vss rhigh w=0.5u l=480u  $ 1.2 MOhm
+XMs2 su core vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ sinks 3 uA with the core at 0.7 V
 XMs1 pd su vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+** varactor tap replicas
+* Each tap is a diode of the varactor's own device on a source at the C-V step's vctrl, so the
+* tap moves with the threshold and the body effect of the varactor it biases. The source sits on
+* 5 uA through rppd, so its voltage follows the ladder current and holds over corners.
+XMrp1 rv1 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
+XMrn1 rv1 rv1 rs1 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
+XRrs1 rs1 vss vss rppd w=0.5u l=78u  $ step of the vb1 group near vctrl 0.25 V
+XMrp2 rv2 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
+XMrn2 rv2 rv2 rs2 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
+XRrs2 rs2 vss vss rppd w=0.5u l=178u  $ step of the vb2 group near vctrl 0.6 V
+XMrp3 rv3 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
+XMrn3 rv3 rv3 rs3 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
+XRrs3 rs3 vss vss rppd w=0.5u l=278u  $ step of the vb3 group near vctrl 0.95 V
 
 ** tap filters
 * 1 MOhm and 10 pF, 16 kHz, so 30 mV of 1 MHz ripple on vdd33 leaves under 0.25 mV.
 XRFref vbg vref vss rppd w=0.5u l=1946u
 XCFref vref vss cap_cmim w=81.5u l=81.5u
-XRFb3 vtop vb3 vss rppd w=0.5u l=1946u
+XRFb3 rv3 vb3 vss rppd w=0.5u l=1946u
 XCFb3 vb3 vss cap_cmim w=81.5u l=81.5u
-XRFb2 tap18 vb2 vss rppd w=0.5u l=1946u
+XRFb2 rv2 vb2 vss rppd w=0.5u l=1946u
 XCFb2 vb2 vss cap_cmim w=81.5u l=81.5u
 XRFpre tap12 vpre vss rppd w=0.5u l=1946u
 XCFpre vpre vss cap_cmim w=81.5u l=81.5u
-XRFb1 tap11 vb1 vss rppd w=0.5u l=1946u
+XRFb1 rv1 vb1 vss rppd w=0.5u l=1946u
 XCFb1 vb1 vss cap_cmim w=81.5u l=81.5u
 
 ** current outputs
@@ -83,29 +78,13 @@ Xw_core core vss cparasitic c=2f
 Xw_pg pg vss cparasitic c=10f
 Xw_vtop vtop vss cparasitic c=2f
 Xw_su su vss cparasitic c=2f
-Xw_tap23 tap23 vss cparasitic c=1f
-Xw_tap22 tap22 vss cparasitic c=1f
-Xw_tap21 tap21 vss cparasitic c=1f
-Xw_tap20 tap20 vss cparasitic c=1f
-Xw_tap19 tap19 vss cparasitic c=1f
-Xw_tap18 tap18 vss cparasitic c=1f
-Xw_tap17 tap17 vss cparasitic c=1f
-Xw_tap16 tap16 vss cparasitic c=1f
-Xw_tap15 tap15 vss cparasitic c=1f
-Xw_tap14 tap14 vss cparasitic c=1f
-Xw_tap13 tap13 vss cparasitic c=1f
+Xw_rv1 rv1 vss cparasitic c=3f
+Xw_rv2 rv2 vss cparasitic c=3f
+Xw_rv3 rv3 vss cparasitic c=3f
+Xw_rs1 rs1 vss cparasitic c=2f
+Xw_rs2 rs2 vss cparasitic c=2f
+Xw_rs3 rs3 vss cparasitic c=2f
 Xw_tap12 tap12 vss cparasitic c=1f
-Xw_tap11 tap11 vss cparasitic c=1f
-Xw_tap10 tap10 vss cparasitic c=1f
-Xw_tap9 tap9 vss cparasitic c=1f
-Xw_tap8 tap8 vss cparasitic c=1f
-Xw_tap7 tap7 vss cparasitic c=1f
-Xw_tap6 tap6 vss cparasitic c=1f
-Xw_tap5 tap5 vss cparasitic c=1f
-Xw_tap4 tap4 vss cparasitic c=1f
-Xw_tap3 tap3 vss cparasitic c=1f
-Xw_tap2 tap2 vss cparasitic c=1f
-Xw_tap1 tap1 vss cparasitic c=1f
 Xw_vbg vbg vss cparasitic c=5f
 Xw_vref vref vss cparasitic c=20f
 Xw_vb1 vb1 vss cparasitic c=20f

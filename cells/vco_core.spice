@@ -18,10 +18,16 @@ XRbot vbase vss vss rppd w=0.5u l=74u  $ 38 kOhm, vbase 1.93 V under base curren
 XCbase vbase vss cap_cmim w=20u l=20u  $ 0.6 pF, holds vbase against base current at 2f
 
 ** tail mirror
+* Reference and tail run at the same emitter density with the same 0.37 V across their
+* degeneration, so the 44 to 1 ratio rests on the resistors and not on a difference of VBE.
 XQref ibias ibias refe vss npn13G2 Nx=1  $ 100 uA reference diode
-XRref refe vss vss rppd w=0.5u l=7u  $ 3.7 kOhm, 0.37 V of degeneration for matching
-XQtail emit ibias taile vss npn13G2 Nx=4  $ 4.3 mA, below the knee of Nx=4
-XRtail taile vss vss rppd w=5.8u l=1u  $ 57 Ohm, sets the 4.4 mA tail, 44x the reference
+XRref refe vss vss rppd w=0.5u l=7u  $ 3.7 kOhm, 0.37 V of degeneration
+XQtail1 emit ibias taile vss npn13G2 Nx=10  $ tail of 44 unit emitters, 100 uA each
+XQtail2 emit ibias taile vss npn13G2 Nx=10
+XQtail3 emit ibias taile vss npn13G2 Nx=10
+XQtail4 emit ibias taile vss npn13G2 Nx=10
+XQtail5 emit ibias taile vss npn13G2 Nx=4
+XRtail taile vss vss rppd w=3.95u l=1u  $ 84 Ohm, 0.37 V at the 4.4 mA tail
 XCtail ibias vss cap_cmim w=14u l=14u  $ 0.3 pF, filters the mirror's noise
 
 ** wire load
