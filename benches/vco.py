@@ -13,18 +13,22 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from pll import vco_measure  # noqa: E402
+from pll import ratings, vco_measure  # noqa: E402
+from pll.model import ModelError, read_raw  # noqa: E402
 from pll.waves import WaveError, read_wrdata  # noqa: E402
 
 BANDS = 64
 VCTRL = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 TARGET_HZ = 3.70e9
 CELLS = ("bias", "ldo", "vco_core", "vco_bank", "vco_buf")
+RATED_CELLS = ("bias", "ldo", "vco_core", "vco_bank")
+# every node saved in these bands for the device ratings: code all off, all on and alternating
+RATED_BANDS = {0, 21, 42, 63}
 
 # timing of one band, seconds
-STARTUP = 5e-9
-SETTLE = 1.8e-9
-WINDOW = 1.4e-9
+STARTUP = 4e-9
+SETTLE = 1.5e-9
+WINDOW = 1.3e-9
 RAMP = 100e-12
 
 
@@ -45,7 +49,7 @@ def control_source():
     return " ".join(f"{t:.4g} {v:g}" for t, v in points)
 
 
-def write_deck(folder, band, header, netlist, steps_per_cycle):
+def write_deck(folder, band, header, netlist, steps_per_cycle, rated):
     period = 1.0 / (band_estimate(band) * 1.03)
     step = period / steps_per_cycle
     stop = point_end(len(VCTRL) - 1) + 2 * step
@@ -105,8 +109,9 @@ def write_deck(folder, band, header, netlist, steps_per_cycle):
         "set wr_singlescale",
         "* Newton, gmin and source stepping, then a power-up from the all-off state",
         "optran 1 1 1 200n 150u 0",
-        "save v(tankp) v(tankn) v(vosc) v(vbg)",
+        "save all" if rated else "save v(tankp) v(tankn) v(vosc) v(vbg)",
         f"tran 1p {stop:.4g} 0 {step:.4g}",
+        f"write band{band:02d}.raw" if rated else "",
         "let tank = v(tankp) - v(tankn)",
         f"wrdata band{band:02d}.dat tank v(vosc) v(vbg)",
         ".endc",
@@ -118,25 +123,23 @@ def write_deck(folder, band, header, netlist, steps_per_cycle):
 
 
 def band_frequencies(path):
-    """Corrected frequency at every control point of one band's waveform.
-
-    The operating point must have the regulator and the bandgap up, or the
-    run started from a wrong state.
-    """
+    """Corrected frequency at every control point of one band's waveform."""
     wave = read_wrdata(path, ["tank", "vosc", "vbg"])
-    if not (2.2 < wave["vosc"][0] < 2.6 and 1.1 < wave["vbg"][0] < 1.3):
-        raise ValueError(f"operating point off: vosc {wave['vosc'][0]:.3f} V, vbg {wave['vbg'][0]:.3f} V")
-    time, value = wave["time"], wave["tank"]
-    freqs = []
-    for index in range(len(VCTRL)):
-        start, stop = point_end(index) - WINDOW, point_end(index)
-        raw = vco_measure.frequency(time, value, start, stop)
-        freqs.append(vco_measure.trap_corrected(raw, vco_measure.median_step(time, start, stop)))
-    return freqs
+    vco_measure.check_operating_point(wave["vosc"][0], wave["vbg"][0])
+    windows = [(point_end(index) - WINDOW, point_end(index)) for index in range(len(VCTRL))]
+    return vco_measure.band_frequencies(wave["time"], wave["tank"], windows)
+
+
+def band_stresses(folder, band, deck, netlist):
+    """Rated voltages of every device of the bench's own cells in one band."""
+    cells = ratings.subcircuits(Path(netlist).read_text(errors="replace"))
+    waves = read_raw(folder / f"band{band:02d}.raw")
+    devices = ratings.flatten(cells, ratings.instance_lines(deck.read_text(), RATED_CELLS))
+    return ratings.stresses(devices, waves)
 
 
 def run_band(job):
-    folder, band, deck = job
+    folder, band, deck, netlist = job
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = folder / f"band{band:02d}.log"
     with open(log, "w") as out:
@@ -145,12 +148,13 @@ def run_band(job):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
     if code != 0 or "rror" in text or "aborted" in text:
-        return band, None, cpu, f"ngspice failed on band {band}, see {log}"
+        return band, None, cpu, f"ngspice failed on band {band}, see {log}", []
     try:
         freqs = band_frequencies(folder / f"band{band:02d}.dat")
-    except (OSError, ValueError, WaveError) as error:
-        return band, None, cpu, f"band {band}: {error}"
-    return band, freqs, cpu, None
+        stress = band_stresses(folder, band, deck, netlist) if band in RATED_BANDS else []
+    except (OSError, ValueError, WaveError, ModelError) as error:
+        return band, None, cpu, f"band {band}: {error}", []
+    return band, freqs, cpu, None, stress
 
 
 def main():
@@ -171,12 +175,14 @@ def main():
         return 1
 
     bands = list(range(BANDS)) if not args.bands else [int(b) for b in args.bands.split(",")]
-    jobs = [(folder, band, write_deck(folder, band, header, netlist, args.steps)) for band in bands]
+    jobs = [(folder, band, write_deck(folder, band, header, netlist, args.steps, band in RATED_BANDS), netlist)
+            for band in bands]
 
-    table, errors, cpu_total = {}, [], 0.0
+    table, errors, cpu_total, found = {}, [], 0.0, []
     with multiprocessing.Pool(args.processes) as pool:
-        for band, freqs, cpu, error in pool.imap_unordered(run_band, jobs):
+        for band, freqs, cpu, error, stress in pool.imap_unordered(run_band, jobs):
             cpu_total += cpu
+            found += stress
             if error:
                 errors.append(error)
             else:
@@ -199,6 +205,17 @@ def main():
 
     for band in sorted(table):
         print(f"band {band:2d}: " + " ".join(f"{f / 1e9:.5f}" for f in table[band]))
+    if found:
+        for model, quantity in [("npn13g2", "vce"), ("sg13_lv_nmos", "vgs"), ("sg13_lv_nmos", "vds"),
+                                ("sg13_lv_nmos", "vgd"), ("sg13_hv_nmos", "vds"), ("sg13_hv_pmos", "vds")]:
+            top = ratings.worst(found, model, quantity)
+            if top:
+                print(f"{model.replace('sg13_', '')}_{quantity}_max_v = {top[3]:.3f}")
+                print(f"  ({top[0]}, rating {top[4]:g} V)")
+        excess = ratings.over(found)
+        print(f"rating_violations = {len(excess)}")
+        for name, _, quantity, volts, limit in excess:
+            print(f"  {name} {quantity} {volts:.3f} V over {limit:g} V")
     everything = [f for freqs in table.values() for f in freqs]
     print(f"f_low_ghz = {min(everything) / 1e9:.4f}")
     print(f"f_high_ghz = {max(everything) / 1e9:.4f}")

@@ -4,8 +4,14 @@
 ** bandgap core
 * Brokaw pair at 15 uA a side. R1 sets the zero-TC point, where the base node sits at 1.03 V
 * (the npn13G2 model extrapolates that low), so the ladder below scales it up to the taps.
-XQ1 x core e1 vss npn13G2 Nx=1 le=0.96u  $ unit emitter, 15 uA, ft 19 GHz
-XQ2 pd core e2 vss npn13G2 Nx=8 le=0.96u  $ 8x area, ln 8 VT = 54 mV
+XQ1 c1 core e1 vss npn13G2 Nx=1 le=0.96u  $ unit emitter, 15 uA, ft 19 GHz
+XQ2 c2 core e2 vss npn13G2 Nx=8 le=0.96u  $ 8x area, ln 8 VT = 54 mV
+* Cascodes hold both collectors near vtop, so the pair's Vce stays near 1 V at any supply and
+* under its 1.6 V rating while the core starts.
+XMk1 x vcas c1 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ 15 uA
+XMk2 pd vcas c2 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ matches XMk1
+XMkb vcas pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
+XMkd vcas vcas vtop vss sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ half the cascodes' density, vcas one VGS above vtop
 XR2 e2 e1 vss rppd w=1u l=13.6u  $ 3.6k, 54 mV / 15 uA
 XR1 e1 vss vss rppd w=1u l=36.5u  $ 9.5k, zero TC of the core at 1.03 V
 XMa pd pd vdd33 vdd33 sg13_hv_pmos w=28u l=1.6u ng=4 as=6.09p ad=4.06p ps=43.74u pd=29.16u  $ gm/ID 7.5, long L for gds/ID 0.005
@@ -14,7 +20,7 @@ XCc x vss cap_cmim w=58u l=58u  $ 5 pF, dominant pole of the loop
 
 ** follower and ladder
 XMf pg x vtop vss sg13_hv_nmos w=22u l=0.9u ng=2 as=6.38p ad=3.19p ps=45.16u pd=22.58u  $ gm/ID 11.7 at 25 uA
-XMd pg pg vdd33 vdd33 sg13_hv_pmos w=28u l=1.6u ng=4 as=6.09p ad=4.06p ps=43.74u pd=29.16u  $ unit 25 uA, gm/ID 6, L 1.6u
+XMd pg pg vdd33 vdd33 sg13_hv_pmos w=21u l=1.6u ng=3 as=4.57p ad=3.05p ps=32.8u pd=21.9u  $ 18.75 uA, three quarters of a unit since XMkd returns the last quarter through vtop
 XCpg pg vdd33 cap_cmim w=58u l=58u  $ 5 pF, holds the mirror gate to vdd33 against ripple and kickback
 * The ladder current is the core's own 1.03 V over 41.3 kOhm of rppd, so it tracks the loop
 * filter. Segments are whole multiples of the 2 kOhm unit, 50 mV each at 25 uA, each
@@ -38,13 +44,13 @@ XMs1 pd su vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=
 * 5 uA through rppd, so its voltage follows the ladder current and holds over corners.
 XMrp1 rv1 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
 XMrn1 rv1 rv1 rs1 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
-XRrs1 rs1 vss vss rppd w=0.5u l=78u  $ step of the vb1 group near vctrl 0.25 V
+XRrs1 rs1 vss vss rppd w=0.5u l=77u  $ step of the vb1 group near vctrl 0.25 V
 XMrp2 rv2 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
 XMrn2 rv2 rv2 rs2 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
-XRrs2 rs2 vss vss rppd w=0.5u l=178u  $ step of the vb2 group near vctrl 0.6 V
+XRrs2 rs2 vss vss rppd w=0.5u l=176u  $ step of the vb2 group near vctrl 0.6 V
 XMrp3 rv3 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
 XMrn3 rv3 rv3 rs3 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
-XRrs3 rs3 vss vss rppd w=0.5u l=278u  $ step of the vb3 group near vctrl 0.95 V
+XRrs3 rs3 vss vss rppd w=0.5u l=277u  $ step of the vb3 group near vctrl 0.95 V
 
 ** tap filters
 * 1 MOhm and 10 pF, 16 kHz, so 30 mV of 1 MHz ripple on vdd33 leaves under 0.25 mV.
@@ -73,6 +79,9 @@ XMout ib_out pg vdd33 vdd33 sg13_hv_pmos w=112u l=1.6u ng=16 as=18.27p ad=16.24p
 Xw_x x vss cparasitic c=2f
 Xw_pd pd vss cparasitic c=2f
 Xw_e1 e1 vss cparasitic c=2f
+Xw_c1 c1 vss cparasitic c=2f
+Xw_c2 c2 vss cparasitic c=2f
+Xw_vcas vcas vss cparasitic c=2f
 Xw_e2 e2 vss cparasitic c=2f
 Xw_core core vss cparasitic c=2f
 Xw_pg pg vss cparasitic c=10f

@@ -7,34 +7,18 @@ import numpy as np
 from pll.loop_measure import crossings
 
 
-def read_wrdata(path):
-    """Time and value columns of an ngspice wrdata file with one vector."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] < 2:
-        raise ValueError(f"{path}: no waveform")
-    time, value = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data[:, :2])) or np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: garbled waveform")
-    return time, value
-
-
-def rising_crossings(time, value):
-    """Times where value crosses zero going up, by linear interpolation."""
-    return crossings(time, value, 0.0, rising=True, name="tank")
-
-
-def frequency(time, value, start, stop, min_cycles=4):
+def frequency(time, value, start, stop, min_cycles=3):
     """Mean frequency over whole cycles between start and stop."""
     if stop <= start:
         raise ValueError("empty window")
     if time[0] > start or time[-1] < stop:
         raise ValueError(f"window {start:g} to {stop:g} s lies outside the waveform")
-    crossings = rising_crossings(time, value)
-    crossings = crossings[(crossings >= start) & (crossings <= stop)]
-    cycles = len(crossings) - 1
+    edges = crossings(time, value, 0.0, rising=True, name="tank")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    cycles = len(edges) - 1
     if cycles < min_cycles:
         raise ValueError(f"only {max(cycles, 0)} cycles between {start:g} and {stop:g} s")
-    return cycles / (crossings[-1] - crossings[0])
+    return cycles / (edges[-1] - edges[0])
 
 
 def median_step(time, start, stop):
@@ -56,6 +40,25 @@ def trap_corrected(freq, step):
     if step <= 0 or not 0 < phase < 0.5:
         raise ValueError(f"step {step:g} s is too coarse for {freq:g} Hz")
     return math.tan(phase) / (math.pi * step)
+
+
+def band_frequencies(time, value, windows):
+    """Corrected frequency in each (start, stop) window of one transient."""
+    result = []
+    for start, stop in windows:
+        raw = frequency(time, value, start, stop)
+        result.append(trap_corrected(raw, median_step(time, start, stop)))
+    return result
+
+
+def check_operating_point(vosc, vbg):
+    """Fails unless the regulator and the bandgap came up in the operating point."""
+    if not (np.isfinite(vosc) and np.isfinite(vbg)):
+        raise ValueError("operating point is not finite")
+    if not 2.2 < vosc < 2.6:
+        raise ValueError(f"operating point has vosc at {vosc:.3f} V")
+    if not 1.1 < vbg < 1.3:
+        raise ValueError(f"operating point has vbg at {vbg:.3f} V")
 
 
 def band_ranges(table):

@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from pll import vco_measure
+from pll.loop_measure import crossings
+from pll.waves import WaveError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 VCTRL = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
@@ -13,32 +15,53 @@ def line(f0, gain):
     return [f0 + gain * (v - 0.3) for v in VCTRL]
 
 
+def sine_case():
+    wave = read_wrdata(CASES / "vco_sine_4ghz.dat", ["tank"])
+    return wave["time"], wave["tank"]
+
+
+def stepped_sine(freqs, span, steps_per_cycle=50):
+    """Sine whose frequency changes every span seconds, with continuous phase."""
+    step = 1 / (max(freqs) * steps_per_cycle)
+    time = np.arange(0, span * len(freqs) + 2 * step, step)
+    index = np.minimum((time // span).astype(int), len(freqs) - 1)
+    rate = np.asarray(freqs)[index]
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(rate[:-1] * step)])
+    return time, np.sin(phase), step
+
+
 # waveform
 
 def test_frequency_of_known_sine():
-    time, value = vco_measure.read_wrdata(CASES / "vco_sine_4ghz.dat")
+    time, value = sine_case()
     assert vco_measure.frequency(time, value, 0.2e-9, 2.1e-9) == pytest.approx(4.0e9, rel=1e-5)
 
 
 def test_first_crossing_is_the_rising_one():
-    time, value = vco_measure.read_wrdata(CASES / "vco_sine_4ghz.dat")
-    first = vco_measure.rising_crossings(time, value)[0]
+    time, value = sine_case()
+    first = crossings(time, value, 0.0, rising=True)[0]
     # the file starts 30 degrees after a falling crossing, so the rising one is 150 degrees on
     assert first == pytest.approx(5 / 12 / 4.0e9, abs=0.1e-12)
 
 
 def test_garbled_waveform_raises():
-    with pytest.raises(ValueError):
-        vco_measure.read_wrdata(CASES / "vco_garbled.dat")
+    with pytest.raises(WaveError):
+        read_wrdata(CASES / "vco_garbled.dat", ["tank"])
 
 
 def test_missing_waveform_raises():
-    with pytest.raises(OSError):
-        vco_measure.read_wrdata(CASES / "vco_missing.dat")
+    with pytest.raises(WaveError):
+        read_wrdata(CASES / "vco_missing.dat", ["tank"])
+
+
+def test_backwards_time_raises():
+    wave = read_wrdata(CASES / "vco_backwards.dat", ["tank"])
+    with pytest.raises(ValueError):
+        vco_measure.frequency(wave["time"], wave["tank"], 0.0, 2.0e-9)
 
 
 def test_window_outside_waveform_raises():
-    time, value = vco_measure.read_wrdata(CASES / "vco_sine_4ghz.dat")
+    time, value = sine_case()
     with pytest.raises(ValueError):
         vco_measure.frequency(time, value, 1.0e-9, 3.0e-9)
 
@@ -133,5 +156,36 @@ def test_trap_correction_rejects_coarse_step():
 
 
 def test_median_step_of_case():
-    time, _ = vco_measure.read_wrdata(CASES / "vco_sine_4ghz.dat")
+    time, _ = sine_case()
     assert vco_measure.median_step(time, 0.0, 2.2e-9) == pytest.approx(2.2e-9 / 352, rel=1e-4)
+
+
+# one band's transient
+
+def test_band_frequencies_of_stepped_sine():
+    freqs = [3.70e9, 3.71e9, 3.69e9]
+    span = 3e-9
+    time, value, step = stepped_sine(freqs, span)
+    windows = [(k * span + 1.4e-9, (k + 1) * span) for k in range(3)]
+    found = vco_measure.band_frequencies(time, value, windows)
+    for got, true in zip(found, freqs):
+        x = np.pi * true * step
+        assert got == pytest.approx(true * np.tan(x) / x, abs=20e3)
+    # the falling step must read as a fall
+    assert found[2] < found[0] < found[1]
+
+
+def test_band_frequencies_short_window_raises():
+    time, value, _ = stepped_sine([3.7e9], 3e-9)
+    with pytest.raises(ValueError):
+        vco_measure.band_frequencies(time, value, [(1.0e-9, 1.5e-9)])
+
+
+def test_operating_point_accepts_running_supplies():
+    vco_measure.check_operating_point(2.41, 1.198)
+
+
+@pytest.mark.parametrize("vosc, vbg", [(0.003, 1.2), (2.41, 0.2), (2.41, float("nan")), (3.3, 1.2)])
+def test_operating_point_off_raises(vosc, vbg):
+    with pytest.raises(ValueError):
+        vco_measure.check_operating_point(vosc, vbg)
