@@ -52,8 +52,15 @@ XMrn modinb modin vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.5
 XMrp modinb modin vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ twice the nmos width
 XRloadn vdd33 retn vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swing at 0.1 mA
 XRloadp vdd33 retp vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swing at 0.1 mA
-XRdropmn retn cmodn vss rhigh w=1u l=12.07u                 $ 18 kohm keeps the sink below vce_max
-XRdropmp retp cmodp vss rhigh w=1u l=12.07u                 $ 18 kohm keeps the sink below vce_max
+* Two cascodes on taps of vdd33 share the supply between three transistors, so that none
+* of them passes vce_max on the side whose switch is open.
+XRtap2 vdd33 tap2 vss rppd w=1u l=50.7u                     $ 14 kohm, tap2 at 0.79 vdd33
+XRtap1 tap2 tap1 vss rppd w=1u l=72.5u                      $ 20 kohm, tap1 at 0.48 vdd33
+XRtap0 tap1 vss vss rppd w=1u l=116u                        $ 32 kohm, 50 uA in the string
+XQtopn retn tap2 cmodn1 vss npn13G2 Nx=1                    $ upper cascode
+XQtopp retp tap2 cmodp1 vss npn13G2 Nx=1                    $ upper cascode
+XQmidn cmodn1 tap1 cmodn vss npn13G2 Nx=1                   $ lower cascode
+XQmidp cmodp1 tap1 cmodp vss npn13G2 Nx=1                   $ lower cascode
 XQmodn cmodn ibias emodn vss npn13G2 Nx=1                   $ 0.1 mA while modin is high
 XQmodp cmodp ibias emodp vss npn13G2 Nx=1                   $ 0.1 mA while modin is low
 XMswn emodn modin smodn vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 0.1 kohm on, small against 1 kohm
@@ -127,6 +134,10 @@ Xw_modinb modinb vss cparasitic c=2f
 Xw_modoutn modoutn vss cparasitic c=4f
 Xw_modoutp modoutp vss cparasitic c=4f
 Xw_cmodn cmodn vss cparasitic c=1f
+Xw_cmodn1 cmodn1 vss cparasitic c=1f
+Xw_cmodp1 cmodp1 vss cparasitic c=1f
+Xw_tap1 tap1 vss cparasitic c=2f
+Xw_tap2 tap2 vss cparasitic c=2f
 Xw_cmodp cmodp vss cparasitic c=1f
 Xw_emodn emodn vss cparasitic c=1f
 Xw_emodp emodp vss cparasitic c=1f

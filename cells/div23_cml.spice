@@ -26,8 +26,14 @@ XRrefdown vref vss vss rppd w=1u l=112.2u                   $ 31 kohm, 0.1 mA, t
 
 ** modulus bit level shift
 * xp is the complement of p at gate level; the switch opens the mirror's emitter.
+* Two cascodes on taps of vdd33 share the supply between three transistors, so that none
+* of them passes vce_max while the switch is open and no current drops across a resistor.
 XRx vdd33 xp vss rppd w=1u l=11.4u                          $ 3 kohm, 0.3 V low level at 0.1 mA
-XRdropx xp cx vss rhigh w=1u l=12.07u                       $ 18 kohm keeps the sink below vce_max
+XRtap2 vdd33 tap2 vss rppd w=1u l=50.7u                     $ 14 kohm, tap2 at 0.79 vdd33
+XRtap1 tap2 tap1 vss rppd w=1u l=72.5u                      $ 20 kohm, tap1 at 0.48 vdd33
+XRtap0 tap1 vss vss rppd w=1u l=116u                        $ 32 kohm, 50 uA in the string
+XQxtop xp tap2 cx1 vss npn13G2 Nx=1                         $ upper cascode
+XQxmid cx1 tap1 cx vss npn13G2 Nx=1                         $ lower cascode
 XQx cx ibias ex vss npn13G2 Nx=1                            $ 0.1 mA when p is high
 XMx ex p sx vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 0.1 kohm on, small against 1 kohm
 XRex sx vss vss rppd w=1u l=3.62u                           $ 1 kohm
@@ -96,6 +102,9 @@ Xw_ebias ebias vss cparasitic c=1f
 Xw_vref vref vss cparasitic c=5f
 Xw_xp xp vss cparasitic c=2f
 Xw_cx cx vss cparasitic c=1f
+Xw_cx1 cx1 vss cparasitic c=1f
+Xw_tap1 tap1 vss cparasitic c=2f
+Xw_tap2 tap2 vss cparasitic c=2f
 Xw_ex ex vss cparasitic c=1f
 Xw_sx sx vss cparasitic c=1f
 Xw_atrack atrack vss cparasitic c=2f

@@ -10,7 +10,7 @@ XMout outtail ibias vss vss sg13_hv_nmos w=950u l=1u ng=190 as=139.2p ad=137.8p 
 ** predriver
 XQprep pren inp pretail vss npn13G2 Nx=1  $ 1 mA, fT 305 GHz
 XQpren prep inn pretail vss npn13G2 Nx=1
-XRshift vdd33 pretop vss rppd w=4u l=4.36u  $ 300 ohm, drops 0.3 V to keep VCE of the predriver under 1.6 V and the output pair out of saturation
+XRshift vdd33 pretop vss rppd w=4u l=5.8u  $ 400 ohm, drops 0.4 V to keep VCE of the predriver under 1.6 V and the output pair out of saturation
 XRprep pretop prep vss rppd w=2u l=2.2u  $ 320 ohm, 0.32 V swing switches 10 mA fully
 XRpren pretop pren vss rppd w=2u l=2.2u
 
