@@ -17,11 +17,14 @@ Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vlogic vlogic 0 pwl(0 0 {tramp} {vdd})
 
 ** bias currents
-Ibdiv1 0 ib_div1 pwl(0 0 {tramp} 100u)
-Ibdiv2 0 ib_div2 pwl(0 0 {tramp} 100u)
-Ibc2c 0 ib_c2c pwl(0 0 {tramp} 100u)
-Ibbuf vdd33 ib_buf pwl(0 0 {tramp} 100u)
-Ibout vdd33 ib_out pwl(0 0 {tramp} 100u)
+* The bias currents ramp over the first half of the vdd33 ramp. With both over 2 ns, the
+* cells' mirror capacitors would leave the sinks without current for about 1 ns while
+* vdd33 rises, far faster than any supply ramp the chip sees.
+Ibdiv1 0 ib_div1 pwl(0 0 {tramp/2} 100u)
+Ibdiv2 0 ib_div2 pwl(0 0 {tramp/2} 100u)
+Ibc2c 0 ib_c2c pwl(0 0 {tramp/2} 100u)
+Ibbuf vdd33 ib_buf pwl(0 0 {tramp/2} 100u)
+Ibout vdd33 ib_out pwl(0 0 {tramp/2} 100u)
 
 ** tank
 * The tank steps from f1 to f2 at t1 and to f3 at t2 with its phase continuous.
