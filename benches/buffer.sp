@@ -65,6 +65,7 @@ let tstep = tper/100
 let tfrom = settle*tper
 let tstop = (settle+cycles)*tper
 tran $&tstep $&tstop 0 $&tstep
+rusage time
 let vout = v(outp)-v(outn)
 let vdiv = v(divp)-v(divn)
 meas tran out_pp pp vout from=$&tfrom to=$&tstop

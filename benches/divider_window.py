@@ -113,7 +113,7 @@ def run_point(job):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--knobs", default="cell1,cell2,return,cell3")
-    parser.add_argument("--points", type=int, default=6, help="delays from 0 to one sampling period at 3.2 GHz")
+    parser.add_argument("--points", type=int, default=4, help="delays from 0 to one sampling period at 3.2 GHz")
     parser.add_argument("--processes", type=int, default=2)
     args = parser.parse_args()
 
