@@ -56,61 +56,61 @@ XMgno4n gno4 en4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58
 * the moment its bit is set. The replica has one eighth of every segment.
 XMsrc0 dp0 vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=15.66p ad=13.92p ps=113.2u pd=100.6u  $ 1 unit, gm/ID 18, saturated from 0.15 V
 XMpon0 dp0 enb0 src vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ 25 mV at slow
-XMpoff0 dp0 gpo0 dump vdd sg13_lv_pmos w=1.45u l=0.13u as=0.4205p ad=0.4205p ps=3.48u pd=3.48u  $ cascode at the up switch's density at code 22
+XMpoff0 dp0 gpo0 dump vdd sg13_lv_pmos w=2.9u l=0.13u as=0.841p ad=0.841p ps=6.38u pd=6.38u  $ cascode at the up switch's density at code 22
 XMsnk0 dn0 vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ gm/ID 18
 XMnon0 dn0 en0 snk vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMnoff0 dn0 gno0 dump vss sg13_lv_nmos w=0.545u l=0.13u as=0.158p ad=0.158p ps=1.67u pd=1.67u
 XMrsrc0 rp0 vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u
 XMrpon0 rp0 enb0 rsrc vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMrpoff0 rp0 gpo0 dump vdd sg13_lv_pmos w=0.25u l=0.13u as=0.0725p ad=0.0725p ps=1.08u pd=1.08u
+XMrpoff0 rp0 gpo0 dump vdd sg13_lv_pmos w=0.36u l=0.13u as=0.1044p ad=0.1044p ps=1.3u pd=1.3u
 XMrsnk0 rn0 vbn vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMrnon0 rn0 en0 rsnk vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMrnoff0 rn0 gno0 dump vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMsrc1 dp1 vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=29.58p ad=27.84p ps=213.9u pd=201.3u  $ 2 units
 XMpon1 dp1 enb1 src vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMpoff1 dp1 gpo1 dump vdd sg13_lv_pmos w=2.9u l=0.13u as=0.841p ad=0.841p ps=6.38u pd=6.38u
+XMpoff1 dp1 gpo1 dump vdd sg13_lv_pmos w=5.8u l=0.13u as=1.682p ad=1.682p ps=12.18u pd=12.18u
 XMsnk1 dn1 vbn vss vss sg13_lv_nmos w=64u l=1u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
 XMnon1 dn1 en1 snk vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 XMnoff1 dn1 gno1 dump vss sg13_lv_nmos w=1.09u l=0.13u as=0.3161p ad=0.3161p ps=2.76u pd=2.76u
 XMrsrc1 rp1 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u
 XMrpon1 rp1 enb1 rsrc vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMrpoff1 rp1 gpo1 dump vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMrpoff1 rp1 gpo1 dump vdd sg13_lv_pmos w=0.72u l=0.13u as=0.2088p ad=0.2088p ps=2.02u pd=2.02u
 XMrsnk1 rn1 vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 XMrnon1 rn1 en1 rsnk vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMrnoff1 rn1 gno1 dump vss sg13_lv_nmos w=0.188u l=0.13u as=0.05452p ad=0.05452p ps=0.956u pd=0.956u
 XMsrc2 dp2 vbp vdd vdd sg13_lv_pmos w=384u l=1u ng=64 as=57.42p ad=55.68p ps=415.1u pd=402.6u  $ 4 units
 XMpon2 dp2 enb2 src vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
-XMpoff2 dp2 gpo2 dump vdd sg13_lv_pmos w=5.8u l=0.13u ng=2 as=1.682p ad=0.841p ps=12.76u pd=6.38u
+XMpoff2 dp2 gpo2 dump vdd sg13_lv_pmos w=11.6u l=0.13u ng=2 as=3.364p ad=1.682p ps=24.36u pd=12.18u
 XMsnk2 dn2 vbn vss vss sg13_lv_nmos w=128u l=1u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u
 XMnon2 dn2 en2 snk vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
 XMnoff2 dn2 gno2 dump vss sg13_lv_nmos w=2.18u l=0.13u as=0.6322p ad=0.6322p ps=4.94u pd=4.94u
 XMrsrc2 rp2 vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u
 XMrpon2 rp2 enb2 rsrc vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMrpoff2 rp2 gpo2 dump vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMrpoff2 rp2 gpo2 dump vdd sg13_lv_pmos w=1.44u l=0.13u as=0.4176p ad=0.4176p ps=3.46u pd=3.46u
 XMrsnk2 rn2 vbn vss vss sg13_lv_nmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
 XMrnon2 rn2 en2 rsnk vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMrnoff2 rn2 gno2 dump vss sg13_lv_nmos w=0.376u l=0.13u as=0.109p ad=0.109p ps=1.332u pd=1.332u
 XMsrc3 dp3 vbp vdd vdd sg13_lv_pmos w=768u l=1u ng=128 as=113.1p ad=111.4p ps=817.7u pd=805.1u  $ 8 units
 XMpon3 dp3 enb3 src vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
-XMpoff3 dp3 gpo3 dump vdd sg13_lv_pmos w=11.6u l=0.13u ng=4 as=2.523p ad=1.682p ps=19.14u pd=12.76u
+XMpoff3 dp3 gpo3 dump vdd sg13_lv_pmos w=23.2u l=0.13u ng=4 as=5.046p ad=3.364p ps=36.54u pd=24.36u
 XMsnk3 dn3 vbn vss vss sg13_lv_nmos w=256u l=1u ng=64 as=38.28p ad=37.12p ps=283.1u pd=274.6u
 XMnon3 dn3 en3 snk vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 XMnoff3 dn3 gno3 dump vss sg13_lv_nmos w=4.36u l=0.13u ng=2 as=1.264p ad=0.6322p ps=9.88u pd=4.94u
 XMrsrc3 rp3 vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=15.66p ad=13.92p ps=113.2u pd=100.6u
 XMrpon3 rp3 enb3 rsrc vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XMrpoff3 rp3 gpo3 dump vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMrpoff3 rp3 gpo3 dump vdd sg13_lv_pmos w=2.88u l=0.13u as=0.8352p ad=0.8352p ps=6.34u pd=6.34u
 XMrsnk3 rn3 vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 XMrnon3 rn3 en3 rsnk vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 XMrnoff3 rn3 gno3 dump vss sg13_lv_nmos w=0.752u l=0.13u as=0.2181p ad=0.2181p ps=2.084u pd=2.084u
 XMsrc4 dp4 vbp vdd vdd sg13_lv_pmos w=1536u l=1u ng=256 as=224.5p ad=222.7p ps=1623u pd=1610u  $ 16 units
 XMpon4 dp4 enb4 src vdd sg13_lv_pmos w=128u l=0.13u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u
-XMpoff4 dp4 gpo4 dump vdd sg13_lv_pmos w=23.2u l=0.13u ng=8 as=4.205p ad=3.364p ps=31.9u pd=25.52u
+XMpoff4 dp4 gpo4 dump vdd sg13_lv_pmos w=46.4u l=0.13u ng=8 as=8.41p ad=6.728p ps=60.9u pd=48.72u
 XMsnk4 dn4 vbn vss vss sg13_lv_nmos w=512u l=1u ng=128 as=75.4p ad=74.24p ps=557.7u pd=549.1u
 XMnon4 dn4 en4 snk vss sg13_lv_nmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
 XMnoff4 dn4 gno4 dump vss sg13_lv_nmos w=8.72u l=0.13u ng=4 as=1.897p ad=1.264p ps=14.82u pd=9.88u
 XMrsrc4 rp4 vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=29.58p ad=27.84p ps=213.9u pd=201.3u
 XMrpon4 rp4 enb4 rsrc vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMrpoff4 rp4 gpo4 dump vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMrpoff4 rp4 gpo4 dump vdd sg13_lv_pmos w=5.76u l=0.13u as=1.67p ad=1.67p ps=12.1u pd=12.1u
 XMrsnk4 rn4 vbn vss vss sg13_lv_nmos w=64u l=1u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
 XMrnon4 rn4 en4 rsnk vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
 XMrnoff4 rn4 gno4 dump vss sg13_lv_nmos w=1.504u l=0.13u as=0.4362p ad=0.4362p ps=3.588u pd=3.588u
@@ -139,11 +139,12 @@ XMgddp gdd gdd1 vcn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.
 XMgddn gdd gdd1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 
 ** cascode levels
-* Each level comes from four units in series with their share of the switch at code 22,
-* fed more current than the units give (10% up, 25% down), which holds them at the edge of
-* saturation. Neither level depends on vbn, so the matching loop cannot pull it away.
+* Each level comes from four units, a narrow copy of their switch and a sink that asks
+* more than the units give (10% up, 25% down). The chain settles with vcp near 0.24 V
+* and vcn near 1.05 V, which keeps src near 0.9 V and snk near 0.3 V at code 22.
+* Neither level depends on vbn, so the matching loop cannot pull it away.
 XMcpr cpr vbp vdd vdd sg13_lv_pmos w=384u l=1u ng=64 as=57.42p ad=55.68p ps=415.1u pd=402.6u  $ four up units
-XMcpd cpr vcp vcp vdd sg13_lv_pmos w=5.8u l=0.13u as=1.682p ad=1.682p ps=12.18u pd=12.18u  $ the up switch's share at code 22
+XMcpd cpr vcp vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ narrow, so src stays 0.15 V below vdd at slow
 XMcpst vcp ib_cp cpx vss sg13_lv_nmos w=140.8u l=2u ng=32 as=21.69p ad=20.42p ps=159.5u pd=150.1u  $ 110 uA, 4.4 times the input
 XMcpsb cpx ib_cp vss vss sg13_lv_nmos w=17.6u l=4u ng=4 as=3.828p ad=2.552p ps=28.14u pd=18.76u
 XCcp vcp vdd cap_cmim w=51.6u l=51.6u  $ 4 pF, the drivers' low rail
@@ -155,15 +156,15 @@ XMcns vcn vbp vdd vdd sg13_lv_pmos w=480u l=1u ng=80 as=71.34p ad=69.6p ps=515.8
 XCcn vcn vss cap_cmim w=51.6u l=51.6u  $ 4 pF, the drivers' high rail
 
 ** steering switches
-XMupsw src gup vctrl vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ cascode when on, 50 mV at code 31, slow
-XMupdump src gud dump vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMupsw src gup vctrl vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u  $ cascode when on, wide for a low Vsg at code 22
+XMupdump src gud dump vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
 XMdnsw snk gdn vctrl vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u  $ cascode when on
 XMdndump snk gdd dump vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u
 
 ** replica branch
 * The replica and the idle pump both land on dump, and the amplifier holds dump at
 * vctrl through vbn, which sets every sink equal to its source.
-XMrupsw rsrc vcp dump vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ one eighth of the up switch
+XMrupsw rsrc vcp dump vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ one eighth of the up switch
 XMrdnsw rsnk vcn dump vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XRz vbn vbnz vss rppd w=1u l=6u  $ 1.6 kohm nulls the right-half-plane zero
 XCc vbnz dump cap_cmim w=25.8u l=25.8u  $ 1 pF Miller capacitor across the replica sink
