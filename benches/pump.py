@@ -190,7 +190,7 @@ def window_errors():
 def window_deck(folder, header, netlist, add_stdcells):
     errors = window_errors()
     ref, div = edge_times(errors, period=WINDOW_PERIOD)
-    stop = ref[-1] + WINDOW_PERIOD - 0.2e-9
+    stop = ref[-1] + WINDOW_PERIOD + 0.5e-9
     lines = deck_head("pump bench, early and in-window flags", header, netlist, add_stdcells, bias=False)
     lines += [""]
     lines += [f"Vrefd refd_src 0 {clock_pwl(ref, WINDOW_PERIOD)}", "Rrefd refd_src refd_in 50",
@@ -370,9 +370,10 @@ def main():
         waves = pump_measure.read_columns(folder / "pump_window.dat", ["refd", "div", "early", "inwin"])
         ref, _ = edge_times(errors, period=WINDOW_PERIOD)
         ref = ref + check_edges(waves, ref, vdd)
-        sample = ref + WINDOW_PERIOD - 0.3e-9
-        inwin = pump_measure.logic_at(waves["time"], waves["inwin"], sample, vdd)
-        early = pump_measure.logic_at(waves["time"], waves["early"], sample, vdd)
+        sample = ref + WINDOW_PERIOD - 0.5e-9
+        inwin, undecided_inwin = pump_measure.logic_at(waves["time"], waves["inwin"], sample, vdd, True)
+        early, undecided_early = pump_measure.logic_at(waves["time"], waves["early"], sample, vdd, True)
+        print(f"undecided samples: inwin {undecided_inwin}, early {undecided_early}")
         lag, lead = pump_measure.window_sides(np.array(errors), inwin)
         print(f"inwin_lag_ps = {1e12 * lag:.0f}")
         print(f"inwin_lead_ps = {1e12 * lead:.0f}")

@@ -154,9 +154,17 @@ def settle_time(time, value, target, tolerance, start):
     return time[np.nonzero(outside)[0][-1] + 1] - start
 
 
-def logic_at(time, value, at, vdd):
-    """Logic level of a wave at the given times; a level near mid-supply is an error."""
+def logic_at(time, value, at, vdd, undecided_ok=False):
+    """Logic level of a wave at the given times.
+
+    A level near mid-supply is an error, unless undecided_ok, when the count of such
+    samples is returned beside the levels (a flop left metastable by an edge pair
+    that lands on its decision point).
+    """
     levels = np.interp(at, time, value)
-    if np.any(np.abs(levels - vdd / 2) < 0.2 * vdd):
+    undecided = int(np.sum(np.abs(levels - vdd / 2) < 0.2 * vdd))
+    if undecided_ok:
+        return levels > vdd / 2, undecided
+    if undecided:
         raise ValueError("logic level between the rails at a sampling time")
     return levels > vdd / 2

@@ -113,3 +113,10 @@ def test_logic_between_rails_fails():
     assert list(pump_measure.logic_at(time, np.array([0, 1.2, 1.2]), [0.1e-9, 1.5e-9], 1.2)) == [False, True]
     with pytest.raises(ValueError):
         pump_measure.logic_at(time, np.array([0, 1.2, 1.2]), [0.5e-9], 1.2)
+
+
+def test_undecided_samples_are_counted_when_allowed():
+    time = np.array([0, 1e-9, 2e-9])
+    levels, undecided = pump_measure.logic_at(time, np.array([0, 0.6, 1.2]), [0.1e-9, 1e-9, 1.9e-9], 1.2, True)
+    assert list(levels) == [False, False, True]
+    assert undecided == 1
