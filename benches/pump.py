@@ -192,6 +192,9 @@ def window_deck(folder, header, netlist, add_stdcells):
     ref, div = edge_times(errors, period=WINDOW_PERIOD)
     stop = ref[-1] + WINDOW_PERIOD + 0.5e-9
     lines = deck_head("pump bench, early and in-window flags", header, netlist, add_stdcells, bias=False)
+    # The flip-flops have no operating point of their own at every corner, so the
+    # supply ramps from zero before the first edge.
+    lines = [line.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 pwl(0 0 2n {vdd})") for line in lines]
     lines += [""]
     lines += [f"Vrefd refd_src 0 {clock_pwl(ref, WINDOW_PERIOD)}", "Rrefd refd_src refd_in 50",
               "Xrefdbuf refd refd_in vdd 0 sg13g2_buf_2"]
@@ -212,7 +215,7 @@ def window_deck(folder, header, netlist, add_stdcells):
         ".control",
         "set num_threads=1",
         "save refd div early inwin",
-        f"tran 10p {stop:.6g} 0 100p",
+        f"tran 10p {stop:.6g} 0 100p uic",
         "wrdata pump_window.dat v(refd) v(div) v(early) v(inwin)",
         ".endc",
         ".end",
