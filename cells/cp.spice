@@ -56,61 +56,61 @@ XMgno4n gno4 en4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58
 * the moment its bit is set. The replica has one eighth of every segment.
 XMsrc0 dp0 vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=15.66p ad=13.92p ps=113.2u pd=100.6u  $ 1 unit, gm/ID 18, saturated from 0.15 V
 XMpon0 dp0 enb0 src vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ 25 mV at slow
-XMpoff0 dp0 gpo0 dump vdd sg13_lv_pmos w=2.9u l=0.13u as=0.841p ad=0.841p ps=6.38u pd=6.38u  $ cascode at the up switch's density at code 22
+XMpoff0 dp0 gpo0 dump vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ cascode at the up switch's density at code 16
 XMsnk0 dn0 vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ gm/ID 18
 XMnon0 dn0 en0 snk vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMnoff0 dn0 gno0 dump vss sg13_lv_nmos w=0.545u l=0.13u as=0.158p ad=0.158p ps=1.67u pd=1.67u
+XMnoff0 dn0 gno0 dump vss sg13_lv_nmos w=0.75u l=0.13u as=0.2175p ad=0.2175p ps=2.08u pd=2.08u
 XMrsrc0 rp0 vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u
 XMrpon0 rp0 enb0 rsrc vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMrpoff0 rp0 gpo0 dump vdd sg13_lv_pmos w=0.36u l=0.13u as=0.1044p ad=0.1044p ps=1.3u pd=1.3u
+XMrpoff0 rp0 gpo0 dump vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMrsnk0 rn0 vbn vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMrnon0 rn0 en0 rsnk vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMrnoff0 rn0 gno0 dump vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMsrc1 dp1 vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=29.58p ad=27.84p ps=213.9u pd=201.3u  $ 2 units
 XMpon1 dp1 enb1 src vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMpoff1 dp1 gpo1 dump vdd sg13_lv_pmos w=5.8u l=0.13u as=1.682p ad=1.682p ps=12.18u pd=12.18u
+XMpoff1 dp1 gpo1 dump vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMsnk1 dn1 vbn vss vss sg13_lv_nmos w=64u l=1u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
 XMnon1 dn1 en1 snk vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XMnoff1 dn1 gno1 dump vss sg13_lv_nmos w=1.09u l=0.13u as=0.3161p ad=0.3161p ps=2.76u pd=2.76u
+XMnoff1 dn1 gno1 dump vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XMrsrc1 rp1 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u
 XMrpon1 rp1 enb1 rsrc vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMrpoff1 rp1 gpo1 dump vdd sg13_lv_pmos w=0.72u l=0.13u as=0.2088p ad=0.2088p ps=2.02u pd=2.02u
+XMrpoff1 rp1 gpo1 dump vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMrsnk1 rn1 vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 XMrnon1 rn1 en1 rsnk vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMrnoff1 rn1 gno1 dump vss sg13_lv_nmos w=0.188u l=0.13u as=0.05452p ad=0.05452p ps=0.956u pd=0.956u
 XMsrc2 dp2 vbp vdd vdd sg13_lv_pmos w=384u l=1u ng=64 as=57.42p ad=55.68p ps=415.1u pd=402.6u  $ 4 units
 XMpon2 dp2 enb2 src vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
-XMpoff2 dp2 gpo2 dump vdd sg13_lv_pmos w=11.6u l=0.13u ng=2 as=3.364p ad=1.682p ps=24.36u pd=12.18u
+XMpoff2 dp2 gpo2 dump vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
 XMsnk2 dn2 vbn vss vss sg13_lv_nmos w=128u l=1u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u
 XMnon2 dn2 en2 snk vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMnoff2 dn2 gno2 dump vss sg13_lv_nmos w=2.18u l=0.13u as=0.6322p ad=0.6322p ps=4.94u pd=4.94u
+XMnoff2 dn2 gno2 dump vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMrsrc2 rp2 vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u
 XMrpon2 rp2 enb2 rsrc vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMrpoff2 rp2 gpo2 dump vdd sg13_lv_pmos w=1.44u l=0.13u as=0.4176p ad=0.4176p ps=3.46u pd=3.46u
+XMrpoff2 rp2 gpo2 dump vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMrsnk2 rn2 vbn vss vss sg13_lv_nmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
 XMrnon2 rn2 en2 rsnk vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMrnoff2 rn2 gno2 dump vss sg13_lv_nmos w=0.376u l=0.13u as=0.109p ad=0.109p ps=1.332u pd=1.332u
 XMsrc3 dp3 vbp vdd vdd sg13_lv_pmos w=768u l=1u ng=128 as=113.1p ad=111.4p ps=817.7u pd=805.1u  $ 8 units
 XMpon3 dp3 enb3 src vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
-XMpoff3 dp3 gpo3 dump vdd sg13_lv_pmos w=23.2u l=0.13u ng=4 as=5.046p ad=3.364p ps=36.54u pd=24.36u
+XMpoff3 dp3 gpo3 dump vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u
 XMsnk3 dn3 vbn vss vss sg13_lv_nmos w=256u l=1u ng=64 as=38.28p ad=37.12p ps=283.1u pd=274.6u
 XMnon3 dn3 en3 snk vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
-XMnoff3 dn3 gno3 dump vss sg13_lv_nmos w=4.36u l=0.13u ng=2 as=1.264p ad=0.6322p ps=9.88u pd=4.94u
+XMnoff3 dn3 gno3 dump vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 XMrsrc3 rp3 vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=15.66p ad=13.92p ps=113.2u pd=100.6u
 XMrpon3 rp3 enb3 rsrc vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XMrpoff3 rp3 gpo3 dump vdd sg13_lv_pmos w=2.88u l=0.13u as=0.8352p ad=0.8352p ps=6.34u pd=6.34u
+XMrpoff3 rp3 gpo3 dump vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMrsnk3 rn3 vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 XMrnon3 rn3 en3 rsnk vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 XMrnoff3 rn3 gno3 dump vss sg13_lv_nmos w=0.752u l=0.13u as=0.2181p ad=0.2181p ps=2.084u pd=2.084u
 XMsrc4 dp4 vbp vdd vdd sg13_lv_pmos w=1536u l=1u ng=256 as=224.5p ad=222.7p ps=1623u pd=1610u  $ 16 units
 XMpon4 dp4 enb4 src vdd sg13_lv_pmos w=128u l=0.13u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u
-XMpoff4 dp4 gpo4 dump vdd sg13_lv_pmos w=46.4u l=0.13u ng=8 as=8.41p ad=6.728p ps=60.9u pd=48.72u
+XMpoff4 dp4 gpo4 dump vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=11.6p ad=9.28p ps=82.9u pd=66.32u
 XMsnk4 dn4 vbn vss vss sg13_lv_nmos w=512u l=1u ng=128 as=75.4p ad=74.24p ps=557.7u pd=549.1u
 XMnon4 dn4 en4 snk vss sg13_lv_nmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
-XMnoff4 dn4 gno4 dump vss sg13_lv_nmos w=8.72u l=0.13u ng=4 as=1.897p ad=1.264p ps=14.82u pd=9.88u
+XMnoff4 dn4 gno4 dump vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u
 XMrsrc4 rp4 vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=29.58p ad=27.84p ps=213.9u pd=201.3u
 XMrpon4 rp4 enb4 rsrc vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMrpoff4 rp4 gpo4 dump vdd sg13_lv_pmos w=5.76u l=0.13u as=1.67p ad=1.67p ps=12.1u pd=12.1u
+XMrpoff4 rp4 gpo4 dump vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMrsnk4 rn4 vbn vss vss sg13_lv_nmos w=64u l=1u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
 XMrnon4 rn4 en4 rsnk vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
 XMrnoff4 rn4 gno4 dump vss sg13_lv_nmos w=1.504u l=0.13u as=0.4362p ad=0.4362p ps=3.588u pd=3.588u
