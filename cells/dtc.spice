@@ -11,14 +11,14 @@ XMrefbn refb ref2 vss vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.
 XMrefbp refb ref2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 ** ramp driver and reset
-XMdrvp load refb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  $ ramp current, range 319 ps at fast and 868 ps at slow
-XMrst load refb vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u  $ load to 1 mV 1.0 ns after the falling edge at slow, half the low phase
+XMdrvp load refb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  $ ramp current, range 316 ps at fast and 860 ps at slow
+XMrst load refb vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  $ load to 1 mV about 1 ns after the falling edge at slow, half the low phase
 
 ** pedestal
 * The restore inverter's delay grows with the square root of the ramp time, so the
-* load is kept within a ratio of about 1.8 from code 0 to full scale, which holds
-* that curvature to about 0.2% of the range.
-XCped load vss cap_cmim w=36u l=36u  $ 1.95 pF
+* load is kept within a ratio of about 1.6 from code 0 to full scale, which holds
+* that curvature under 0.2% of the range.
+XCped load vss cap_cmim w=40u l=40u  $ 2.4 pF
 
 ** code latch
 * The latches open a delay after the falling reference edge, once the reset has
@@ -66,8 +66,8 @@ Xselb9 selb9 q9 vdd vss sg13g2_inv_16
 * load through a transmission gate, so every bottom plate has a DC path in both
 * states and starts each ramp at the load's reset level.
 XC0 load bot0 cap_cmim w=1.14u l=1.14u  $ minimum MIM, 2.1 fF unit
-XMsw0 bot0 sel0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 0.3 um a unit, R*C about 5 ps in every bit
-XMtn0 load selb0 bot0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum gate a unit, keeps an idle plate within 25 mV of the load
+XMsw0 bot0 sel0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 0.3 um a unit, R*C about 5 ps at tt in every bit
+XMtn0 load selb0 bot0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum gate a unit, an idle plate only follows the load
 XMtp0 load sel0 bot0 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC1 load bot1 cap_cmim w=1.14u l=1.14u m=2
 XMsw1 bot1 sel1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
@@ -107,8 +107,10 @@ XMtn9 load selb9 bot9 vss sg13_lv_nmos w=76.8u l=0.13u ng=512 as=14.64p ad=14.59
 XMtp9 load sel9 bot9 vdd sg13_lv_pmos w=76.8u l=0.13u ng=512 as=14.64p ad=14.59p ps=272.3u pd=271.4u
 
 ** output restore
-XMresn loadb load vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ trips near 0.6 V
-XMresp loadb load vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMresn loadb load vss vss sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  $ wide, so its own node is fast against the slowest ramp at slow and cold
+XMresp loadb load vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XMholdn loadb refd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak feedback, makes the trip regenerative
+XMholdp loadb refd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMoutn refd loadb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMoutp refd loadb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ sharp rising edge into the detector's flip-flop clock
 
