@@ -69,8 +69,8 @@ tran 5p 178n 0 10p
 rusage time
 
 ** delays
-* The first period settles the code-0 load and is left out of the table. echo
-* prints six digits, so each delay is written as whole picoseconds and femtoseconds.
+* The first period settles the code-0 load and is left out of the table. Delays are
+* written as whole picoseconds and femtoseconds, since echo prints only six digits.
 compose codes values 0 0 1 2 4 8 16 32 64 128 256 512 1023 0 511 1023 511 341 682 767 255 513
 echo "code delay_ps" > dtc_table.txt
 let n = 1
