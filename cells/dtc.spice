@@ -11,7 +11,8 @@ XMrefbn refb ref2 vss vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.
 XMrefbp refb ref2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 ** ramp driver and reset
-XMdrvp load refb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  $ ramp current, range 316 ps at fast and 860 ps at slow
+XRdrv vdd drvs vss rppd w=8u l=4.6u  $ 150 ohm source degeneration, narrows the range's spread over corners from 2.7 to 2.0
+XMdrvp load refb drvs vdd sg13_lv_pmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u  $ ramp current, range 306 ps at fast and 613 ps at slow
 XMrst load refb vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  $ load to 1 mV about 1 ns after the falling edge at slow, half the low phase
 
 ** pedestal
@@ -118,6 +119,7 @@ XMoutp refd loadb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.
 Xw_ref1 ref1 vss cparasitic c=2f
 Xw_ref2 ref2 vss cparasitic c=3f
 Xw_refb refb vss cparasitic c=5f
+Xw_drvs drvs vss cparasitic c=5f
 Xw_load load vss cparasitic c=20f
 Xw_loadb loadb vss cparasitic c=2f
 Xw_refd refd vss cparasitic c=2f
