@@ -6,8 +6,9 @@ DTC delay, range, linearity and memory
 .options method=trap reltol=1e-4
 
 ** supplies
-* vdd ramps up in the first nanosecond so that start-up is inside the rating check.
-Vdd vdd 0 pwl(0 0 1n {vdd})
+* vdd ramps up in the first nanosecond and down after the last period, so that
+* start-up and power-down are inside the rating check.
+Vdd vdd 0 pwl(0 0 1n {vdd} 178n {vdd} 179n 0)
 Vss vss 0 0
 
 ** reference clock
@@ -65,7 +66,7 @@ Xsoaprobe probe vss vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=
 .control
 set num_threads=1
 save ref refd xdtc.load xdtc.lat vdd#branch
-tran 5p 178n 0 10p
+tran 5p 180n 0 10p
 rusage time
 
 ** delays
@@ -102,7 +103,7 @@ meas tran rst trig v(ref) val=$&vhalf fall=13 targ v(xdtc.load) val=1m td=102n f
 meas tran lat trig v(ref) val=$&vhalf fall=13 targ v(xdtc.lat) val=$&vhalf td=102n rise=1
 let reset_ns = rst * 1e9
 let latch_ns = lat * 1e9
-meas tran idd_avg avg i(Vdd) from=10n
+meas tran idd_avg avg i(Vdd) from=10n to=178n
 let idd_ua = -1e6 * idd_avg
 echo "reset_ns = $&reset_ns"
 echo "latch_ns = $&latch_ns"
