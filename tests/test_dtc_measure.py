@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -119,3 +121,25 @@ def test_clean_log_gives_no_excess():
 def test_rating_check_without_probe_raises(case):
     with pytest.raises(ValueError):
         rating_excesses((CASES / case).read_text(), "xsoaprobe")
+
+
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "dtc_post.py")], env=env,
+                          capture_output=True, text=True)
+
+
+def test_post_script_prints_the_figures():
+    done = run_post(CASES / "dtc_run")
+    assert done.returncode == 0, done.stderr
+    figures_out = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures_out["inl_ps"]) == pytest.approx(1.5, abs=1e-3)
+    assert float(figures_out["memory_ps"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(figures_out["range_ps"]) == pytest.approx(409.2, abs=1e-2)
+    assert figures_out["rating_excesses"] == "2"
+    assert float(figures_out["cpu_min"]) == pytest.approx(96.3 / 60, abs=0.01)
+
+
+def test_post_script_fails_without_its_table(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "dtc_log.txt").read_text())
+    assert run_post(tmp_path).returncode != 0
