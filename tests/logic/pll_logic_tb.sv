@@ -496,6 +496,9 @@ module pll_logic_tb;
     check("error", error_spread(200) < 20.0,
           $sformatf("error over 200 cycles %0.2f ps pk-pk about %0.2f ps", error_spread(200),
                     error_mean(200)));
+    check("flag_servo", ((int'(flag_delay) - 32) * flag_step - error_mean(200)) ** 2 <= 25.0,
+          $sformatf("flag threshold %0.1f ps, mean error %0.2f ps",
+                    (int'(flag_delay) - 32) * flag_step, error_mean(200)));
     reg_read(4'h6, word);
     for (int s = 0; s < 3; s++) begin
       n_seg    = (s == 0) ? 28.8 : (s == 1) ? 29.52 : 30.24;
