@@ -36,7 +36,7 @@ Any write to STATUS clears its two sticky bits. A CHANNEL write outside 28.8 to 
 | 5 | Write CHANNEL to hop | Preset, a band search with 32 and 64-cycle races, the pump code and DTC gain scaled to the new N, loop closure. The logic bench reaches lock in about 460 cycles (3.7 us) after the write. |
 | 6 | Write STATUS to clear the sticky bits | |
 
-A band failure stops the sequencer with the pump in preset, and auto-relock does not retry. The next valid CHANNEL write starts again, with a cold start if the failure came before calibration ended. A calibration failure leaves the loop running: the pump code is clamped to 1 or 31 when the gain is out of range, and LMS holds the DTC gain at its limit.
+A band failure stops the sequencer with the pump in preset, and auto-relock does not retry. The next valid CHANNEL write starts again, with a cold start if the failure came before calibration ended. A loop that never locks leaves the sequencer waiting in state 3, and a write of 0 and then 3 to CONTROL starts again. A calibration failure leaves the loop running: the pump code is clamped to 1 or 31 when the gain is out of range, and LMS holds the DTC gain at its limit.
 
 | State | Name | State | Name |
 |---|---|---|---|
