@@ -77,6 +77,8 @@ module pll_logic (
   logic [23:0] frac;
 
   // detector flags and the residue that goes with each flag
+  // The detector's early flag is high when refd led div. The band search, the gain calibration
+  // and LMS work with div leading, so the flag is inverted once here.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       early_q       <= 1'b0;
@@ -84,7 +86,7 @@ module pll_logic (
       residue_q     <= 1'b0;
       residue_lms_q <= 1'b0;
     end else begin
-      early_q       <= early_i;
+      early_q       <= !early_i;
       inwin_q       <= inwin_i;
       residue_q     <= residue;
       residue_lms_q <= residue_q;

@@ -177,7 +177,7 @@ module pll_logic_tb;
     lag_ring[pairs % Ring] = ($realtime - last_ref);
     pairs++;
     threshold = (int'(flag_delay) - 32) * flag_step;
-    early <= #50 (e < threshold);
+    early <= #50 !(e < threshold);
     inwin <= #50 (e < window && e > -window);
     if (!preset && icp != 5'd0) begin
       i_up   = icp_unit * icp * (1.0 + pump_mismatch / 2.0);

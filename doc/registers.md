@@ -56,4 +56,4 @@ A band failure stops the sequencer with the pump in preset, and auto-relock does
 | `preset_o`, `vpre_o[1:0]` | Preset drives vctrl and C1 to vpre: 0 for 0.6 V, 1 for 0.3 V, 2 for 0.9 V. |
 | `icp_o[4:0]` | Pump current, 25 uA a step, 400 uA at 16. Code 0 holds the pump off. |
 | `flag_delay_o[5:0]` | Delay of the detector's early-flag sampler, 32 at mid-range. It moves only while LMS runs. |
-| `early_i`, `inwin_i` | Detector flags of the last edge pair: div before refd, and the two edges within the window. |
+| `early_i`, `inwin_i` | Detector flags of the last edge pair: refd before div, and the two edges within the window. |
