@@ -9,9 +9,10 @@ XC1a c1 vss cap_cmim w=56.25u l=56.25u  $ C1 = 9.5 pF in two plates under the 56
 XC1b c1 vss cap_cmim w=56.25u l=56.25u
 
 ** pole
-* C2 is drawn at 0.59 pF. The pump's output junctions, the varactor bias network
-* and the vctrl wiring add about 0.15 pF, which brings it to the 0.74 pF of the loop.
-XC2 vctrl vss cap_cmim w=19.8u l=19.8u
+* C2 is drawn at 0.33 pF. The model bench measures about 0.41 pF more on vctrl at tt
+* (0.25 pF of it the bank's varactor bias network, the rest the pump's output and wiring),
+* which brings it to the 0.74 pF of the loop.
+XC2 vctrl vss cap_cmim w=14.8u l=14.8u
 
 ** wire load
 Xw_c1 c1 vss cparasitic c=5f
