@@ -2,7 +2,7 @@ Divider chain from vco_buf at 3.2, 3.7 and 4.3 GHz, moduli 28 to 31 changed ever
 
 .include ../cells/divider.spice
 
-.param f1=3.2g f2=3.7g f3=4.3g t1=88n t2=160n tstop=222n
+.param f1=3.2g f2=3.7g f3=4.3g t1=88n t2=160n tstop=228n
 .param vtank=0.3 vosc=2.4 rtank=100 rsource=50 tramp=2n trelease=10n
 .csparam tstop={tstop}
 .options method=trap

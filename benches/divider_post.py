@@ -14,7 +14,7 @@ vdd = os.environ.get("SIGNOFF_VDD", "1.2")
 
 # judged periods: the LFSR starts at 10 ns, and each frequency step gets one period to settle
 main([str(run / "divider_waves.txt"), vdd,
-      "3.2e9:12e-9:88e-9:7", "3.7e9:96e-9:160e-9:7", "4.3e9:167e-9:222e-9:7"])
+      "3.2e9:12e-9:88e-9:7", "3.7e9:96e-9:160e-9:7", "4.3e9:167e-9:228e-9:7"])
 
 log = (run / "run.log").read_text(errors="replace")
 cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
