@@ -25,10 +25,6 @@ XQpairn sense follown pairtail vss npn13G2 Nx=1              $ matches the other
 XRdroptail pairtail tailc vss rppd w=1u l=14.5u              $ 4 kohm drops 0.4 V, so the tail stays below vce_max
 XQtail tailc ibias etail vss npn13G2 Nx=1                   $ 0.1 mA
 XRetail etail vss vss rppd w=1u l=3.62u                     $ 1 kohm
-* The bleeds keep 10 uA in each load, so that the idle side's collector stays defined and a
-* VSG below vdd33. Without them a transient stopped with a time step too small at the pair.
-XRbleedd dump vss vss rhigh w=0.5u l=110u                   $ 330 kohm, 10 uA
-XRbleeds sense vss vss rhigh w=0.5u l=110u                  $ 330 kohm, 10 uA, a tenth of the copy's swing
 XMdump dump dump vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u   $ same drop as the sense side
 XMsense sense sense vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u $ wide for a small drop above the pair
 XMcopy foldtop sense vdd33 vdd33 sg13_hv_pmos w=10u l=0.45u as=2.9p ad=2.9p ps=20.58u pd=20.58u  $ 1:1, pole near 4 GHz
