@@ -93,3 +93,83 @@ Second review
      - serious
      - After the sixth bit the search is to repeat a 64-cycle race at the adjacent boundary that an earlier bit decided and move one band if the result differs (0.54 us inside the 6 us budget).
      - Not built yet: ``pll_band`` is pending with this rule, and the model bench's hops to targets beside band boundaries are to cover it.
+
+Review of the first loop
+------------------------
+
+The first closed loop was read against the specification: its netlists, its benches and the way each figure was obtained. Each row gives the failing case, its severity, the fix now in the design and the test or run that covers it, with what that run gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With p1 = 0 and p0 = 1 the chain counted 28 for 29 at 3.7 GHz and right at 3.4 and 4.2 GHz, and its bench ran at 4.2 GHz only.
+     - serious
+     - DIVIDER_FIX
+     - DIVIDER_RUN
+   * - R2
+     - The ten-cycle run released the accumulator from reset 1 ns before the aligned edge, so every edge carried about -330 ps and the run was out of lock.
+     - serious
+     - LOOP_R2_FIX
+     - LOOP_R2_RUN
+   * - R3
+     - The wrong-sign count took only disagreements, so a pump with a dead source or a run with no judged cycle read 0.
+     - serious
+     - ``pll/loop_measure.py`` fails the count unless each sign is judged in at least three cycles.
+     - ``tests/test_loop_measure.py``: a known answer, a one-sided input and an empty input, both of which must fail (pass). The loop bench's lock_sign row at every corner.
+   * - R4
+     - The settling run took a typed divider delay table that fell back to tt, an ideal 400 uA pump and typical filter values at every corner.
+     - serious
+     - MODEL_R4_FIX
+     - MODEL_R4_RUN
+   * - R5
+     - The agreement step landed on the pump's turn-on, so six cycles of wrong charge counted as model error (28.4%).
+     - serious
+     - LOOP_R5_FIX
+     - LOOP_R5_RUN
+   * - R6
+     - The pump sagged 9 to 13% at vctrl 0.9 V and up and down differed by 6% at tt, with 0.24 V of headroom at slow, and its replica matched only at code 16.
+     - serious
+     - Unit sources at gm/ID 18, switches working as cascodes driven to levels, replica segments switched with the icp bits, disabled segments biased into the dump node (``cells/cp.spice``).
+     - The pump bench over 0.3 to 0.9 V and codes 12 to 22 (the range calibration can choose): current within -2.83, -4.07 and +3.48% of its code at tt, slow and fast (met), up and down within 1.74, 2.80 and 1.40% (the 2% target missed at slow after four recorded attempts).
+   * - R7
+     - The DTC code changed while its load was being reset and idle bottom plates floated, for 9.5 ps of INL and 1.9 ps of memory.
+     - serious
+     - The code is latched a delay after the falling reference edge, after the load has settled, a 56 um reset device, and a transmission gate from every idle plate to the load (``cells/dtc.spice``).
+     - The dtc bench prints INL and memory from ``pll/dtc_measure.py`` at every corner: INL 0.63, 0.82 and 0.38 ps and memory at most 0.001 ps at tt, slow and fast, and INL 1.33 ps at slow and cold (met).
+   * - R8
+     - Fixed taps against varactor steps that move with corners gave a KVCO ratio of 1.57 at slow and 1.53 at fast, and the vco bench fed ideal taps, regulator and tail current.
+     - serious
+     - Taps from replica varactors plus fixed offsets in ``cells/bias.spice``, equal degeneration drops in the core's tail mirror, a PTAT tail, and the bias block and regulator in the vco bench's deck. No amplitude loop is built.
+     - TANK_R8_RUN
+   * - R9
+     - The bandgap's start-up device sat at 3.465 V against its 3.0 V rating at fast, and cml2cmos's idle input side was estimated over its Vce rating.
+     - serious
+     - An rhigh divider replaces the pull-up, the bandgap pair is cascoded, and every block bench checks ratings by simulation.
+     - RATINGS_RUN
+   * - R10
+     - At the first loop's rates the full set of benches with its faults would take about 600 CPU minutes against CI's 240.
+     - serious
+     - Each bench is planned from its measured CPU seconds per simulated nanosecond and prints its CPU minutes.
+     - CPU_RUN
+   * - R11
+     - An in-window flag sampled only after the reference edge reads the same for a small error and for any lead of div, so a lead-side pull-in could declare lock.
+     - moderate
+     - Two samplers in ``cells/pfd.spice``, one 1.1 ns after refd and one 1.1 ns after div, feed ``pll_lock``.
+     - The pump bench prints the flag's width on each side (360/320, 580/600 and 260/260 ps at tt, slow and fast). The logic bench's pull-in cases from either side and its loop stuck 10 MHz off (no lock flag in 4000 cycles), with the flag as the bench models it (pass).
+   * - R12
+     - A disabled pump segment's gate sat at vdd, so each icp change or preset release waited about 42 ns for its gate to recharge.
+     - moderate
+     - Disabled segments stay biased and steer their current to the dump node.
+     - The pump bench prints the charge per cycle for six cycles after preset release and after icp goes from 16 to 22 (turn-on error 10.4, -3.6 and 6.4 fC after release at tt, slow and fast).
+   * - R13
+     - In the ten-cycle run vctrl fell from 0.72 V to 5 to 36 mV within two cycles and stayed there, so its charges and sign count were judged on a railed loop.
+     - serious
+     - LOOP_R13_FIX
+     - LOOP_R13_RUN

@@ -6,6 +6,9 @@ Each failure met while designing, with its cause and its fix.
 
 - **Bandgap voltage.** The npn13G2 Brokaw core is flat in temperature at 1.03 V, not at 1.2 V. We tap the base into the ladder at 1.03 V and scale up to the taps.
 - **Ladder taps 0.3% low.** The contact resistance of the split ladder unit was not allowed for. The two unit lengths were trimmed (2.69 um and 4.76 um).
+- **Start-up pull-up over its rating.** The bandgap's weak hv PMOS pull-up sat at |Vgs| = |Vds| = vdd33, 3.465 V at fast, over the model card's 3.0 V. An rhigh divider now holds the start-up node at or below 1.9 V.
+- **Bandgap pair Vce of 2.0 to 2.5 V at fast.** The pair's collectors are cascoded to one VGS above vtop.
+- **No operating point for bias, regulator and core together.** Newton, gmin and source stepping ended in singular matrices at nodes with only resistors on them, and the outcome depended on element order. Benches now take ngspice's power-up operating point (`optran`), rerun once with 50 ns steps when it fails, and the startup bench shows it found at all six corners.
 
 ## Regulator
 
@@ -21,6 +24,11 @@ Each failure met while designing, with its cause and its fix.
 - **Icarus 13 `$isunknown` on a concatenation** returns 1 even when every bit is known, which failed the reset test falsely. Each output is now tested on its own.
 - **Bench read a stale code.** During warm-up a div edge that led or met its reference edge read the previous code. The bench now uses the code present at the div edge, which moves only on falling edges.
 - **Icarus sensitivity warnings** on constant part-selects inside `always_comb`. The datapath is written as continuous assignments.
+- **d_cosim port over 32 bits.** ngspice hung without a message on a 38-bit output port. The logic's co-simulation wrapper splits its outputs into two ports of at most 32 bits.
+- **LMS sign inverted in the first cut.** The cold-start case drove the DTC gain to 1023 and raised calibration failure. The gain now falls when the early flag equals the residue's sign.
+- **Bench case arguments ignored.** Icarus takes the first of two equal plusargs, so the failure and KVCO cases first ran with the corner's own values. Each case's arguments now come first.
+- **Bench model grew to 1.5 GB.** A `fork`/`join_any` with `disable` in a loop leaked, and femtosecond rounding made a zero-delay loop. The divider model polls every 500 ps and steps by 1 fs.
+- **LMS is slow near integer channels (open).** At N = 29.001 from a gain of 580 it takes 1.86 ms at slow and 3.87 ms at fast, because updates are taken only when the residue's sign changes, which the slow residue ramp does rarely. The bench allows 4 ms.
 
 ## Oscillator
 
@@ -28,7 +36,9 @@ Each failure met while designing, with its cause and its fix.
 - **Timestep too small at the first step, at node vctrl.** The rfmode=1 varactors fail with a first step of 48 to 57 fs and pass at 43 fs, and the outcome also depended on their geometry. Every transient now has a print step of 1 ps and sets its accuracy with the maximum step.
 - **`.ic` across the tank forced 45 mA through the coil**, which gave NaN in the npn13G2 thermal node. A 1 mA current pulse of 50 ps starts the oscillator instead.
 - **KVCO ripple from the taps.** The varactor's C-V step sits at a Vgs of about 0.38 V, so with the taps at 0.55, 0.90 and 1.25 V the steps fall at vctrl 0.17, 0.52 and 0.87 V, the last on the window's top edge, and the tank's swing falls from 0.34 to 0.24 V between band 0 and band 63. Group weights of 0.6 to 1 to 1 and a gate divider that gives the vb3 group 0.54 of the swing brought the ratio at tt from 1.36 to 1.62 down to 1.26.
-- **KVCO ratio 1.57 at slow and 1.53 at fast (open).** The C-V steps move with Vt by about 0.1 V over process and temperature, while the taps stay put. Taps derived from a replica varactor's threshold are the planned fix.
+- **KVCO ratio 1.57 at slow and 1.53 at fast.** The taps were fixed while the varactors' C-V steps move over corners. Each tap is now a replica varactor's VGS at 4.2 uA/um plus a fixed offset, and the ratio came to 1.35 at slow and 1.42 at fast (still open, see the pending list).
+- **C-V step barely moves with corners.** An AC sweep put the varactor's dC/dV peak at VGS 0.355, 0.335 and 0.345 V at tt, slow and fast, a 20 mV spread rather than 0.1 V. Most of the spread came from the swing (0.64, 0.49 and 0.77 V differential at band 0 with a tail from the ladder). The tail now follows the bandgap's PTAT branch.
+- **vco bench settling.** The varactor gates had a 3 ns time constant, which forced 7 ns a control point. Their resistors give 1 ns now, and the bench settles 1.3 ns a point. The extra tank loss, about 3%, is estimated and not simulated.
 - **Unit varactor capacitance not proportional to width**, because of about 2.4 fF a finger. The binary weights are set by finger count.
 - **Equalising capacitors gave 30 to 60% of their design step**, lost to the junctions of the series switches. They were resized from a fit of measured capacitance against the band bits.
 - **Overlap read 27.9% between bands 3 and 4** because those bands ran at 100 and 50 steps a cycle, whose trapezoidal errors differ by 3.6 MHz. The bench corrects each point with f = tan(pi f h) / (pi h), and 50 and 100 steps now agree within 0.1 MHz.
@@ -37,31 +47,51 @@ Each failure met while designing, with its cause and its fix.
 
 - **No operating point for the divider chain.** The DC solve of the latch loops fails, so the divider bench ramps supplies, bias currents and the clock's common mode over 2 ns from zero with `uic`.
 - **cml2cmos pair in saturation.** The hv PMOS load dropped 1.4 V and left the pair 0.27 V. The load is 10 um wide and the input is shifted down by two VBE.
-- **Vce over the 1.6 V limit** on current sinks under vdd33 outputs (2 to 3 V by hand calculation). Each sink has a series drop resistor (18 kohm rhigh or 2.7 kohm rppd). Not yet checked in simulation.
+- **Vce over the 1.6 V limit** on current sinks under vdd33 outputs (2 to 3 V by hand calculation). Each sink has a series drop resistor (18 kohm rhigh or 2.7 kohm rppd). The divider bench now reports ngspice's own npn13G2 check and the largest VDS and VGS of every MOS.
 - **A `$` comment with no space before it** was read as part of the netlist. Every inline comment has a space before it.
-- **cml2cmos is slow (open):** 530 to 555 ps from the CML input to the CMOS clock at tt. The chain still counts correctly at every corner.
+- **cml2cmos is slow:** 530 to 555 ps from the CML input to the CMOS clock at tt.
+- **Divider counted 28 for 29 at 3.7 GHz.** The modulus return crossed cml2cmos twice (about 1.1 ns) and arrived 2 ps after cell 2's sampling edge, with the returned pulse 89 ps short of two periods. cml2cmos now passes the return through a CML flop on out1 that changes half a period from cell 2's sampling edge. The chain counts right at tt and slow at 3.2, 3.7 and 4.3 GHz.
+- **Retiming band at fast (open).** Cell 3's end-of-cycle latch rises about 35 ps slower than it falls, so the returned pulse is 1046 ps long instead of 1081. Where a retiming edge lands in that gap the pulse loses one out1 period and cell 2 does not swallow, which at fast after the cascodes below gives 28 for 29 at 3.7 GHz. A kit buffer on modin left the gap at 35 ps, and 10 uA bleeds in cml2cmos's loads stopped the chain at slow, so both were taken out. A window built from rising edges only is the next fix.
+- **Switched mirrors at 3.1 V Vce with the switch open.** Two cascodes on taps of vdd33 stand over each switched mirror (div23_cml's modulus bit, cml2cmos's return).
+- **cml2cmos input pair over its Vce rating.** One VBE of input shift and 20 kohm drops on the sinks.
+- **hv copy at 3.03 V VDS and vco_buf's base sink at 3.19 V**, against the model card's 3.0 V. An npn diode stands in series with each.
+- **Gate reference sink over Vce while the bias starts.** A resistor divider replaces the sink.
+- **Divider bench took 12 CPU minutes.** The LFSR is event-driven and the largest time step is 7 ps.
+- **npn13G2 Vce of 1.62 to 1.66 V at fast (open)** on the CML latch tails and clock-follower sinks, against 1.6 V.
 
 ## Output buffers
 
 - **Divider clock level.** The first `vco_buf` fed `divp`/`divn` through followers at 2.28 V, but `div23_cml` expects CML levels near vdd33. The outputs are now the pair's collectors, and the followers are gone, which also saves 0.6 mA.
 - **Buffer bench had no operating point** with the real divider as load, because `div23_cml` has none when its clock sits exactly at vdd33 on one side. The bench ramps vdd33 and the tank's common mode from zero over 2 ns.
 - **Input pair Vce over the model's 1.6 V limit** (1.72 V at tt, 1.93 V at fast) with the bases fed from the tank's 2.4 V. The pair is now AC-coupled with a base bias that tracks vdd33, for 1.53 V at most.
-- **Predriver Vce of 1.65 V at fast.** A 300 ohm level-shift resistor (from 205 ohm) brings it to 1.57 V.
+- **Predriver Vce of 1.65 V at fast.** A 400 ohm level-shift resistor (from 205 ohm) brings it down, but it still reaches 1.64 to 1.75 V while vco_buf's input coupling settles in the first 10 ns (open).
 - **Output tail at 10.5 mA** because of 2 V of drain voltage against 1.06 V on the diode. The tail has 190 fingers, not 200.
 - **Swing read 1 to 2% high after 18 cycles** because the large mirror gate in `outbuf` takes about 40 ns to settle. The bench waits 250 cycles.
 
 ## DTC, detector and pump
 
 - **First DTC bench had 21 ps INL.** Fixed 2 fF wire loads on each bottom plate halved the weight of the low bits. The wire load now scales with each bit.
-- **DTC curve bends, INL 9.5 ps at tt (open).** The ramp itself is linear. The bend comes from the restoring inverter's delay, which varies with the slope. A faster restoring inverter with a lower threshold cut it from 13.6 to 9.5 ps. LMS and a lower INL are still owed.
-- **DTC remembers the previous code (open).** Code 0 read 1.9 ps later after code 255 than after code 0. The likely cause is a code switch opening while the load still discharges, which pushes bottom plates negative. Not confirmed.
+- **DTC curve bends, INL 9.5 ps at tt.** The restore inverter's delay grows with about the square root of the ramp time, so the curve bends most when the load's ratio from code 0 to full scale is large (1.4% of range at a ratio of 8.5, 0.3% at 2). A 2.4 pF pedestal capacitor (ratio about 1.6), a 24 um restore stage with weak feedback from refd and rppd source degeneration in the ramp driver give 0.63 ps at tt and 1.33 ps at slow and cold.
+- **DTC remembers the previous code.** The code switched while the load was still being reset, and idle bottom plates had no DC path. The code is now latched a delay after the falling edge, the reset device is 56 um, and idle plates are tied to the load through transmission gates. Memory is at most 0.001 ps.
+- **DTC INL 2.78 ps at slow and cold with a 4 um restore stage.** The inverter switched with little overdrive at low supply and cold. Fixed as above.
+- **A 20 ps maximum step gave false DTC results.** Trapezoidal ringing showed 0.38 ps of memory and pushed kit latch nodes over 1.6 V. The bench uses a 10 ps maximum step.
+- **ngspice's echo prints six digits**, so delays over 1 ns lost their femtoseconds. The DTC table is written in whole picoseconds and femtoseconds.
+- **DTC delay moved later.** The pedestal that INL needs lengthens the delay at code 0, so refd follows the reference by 0.9 to 2.5 ns over code and corner (0.2 to 0.7 ns before). The div edge in lock moves with it, so the logic flow must time div over that window (open, see the pending list).
 - **Excess pump charge from a floating source node.** The dump switch turned off before the main switch turned on. The detector now makes up lag upb, so the switches make before they break.
-- **Static pump offset of about -5 fC a cycle at 0.6 V (open).** Halving the switch sizes did not change it, so it is not charge injection. The cause is not found. It is a static phase offset of about 13 ps at 400 uA.
+- **Static pump offset.** The first pump showed about -5 fC a cycle at 0.6 V. The second pump reads +4.5, +20.5 and -0.9 fC at tt, slow and fast; the 20 fC at slow (about 50 ps) is open.
 - **Preset too slow (695 ns to 5 mV).** The dump buffer could not supply R1's current. Its tail is boosted four times during preset, with four-times output mirrors and a 250 ohm preset switch.
-- **Preset cannot bring C1 to vpre within 100 ns (open).** R1 C1 is 295 ns, so C1 needs 0.9 to 1.4 us through R1 although vctrl settles in 11 ns. A port on the C1 node of the filter and the pump is the fix, and it is pending.
-- **Pump current sags at vctrl 0.9 V (open).** At tt it drops 9 to 13%, and up and down differ by 6%, because the sources and switches are not cascoded and run short of headroom at the window's top.
-- **Detector overlap 290 to 570 ps (open).** This is the kit flip-flop's own reset time, so no delay cell is added.
-- **Pump charge wrong for six cycles after icp goes from 0 to 16 (open).** The charges were 9.5, 22.4, -22.4, -16.4, 4.5 and 32.8 fC where about 40 fC was expected. The same is likely at the release of preset.
+- **Preset could not bring C1 to vpre within 100 ns.** R1 C1 is 295 ns. The filter has a c1 port and a preset buffer of its own drives vctrl and C1 (24 and 27 ns at tt, 66 ns for C1 at slow and cold).
+- **Pump current sagged at vctrl 0.9 V.** At tt it dropped 9 to 13%, and up and down differed by 6%. The unit sources run at gm/ID 18 and the switches work as cascodes, driven to levels vcp and vcn.
+- **Dump runaway.** A dump node a few mV off vctrl injects about 0.9 fC/mV through the 1.3 pF of source drains. Dump is now the replica's node, held at vctrl through vbn.
+- **Preset through dump latched at ground** when the sinks exceeded the sources. The preset has its own buffer.
+- **Pump gain halved** because the source drains' capacitance is comparable to C2. The switches work as cascodes.
+- **DC latch at code 22.** The cascode level followed vbn and collapsed with it. The levels are biased from vbp.
+- **Up and down differ by 2.8% at slow (open).** Four attempts are recorded in the pending list. The best kept design gives 1.74, 2.80 and 1.40% at tt, slow and fast.
+- **Pump charge per cycle below the code's current (open).** The charge slope against time error at code 16 is 358/340, 361/297 and 320/225 uA (up/down) at tt, slow and fast, because of the output's own capacitance and the up cascode leaving saturation near the window's top. The model takes its pump from this run, so the loop's bandwidth sees it.
+- **Early flag offset of 110 ps** from the flip-flop's set-up time. A buf_1 on its clock brings it to 25 ps.
+- **In-window flag always low.** The up pulse at zero error is 530 ps wide. The samplers take their flag 1.1 ns after each edge.
+- **Skew between the up and down paths.** All four detector outputs are buffered.
+- **Detector had no operating point at slow and cold.** The flag deck ramps its supply from zero.
 
 ## Loop model
 
@@ -69,6 +99,12 @@ Each failure met while designing, with its cause and its fix.
 - **XSPICE flip-flops** add a default 1 ns delay, so the counter skipped cycles. Every flop's delays are set.
 - **Divider latency.** The divider takes p launched at div edge k for the period that edge opens, but the accumulator was first built for the next period. The open-loop error jumped by 270 ps at each change of carry. The accumulator is built with a latency of 0.
 - **Accumulator reset state.** Code 512 and modulus 0 after reset give wrong phase errors for two cycles. Runs start with the pump at code 0 and close the loop at reference edge 3.
+
+- **C2 larger than designed.** The model bench measured 1.00 pF on vctrl at tt against the loop's 0.74 pF (0.25 pF of it the bank's varactor bias network), which cost about 4 degrees of phase margin. C2 is drawn at 0.33 pF.
+- **Early flag polarity.** The detector's early flag is high when refd leads div, while the band search, gain calibration and LMS took it as div leading, so a cold start walked to band 0. The logic inverts the flag once at its input, and the logic bench models the detector's polarity.
+- **No operating point for the regulator loaded by the running core, or for the DTC with the new detector at fast.** The model bench solves bias and regulator alone and starts the DTC run from a supply ramp.
+- **Per-cycle frequency cannot judge 1 ppm**, because a few ps of detector residue is over 100 ppm. The hop measure uses f(band, C1) averaged over 32 cycles.
+- **Behavioural loop run stops advancing (open).** Since the new pump and detector ports, the model's open-loop run stops at 38.8 ns. The cause is not found, and its test is a listed miss.
 
 ## Whole synthesiser
 
