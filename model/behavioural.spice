@@ -217,9 +217,9 @@ c2 vctrl vss {c2}
 
 
 ** in-window flag
-* Two samplers, window after each refd edge and after each div edge: up still high after
-* refd means div is late, dn still high after div means refd is late. inwin is high when
-* neither was, judged again at every edge.
+* Two samplers, window after each refd edge and after each div edge: dn still low after
+* refd means div is late, up still low after div means refd is late. Both pulses last the
+* detector's reset overlap after the later edge, so the window must be shorter than that.
 .subckt inwin_model vdd vss refd div up dn inwin window=200p tedge=30p
 
 .param tlogic=1p
@@ -230,11 +230,11 @@ aslice [%vd(refd half) %vd(div half) %vd(up half) %vd(dn half)] [refdd divd upd 
 adelayr refdd refw win_delay
 adelayd divd divw win_delay
 .model win_delay d_buffer rise_delay={window} fall_delay={tlogic}
-alate upd refw null null late laten win_ff
-aearly dnd divw null null lead leadn win_ff
+adnseen dnd refw null null dnseen dnseenn win_ff
+aupseen upd divw null null upseen upseenn win_ff
 .model win_ff d_dff clk_delay={tlogic} rise_delay={tlogic} fall_delay={tlogic}
-aflag [late lead] flag win_nor
-.model win_nor d_nor rise_delay={tlogic} fall_delay={tlogic}
+aflag [dnseen upseen] flag win_and
+.model win_and d_and rise_delay={tlogic} fall_delay={tlogic}
 aout [flag] [flaga] win_out
 .model win_out dac_bridge out_low=0 out_high=1 t_rise={tedge} t_fall={tedge}
 binwin inwin vss v=v(vdd)*v(flaga)

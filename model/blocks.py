@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from model import fit as mf
+from pll import divider_measure
 from model.loop import Fit, FREF, icp_code, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -441,18 +442,43 @@ def divider_run(runner, f_clock, amplitude, vosc):
                  f"Xp{bit}_buf p{bit} p{bit}_src vdd 0 sg13g2_buf_2"]
     step_max = period / STEPS_PER_CYCLE
     waves = runner.run("divider", "Divider from vco_buf", [f".include {ROOT / 'cells' / 'divider.spice'}"] + body,
-                       ["save div p0 p1", f"tran {step_max:.4g} {stop:.4g} 0 {step_max:.4g} uic",
-                        "write divider.raw div p0 p1"])
+                       ["save div p0 p1 divp divn " + " ".join(f"xdiv.{n}" for n in CHAIN_NETS),
+                        f"tran {step_max:.4g} {stop:.4g} 0 {step_max:.4g} uic",
+                        "write divider.raw div p0 p1 divp divn " + " ".join(f"xdiv.{n}" for n in CHAIN_NETS)])
     return waves
 
 
-def fit_divider(runner, f_clock, amplitude, vosc):
-    """Delay from the clock crossing to div, and the moment after div each modulus bit is taken.
+# nets of cells/divider.spice on the path from the clock to div
+CHAIN_NETS = ("out1p", "out1n", "out2p", "out2n", "clk3", "out3")
 
-    The delay is found modulo one clock period from the clock's known phase. Whole periods of it
-    cannot be told apart at the divider's ports and change only the loop's latency (about 0.2
-    degrees of margin a period at 2 MHz), so the model takes the fewest whole periods that put
-    it past 1 ns, the depth of the chain's slowest stage.
+
+def chain_cycles(waves, t_div, vdd, period):
+    """Whole clock periods in the divider's delay, from the edge traced back cell by cell.
+
+    Each cell's output edge is taken from the latest edge of its clock before it, as the
+    divider bench traces it; the clock's known phase then gives the fraction.
+    """
+    time = waves["time"]
+    stages = [
+        (crossings(time, waves["xdiv.out3"], vdd / 2, rising=False), "out3 falling"),
+        (crossings(time, waves["xdiv.clk3"], vdd / 2), "clk3 rising"),
+        (crossings(time, waves["xdiv.out2p"] - waves["xdiv.out2n"], 0.0), "out2 rising"),
+        (crossings(time, waves["xdiv.out1p"] - waves["xdiv.out1n"], 0.0), "out1 rising"),
+        (crossings(time, waves["divp"] - waves["divn"], 0.0), "clock rising"),
+    ]
+    try:
+        delays = [divider_measure.chain_delay(edge, stages) for edge in t_div[1:]]
+    except ValueError as err:
+        raise BlockError(f"divider: {err}") from err
+    return float(np.median(delays))
+
+
+def fit_divider(runner, f_clock, amplitude, vosc):
+    """Delay from the tank's crossing to div, and the moment after div each modulus bit is taken.
+
+    The clock's known phase gives the delay's fraction of a period, and the edge traced back
+    through the cells (to vco_buf's output, plus at most a period in the buffer) its whole
+    periods.
     """
     waves = divider_run(runner, f_clock, amplitude, vosc)
     vdd = runner.corner.vdd
@@ -470,7 +496,9 @@ def fit_divider(runner, f_clock, amplitude, vosc):
     if spread > 0.1:
         raise BlockError(f"divider: div edges wander by {spread:.2f} of a clock period")
     delay = float(np.angle(np.mean(np.exp(2j * np.pi * lag))) / (2 * np.pi) % 1.0) * period
-    while delay < 1e-9:
+    traced = chain_cycles(waves, t_div, vdd, period)
+    # vco_buf adds less than a period, so the tank's edge is the one before the traced clock edge
+    while delay < traced:
         delay += period
     if np.unique(counts).size < 2:
         raise DividerError(delay, f"divider: every period counts {counts[0]:.0f} while p0 and p1 step, "

@@ -22,7 +22,8 @@ FRAC_BITS = 24
 VPRE_LEVELS = (0.6, 0.3, 0.9)
 
 # The detector has no in-window flag yet, so the model's flag judges both edges within this
-# window, wider than the static offset and the uncalibrated DTC error.
+# window, wider than the static offset and the uncalibrated DTC error and shorter than the
+# detector's reset overlap.
 INWIN = 200e-12
 
 
@@ -52,7 +53,7 @@ def _pwl_over_bands(tuning, values):
 
 
 def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e-6, spacing=8e-6,
-               tstep=0.5e-9, vdd=1.2):
+               tstep=0.5e-9, vdd=1.2, invert_early=False):
     """The hop deck: reference, DTC, detector, pump, filter, phase oscillator and the logic."""
     f0 = _pwl_over_bands(tuning, (tuning.f0 - FNOM) / 1e6)
     k1 = _pwl_over_bands(tuning, tuning.k1 / 1e6)
@@ -84,7 +85,12 @@ def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e
         ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise={tedge} t_fall={tedge}",
         ".model logic d_cosim simulation=\"ivlng\" delay=300p",
         f"+ sim_args=[{' '.join(args)}]",
-        "alogic_in [ref div early inwin rst_n] [ref_d div_d early_d inwin_d rst_d] to_logic",
+        "alogic_in [ref div early inwin rst_n] [ref_d div_d early_in_d inwin_d rst_d] to_logic",
+        # The detector's early flag is high when refd led (div late); pll_band reads it as the
+        # oscillator having beaten the race. invert_early is a diagnostic of that polarity.
+        "aearly early_in_d early_d " + ("early_invert" if invert_early else "early_keep"),
+        ".model early_invert d_inverter rise_delay=1p fall_delay=1p",
+        ".model early_keep d_buffer rise_delay=1p fall_delay=1p",
         "* d_cosim takes one input and one output vector, the module's ports in order",
         f"alogic [ref_d div_d early_d inwin_d rst_d] [{digital(loop_bits + count_bits + status_bits)}] logic",
         f"aloop_out [{digital(loop_bits)}] [{analog(loop_bits)}] from_logic",
@@ -135,7 +141,8 @@ def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "save v(ph) v(vctrl) v(lock) v(band_fail) v(cal_fail) v(preset) v(restart) "
+        "save v(ph) v(vctrl) v(lock) v(band_fail) v(cal_fail) v(preset) v(restart) v(inwin) v(early) v(phase) v(hold) "
+        + " ".join(f"v(code{b})" for b in range(10)) + " "
         + " ".join(f"v(band{b})" for b in range(6)),
         f"tran {tstep:.4g} {stop:.6g} 0 {tstep:.4g} uic",
         "write hops.raw",
@@ -195,13 +202,15 @@ def settled_vctrl(t, vctrl, stop, cycles=20):
     return float(np.mean(vctrl[inside]))
 
 
-def run(fit, tuning, hops, n0, stop, workdir, gain, half_step, first=1e-6, spacing=8e-6, tstep=0.5e-9):
+def run(fit, tuning, hops, n0, stop, workdir, gain, half_step, first=1e-6, spacing=8e-6, tstep=0.5e-9,
+        invert_early=False):
     """Builds and runs the hop deck. Returns (waves, cpu seconds, write times of the hops)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vvp = build(workdir)
     deck = workdir / "hops.sp"
-    write_deck(deck, fit, tuning, hops, n0, stop, vvp, gain, half_step, first, spacing, tstep)
+    write_deck(deck, fit, tuning, hops, n0, stop, vvp, gain, half_step, first, spacing, tstep,
+               invert_early=invert_early)
     waves, cpu = simulate(deck, workdir)
     return waves, cpu, hop_writes((workdir / "hops.log").read_text(errors="replace"), len(hops))
 
