@@ -209,10 +209,10 @@ bpreset vss vctrl i=gpre*u(v(preset)-v(half))*(v(vpre) - v(vctrl))
 
 
 ** loop filter
-.subckt lpf_model vctrl vss r1=31k c1=9.5p c2=0.74p
-r1 vctrl mid {r1}
-c1 mid vss {c1}
-c2 vctrl vss {c2}
+.subckt lpf_model vctrl c1 vss r1=31k cap1=9.5p cap2=0.74p
+r1 vctrl c1 {r1}
+c1 c1 vss {cap1}
+c2 vctrl vss {cap2}
 .ends lpf_model
 
 

@@ -12,6 +12,7 @@ import numpy as np
 from model import fit as mf
 from pll import divider_measure
 from model.loop import Fit, FREF, icp_code, read_raw
+from model.netlist import NetlistError, instance, subckt_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -39,6 +40,13 @@ P_STEPS = (3.7e-9, 4.3e-9)
 
 class BlockError(RuntimeError):
     """A block run that failed, or whose output could not be measured."""
+
+
+def _ports(text, cell):
+    try:
+        return subckt_ports(text, cell)
+    except NetlistError as err:
+        raise BlockError(str(err)) from err
 
 
 class DividerError(BlockError):
@@ -69,31 +77,6 @@ def corner_from_env():
                   float(os.environ["SIGNOFF_VDD33"]))
 
 
-# Netlist
-
-def subckt_ports(text, cell):
-    """Port names of .subckt cell in a netlist, continuation lines included."""
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [p.lower() for p in ports if "=" not in p]
-    raise BlockError(f"cell {cell} is not in the netlist")
-
-
-def instance(name, cell, nets, ports):
-    """An instance line with each port on nets[port] (or the port's own name)."""
-    missing = [p for p in ports if p not in nets]
-    if missing:
-        raise BlockError(f"{cell}: no net for port(s) {', '.join(missing)}")
-    return f"{name} {' '.join(nets[p] for p in ports)} {cell}"
-
-
 class Runner:
     """Writes and runs the block decks of one corner, one ngspice at a time."""
 
@@ -114,8 +97,11 @@ class Runner:
 
     def cell(self, name, cell, **nets):
         """Every port on the net of its own name unless nets says otherwise."""
-        ports = subckt_ports(self.text, cell)
-        return instance(name, cell, {p: p for p in ports} | DEFAULT_NETS | nets, ports)
+        ports = _ports(self.text, cell)
+        try:
+            return instance(name, cell, {p: p for p in ports} | DEFAULT_NETS | nets, ports)
+        except NetlistError as err:
+            raise BlockError(str(err)) from err
 
     def run(self, name, title, body, control, raw=True):
         deck = self.folder / f"{name}.sp"

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.netlist import NetlistError, instance, subckt_ports
 from pll.loop_measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +21,7 @@ CLOSE_EDGE = 3
 PRERUN_EXTRA = 3
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-VECTORS = ("refd", "div", "vctrl", "xlpf.mid", "xvco.y")
+VECTORS = ("refd", "div", "vctrl", "c1", "xvco.y")
 
 
 class ModelError(RuntimeError):
@@ -245,6 +246,16 @@ def write_deck(path, mode, fit, n, icp_code, vctrl0, t_crossing, stop, tstep, vv
     edge = 30e-12
     mixed = mode == "mixed"
     lines = [f"Fractional-N loop, {mode}"]
+    ports = {}
+    if mixed:
+        text = Path(netlist).read_text(errors="replace")
+        try:
+            ports = {cell: subckt_ports(text, cell) for cell in ("dtc", "pfd", "cp", "lpf", "bias")}
+        except NetlistError as err:
+            raise ModelError(str(err)) from err
+
+    def cell(name, kind, **nets):
+        return instance(name, kind, {p: p for p in ports[kind]} | nets, ports[kind])
 
     lines.append(f".param tref={_spice(tref)} tedge={_spice(edge)} tref0={_spice(tref0)}")
     if mixed:
@@ -291,14 +302,14 @@ def write_deck(path, mode, fit, n, icp_code, vctrl0, t_crossing, stop, tstep, vv
     lines += ["", "** reference path"]
     codes = " ".join(code_nets[::-1])
     if mixed:
-        lines.append(f"Xdtc vdd vss ref {codes} refd dtc")
+        lines.append(cell("Xdtc", "dtc"))
     else:
         lines.append(f"Xdtc vdd vss ref {codes} refd dtc_model t0={_spice(fit.dtc_t0)} "
                      f"lsb={_spice(fit.dtc_lsb)}")
 
     lines += ["", "** detector"]
     if mixed:
-        lines.append("Xpfd vdd vss refd div up upb dn dnb early pfd")
+        lines.append(cell("Xpfd", "pfd"))
     else:
         lines.append(f"Xpfd vdd vss refd div up upb dn dnb early pfd_model "
                      f"treset={_spice(fit.treset)}")
@@ -318,10 +329,9 @@ def write_deck(path, mode, fit, n, icp_code, vctrl0, t_crossing, stop, tstep, vv
         icp_nets.append(f"icp{bit}")
     if mixed:
         lines += ["Vpreset presetsrc 0 0", "Xpresetbuf preset presetsrc vdd vss sg13g2_buf_2",
-                  f"Xcp vdd vss up upb dn dnb {' '.join(icp_nets)} preset vpre ib_cp vctrl cp"]
+                  cell("Xcp", "cp")]
         lines += ["", "** bias",
-                  "Xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 "
-                  "ib_c2c ib_out bias"]
+                  cell("Xbias", "bias")]
         # The oscillator, buffers and dividers are behavioural here, so their bias currents
         # end in resistors at about the diode voltage of the real receivers.
         for net in ("ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_c2c", "ib_out"):
@@ -335,10 +345,10 @@ def write_deck(path, mode, fit, n, icp_code, vctrl0, t_crossing, stop, tstep, vv
 
     lines += ["", "** loop filter"]
     if mixed:
-        lines.append("Xlpf vctrl vss lpf")
+        lines.append(cell("Xlpf", "lpf"))
     else:
-        lines.append(f"Xlpf vctrl vss lpf_model r1={_spice(fit.r1)} c1={_spice(fit.c1)} "
-                     f"c2={_spice(fit.c2)}")
+        lines.append(f"Xlpf vctrl c1 vss lpf_model r1={_spice(fit.r1)} cap1={_spice(fit.c1)} "
+                     f"cap2={_spice(fit.c2)}")
 
     div_out = "divm" if mixed else "div"
     lines += ["", "** oscillator and divider",
@@ -562,7 +572,7 @@ def run_loop(mode, fit, n=29.6, icp_code=16, vctrl0=None, phase_error=100e-12, c
                stop=tref0 + (CLOSE_EDGE + PRERUN_EXTRA + 0.6) * tref, **common)
     waves, pre_cpu = simulate(pre_deck, workdir, mixed)
     pre = measure_cycles(waves["time"], waves["refd"], waves["div"], waves["vctrl"],
-                         waves["xlpf.mid"], waves["xvco.y"], fref=fref, tdiv=fit.tdiv,
+                         waves["c1"], waves["xvco.y"], fref=fref, tdiv=fit.tdiv,
                          c1=fit.c1, c2=fit.c2)
     open_errors = pre["error"][CLOSE_EDGE - 1:CLOSE_EDGE + PRERUN_EXTRA + 1]
     if open_errors.size < PRERUN_EXTRA + 2 or not np.all(np.isfinite(open_errors)):
@@ -584,7 +594,7 @@ def run_loop(mode, fit, n=29.6, icp_code=16, vctrl0=None, phase_error=100e-12, c
     waves, cpu = simulate(deck, workdir, mixed)
     first = tref0 + (CLOSE_EDGE - 0.5) * tref
     cyc = measure_cycles(waves["time"], waves["refd"], waves["div"], waves["vctrl"],
-                         waves["xlpf.mid"], waves["xvco.y"], fref=fref, tdiv=fit.tdiv,
+                         waves["c1"], waves["xvco.y"], fref=fref, tdiv=fit.tdiv,
                          c1=fit.c1, c2=fit.c2, first=first)
     if not keep_raw:
         (workdir / "loop.raw").unlink(missing_ok=True)

@@ -162,11 +162,13 @@ def test_behavioural_loop_locks(tmp_path):
     assert np.sum(result.modulus[1:36]) == pytest.approx(29.6 * 35)
 
 
-def test_mixed_deck_buffers_every_cell_input(tmp_path):
+def test_mixed_deck_wires_cells_by_port_name_and_buffers_their_inputs(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text(".param vdd=1.2\n.param vdd33=3.3\n")
-    netlist.write_text("* cells\n")
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    netlist.write_text("\n".join((cells / f"{name}.spice").read_text()
+                                 for name in ("dtc", "pfd", "cp", "lpf", "bias")))
     deck = tmp_path / "loop.sp"
     model.write_deck(deck, "mixed", typical(), 29.6, 16, 0.6, 2e-9, 50e-9, 5e-12,
                      "sdm.vvp", "vco.osdi", close_time=22e-9, netlist=netlist, header=header)
@@ -179,6 +181,8 @@ def test_mixed_deck_buffers_every_cell_input(tmp_path):
     driven = {words[1] for words in cells.values() if words[-1] == "sg13g2_buf_2"}
     inputs = {f"code{bit}" for bit in range(10)} | {f"icp{bit}" for bit in range(5)}
     assert inputs | {"ref", "preset", "div"} <= driven
+    assert cells["Xcp"][cells["Xcp"].index("vctrl") + 1] == "c1"
+    assert cells["Xlpf"][1:4] == ["vctrl", "c1", "vss"]
     assert "Rref refsrc refin 50" in lines
     assert "dtc_model" not in text and "pfd_model" not in text and "cp_model" not in text
     assert "sg13g2_stdcell.spice" in text

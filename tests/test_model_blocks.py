@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import blocks
+from model.netlist import NetlistError, instance, subckt_ports
 
 NETLIST = """* cells
 .subckt cp vdd vss up upb dn dnb icp0 icp1
@@ -14,21 +15,21 @@ XM1 a b c d sg13_lv_nmos w=1u l=1u
 
 
 def test_ports_follow_continuation_lines_and_skip_parameters():
-    ports = blocks.subckt_ports(NETLIST, "cp")
+    ports = subckt_ports(NETLIST, "cp")
     assert ports[:3] == ["vdd", "vss", "up"] and ports[-1] == "c1" and len(ports) == 16
-    assert blocks.subckt_ports(NETLIST, "LPF") == ["vctrl", "vss"]
+    assert subckt_ports(NETLIST, "LPF") == ["vctrl", "vss"]
 
 
 def test_instance_by_port_name():
-    ports = blocks.subckt_ports(NETLIST, "lpf")
-    assert blocks.instance("Xlpf", "lpf", {"vctrl": "vc", "vss": "0"}, ports) == "Xlpf vc 0 lpf"
+    ports = subckt_ports(NETLIST, "lpf")
+    assert instance("Xlpf", "lpf", {"vctrl": "vc", "vss": "0"}, ports) == "Xlpf vc 0 lpf"
 
 
 def test_missing_cell_or_port_fails():
-    with pytest.raises(blocks.BlockError):
-        blocks.subckt_ports(NETLIST, "pfd")
-    with pytest.raises(blocks.BlockError):
-        blocks.instance("Xlpf", "lpf", {"vctrl": "vc"}, ["vctrl", "vss"])
+    with pytest.raises(NetlistError):
+        subckt_ports(NETLIST, "pfd")
+    with pytest.raises(NetlistError):
+        instance("Xlpf", "lpf", {"vctrl": "vc"}, ["vctrl", "vss"])
 
 
 def test_crossings_of_a_known_sine_both_ways():
