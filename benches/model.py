@@ -32,8 +32,10 @@ def print_fit(fit, details):
         print(f"band {band:2d}: {freqs} GHz at {blocks.FIT_VCTRL} V, "
               f"KVCO {tuning.kvco(band, 0.6) / 1e6:.1f} MHz/V at 0.6 V")
     for (code, volts), pump in sorted(details["pump"].items()):
+        low, high = pump["window"]
         print(f"pump code {code} at {volts} V: {pump['icp'] * 1e6:.1f} uA, offset {pump['q0'] * 1e15:.2f} fC, "
-              f"reset overlap {pump['treset'] * 1e12:.0f} ps, worst residual {pump['residual'] * 1e15:.2f} fC")
+              f"reset overlap {pump['treset'] * 1e12:.0f} ps, worst residual {pump['residual'] * 1e15:.2f} fC, "
+              f"in window at {low * 1e12:.0f} ps, out at {high * 1e12:.0f} ps")
     if details["divider_error"]:
         print(f"divider: {details['divider_error']}")
     for bit, (low, high) in enumerate(details["windows"]):
@@ -90,7 +92,7 @@ def hop_targets(tuning):
     return targets
 
 
-def hop_rows(fit, details, corner):
+def hop_rows(fit, details, corner, invert_early=False):
     tuning = details["tuning"]
     targets = hop_targets(tuning)
     centre = blocks.band_for(tuning, 3.69e9)
@@ -98,31 +100,38 @@ def hop_rows(fit, details, corner):
     half_step = int(round(step / 2 / loop.FREF * 2**hops.FRAC_BITS))
     gain = loop.dtc_gain(fit, HOP_START)
     stop = COLD_START + HOP_FIRST + len(targets) * HOP_SPACING
+    window = hops.window_from(details["pump"][(16, 0.6)]["window"])
     waves, cpu, writes = hops.run(fit, tuning, targets, HOP_START, stop, corner.workdir / "hops", gain,
-                                  half_step, first=HOP_FIRST, spacing=HOP_SPACING)
-    print(f"hop run: {cpu / 60:.2f} CPU minutes, half band step {step / 2e6:.2f} MHz, DTC gain {gain}")
-    t, ph, vctrl = waves["time"], waves["ph"], waves["vctrl"]
+                                  half_step, first=HOP_FIRST, spacing=HOP_SPACING, window=window,
+                                  invert_early=invert_early)
+    print(f"hop run: {cpu / 60:.2f} CPU minutes, half band step {step / 2e6:.2f} MHz, DTC gain {gain}, "
+          f"in-window flag {window * 1e12:.0f} ps" + (", early flag inverted at the logic" if invert_early else ""))
+    t, vctrl = waves["time"], waves["vctrl"]
     if np.any(waves["band_fail"] > 0.6) or np.any(waves["cal_fail"] > 0.6):
         raise hops.ModelError("the logic flagged a band or calibration failure")
     ends = writes[1:] + [stop]
     for k, (n, start, end) in enumerate(zip(targets, writes, ends)):
         target = n * loop.FREF
         try:
-            settle = hops.settle_time(t, ph, start, end, target)
+            settle = hops.settle_time_loop(t, waves["c1"], waves["bandcode"], tuning, start, end, target)
             note = ""
         except hops.ModelError as err:
             settle, note = end - start, f" (not settled before the next write: {err})"
         volts = hops.settled_vctrl(t, vctrl, end)
         print(f"hop {k} to {target / 1e9:.6f} GHz written at {start * 1e6:.2f} us: settled in "
               f"{settle * 1e6:.2f} us{note}, vctrl {volts:.3f} V")
+        # a diagnostic run with the flag inverted is not the design, so it prints other names
+        prefix = "inverted_early_" if invert_early else ""
         if k < 2:
-            print(f"lock_time_us = {settle * 1e6:.3f}")
-        print(f"vctrl_margin_mv = {min(volts - 0.3, 0.9 - volts) * 1e3:.1f}")
+            print(f"{prefix}lock_time_us = {settle * 1e6:.3f}")
+        print(f"{prefix}vctrl_margin_mv = {min(volts - 0.3, 0.9 - volts) * 1e3:.1f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--hops", action="store_true", help="run the hops after the fits")
+    parser.add_argument("--invert-early", action="store_true",
+                        help="diagnostic: invert the detector's early flag at the logic's input")
     args = parser.parse_args()
     corner = blocks.corner_from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
@@ -130,7 +139,7 @@ def main():
     print_fit(fit, details)
     bandwidth_rows(fit, details)
     if args.hops and not details["divider_error"]:
-        hop_rows(fit, details, corner)
+        hop_rows(fit, details, corner, args.invert_early)
     print(f"block_cpu_min = {details['cpu_s'] / 60:.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     # The hops need the divider's sampling moment, so a divider that ignores p fails the bench

@@ -280,8 +280,8 @@ def pump_run(runner, code, vctrl):
              "", "** held control", f"Vhold vctrl 0 {vctrl}"]
     name = f"pump_c{code}_v{int(round(vctrl * 100))}"
     waves = runner.run(name, f"Detector and pump, code {code}, vctrl {vctrl} V", body,
-                       ["save i(vhold) up", f"tran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}",
-                        f"write {name}.raw i(vhold) up"])
+                       ["save i(vhold) up inwin", f"tran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}",
+                        f"write {name}.raw i(vhold) up inwin"])
     bounds = 2e-9 + (np.arange(len(PUMP_ERRORS) + 1) - 0.5) * TREF
     bounds[0], bounds[-1] = waves["time"][0], min(bounds[-1], waves["time"][-1])
     charges = mf.cycle_charges(waves["time"], waves["i(vhold)"], bounds)
@@ -295,7 +295,14 @@ def pump_run(runner, code, vctrl):
     rise, fall = rise[rise > start], fall[fall > start]
     if rise.size == 0 or fall.size == 0 or fall[0] < rise[0]:
         raise BlockError(f"{name}: no up pulse at zero error")
-    return {"icp": icp, "q0": q0, "residual": residual, "treset": float(fall[0] - rise[0])}
+    # the in-window flag late in each cycle, judged on that cycle's edges
+    late = 2e-9 + np.arange(1, len(PUMP_ERRORS)) * TREF + 0.45 * TREF
+    flags = np.interp(late, waves["time"], waves["inwin"]) > half
+    inside = [abs(e) for e, f in zip(errors, flags) if f]
+    outside = [abs(e) for e, f in zip(errors, flags) if not f]
+    window = (max(inside) if inside else 0.0, min(outside) if outside else float("inf"))
+    return {"icp": icp, "q0": q0, "residual": residual, "treset": float(fall[0] - rise[0]),
+            "window": window}
 
 
 # Filter

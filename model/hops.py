@@ -21,10 +21,15 @@ FRAC_BITS = 24
 # calibration's 0.3 and 0.9 V are the architecture's values.
 VPRE_LEVELS = (0.6, 0.3, 0.9)
 
-# The detector has no in-window flag yet, so the model's flag judges both edges within this
-# window, wider than the static offset and the uncalibrated DTC error and shorter than the
-# detector's reset overlap.
+# The model's in-window flag judges both edges within a window. The detector's run bounds its
+# window only between its tested errors, so the model takes the midpoint of those bounds, or
+# this width when the flag was set at every tested error.
 INWIN = 200e-12
+
+
+def window_from(bounds):
+    low, high = bounds
+    return (low + high) / 2 if math.isfinite(high) else max(INWIN, low)
 
 
 def channel_code(n):
@@ -53,7 +58,7 @@ def _pwl_over_bands(tuning, values):
 
 
 def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e-6, spacing=8e-6,
-               tstep=0.5e-9, vdd=1.2, invert_early=False):
+               tstep=0.5e-9, vdd=1.2, invert_early=False, window=INWIN):
     """The hop deck: reference, DTC, detector, pump, filter, phase oscillator and the logic."""
     f0 = _pwl_over_bands(tuning, (tuning.f0 - FNOM) / 1e6)
     k1 = _pwl_over_bands(tuning, tuning.k1 / 1e6)
@@ -102,7 +107,7 @@ def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e
         f"Xdtc vdd 0 ref {' '.join(f'code{b}' for b in range(10))} refd dtc_model "
         f"t0={fit.dtc_t0:.6g} lsb={fit.dtc_lsb:.6g}",
         f"Xpfd vdd 0 refd div up upb dn dnb early pfd_model treset={fit.treset:.6g}",
-        f"Xwin vdd 0 refd div up dn inwin inwin_model window={INWIN:.6g}",
+        f"Xwin vdd 0 refd div up dn inwin inwin_model window={window:.6g}",
         "",
         "** pump",
         "Bvpre vpre 0 v=" + f"{VPRE_LEVELS[0]} + ({VPRE_LEVELS[1] - VPRE_LEVELS[0]:.6g})*u(v(vpre0)-{vdd / 2})"
@@ -141,7 +146,7 @@ def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "save v(ph) v(vctrl) v(lock) v(band_fail) v(cal_fail) v(preset) v(restart) v(inwin) v(early) v(phase) v(hold) "
+        "save v(ph) v(vctrl) v(c1) v(bandcode) v(lock) v(band_fail) v(cal_fail) v(preset) v(restart) v(inwin) v(early) v(phase) v(hold) "
         + " ".join(f"v(code{b})" for b in range(10)) + " "
         + " ".join(f"v(band{b})" for b in range(6)),
         f"tran {tstep:.4g} {stop:.6g} 0 {tstep:.4g} uic",
@@ -177,21 +182,51 @@ def cycle_frequency(t, ph, edges):
     return FNOM + np.diff(values) / np.diff(edges)
 
 
-def settle_time(t, ph, start, stop, target, tolerance=1e-6):
-    """Time from start until every later cycle's mean frequency is within tolerance of target.
+def _edges(start, stop):
+    return 2e-9 + TREF * np.arange(math.ceil((start - 2e-9) / TREF), math.floor((stop - 2e-9) / TREF) + 1)
 
-    Fails when the run ends before the frequency has held for 20 cycles.
-    """
-    edges = 2e-9 + TREF * np.arange(math.ceil((start - 2e-9) / TREF), math.floor((stop - 2e-9) / TREF) + 1)
-    freqs = cycle_frequency(t, ph, edges)
+
+def _settled(edges, freqs, start, stop, target, tolerance):
     outside = np.nonzero(np.abs(freqs / target - 1) > tolerance)[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
     if last > freqs.size - 21:
         raise ModelError(f"not within {tolerance * 1e6:g} ppm of {target / 1e9:.6f} GHz by "
-                         f"{stop * 1e6:.2f} us (last cycle at {freqs[-1] / 1e9:.6f} GHz)")
+                         f"{stop * 1e6:.2f} us (last at {freqs[-1] / 1e9:.6f} GHz)")
     return edges[last + 1] - start
+
+
+def settle_time(t, ph, start, stop, target, tolerance=1e-6):
+    """Time from start until every later cycle's mean frequency is within tolerance of target.
+
+    Fails when the run ends before the frequency has held for 20 cycles.
+    """
+    edges = _edges(start, stop)
+    return _settled(edges, cycle_frequency(t, ph, edges), start, stop, target, tolerance)
+
+
+def loop_frequency(t, c1, bandcode, tuning, edges, window=32):
+    """f(band, v(C1)) with v(C1) averaged over the window cycles before each edge.
+
+    In lock no current flows through R1 on average, so vctrl's mean is C1's voltage and this
+    is the loop's frequency without the per-cycle ripple of the detector's residue.
+    """
+    t = np.asarray(t, dtype=float)
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (c1[1:] + c1[:-1]) / 2)))
+    ends = edges[window:]
+    means = (np.interp(ends, t, cumulative) - np.interp(edges[:-window], t, cumulative)) / (window * TREF)
+    bands = np.round(np.interp(ends, t, bandcode)).astype(int)
+    return ends, np.array([tuning.frequency(b, v) for b, v in zip(bands, means)])
+
+
+def settle_time_loop(t, c1, bandcode, tuning, start, stop, target, tolerance=1e-6, window=32):
+    """Register write to the last cycle whose loop frequency is outside tolerance of target.
+
+    The first judged window ends at the write, so the write's own cycles are judged too.
+    """
+    ends, freqs = loop_frequency(t, c1, bandcode, tuning, _edges(start - window * TREF, stop), window)
+    return _settled(ends, freqs, start, stop, target, tolerance)
 
 
 def settled_vctrl(t, vctrl, stop, cycles=20):
@@ -203,14 +238,14 @@ def settled_vctrl(t, vctrl, stop, cycles=20):
 
 
 def run(fit, tuning, hops, n0, stop, workdir, gain, half_step, first=1e-6, spacing=8e-6, tstep=0.5e-9,
-        invert_early=False):
+        invert_early=False, window=INWIN):
     """Builds and runs the hop deck. Returns (waves, cpu seconds, write times of the hops)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vvp = build(workdir)
     deck = workdir / "hops.sp"
     write_deck(deck, fit, tuning, hops, n0, stop, vvp, gain, half_step, first, spacing, tstep,
-               invert_early=invert_early)
+               invert_early=invert_early, window=window)
     waves, cpu = simulate(deck, workdir)
     return waves, cpu, hop_writes((workdir / "hops.log").read_text(errors="replace"), len(hops))
 

@@ -54,3 +54,20 @@ def test_hop_writes_after_the_cold_start():
 def test_channel_code():
     assert hops.channel_code(28.8) == 483183821
     assert hops.channel_code(30.24) == 507343012
+
+
+def test_loop_frequency_averages_c1_over_the_window():
+    from model import fit
+    tuning = fit.Tuning([0, 8], [3.9e9, 3.82e9], [35e6, 35e6], [0, 0])
+    t = np.arange(0, 4e-6, 0.5e-9)
+    # C1 at 0.7 V with a per-cycle ripple, band 4: 3.86 GHz + 3.5 MHz
+    c1 = 0.7 + 1e-3 * np.sin(2 * np.pi * t / TREF)
+    bandcode = np.full_like(t, 4.0)
+    edges = 2e-9 + TREF * np.arange(0, 400)
+    ends, freqs = hops.loop_frequency(t, c1, bandcode, tuning, edges)
+    assert ends.size == edges.size - 32
+    assert freqs == pytest.approx(3.8635e9, abs=2e3)
+    # a step of C1 at 1 us reads as settled once the window has passed it
+    stepped = np.where(t < 1e-6, 0.6, c1)
+    settle = hops.settle_time_loop(t, stepped, bandcode, tuning, 1e-6, 3.9e-6, 3.8635e9, 1e-6)
+    assert settle == pytest.approx(32 * TREF, abs=2 * TREF)
