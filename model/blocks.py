@@ -24,17 +24,17 @@ TREF = 1 / FREF
 FIT_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 FIT_VCTRL = (0.3, 0.6, 0.9)
 OSC_START = 6e-9
-OSC_SETTLE = 5e-9
+OSC_SETTLE = 4e-9
 OSC_WINDOW = 2e-9
 STEPS_PER_CYCLE = 50
 
 # pump runs: div edge behind refd in each cycle, the first cycle is left out
-PUMP_ERRORS = (0.0, 0.0, 100e-12, -100e-12, 50e-12, -50e-12)
+PUMP_ERRORS = (0.0, 100e-12, -100e-12, 50e-12, -50e-12)
 PUMP_STEP = 10e-12
 
 # divider run
 DIV_START = 8e-9
-DIV_PERIODS = 10
+DIV_PERIODS = 7
 P_STEPS = (3.7e-9, 4.3e-9)
 
 
@@ -287,11 +287,11 @@ def pump_run(runner, code, vctrl):
     charges = mf.cycle_charges(waves["time"], waves["i(vhold)"], bounds)
     errors = np.array(PUMP_ERRORS)[1:]
     icp, q0, residual = mf.fit_pump(errors, charges[1:])
-    # up's width at zero error is the detector's reset overlap
+    # up's width in the first cycle, at zero error, is the detector's reset overlap
     half = runner.corner.vdd / 2
     rise = crossings(waves["time"], waves["up"], half)
     fall = crossings(waves["time"], waves["up"], half, rising=False)
-    start = 2e-9 + 0.5 * TREF
+    start = 1e-9
     rise, fall = rise[rise > start], fall[fall > start]
     if rise.size == 0 or fall.size == 0 or fall[0] < rise[0]:
         raise BlockError(f"{name}: no up pulse at zero error")
