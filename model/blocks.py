@@ -366,8 +366,13 @@ DTC_CODES = (0, 0, 1023, 512, 256, 768)
 
 
 def fit_dtc(runner):
-    """Delay from ref to refd at each code, one code a reference period, launched after the fall."""
-    body = supplies(runner.corner) + [
+    """Delay from ref to refd at each code, one code a reference period, launched after the fall.
+
+    At the fast corner the solver finds no operating point of the converter with the detector
+    as its load, so the supply ramps up from zero before the first edge; the first period,
+    which this settles, is left out.
+    """
+    body = ["** supplies", f"Vdd vdd 0 pwl(0 0 1n {runner.corner.vdd})", f"Vdd33 vdd33 0 {runner.corner.vdd33}",
         "", "** reference",
         f"Vref refsrc 0 pulse(0 {{vdd}} 2n {EDGE} {EDGE} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
         "Rref refsrc refin 50", "Xrefbuf ref refin vdd 0 sg13g2_buf_2", "", "** code"]
@@ -385,7 +390,7 @@ def fit_dtc(runner):
              *driven("div", 0), runner.cell("Xpfd", "pfd", vss="0")]
     stop = 2e-9 + (len(DTC_CODES) - 0.4) * TREF
     waves = runner.run("dtc", "DTC delay against code", body,
-                       ["save ref refd", f"tran 5p {stop:.4g} 0 5p", "write dtc.raw ref refd"])
+                       ["save ref refd", f"tran 5p {stop:.4g} 0 5p uic", "write dtc.raw ref refd"])
     half = runner.corner.vdd / 2
     t_ref = crossings(waves["time"], waves["ref"], half)
     t_refd = crossings(waves["time"], waves["refd"], half)
