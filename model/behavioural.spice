@@ -138,8 +138,9 @@ brefd refd vss v=v(vdd)*min(max((v(ramp) - v(tau) + toff*slope)/(slope*tedge) + 
 ** detector
 * Tri-state detector. up rises with refd and dn with div, and both fall on the common
 * reset ramp, so the net pump charge is exactly Icp*(t_div - t_refd) whatever the time
-* step. treset runs from the later input edge to the fall of up and dn. early is high
-* when refd led.
+* step. treset runs from the later input edge to the fall of up and dn. early is up
+* sampled by div (high when refd led). The cell clocks it on dnq instead, which differs
+* only when a second div edge comes while dn is high.
 .subckt pfd_model vdd vss refd div up upb dn dnb early treset=100p tedge=30p
 
 .param tlogic=1p
@@ -181,9 +182,7 @@ bupb upb vss v=v(vdd) - v(up)
 bdnb dnb vss v=v(vdd) - v(dn)
 
 ** early flag
-* As in the cell, the flag samples upq on the rising edge of dnq, so a div edge that comes
-* while dn is still high from an earlier one does not move it.
-afe upq dnq null null earlyq earlyqn pfd_early
+afe upq divd null null earlyq earlyqn pfd_early
 .model pfd_early d_dff clk_delay={tlogic} rise_delay={tlogic} fall_delay={tlogic}
 aearly [earlyq] [earlya] pfd_flag
 .model pfd_flag dac_bridge out_low=0 out_high=1 t_rise={tedge} t_fall={tedge}
