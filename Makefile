@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: setup test signoff bench-% crossings tables clean divider-window
+.PHONY: setup test signoff bench-% crossings tables clean divider-window model-hops
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -30,6 +30,10 @@ crossings: setup
 # Sampling windows of the divider cells, outside CI (about an hour a corner on two cores)
 divider-window: setup
 	signoff sim design/sweeps.toml divider_window --corner $(CORNER)
+
+# Model hops with the logic's cold start, outside CI (about 20 CPU minutes a corner)
+model-hops: setup
+	signoff sim design/sweeps.toml model_hops --corner $(CORNER)
 
 tables:
 	$(PYTHON) design/tables.py tt

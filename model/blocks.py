@@ -10,7 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from model import fit as mf
+from pll import divider_measure
 from model.loop import Fit, FREF, icp_code, read_raw
+from model.netlist import NetlistError, instance, subckt_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -22,22 +24,29 @@ TREF = 1 / FREF
 FIT_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 FIT_VCTRL = (0.3, 0.6, 0.9)
 OSC_START = 6e-9
-OSC_SETTLE = 5e-9
+OSC_SETTLE = 4e-9
 OSC_WINDOW = 2e-9
 STEPS_PER_CYCLE = 50
 
 # pump runs: div edge behind refd in each cycle, the first cycle is left out
-PUMP_ERRORS = (0.0, 0.0, 100e-12, -100e-12, 50e-12, -50e-12)
+PUMP_ERRORS = (0.0, 100e-12, -100e-12, 50e-12, -50e-12)
 PUMP_STEP = 10e-12
 
 # divider run
 DIV_START = 8e-9
-DIV_PERIODS = 10
+DIV_PERIODS = 7
 P_STEPS = (3.7e-9, 4.3e-9)
 
 
 class BlockError(RuntimeError):
     """A block run that failed, or whose output could not be measured."""
+
+
+def _ports(text, cell):
+    try:
+        return subckt_ports(text, cell)
+    except NetlistError as err:
+        raise BlockError(str(err)) from err
 
 
 class DividerError(BlockError):
@@ -68,31 +77,6 @@ def corner_from_env():
                   float(os.environ["SIGNOFF_VDD33"]))
 
 
-# Netlist
-
-def subckt_ports(text, cell):
-    """Port names of .subckt cell in a netlist, continuation lines included."""
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [p.lower() for p in ports if "=" not in p]
-    raise BlockError(f"cell {cell} is not in the netlist")
-
-
-def instance(name, cell, nets, ports):
-    """An instance line with each port on nets[port] (or the port's own name)."""
-    missing = [p for p in ports if p not in nets]
-    if missing:
-        raise BlockError(f"{cell}: no net for port(s) {', '.join(missing)}")
-    return f"{name} {' '.join(nets[p] for p in ports)} {cell}"
-
-
 class Runner:
     """Writes and runs the block decks of one corner, one ngspice at a time."""
 
@@ -113,8 +97,11 @@ class Runner:
 
     def cell(self, name, cell, **nets):
         """Every port on the net of its own name unless nets says otherwise."""
-        ports = subckt_ports(self.text, cell)
-        return instance(name, cell, {p: p for p in ports} | DEFAULT_NETS | nets, ports)
+        ports = _ports(self.text, cell)
+        try:
+            return instance(name, cell, {p: p for p in ports} | DEFAULT_NETS | nets, ports)
+        except NetlistError as err:
+            raise BlockError(str(err)) from err
 
     def run(self, name, title, body, control, raw=True):
         deck = self.folder / f"{name}.sp"
@@ -293,22 +280,29 @@ def pump_run(runner, code, vctrl):
              "", "** held control", f"Vhold vctrl 0 {vctrl}"]
     name = f"pump_c{code}_v{int(round(vctrl * 100))}"
     waves = runner.run(name, f"Detector and pump, code {code}, vctrl {vctrl} V", body,
-                       ["save i(vhold) up", f"tran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}",
-                        f"write {name}.raw i(vhold) up"])
+                       ["save i(vhold) up inwin", f"tran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}",
+                        f"write {name}.raw i(vhold) up inwin"])
     bounds = 2e-9 + (np.arange(len(PUMP_ERRORS) + 1) - 0.5) * TREF
     bounds[0], bounds[-1] = waves["time"][0], min(bounds[-1], waves["time"][-1])
     charges = mf.cycle_charges(waves["time"], waves["i(vhold)"], bounds)
     errors = np.array(PUMP_ERRORS)[1:]
     icp, q0, residual = mf.fit_pump(errors, charges[1:])
-    # up's width at zero error is the detector's reset overlap
+    # up's width in the first cycle, at zero error, is the detector's reset overlap
     half = runner.corner.vdd / 2
     rise = crossings(waves["time"], waves["up"], half)
     fall = crossings(waves["time"], waves["up"], half, rising=False)
-    start = 2e-9 + 0.5 * TREF
+    start = 1e-9
     rise, fall = rise[rise > start], fall[fall > start]
     if rise.size == 0 or fall.size == 0 or fall[0] < rise[0]:
         raise BlockError(f"{name}: no up pulse at zero error")
-    return {"icp": icp, "q0": q0, "residual": residual, "treset": float(fall[0] - rise[0])}
+    # the in-window flag late in each cycle, judged on that cycle's edges
+    late = 2e-9 + np.arange(1, len(PUMP_ERRORS)) * TREF + 0.45 * TREF
+    flags = np.interp(late, waves["time"], waves["inwin"]) > half
+    inside = [abs(e) for e, f in zip(errors, flags) if f]
+    outside = [abs(e) for e, f in zip(errors, flags) if not f]
+    window = (max(inside) if inside else 0.0, min(outside) if outside else float("inf"))
+    return {"icp": icp, "q0": q0, "residual": residual, "treset": float(fall[0] - rise[0]),
+            "window": window}
 
 
 # Filter
@@ -372,8 +366,13 @@ DTC_CODES = (0, 0, 1023, 512, 256, 768)
 
 
 def fit_dtc(runner):
-    """Delay from ref to refd at each code, one code a reference period, launched after the fall."""
-    body = supplies(runner.corner) + [
+    """Delay from ref to refd at each code, one code a reference period, launched after the fall.
+
+    At the fast corner the solver finds no operating point of the converter with the detector
+    as its load, so the supply ramps up from zero before the first edge; the first period,
+    which this settles, is left out.
+    """
+    body = ["** supplies", f"Vdd vdd 0 pwl(0 0 1n {runner.corner.vdd})", f"Vdd33 vdd33 0 {runner.corner.vdd33}",
         "", "** reference",
         f"Vref refsrc 0 pulse(0 {{vdd}} 2n {EDGE} {EDGE} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
         "Rref refsrc refin 50", "Xrefbuf ref refin vdd 0 sg13g2_buf_2", "", "** code"]
@@ -391,7 +390,7 @@ def fit_dtc(runner):
              *driven("div", 0), runner.cell("Xpfd", "pfd", vss="0")]
     stop = 2e-9 + (len(DTC_CODES) - 0.4) * TREF
     waves = runner.run("dtc", "DTC delay against code", body,
-                       ["save ref refd", f"tran 5p {stop:.4g} 0 5p", "write dtc.raw ref refd"])
+                       ["save ref refd", f"tran 5p {stop:.4g} 0 5p uic", "write dtc.raw ref refd"])
     half = runner.corner.vdd / 2
     t_ref = crossings(waves["time"], waves["ref"], half)
     t_refd = crossings(waves["time"], waves["refd"], half)
@@ -441,18 +440,43 @@ def divider_run(runner, f_clock, amplitude, vosc):
                  f"Xp{bit}_buf p{bit} p{bit}_src vdd 0 sg13g2_buf_2"]
     step_max = period / STEPS_PER_CYCLE
     waves = runner.run("divider", "Divider from vco_buf", [f".include {ROOT / 'cells' / 'divider.spice'}"] + body,
-                       ["save div p0 p1", f"tran {step_max:.4g} {stop:.4g} 0 {step_max:.4g} uic",
-                        "write divider.raw div p0 p1"])
+                       ["save div p0 p1 divp divn " + " ".join(f"xdiv.{n}" for n in CHAIN_NETS),
+                        f"tran {step_max:.4g} {stop:.4g} 0 {step_max:.4g} uic",
+                        "write divider.raw div p0 p1 divp divn " + " ".join(f"xdiv.{n}" for n in CHAIN_NETS)])
     return waves
 
 
-def fit_divider(runner, f_clock, amplitude, vosc):
-    """Delay from the clock crossing to div, and the moment after div each modulus bit is taken.
+# nets of cells/divider.spice on the path from the clock to div
+CHAIN_NETS = ("out1p", "out1n", "out2p", "out2n", "clk3", "out3")
 
-    The delay is found modulo one clock period from the clock's known phase. Whole periods of it
-    cannot be told apart at the divider's ports and change only the loop's latency (about 0.2
-    degrees of margin a period at 2 MHz), so the model takes the fewest whole periods that put
-    it past 1 ns, the depth of the chain's slowest stage.
+
+def chain_cycles(waves, t_div, vdd, period):
+    """Whole clock periods in the divider's delay, from the edge traced back cell by cell.
+
+    Each cell's output edge is taken from the latest edge of its clock before it, as the
+    divider bench traces it; the clock's known phase then gives the fraction.
+    """
+    time = waves["time"]
+    stages = [
+        (crossings(time, waves["xdiv.out3"], vdd / 2, rising=False), "out3 falling"),
+        (crossings(time, waves["xdiv.clk3"], vdd / 2), "clk3 rising"),
+        (crossings(time, waves["xdiv.out2p"] - waves["xdiv.out2n"], 0.0), "out2 rising"),
+        (crossings(time, waves["xdiv.out1p"] - waves["xdiv.out1n"], 0.0), "out1 rising"),
+        (crossings(time, waves["divp"] - waves["divn"], 0.0), "clock rising"),
+    ]
+    try:
+        delays = [divider_measure.chain_delay(edge, stages) for edge in t_div[1:]]
+    except ValueError as err:
+        raise BlockError(f"divider: {err}") from err
+    return float(np.median(delays))
+
+
+def fit_divider(runner, f_clock, amplitude, vosc):
+    """Delay from the tank's crossing to div, and the moment after div each modulus bit is taken.
+
+    The clock's known phase gives the delay's fraction of a period, and the edge traced back
+    through the cells (to vco_buf's output, plus at most a period in the buffer) its whole
+    periods.
     """
     waves = divider_run(runner, f_clock, amplitude, vosc)
     vdd = runner.corner.vdd
@@ -470,7 +494,9 @@ def fit_divider(runner, f_clock, amplitude, vosc):
     if spread > 0.1:
         raise BlockError(f"divider: div edges wander by {spread:.2f} of a clock period")
     delay = float(np.angle(np.mean(np.exp(2j * np.pi * lag))) / (2 * np.pi) % 1.0) * period
-    while delay < 1e-9:
+    traced = chain_cycles(waves, t_div, vdd, period)
+    # vco_buf adds less than a period, so the tank's edge is the one before the traced clock edge
+    while delay < traced:
         delay += period
     if np.unique(counts).size < 2:
         raise DividerError(delay, f"divider: every period counts {counts[0]:.0f} while p0 and p1 step, "
