@@ -1,6 +1,6 @@
 # Datasheet: fractional-N clock synthesiser, 3.60 to 3.78 GHz
 
-The synthesiser multiplies a 125 MHz reference by N = 28.8 to 30.24. A first-order 24-bit accumulator sets the divider's modulus (28 to 31) every reference cycle, and the DTC delays the reference by the accumulator's residue, so the detector compares edges that are aligned apart from the DTC's error. The oscillator is an npn13G2 LC core on its own 2.4 V regulator. Its tank holds 64 bands of about 10 MHz with a fine-tuning gain near 32 MHz/V.
+The synthesiser multiplies a 125 MHz reference by N = 28.8 to 30.24. A first-order 24-bit accumulator sets the divider's modulus (28 to 31) every reference cycle, and the DTC delays the reference by the accumulator's residue, so the detector compares edges that are aligned apart from the DTC's error. The oscillator is an npn13G2 LC core on its own 2.4 V regulator. Its tank holds 64 bands of about 10 MHz. The varactor is split into three groups on taps 0.35 V apart, so the fine-tuning gain stays nearly the same over the control window and across the bands (the KVCO ratio in the README's results table).
 
 Every figure below is from a schematic simulation (no layout is drawn yet) in ngspice with the kit's models. Figures named "model" come from the behavioural loop. ngspice devices are noiseless in transient, so no random jitter is given here.
 
@@ -24,9 +24,10 @@ Every figure below is from a schematic simulation (no layout is drawn yet) in ng
 | p1, p0 | in | divider modulus, N = 28 + 2 p1 + p0, launched on the rising edge of div |
 | band[5:0] | in | oscillator band, code 0 the highest frequency |
 | icp[4:0] | in | pump current, 25 uA a step, 400 uA at code 16 |
-| preset | in | drives vctrl to vpre (0.6 V) |
+| preset | in | drives vctrl and C1 to vpre (0.6 V) |
 | div | out | divided clock, one rising edge a period |
 | early | out | refd led div at the last edge pair |
+| inwin | out | refd and div of the last edge pair fell within the detector's window of each other |
 | outp, outn | out | clock to the converter |
 
 ## Blocks
@@ -39,10 +40,10 @@ Every figure below is from a schematic simulation (no layout is drawn yet) in ng
 | vco_bank | vdd | none | three-group varactor, switched units, cap bank with equalisers |
 | vco_buf | vdd33 | 1.98 mA | one CML pair and two followers |
 | divider | vdd33, vdd | 4.20 mA, 0.33 mA | two CML 2/3 cells, cml2cmos, two CMOS 2/3 cells |
-| dtc | vdd | 0.15 mA | 10-bit binary MIM load, 0.47 ps LSB at tt |
+| dtc | vdd | 0.15 to 0.74 mA over the code pattern | 10-bit binary MIM load on a 2.4 pF pedestal, code latched after the load's reset |
 | pfd, cp | vdd | 0.65 mA | kit flip-flops, current steering with replica amplifier |
 | outbuf | vdd33 | 10.95 mA | 10 mA pair and 1 mA predriver |
 
 ## Performance
 
-The rows of the specification, with the run behind each figure, are in the README's results table. The whole synthesiser draws 76.35 mW from both supplies at tt and 3.70 GHz (schematic, ten-cycle run of the loop bench), against the 90 mW limit.
+The rows of the specification, with the run behind each figure, are in the README's results table. The power of the whole synthesiser from both supplies at tt and 3.70 GHz comes from the loop bench's ten-cycle run on transistors, in lock, and stands in the README's results table with the run that made it.
