@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import functools
 import multiprocessing
 import os
 import resource
@@ -26,7 +27,7 @@ RATED_CELLS = ("bias", "ldo", "vco_core", "vco_bank")
 RATED_BANDS = {0, 21, 42, 63}
 
 # timing of one band, seconds
-STARTUP = 4e-9
+STARTUP = 3.5e-9
 SETTLE = 1.5e-9
 WINDOW = 1.3e-9
 RAMP = 100e-12
@@ -49,7 +50,7 @@ def control_source():
     return " ".join(f"{t:.4g} {v:g}" for t, v in points)
 
 
-def write_deck(folder, band, header, netlist, steps_per_cycle, rated):
+def write_deck(folder, band, header, netlist, steps_per_cycle, rated, optran_step=200e-9):
     period = 1.0 / (band_estimate(band) * 1.03)
     step = period / steps_per_cycle
     stop = point_end(len(VCTRL) - 1) + 2 * step
@@ -74,10 +75,11 @@ def write_deck(folder, band, header, netlist, steps_per_cycle, rated):
         "XRl_out ib_out 0 0 rppd w=0.5u l=15u",
         "",
         "** band code",
+        "* static bits, each from a kit inverter, the lightest kit cell that can drive them",
     ]
     for k in range(6):
-        level = "{vdd}" if (band >> k) & 1 else "0"
-        lines += [f"Vcode{k} code{k} 0 {level}", f"Xdrive{k} band{k} code{k} vdd 0 sg13g2_buf_2"]
+        level = "0" if (band >> k) & 1 else "{vdd}"
+        lines += [f"Vcode{k} code{k} 0 {level}", f"Xdrive{k} band{k} code{k} vdd 0 sg13g2_inv_1"]
     lines += [
         "",
         "** control voltage",
@@ -108,7 +110,7 @@ def write_deck(folder, band, header, netlist, steps_per_cycle, rated):
         "set num_threads=1",
         "set wr_singlescale",
         "* Newton, gmin and source stepping, then a power-up from the all-off state",
-        "optran 1 1 1 200n 150u 0",
+        f"optran 1 1 1 {optran_step:.3g} 150u 0",
         "save all" if rated else "save v(tankp) v(tankn) v(vosc) v(vbg)",
         f"tran 1p {stop:.4g} 0 {step:.4g}",
         f"write band{band:02d}.raw" if rated else "",
@@ -120,6 +122,17 @@ def write_deck(folder, band, header, netlist, steps_per_cycle, rated):
     deck = folder / f"band{band:02d}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def ngspice(folder, deck, log):
+    """Runs one deck, returns (failed, log text, CPU seconds)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    return code != 0 or "rror" in text or "aborted" in text, text, cpu
 
 
 def band_frequencies(path):
@@ -139,22 +152,24 @@ def band_stresses(folder, band, deck, netlist):
 
 
 def run_band(job):
-    folder, band, deck, netlist = job
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folder, band, deck, netlist, rebuild = job
     log = folder / f"band{band:02d}.log"
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
-    if code != 0 or "rror" in text or "aborted" in text:
-        return band, None, cpu, f"ngspice failed on band {band}, see {log}", []
+    failed, text, cpu = ngspice(folder, deck, log)
+    retried = False
+    if failed and "operating point could not be simulated" in text:
+        # the power-up that stands in for the operating point takes shorter steps once
+        deck = rebuild(50e-9)
+        failed, text, more = ngspice(folder, deck, log)
+        cpu += more
+        retried = True
+    if failed:
+        return band, None, cpu, f"ngspice failed on band {band}, see {log}", [], retried
     try:
         freqs = band_frequencies(folder / f"band{band:02d}.dat")
         stress = band_stresses(folder, band, deck, netlist) if band in RATED_BANDS else []
     except (OSError, ValueError, WaveError, ModelError) as error:
-        return band, None, cpu, f"band {band}: {error}", []
-    return band, freqs, cpu, None, stress
+        return band, None, cpu, f"band {band}: {error}", [], retried
+    return band, freqs, cpu, None, stress, retried
 
 
 def main():
@@ -175,14 +190,17 @@ def main():
         return 1
 
     bands = list(range(BANDS)) if not args.bands else [int(b) for b in args.bands.split(",")]
-    jobs = [(folder, band, write_deck(folder, band, header, netlist, args.steps, band in RATED_BANDS), netlist)
-            for band in bands]
+    jobs = []
+    for band in bands:
+        rebuild = functools.partial(write_deck, folder, band, header, netlist, args.steps, band in RATED_BANDS)
+        jobs.append((folder, band, rebuild(), netlist, rebuild))
 
-    table, errors, cpu_total, found = {}, [], 0.0, []
+    table, errors, cpu_total, found, retries = {}, [], 0.0, [], 0
     with multiprocessing.Pool(args.processes) as pool:
-        for band, freqs, cpu, error, stress in pool.imap_unordered(run_band, jobs):
+        for band, freqs, cpu, error, stress, retried in pool.imap_unordered(run_band, jobs):
             cpu_total += cpu
             found += stress
+            retries += retried
             if error:
                 errors.append(error)
             else:
@@ -191,6 +209,7 @@ def main():
     simulated_ns = len(bands) * point_end(len(VCTRL) - 1) * 1e9
     print(f"cpu_min = {cpu_total / 60:.1f}")
     print(f"cpu_s_per_ns = {cpu_total / simulated_ns:.3f}")
+    print(f"bands whose power-up was rerun with shorter steps: {retries}")
     if errors:
         for error in errors:
             print(error, file=sys.stderr)

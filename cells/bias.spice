@@ -44,13 +44,13 @@ XMs1 pd su vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=
 * 5 uA through rppd, so its voltage follows the ladder current and holds over corners.
 XMrp1 rv1 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
 XMrn1 rv1 rv1 rs1 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
-XRrs1 rs1 vss vss rppd w=0.5u l=77u  $ step of the vb1 group near vctrl 0.25 V
+XRrs1 rs1 vss vss rppd w=0.5u l=83u  $ step of the vb1 group near vctrl 0.25 V
 XMrp2 rv2 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
 XMrn2 rv2 rv2 rs2 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
 XRrs2 rs2 vss vss rppd w=0.5u l=176u  $ step of the vb2 group near vctrl 0.6 V
 XMrp3 rv3 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
 XMrn3 rv3 rv3 rs3 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
-XRrs3 rs3 vss vss rppd w=0.5u l=277u  $ step of the vb3 group near vctrl 0.95 V
+XRrs3 rs3 vss vss rppd w=0.5u l=272u  $ step of the vb3 group near vctrl 0.95 V
 
 ** tap filters
 * 1 MOhm and 10 pF, 16 kHz, so 30 mV of 1 MHz ripple on vdd33 leaves under 0.25 mV.
@@ -68,7 +68,9 @@ XCFb1 vb1 vss cap_cmim w=81.5u l=81.5u
 ** current outputs
 * Single devices, because a cascode does not fit in 0.64 V at 2.5 V out and 3.135 V.
 XMcp ib_cp pg vdd33 vdd33 sg13_hv_pmos w=28u l=1.6u ng=4 as=6.09p ad=4.06p ps=43.74u pd=29.16u  $ 1 unit, 25 uA
-XMvco ib_vco pg vdd33 vdd33 sg13_hv_pmos w=112u l=1.6u ng=16 as=18.27p ad=16.24p ps=131.2u pd=116.6u  $ 4 units
+* The oscillator's tail follows the core's PTAT branch, not the ladder, because the tank's loss
+* falls with temperature and the fast corner's frequency: the swing then holds over corners.
+XMvco ib_vco pd vdd33 vdd33 sg13_hv_pmos w=179u l=1.6u ng=26 as=29.2p ad=25.9p ps=214u pd=198u  $ 6.4x the PTAT branch, 100 uA at 27 C
 XMbuf ib_buf pg vdd33 vdd33 sg13_hv_pmos w=112u l=1.6u ng=16 as=18.27p ad=16.24p ps=131.2u pd=116.6u  $ 4 units
 XMdiv1 ib_div1 pg vdd33 vdd33 sg13_hv_pmos w=112u l=1.6u ng=16 as=18.27p ad=16.24p ps=131.2u pd=116.6u  $ 4 units
 XMdiv2 ib_div2 pg vdd33 vdd33 sg13_hv_pmos w=112u l=1.6u ng=16 as=18.27p ad=16.24p ps=131.2u pd=116.6u  $ 4 units
