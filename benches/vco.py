@@ -27,8 +27,8 @@ RATED_CELLS = ("bias", "ldo", "vco_core", "vco_bank")
 RATED_BANDS = {0, 21, 42, 63}
 
 # timing of one band, seconds
-STARTUP = 3.5e-9
-SETTLE = 1.5e-9
+STARTUP = 3e-9
+SETTLE = 1.3e-9
 WINDOW = 1.3e-9
 RAMP = 100e-12
 

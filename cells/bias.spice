@@ -43,14 +43,14 @@ XMs1 pd su vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=
 * tap moves with the threshold and the body effect of the varactor it biases. The source sits on
 * 5 uA through rppd, so its voltage follows the ladder current and holds over corners.
 XMrp1 rv1 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
-XMrn1 rv1 rv1 rs1 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
-XRrs1 rs1 vss vss rppd w=0.5u l=83u  $ step of the vb1 group near vctrl 0.25 V
+XMrn1 rv1 rv1 rs1 vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ varactor L, 4.2 uA/um, where VGS falls with cold and fast as the C-V step does
+XRrs1 rs1 vss vss rppd w=0.5u l=50u  $ step of the vb1 group near vctrl 0.25 V
 XMrp2 rv2 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
-XMrn2 rv2 rv2 rs2 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
-XRrs2 rs2 vss vss rppd w=0.5u l=176u  $ step of the vb2 group near vctrl 0.6 V
+XMrn2 rv2 rv2 rs2 vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ varactor L, 4.2 uA/um, where VGS falls with cold and fast as the C-V step does
+XRrs2 rs2 vss vss rppd w=0.5u l=143u  $ step of the vb2 group near vctrl 0.6 V
 XMrp3 rv3 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
-XMrn3 rv3 rv3 rs3 vss sg13_lv_nmos w=12.1u l=0.5u ng=4 as=2.2p ad=1.63p ps=16.9u pd=13.05u  $ varactor L, 0.5 uA/um at the step
-XRrs3 rs3 vss vss rppd w=0.5u l=272u  $ step of the vb3 group near vctrl 0.95 V
+XMrn3 rv3 rv3 rs3 vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ varactor L, 4.2 uA/um, where VGS falls with cold and fast as the C-V step does
+XRrs3 rs3 vss vss rppd w=0.5u l=239u  $ step of the vb3 group near vctrl 0.95 V
 
 ** tap filters
 * 1 MOhm and 10 pF, 16 kHz, so 30 mV of 1 MHz ripple on vdd33 leaves under 0.25 mV.
