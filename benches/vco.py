@@ -176,7 +176,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bands", help="comma-separated subset of bands, for design runs")
     parser.add_argument("--steps", type=int, default=50, help="time steps a cycle")
-    parser.add_argument("--processes", type=int, default=2)
+    parser.add_argument("--processes", type=int, default=int(os.environ.get("VCO_PROCESSES", "2")))
     args = parser.parse_args()
 
     header = os.environ["SIGNOFF_HEADER"]

@@ -44,7 +44,7 @@ XMs1 pd su vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=
 * 5 uA through rppd, so its voltage follows the ladder current and holds over corners.
 XMrp1 rv1 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
 XMrn1 rv1 rv1 rs1 vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ varactor L, 4.2 uA/um, where VGS falls with cold and fast as the C-V step does
-XRrs1 rs1 vss vss rppd w=0.5u l=50u  $ step of the vb1 group near vctrl 0.25 V
+XRrs1 rs1 vss vss rppd w=0.5u l=47u  $ step of the vb1 group near vctrl 0.25 V
 XMrp2 rv2 pg vdd33 vdd33 sg13_hv_pmos w=7u l=1.6u ng=1 as=2.03p ad=2.03p ps=14.58u pd=14.58u  $ quarter unit, 6.3 uA
 XMrn2 rv2 rv2 rs2 vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ varactor L, 4.2 uA/um, where VGS falls with cold and fast as the C-V step does
 XRrs2 rs2 vss vss rppd w=0.5u l=143u  $ step of the vb2 group near vctrl 0.6 V

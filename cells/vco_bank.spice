@@ -26,35 +26,35 @@ XMip5 bandb5 band5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2
 XCv1p tankp gate1p cap_cmim w=14.2u l=14.2u  $ 305 fF, over 5x the varactor at its largest
 XCg1p gate1p vss cap_cmim w=6.0u l=6.0u  $ 55 fF, sets this group's share of the tank swing
 XRv1p gate1p vb1 vss rppd w=0.5u l=5u  $ 2.6 kOhm, 1 ns time constant after a vctrl step
-XMv1p vctrl gate1p vctrl vss sg13_lv_nmos w=2.63u l=0.5u ng=2 as=0.572p ad=0.572p ps=4.81u pd=4.81u rfmode=1  $ 0.6x the vb2 group at the tank, its step lies below the window
-XMu31p unit3 gate1p unit3 vss sg13_lv_nmos w=0.55u l=0.5u ng=1 as=0.16p ad=0.16p ps=1.68u pd=1.68u rfmode=1  $ unit
-XMu41p unit4 gate1p unit4 vss sg13_lv_nmos w=1.1u l=0.5u ng=2 as=0.239p ad=0.239p ps=2.52u pd=2.52u rfmode=1  $ two units, binary by fingers
-XMu51p unit5 gate1p unit5 vss sg13_lv_nmos w=2.2u l=0.5u ng=4 as=0.399p ad=0.399p ps=4.2u pd=4.2u rfmode=1  $ four units, binary by fingers
+XMv1p vctrl gate1p vctrl vss sg13_lv_nmos w=3.16u l=0.5u ng=2 as=0.687p ad=0.687p ps=5.61u pd=5.61u rfmode=1  $ 0.7x the vb2 group, lifts the first step of the bands with no unit set
+XMu31p unit3 gate1p unit3 vss sg13_lv_nmos w=0.44u l=0.5u ng=1 as=0.128p ad=0.128p ps=1.46u pd=1.46u rfmode=1  $ unit, small so the mid bands' second step stays under the top
+XMu41p unit4 gate1p unit4 vss sg13_lv_nmos w=0.88u l=0.5u ng=2 as=0.191p ad=0.191p ps=2.19u pd=2.19u rfmode=1  $ two units, binary by fingers
+XMu51p unit5 gate1p unit5 vss sg13_lv_nmos w=1.76u l=0.5u ng=4 as=0.319p ad=0.319p ps=3.65u pd=3.65u rfmode=1  $ four units, binary by fingers
 XCv1n tankn gate1n cap_cmim w=14.2u l=14.2u  $ mirror of the p side
 XCg1n gate1n vss cap_cmim w=6.0u l=6.0u  $ mirror of the p side
 XRv1n gate1n vb1 vss rppd w=0.5u l=5u  $ mirror of the p side
-XMv1n vctrl gate1n vctrl vss sg13_lv_nmos w=2.63u l=0.5u ng=2 as=0.572p ad=0.572p ps=4.81u pd=4.81u rfmode=1  $ mirror of the p side
-XMu31n unit3 gate1n unit3 vss sg13_lv_nmos w=0.55u l=0.5u ng=1 as=0.16p ad=0.16p ps=1.68u pd=1.68u rfmode=1  $ unit
-XMu41n unit4 gate1n unit4 vss sg13_lv_nmos w=1.1u l=0.5u ng=2 as=0.239p ad=0.239p ps=2.52u pd=2.52u rfmode=1  $ two units, binary by fingers
-XMu51n unit5 gate1n unit5 vss sg13_lv_nmos w=2.2u l=0.5u ng=4 as=0.399p ad=0.399p ps=4.2u pd=4.2u rfmode=1  $ four units, binary by fingers
+XMv1n vctrl gate1n vctrl vss sg13_lv_nmos w=3.16u l=0.5u ng=2 as=0.687p ad=0.687p ps=5.61u pd=5.61u rfmode=1  $ mirror of the p side
+XMu31n unit3 gate1n unit3 vss sg13_lv_nmos w=0.44u l=0.5u ng=1 as=0.128p ad=0.128p ps=1.46u pd=1.46u rfmode=1  $ unit
+XMu41n unit4 gate1n unit4 vss sg13_lv_nmos w=0.88u l=0.5u ng=2 as=0.191p ad=0.191p ps=2.19u pd=2.19u rfmode=1  $ two units, binary by fingers
+XMu51n unit5 gate1n unit5 vss sg13_lv_nmos w=1.76u l=0.5u ng=4 as=0.319p ad=0.319p ps=3.65u pd=3.65u rfmode=1  $ four units, binary by fingers
 XCv2p tankp gate2p cap_cmim w=13.5u l=13.5u  $ 276 fF, over 5x the varactor at its largest
 XCg2p gate2p vss cap_cmim w=5.3u l=5.3u  $ 43 fF, sets this group's share of the tank swing
 XRv2p gate2p vb2 vss rppd w=0.5u l=5u  $ 2.6 kOhm, 1 ns time constant after a vctrl step
-XMv2p vctrl gate2p vctrl vss sg13_lv_nmos w=4.85u l=0.5u ng=2 as=1.05p ad=1.05p ps=8.14u pd=8.14u rfmode=1  $ 18 fF of step at the tank, L 0.5u has the lowest threshold
+XMv2p vctrl gate2p vctrl vss sg13_lv_nmos w=4.61u l=0.5u ng=2 as=1.0p ad=1.0p ps=7.79u pd=7.79u rfmode=1  $ 17 fF of step at the tank, L 0.5u has the lowest threshold
 XMu32p unit3 gate2p unit3 vss sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u rfmode=1  $ unit
 XMu42p unit4 gate2p unit4 vss sg13_lv_nmos w=0.3u l=0.4u ng=2 as=0.0653p ad=0.0653p ps=1.32u pd=1.32u rfmode=1  $ two units, binary by fingers
 XMu52p unit5 gate2p unit5 vss sg13_lv_nmos w=0.6u l=0.4u ng=4 as=0.109p ad=0.109p ps=2.2u pd=2.2u rfmode=1  $ four units, binary by fingers
 XCv2n tankn gate2n cap_cmim w=13.5u l=13.5u  $ mirror of the p side
 XCg2n gate2n vss cap_cmim w=5.3u l=5.3u  $ mirror of the p side
 XRv2n gate2n vb2 vss rppd w=0.5u l=5u  $ mirror of the p side
-XMv2n vctrl gate2n vctrl vss sg13_lv_nmos w=4.85u l=0.5u ng=2 as=1.05p ad=1.05p ps=8.14u pd=8.14u rfmode=1  $ mirror of the p side
+XMv2n vctrl gate2n vctrl vss sg13_lv_nmos w=4.61u l=0.5u ng=2 as=1.0p ad=1.0p ps=7.79u pd=7.79u rfmode=1  $ mirror of the p side
 XMu32n unit3 gate2n unit3 vss sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u rfmode=1  $ unit
 XMu42n unit4 gate2n unit4 vss sg13_lv_nmos w=0.3u l=0.4u ng=2 as=0.0653p ad=0.0653p ps=1.32u pd=1.32u rfmode=1  $ two units, binary by fingers
 XMu52n unit5 gate2n unit5 vss sg13_lv_nmos w=0.6u l=0.4u ng=4 as=0.109p ad=0.109p ps=2.2u pd=2.2u rfmode=1  $ four units, binary by fingers
 XCv3p tankp gate3p cap_cmim w=19.3u l=19.3u  $ 562 fF, over 5x the varactor at its largest
 XCg3p gate3p vss cap_cmim w=16.38u l=16.38u  $ 405 fF, sets this group's share of the tank swing
 XRv3p gate3p vb3 vss rppd w=0.5u l=2u  $ 1.1 kOhm, 1 ns time constant after a vctrl step
-XMv3p vctrl gate3p vctrl vss sg13_lv_nmos w=9.7u l=0.5u ng=4 as=1.76p ad=1.76p ps=13.6u pd=13.6u rfmode=1  $ twice the vb2 group for the same step at the tank
+XMv3p vctrl gate3p vctrl vss sg13_lv_nmos w=9.7u l=0.5u ng=4 as=1.76p ad=1.76p ps=13.6u pd=13.6u rfmode=1  $ 2.1x the vb2 group for the same step at the tank
 XMu33p unit3 gate3p unit3 vss sg13_lv_nmos w=0.35u l=0.5u ng=1 as=0.101p ad=0.101p ps=1.28u pd=1.28u rfmode=1  $ unit
 XMu43p unit4 gate3p unit4 vss sg13_lv_nmos w=0.7u l=0.5u ng=2 as=0.152p ad=0.152p ps=1.92u pd=1.92u rfmode=1  $ two units, binary by fingers
 XMu53p unit5 gate3p unit5 vss sg13_lv_nmos w=1.4u l=0.5u ng=4 as=0.254p ad=0.254p ps=3.2u pd=3.2u rfmode=1  $ four units, binary by fingers
