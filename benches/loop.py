@@ -20,6 +20,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import blocks  # noqa: E402
+from model import fit as model_fit  # noqa: E402
+from model import loop as model_loop  # noqa: E402
 from pll import loop_measure as lm  # noqa: E402
 from pll import transistor_loop as tl  # noqa: E402
 
@@ -29,18 +32,29 @@ TREF = 1 / FREF
 ICP = 16
 STEP = 5e-12
 MIN_ERROR = 5e-12
-FIT_STOP = 5e-9
 FIT_FROM = 2.0e-9
-FIT_VOLTS = (0.45, 0.75)
+COARSE_BANDS = (0, 21, 42, 63)
 
 # Ten-cycle run: the pump is switched on after reference edge 0, runs through edges 1 to 3,
 # and edge 4 meets its div edge. The reference then moves late and early by OFFSET.
 FIRST_EDGE = 1.5e-9
+RESET_RELEASE = 1e-9
 PUMP_EDGES = 3
 ALIGNED = 1 + PUMP_EDGES
 OFFSET = 40e-12
 OFFSETS = [0.0] * (ALIGNED + 1) + [OFFSET] * 3 + [-OFFSET] * 3
 PRE_EDGES = 2
+
+# Settling run and model: one reference edge, STEP_EDGE edges after the alignment, and every
+# edge after it come STEP_SIZE late. The step is well clear of the pump's turn-on.
+STEP_EDGE = 4
+STEP_SIZE = 100e-12
+SETTLE_CYCLES = 90
+# The settling run's oscillator is the fitted quadrature model, prewarped for this step. Twice
+# the transistor run's step halves the run's CPU time and moves its phase by about 2 ps in
+# 20 cycles against a 5 ps step.
+SETTLE_STEP = 10e-12
+STEP_OFFSETS = [0.0] * (ALIGNED + STEP_EDGE) + [STEP_SIZE] * SETTLE_CYCLES
 WINDOW = (0.3, 0.9)
 FIRST_LIMIT = 100e-12
 RATIO_LIMIT = 0.10
@@ -73,40 +87,47 @@ def cpu_minutes():
     return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
 
 
-# Oscillator fit, at the ten-cycle run's own step
+# Block fits at the corner
 
-def fit_point(args):
-    band, vctrl, state = args
-    setup = tl.Setup(band=band, vctrl=vctrl, icp=0, reset_release=1.0, stop=FIT_STOP, step=STEP)
-    waves = tl.run(setup, f"fit_b{band}_v{int(round(vctrl * 100))}", state)
-    return band, vctrl, tl.frequency(waves, FIT_FROM)
+def fit_blocks(env):
+    """The model's fits at this corner, from fewer oscillator bands and one pump point.
 
-
-def fit_oscillator(state, pool):
-    """Band that reaches N x fref inside the window, and its f(vctrl) by two points."""
+    Four bands a quarter of the range apart find the band, which is then fitted on its own,
+    and the pump is run at code ICP at the control voltage nearest the locked one. Returns
+    the Fit, the band, the pump's current there and the CPU seconds of the block runs.
+    """
+    runner = blocks.Runner(blocks.Corner(env["header"], env["netlist"], env["work"], env["vdd"],
+                                         env["vdd33"]))
     target = N * FREF
-    ends = list(pool.map(fit_point, [(0, 0.6, state), (63, 0.6, state)]))
-    for band, volts, freq in ends:
-        print(f"fit_f_ghz_b{band}_v60 = {freq / 1e9:.6f}")
-    f_first, f_last = ends[0][2], ends[1][2]
-    band = int(round(63 * (target - f_first) / (f_last - f_first)))
-    band = min(63, max(0, band))
-    tried = set()
-    while True:
-        tried.add(band)
-        pair = list(pool.map(fit_point, [(band, volts, state) for volts in FIT_VOLTS]))
-        for _, volts, freq in pair:
-            print(f"fit_f_ghz_b{band}_v{int(round(volts * 100))} = {freq / 1e9:.6f}")
-        (_, v_low, f_low), (_, v_high, f_high) = pair
-        kvco = (f_high - f_low) / (v_high - v_low)
-        if kvco <= 0:
-            raise lm.MeasureError(f"band {band}: no tuning gain ({kvco / 1e6:.1f} MHz/V)")
-        vlock = v_low + (target - f_low) / kvco
-        step = (f_last - f_first) / 63
-        move = 0 if 0.4 <= vlock <= 0.8 else int(np.sign((target - (f_low + f_high) / 2) * step))
-        if move == 0 or band + move in tried or not 0 <= band + move <= 63:
-            return band, vlock, kvco
-        band += move
+    _, table, swings = blocks.fit_oscillator(runner, bands=COARSE_BANDS)
+    coarse = tuning_of(table)
+    band = blocks.band_for(coarse, target)
+    if band not in table:
+        table[band], swings[band] = blocks.oscillator_band(runner, band)
+    tuning = tuning_of(table)
+    f0, k1, k2 = tuning.coefficients(band)
+
+    dtc_t0, dtc_lsb = blocks.fit_dtc(runner)
+    r1, c1, c2, c_vco = blocks.fit_filter(runner)
+    partial = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=0.0, tsample=0.0, dtc_t0=dtc_t0,
+                             dtc_lsb=dtc_lsb, treset=0.0, r1=r1, c1=c1, c2=c2, c_vco=c_vco,
+                             icp_codes=(ICP,), icp_amps=(ICP * 25e-6,), q_offset=0.0)
+    vlock = model_loop.locked_vctrl(partial, N)
+    pump_volts = round(min(max(vlock, WINDOW[0]), WINDOW[1]), 2)
+    pump = blocks.pump_run(runner, ICP, pump_volts)
+    tdiv, windows, _ = blocks.fit_divider(runner, target, swings[band]["amplitude"], swings[band]["common"])
+    # the later bit decides when p must be stable, as in the model bench
+    tsample = max((a + b) / 2 for a, b in windows)
+    fit = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=tdiv, tsample=tsample, dtc_t0=dtc_t0,
+                         dtc_lsb=dtc_lsb, treset=pump["treset"], r1=r1, c1=c1, c2=c2, c_vco=c_vco,
+                         icp_codes=(ICP,), icp_amps=(pump["icp"],), q_offset=pump["q0"])
+    return fit, band, pump, pump_volts, runner.cpu
+
+
+def tuning_of(table):
+    bands = sorted(table)
+    coeffs = [model_fit.fit_tuning(blocks.FIT_VCTRL, table[b]) for b in bands]
+    return model_fit.Tuning(bands, *zip(*coeffs))
 
 
 # Ten cycles on transistors
@@ -114,8 +135,8 @@ def fit_oscillator(state, pool):
 def prerun(state, band, vctrl, gain):
     """Open-loop run with the accumulator running, to place the reference on div."""
     edges = [FIRST_EDGE + k * TREF for k in range(PRE_EDGES + 1)]
-    setup = tl.Setup(band=band, vctrl=vctrl, icp=0, gain=gain, ref_edges=edges, reset_release=1e-9,
-                     stop=edges[-1] + 1.5e-9, step=STEP)
+    setup = tl.Setup(band=band, vctrl=vctrl, icp=0, gain=gain, ref_edges=edges,
+                     reset_release=RESET_RELEASE, stop=edges[-1] + 1.5e-9, step=STEP)
     waves = tl.run(setup, "prerun", state)
     vdd = state.vdd
     refd = tl.rising(waves, "refd", vdd)
@@ -130,14 +151,18 @@ def prerun(state, band, vctrl, gain):
 def ten_cycles(state, band, vctrl, gain, shift):
     """Whole synthesiser in lock, the reference moved late and then early."""
     ref_edges = [FIRST_EDGE + shift + k * TREF + OFFSETS[k] for k in range(len(OFFSETS))]
+    if ref_edges[0] < RESET_RELEASE + 0.2e-9:
+        raise lm.MeasureError(f"the placed reference edge 0 at {ref_edges[0] * 1e9:.2f} ns comes "
+                              "before the accumulator's reset is released")
     # The pump's code rises after the first falling reference edge, when the detector
     # has paired edge 0 and the accumulator has launched its first modulus.
-    setup = tl.Setup(band=band, vctrl=vctrl, icp=ICP, gain=gain, ref_edges=ref_edges, reset_release=1e-9,
-                     icp_on=ref_edges[0] + TREF / 2 + 0.5e-9, stop=ref_edges[-1] + 0.6 * TREF, step=STEP)
+    setup = tl.Setup(band=band, vctrl=vctrl, icp=ICP, gain=gain, ref_edges=ref_edges,
+                     reset_release=RESET_RELEASE, icp_on=ref_edges[0] + TREF / 2 + 0.5e-9,
+                     stop=ref_edges[-1] + 0.6 * TREF, step=STEP)
     return tl.run(setup, "ten_cycles", state), ref_edges
 
 
-def judge_ten(waves, vdd, vdd33, filt):
+def judge_ten(waves, vdd, vdd33, fit):
     """Figures of the ten-cycle run from its waveforms."""
     t_refd = tl.rising(waves, "refd", vdd)
     t_div = tl.rising(waves, "div", vdd)
@@ -149,22 +174,9 @@ def judge_ten(waves, vdd, vdd33, filt):
         t_refd, errors_all, bounds = t_refd[:-1], errors_all[:-1], bounds[:-1]
     vc, v1 = waves["vctrl"], waves["c1"]
 
-    # vctrl's capacitance, pump junctions and varactor network included, from the quiet part
-    # of each cycle where only R1 carries current: C2 dV(vctrl) = -(vctrl - c1) / R1 dt.
-    r1 = filt["r1"]
-    drops, flows = [], []
-    for edge in t_refd[ALIGNED - 2:]:
-        a, b = edge + 1.5e-9, edge + TREF - 1.0e-9
-        m = (t >= a) & (t <= b)
-        if np.count_nonzero(m) < 10:
-            continue
-        drops.append(np.interp(b, t, vc) - np.interp(a, t, vc))
-        flows.append(-np.trapezoid((vc[m] - v1[m]) / r1, t[m]))
-    drops, flows = np.array(drops), np.array(flows)
-    if drops.size < 3 or np.max(np.abs(drops)) < 1e-4:
-        raise lm.MeasureError("too little relaxation to fit vctrl's capacitance")
-    c2 = float(np.dot(drops, flows) / np.dot(drops, drops))
-
+    # Charge per cycle is what lands on vctrl's own capacitance (pump junctions and varactor
+    # network included) plus what R1 carries on to C1.
+    r1, c2 = fit.r1, fit.c2
     charges = []
     for a, b in zip(bounds[:-1], bounds[1:]):
         m = (t >= a) & (t <= b)
@@ -174,14 +186,77 @@ def judge_ten(waves, vdd, vdd33, filt):
     charges = np.array(charges)
     vctrl_edges = np.interp(t_refd, t, vc)
 
-    judged = slice(ALIGNED, None)
     counted_div = t_div[t_div > t_refd[0] - TREF / 2]
     counted = lm.counts_per_period(counted_div, tl.oscillator_edges(waves))
     expected = tl.expected_moduli(waves, counted_div, vdd)
     power = lm.average_power(t, [waves["i_vdd"], waves["i_vdd33"]], [vdd, vdd33],
                              t_refd[ALIGNED], t_refd[-1])
-    return {"errors": errors_all, "charges": charges, "vctrl": vctrl_edges, "judged": judged,
-            "counted": counted, "expected": expected, "power": power, "c2": c2}
+    return {"errors": errors_all, "charges": charges, "vctrl": vctrl_edges,
+            "counted": counted, "expected": expected, "power": power}
+
+
+# Model and settling runs
+
+def step_run(mode, fit, offsets, aligned, workdir, env, tstep=STEP):
+    """Loop of the fitted blocks from lock, with the reference edges moved by offsets.
+
+    An open-loop run first finds where div meets edge `aligned`, and the oscillator's start
+    phase is moved to put it there. The pump's code rises after reference edge 0, so the
+    loop runs for `aligned` - 1 edges before the alignment. mode is 'behavioural' (every
+    block fitted) or 'mixed' (transistor DTC, detector, pump, filter and bias with the
+    oscillator and divider fitted). Returns the per-cycle arrays from edge 0 on.
+    """
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    mixed = mode == "mixed"
+    compiled = model_loop.build(out=workdir / "compiled")
+    vctrl0 = model_loop.locked_vctrl(fit, N)
+    tref0 = max(2e-9, fit.tdiv + 1.5e-9)
+    common = dict(mode=mode, fit=fit, n=N, icp_code=ICP, vctrl0=vctrl0, tstep=tstep,
+                  vvp=compiled["vvp"], osdi=compiled["osdi"], netlist=env["netlist"] if mixed else None,
+                  header=env["header"] if mixed else None, tref0=tref0)
+    guess = tref0 + fit.dtc_t0 - fit.tdiv
+
+    def simulate(name, t_crossing, close_time, edges):
+        deck = workdir / f"{name}.sp"
+        model_loop.write_deck(deck, t_crossing=t_crossing, close_time=close_time,
+                              stop=edges[-1] + 0.6 * TREF, **common)
+        text = deck.read_text()
+        node = "refsrc" if mixed else "ref"
+        old = next(line for line in text.splitlines() if line.startswith(f"Vref {node} 0 pulse("))
+        high = env["vdd"] if mixed else 1.2
+        text = text.replace(old, f"Vref {node} 0 {tl.pwl_clock(edges, high, edges[-1] + TREF)}")
+        deck.write_text(text)
+        waves, cpu = model_loop.simulate(deck, workdir, mixed)
+        (workdir / "loop.raw").unlink(missing_ok=True)
+        cycles = model_loop.measure_cycles(waves["time"], waves["refd"], waves["div"], waves["vctrl"],
+                                           waves["xlpf.mid"], waves["xvco.y"], tdiv=fit.tdiv,
+                                           c1=fit.c1, c2=fit.c2, first=tref0 - TREF / 2,
+                                           vdd=env["vdd"] if mixed else 1.2)
+        return cycles, cpu
+
+    plain = [tref0 + k * TREF for k in range(aligned + 2)]
+    pre, pre_cpu = simulate("prerun", guess, None, plain)
+    if not np.isfinite(pre["error"][aligned]):
+        raise lm.MeasureError(f"{mode} open-loop run did not pair edge {aligned}")
+    shift = -pre["error"][aligned]
+    edges = [tref0 + k * TREF + offset for k, offset in enumerate(offsets)]
+    cycles, cpu = simulate("loop", guess + shift, tref0 + TREF / 2 + 0.5e-9, edges)
+    cycles["cpu_s"] = cpu + pre_cpu
+    return cycles
+
+
+def transistor_runs(state, band, vguess, kvco, gain):
+    """Open-loop run, then the ten-cycle run placed and preset from it."""
+    pre = prerun(state, band, vguess, gain)
+    target = N * FREF
+    vpreset = vguess + (target - pre["freq"]) / kvco
+    walk = TREF * (target / pre["freq"] - 1)
+    moved = (pre["freq"] - target) / target
+    t_aligned = pre["refd"][PRE_EDGES] + (ALIGNED - PRE_EDGES) * TREF
+    shift = pre["errors"][PRE_EDGES] + (ALIGNED - PRE_EDGES) * walk + moved * t_aligned
+    waves, _ = ten_cycles(state, band, vpreset, gain, shift)
+    return pre, vpreset, waves
 
 
 def main():
@@ -189,55 +264,75 @@ def main():
     env["work"].mkdir(parents=True, exist_ok=True)
     vvp = build_logic(env["work"])
     failures = []
-    state = tl.StartState(env["work"] / "transistor", env["header"], env["netlist"], vvp,
-                          env["vdd"], env["vdd33"])
-    state.nodes(tl.Setup(band=32, vctrl=0.6, icp=0), "first")
 
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        filt_job = pool.submit(tl.fit_filter, env["work"] / "lpf", env["header"], env["netlist"])
-        dtc_job = pool.submit(tl.fit_dtc, env["work"] / "dtc", env["header"], env["netlist"], env["vdd"])
-        band, vlock, kvco = fit_oscillator(state, pool)
-        filt = filt_job.result()
-        lsb, _ = dtc_job.result()
-        gain = int(round(1 / (N * FREF * lsb)))
-        if not 0 < gain <= 1023:
-            raise lm.MeasureError(f"DTC gain of {gain} codes is outside 1 to 1023")
-        pump_job = pool.submit(tl.pump_current, env["work"] / "pump", env["header"], env["netlist"],
-                               env["vdd"], env["vdd33"], vlock, ICP)
-        pre = prerun(state, band, vlock, gain)
-
-        # preset from the oscillator's frequency at this step, and the reference placed so
-        # that edge ALIGNED meets its div edge
-        target = N * FREF
-        vpreset = vlock + (target - pre["freq"]) / kvco
-        walk = TREF * (target / pre["freq"] - 1)
-        moved = (pre["freq"] - target) / target
-        t_aligned = pre["refd"][PRE_EDGES] + (ALIGNED - PRE_EDGES) * TREF
-        shift = pre["errors"][PRE_EDGES] + (ALIGNED - PRE_EDGES) * walk + moved * t_aligned
-        waves, ref_edges = ten_cycles(state, band, vpreset, gain, shift)
-        pump, pump_errors, pump_charges = pump_job.result()
-
+    # block fits at this corner
+    fit, band, pump_fit, pump_volts, fit_cpu = fit_blocks(env)
+    kvco = fit.k1
+    gain = model_loop.dtc_gain(fit, N)
+    vlock = model_loop.locked_vctrl(fit, N)
+    # Trapezoidal steps lower the oscillator by (pi f h)^2 / 3, so the transistor run starts
+    # where the fitted curve less that shift meets N x fref.
+    target = N * FREF
+    lowered = target - np.arctan(np.pi * target * STEP) / (np.pi * STEP)
+    vguess = vlock + lowered / kvco
     print(f"fit_band = {band}")
     print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"fit_dtc_lsb_ps = {lsb * 1e12:.4f}")
+    print(f"fit_vctrl_lock_v = {vlock:.4f}")
+    print(f"fit_dtc_lsb_ps = {fit.dtc_lsb * 1e12:.4f}")
     print(f"dtc_gain_code = {gain}")
-    print(f"fit_r1_kohm = {filt['r1'] / 1e3:.3f}")
-    print(f"fit_c1_pf = {filt['c1'] * 1e12:.3f}")
+    print(f"fit_r1_kohm = {fit.r1 / 1e3:.3f}")
+    print(f"fit_c1_pf = {fit.c1 * 1e12:.3f}")
+    print(f"fit_c2_pf = {fit.c2 * 1e12:.3f}")
+    print(f"fit_tdiv_ns = {fit.tdiv * 1e9:.3f}")
+    print(f"fit_tsample_ns = {fit.tsample * 1e9:.3f}")
+    print(f"fit_icp_ua = {fit.icp_amps[0] * 1e6:.1f}")
+    print(f"fit_icp_vctrl_v = {pump_volts:.2f}")
+    print(f"fit_q_offset_fc = {fit.q_offset * 1e15:.2f}")
+    print(f"fit_cpu_min = {fit_cpu / 60:.1f}")
+
+    state = tl.StartState(env["work"] / "transistor", env["header"], env["netlist"], vvp,
+                          env["vdd"], env["vdd33"])
+    state.nodes(tl.Setup(band=band, vctrl=vguess, icp=0), "first")
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        transistor_job = pool.submit(transistor_runs, state, band, vguess, kvco, gain)
+        mixed_job = pool.submit(step_run, "mixed", fit, STEP_OFFSETS, ALIGNED, env["work"] / "settling",
+                                env, SETTLE_STEP)
+        model = step_run("behavioural", fit, STEP_OFFSETS, ALIGNED, env["work"] / "model_step", env,
+                         SETTLE_STEP)
+        replay = step_run("behavioural", fit, OFFSETS, ALIGNED, env["work"] / "model_ten", env)
+        pre, vpreset, waves = transistor_job.result()
+        mixed = mixed_job.result()
+
+    # settling run and model
+    start = ALIGNED + STEP_EDGE
+    settled = mixed["error"][start:]
+    print(f"lock_error_ps = {lm.lock_error(settled) * 1e12:.3f}")
+    print(f"model_lock_error_ps = {lm.lock_error(model['error'][start:]) * 1e12:.3f}")
+    print(f"agreement_pct = {lm.agreement_pct(model['error'][start:], settled, STEP_SIZE):.2f}")
+    for k in range(start, min(mixed["error"].size, model["error"].size)):
+        print(f"step cycle {k - start}: settling run {mixed['error'][k] * 1e12:.1f} ps, "
+              f"model {model['error'][k] * 1e12:.1f} ps")
+
+    # ten cycles on transistors
     print(f"prerun_f_ghz = {pre['freq'] / 1e9:.6f}")
     for k, err in enumerate(pre["errors"]):
         print(f"prerun cycle {k}: error {err * 1e12:.1f} ps")
     print(f"preset_vctrl_v = {vpreset:.4f}")
+    pump = pump_fit["icp"]
     print(f"pump_current_ua = {pump * 1e6:.1f}")
 
-    ten = judge_ten(waves, env["vdd"], env["vdd33"], filt)
+    ten = judge_ten(waves, env["vdd"], env["vdd33"], fit)
     errors, charges, vctrl = ten["errors"], ten["charges"], ten["vctrl"]
     count = min(errors.size, charges.size)
     for k in range(count):
         mark = "judged" if k >= ALIGNED else "before alignment"
+        model_error = replay["error"][k] if k < replay["error"].size else float("nan")
         print(f"transistor cycle {k}: error {errors[k] * 1e12:.1f} ps, charge {charges[k] * 1e15:.1f} fC, "
-              f"vctrl {vctrl[k]:.4f} V, {mark}")
-    print(f"transistor_c2_pf = {ten['c2'] * 1e12:.3f}")
+              f"vctrl {vctrl[k]:.4f} V, model {model_error * 1e12:.1f} ps, {mark}")
     j_err, j_charge, j_vctrl = errors[ALIGNED:count], charges[ALIGNED:count], vctrl[ALIGNED:count]
+    both = min(count, replay["error"].size)
+    print(f"ten_cycle_model_pct = "
+          f"{lm.agreement_pct(replay['error'][ALIGNED:both], errors[ALIGNED:both], OFFSET):.2f}")
 
     first = j_err[0] if j_err.size else float("nan")
     print(f"aligned_error_ps = {first * 1e12:.1f}")
@@ -275,6 +370,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (lm.MeasureError, tl.SimulationError, subprocess.CalledProcessError) as err:
+    except (lm.MeasureError, tl.SimulationError, model_loop.ModelError, blocks.BlockError,
+            subprocess.CalledProcessError) as err:
         print(f"loop bench failed: {err}", file=sys.stderr)
         sys.exit(1)

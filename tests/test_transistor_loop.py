@@ -107,14 +107,3 @@ def test_top_ports_reject_unknown_and_missing(tmp_path):
     with pytest.raises(tl.SimulationError):
         tl.top_ports(tmp_path / "missing.spice")
 
-
-def test_admittance_lines(tmp_path):
-    path = tmp_path / "y.txt"
-    path.write_text("real(y) = 3.2e-05\nimag(y) = 6.4e-08\n")
-    assert tl._admittance(path) == (pytest.approx(3.2e-5), pytest.approx(6.4e-8))
-    path.write_text("real(y) = 3.2e-05\n")
-    with pytest.raises(tl.SimulationError):
-        tl._admittance(path)
-    path.write_text("real(y) = abc\nimag(y) = 6.4e-08\n")
-    with pytest.raises(tl.SimulationError):
-        tl._admittance(path)
