@@ -34,6 +34,7 @@ STEP = 5e-12
 MIN_ERROR = 5e-12
 FIT_FROM = 2.0e-9
 COARSE_BANDS = (0, 21, 42, 63)
+BAND_TRIES = 4
 
 # Ten-cycle run: the pump is switched on after reference edge 0, runs through edges 1 to 3,
 # and edge 4 meets its div edge. The reference then moves late and early by OFFSET.
@@ -100,10 +101,16 @@ def fit_blocks(env):
                                          env["vdd33"]))
     target = N * FREF
     _, table, swings = blocks.fit_oscillator(runner, bands=COARSE_BANDS)
-    coarse = tuning_of(table)
-    band = blocks.band_for(coarse, target)
-    if band not in table:
+    # The band is linear between fitted bands, so each band picked is fitted and the pick
+    # made again until it settles.
+    band = blocks.band_for(tuning_of(table), target)
+    for _ in range(BAND_TRIES):
+        if band in table:
+            break
         table[band], swings[band] = blocks.oscillator_band(runner, band)
+        band = blocks.band_for(tuning_of(table), target)
+    else:
+        raise lm.MeasureError(f"no band settles for {target / 1e9:.3f} GHz")
     tuning = tuning_of(table)
     f0, k1, k2 = tuning.coefficients(band)
 
@@ -136,7 +143,7 @@ def prerun(state, band, vctrl, gain):
     """Open-loop run with the accumulator running, to place the reference on div."""
     edges = [FIRST_EDGE + k * TREF for k in range(PRE_EDGES + 1)]
     setup = tl.Setup(band=band, vctrl=vctrl, icp=0, gain=gain, ref_edges=edges,
-                     reset_release=RESET_RELEASE, stop=edges[-1] + 1.5e-9, step=STEP)
+                     reset_release=RESET_RELEASE, stop=edges[-1] + 0.75 * TREF, step=STEP)
     waves = tl.run(setup, "prerun", state)
     vdd = state.vdd
     refd = tl.rising(waves, "refd", vdd)
@@ -148,8 +155,12 @@ def prerun(state, band, vctrl, gain):
     return {"errors": errors, "refd": refd, "freq": freq, "div": div}
 
 
-def ten_cycles(state, band, vctrl, gain, shift):
-    """Whole synthesiser in lock, the reference moved late and then early."""
+def ten_cycles(state, band, vctrl, gain, shift, delay):
+    """Whole synthesiser in lock, the reference moved late and then early.
+
+    delay is the longest reference to refd delay of the open-loop run, so that the run
+    covers half a period after the last refd edge.
+    """
     ref_edges = [FIRST_EDGE + shift + k * TREF + OFFSETS[k] for k in range(len(OFFSETS))]
     if ref_edges[0] < RESET_RELEASE + 0.2e-9:
         raise lm.MeasureError(f"the placed reference edge 0 at {ref_edges[0] * 1e9:.2f} ns comes "
@@ -158,7 +169,7 @@ def ten_cycles(state, band, vctrl, gain, shift):
     # has paired edge 0 and the accumulator has launched its first modulus.
     setup = tl.Setup(band=band, vctrl=vctrl, icp=ICP, gain=gain, ref_edges=ref_edges,
                      reset_release=RESET_RELEASE, icp_on=ref_edges[0] + TREF / 2 + 0.5e-9,
-                     stop=ref_edges[-1] + 0.6 * TREF, step=STEP)
+                     stop=ref_edges[-1] + 0.5 * TREF + delay + 0.3e-9, step=STEP)
     return tl.run(setup, "ten_cycles", state), ref_edges
 
 
@@ -255,7 +266,8 @@ def transistor_runs(state, band, vguess, kvco, gain):
     moved = (pre["freq"] - target) / target
     t_aligned = pre["refd"][PRE_EDGES] + (ALIGNED - PRE_EDGES) * TREF
     shift = pre["errors"][PRE_EDGES] + (ALIGNED - PRE_EDGES) * walk + moved * t_aligned
-    waves, _ = ten_cycles(state, band, vpreset, gain, shift)
+    delay = float(np.max(pre["refd"] - (FIRST_EDGE + np.arange(pre["refd"].size) * TREF)))
+    waves, _ = ten_cycles(state, band, vpreset, gain, shift, delay)
     return pre, vpreset, waves
 
 
