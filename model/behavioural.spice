@@ -138,8 +138,8 @@ brefd refd vss v=v(vdd)*min(max((v(ramp) - v(tau) + toff*slope)/(slope*tedge) + 
 ** detector
 * Tri-state detector. up rises with refd and dn with div, and both fall on the common
 * reset ramp, so the net pump charge is exactly Icp*(t_div - t_refd) whatever the time
-* step. treset runs from the later input edge to the fall of up and dn. early is up
-* sampled by div, as in the cell (high when refd led).
+* step. treset runs from the later input edge to the fall of up and dn. early is high
+* when refd led.
 .subckt pfd_model vdd vss refd div up upb dn dnb early treset=100p tedge=30p
 
 .param tlogic=1p
@@ -181,7 +181,9 @@ bupb upb vss v=v(vdd) - v(up)
 bdnb dnb vss v=v(vdd) - v(dn)
 
 ** early flag
-afe upq divd null null earlyq earlyqn pfd_early
+* As in the cell, the flag samples upq on the rising edge of dnq, so a div edge that comes
+* while dn is still high from an earlier one does not move it.
+afe upq dnq null null earlyq earlyqn pfd_early
 .model pfd_early d_dff clk_delay={tlogic} rise_delay={tlogic} fall_delay={tlogic}
 aearly [earlyq] [earlya] pfd_flag
 .model pfd_flag dac_bridge out_low=0 out_high=1 t_rise={tedge} t_fall={tedge}
@@ -209,17 +211,17 @@ bpreset vss vctrl i=gpre*u(v(preset)-v(half))*(v(vpre) - v(vctrl))
 
 
 ** loop filter
-.subckt lpf_model vctrl vss r1=31k c1=9.5p c2=0.74p
-r1 vctrl mid {r1}
-c1 mid vss {c1}
-c2 vctrl vss {c2}
+.subckt lpf_model vctrl c1 vss r1=31k cap1=9.5p cap2=0.74p
+r1 vctrl c1 {r1}
+c1 c1 vss {cap1}
+c2 vctrl vss {cap2}
 .ends lpf_model
 
 
 ** in-window flag
-* Two samplers, window after each refd edge and after each div edge: up still high after
-* refd means div is late, dn still high after div means refd is late. inwin is high when
-* neither was, judged again at every edge.
+* Two samplers, window after each refd edge and after each div edge: dn still low after
+* refd means div is late, up still low after div means refd is late. Both pulses last the
+* detector's reset overlap after the later edge, so the window must be shorter than that.
 .subckt inwin_model vdd vss refd div up dn inwin window=200p tedge=30p
 
 .param tlogic=1p
@@ -230,11 +232,11 @@ aslice [%vd(refd half) %vd(div half) %vd(up half) %vd(dn half)] [refdd divd upd 
 adelayr refdd refw win_delay
 adelayd divd divw win_delay
 .model win_delay d_buffer rise_delay={window} fall_delay={tlogic}
-alate upd refw null null late laten win_ff
-aearly dnd divw null null lead leadn win_ff
+adnseen dnd refw null null dnseen dnseenn win_ff
+aupseen upd divw null null upseen upseenn win_ff
 .model win_ff d_dff clk_delay={tlogic} rise_delay={tlogic} fall_delay={tlogic}
-aflag [late lead] flag win_nor
-.model win_nor d_nor rise_delay={tlogic} fall_delay={tlogic}
+aflag [dnseen upseen] flag win_and
+.model win_and d_and rise_delay={tlogic} fall_delay={tlogic}
 aout [flag] [flaga] win_out
 .model win_out dac_bridge out_low=0 out_high=1 t_rise={tedge} t_fall={tedge}
 binwin inwin vss v=v(vdd)*v(flaga)
