@@ -241,7 +241,7 @@ def step_run(mode, fit, offsets, aligned, workdir, env, tstep=STEP):
         waves, cpu = model_loop.simulate(deck, workdir, mixed)
         (workdir / "loop.raw").unlink(missing_ok=True)
         cycles = model_loop.measure_cycles(waves["time"], waves["refd"], waves["div"], waves["vctrl"],
-                                           waves["xlpf.mid"], waves["xvco.y"], tdiv=fit.tdiv,
+                                           waves["c1"], waves["xvco.y"], tdiv=fit.tdiv,
                                            c1=fit.c1, c2=fit.c2, first=tref0 - TREF / 2,
                                            vdd=env["vdd"] if mixed else 1.2)
         return cycles, cpu

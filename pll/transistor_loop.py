@@ -175,7 +175,7 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
                   f"print all > {op_file}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
     start = dict(initial or {})
-    start.update({"xtop.vctrl": setup.vctrl, "xtop.xlpf.mid": setup.vctrl})
+    start.update({"xtop.vctrl": setup.vctrl, "xtop.c1": setup.vctrl})
     items = [f"v({node})={value:.9g}" for node, value in sorted(start.items())]
     for index in range(0, len(items), 8):
         lines.append(".ic " + " ".join(items[index:index + 8]))
@@ -192,7 +192,7 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
         "set wr_singlescale",
         f"tran {step} {setup.stop:.6e} 0 {step}",
         f"wrdata {wave_file} v(xtop.tankp) v(xtop.tankn) v(xtop.refd) v(div) v(xtop.vctrl)"
-        " v(xtop.xlpf.mid) v(p0) v(p1) i(vdd) i(vdd33)",
+        " v(xtop.c1) v(p0) v(p1) i(vdd) i(vdd33)",
         "quit",
         ".endc",
         ".end",
