@@ -32,14 +32,14 @@ TREF = 1 / FREF
 ICP = 16
 STEP = 5e-12
 MIN_ERROR = 5e-12
-FIT_FROM = 2.0e-9
+FIT_FROM = 3.0e-9
 COARSE_BANDS = (0, 21, 42, 63)
 BAND_TRIES = 4
 
 # Ten-cycle run: the pump is switched on after reference edge 0, runs through edges 1 to 3,
 # and edge 4 meets its div edge. The reference then moves late and early by OFFSET.
 FIRST_EDGE = 1.5e-9
-RESET_RELEASE = 1e-9
+RESET_RELEASE = 0.3e-9
 PUMP_EDGES = 3
 ALIGNED = 1 + PUMP_EDGES
 OFFSET = 40e-12
@@ -94,7 +94,7 @@ def fit_blocks(env):
     """The model's fits at this corner, from fewer oscillator bands and one pump point.
 
     Four bands a quarter of the range apart find the band, which is then fitted on its own,
-    and the pump is run at code ICP at the control voltage nearest the locked one. Returns
+    and the pump is run at codes beside ICP at the control voltage nearest the locked one. Returns
     the Fit, the band, the pump's current there and the CPU seconds of the block runs.
     """
     runner = blocks.Runner(blocks.Corner(env["header"], env["netlist"], env["work"], env["vdd"],
@@ -121,13 +121,17 @@ def fit_blocks(env):
                              icp_codes=(ICP,), icp_amps=(ICP * 25e-6,), q_offset=0.0)
     vlock = model_loop.locked_vctrl(partial, N)
     pump_volts = round(min(max(vlock, WINDOW[0]), WINDOW[1]), 2)
-    pump = blocks.pump_run(runner, ICP, pump_volts)
+    # the model's pump takes three codes, so the codes beside ICP are run too
+    codes = (ICP - 1, ICP, ICP + 1)
+    pumps = {code: blocks.pump_run(runner, code, pump_volts) for code in codes}
+    pump = pumps[ICP]
     tdiv, windows, _ = blocks.fit_divider(runner, target, swings[band]["amplitude"], swings[band]["common"])
     # the later bit decides when p must be stable, as in the model bench
     tsample = max((a + b) / 2 for a, b in windows)
     fit = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=tdiv, tsample=tsample, dtc_t0=dtc_t0,
                          dtc_lsb=dtc_lsb, treset=pump["treset"], r1=r1, c1=c1, c2=c2, c_vco=c_vco,
-                         icp_codes=(ICP,), icp_amps=(pump["icp"],), q_offset=pump["q0"])
+                         icp_codes=codes, icp_amps=tuple(pumps[code]["icp"] for code in codes),
+                         q_offset=pump["q0"])
     return fit, band, pump, pump_volts, runner.cpu
 
 
@@ -297,7 +301,7 @@ def main():
     print(f"fit_c2_pf = {fit.c2 * 1e12:.3f}")
     print(f"fit_tdiv_ns = {fit.tdiv * 1e9:.3f}")
     print(f"fit_tsample_ns = {fit.tsample * 1e9:.3f}")
-    print(f"fit_icp_ua = {fit.icp_amps[0] * 1e6:.1f}")
+    print(f"fit_icp_ua = {fit.icp(ICP) * 1e6:.1f}")
     print(f"fit_icp_vctrl_v = {pump_volts:.2f}")
     print(f"fit_q_offset_fc = {fit.q_offset * 1e15:.2f}")
     print(f"fit_cpu_min = {fit_cpu / 60:.1f}")

@@ -184,8 +184,9 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
         "",
         "** start kick",
         # A current pulse into the tank starts the oscillator. An .ic across the tank
-        # would drive tens of mA through the coil at t = 0.
-        "ikick xtop.tankp xtop.tankn pulse(0 1m 10p 10p 10p 50p 1)",
+        # would drive tens of mA through the coil at t = 0. The pulse comes at 1 ns, so
+        # that the first div edge falls after the earliest reference edge the bench places.
+        "ikick xtop.tankp xtop.tankn pulse(0 1m 1n 10p 10p 50p 1)",
         "",
         ".control",
         "set num_threads=1",
