@@ -321,11 +321,12 @@ def main():
 
     # settling run and model
     start = ALIGNED + STEP_EDGE
-    settled = mixed["error"][start:]
+    last = min(mixed["error"].size, model["error"].size)
+    settled = mixed["error"][start:last]
     print(f"lock_error_ps = {lm.lock_error(settled) * 1e12:.3f}")
-    print(f"model_lock_error_ps = {lm.lock_error(model['error'][start:]) * 1e12:.3f}")
-    print(f"agreement_pct = {lm.agreement_pct(model['error'][start:], settled, STEP_SIZE):.2f}")
-    for k in range(start, min(mixed["error"].size, model["error"].size)):
+    print(f"model_lock_error_ps = {lm.lock_error(model['error'][start:last]) * 1e12:.3f}")
+    print(f"agreement_pct = {lm.agreement_pct(model['error'][start:last], settled, STEP_SIZE):.2f}")
+    for k in range(start, last):
         print(f"step cycle {k - start}: settling run {mixed['error'][k] * 1e12:.1f} ps, "
               f"model {model['error'][k] * 1e12:.1f} ps")
 
