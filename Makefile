@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: setup test signoff bench-% divider-window model-hops tables clean
+.PHONY: setup test signoff bench-% crossings divider-window model-hops tables clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -18,9 +18,18 @@ signoff: setup
 bench-%: setup
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSINGS ?= slow_cold fast_hot_low slow_mos_fast_passives
+CROSSING_BENCHES ?= dtc buffer divider pump bias ldo
+crossings: setup
+	mkdir -p build
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim design/crossings.toml $$bench --corner $$corner || echo "crossing run failed: $$bench $$corner"; \
+	done; done 2>&1 | tee build/crossings.log
+
 # Sampling windows of the divider cells, outside CI (about an hour a corner on two cores)
 divider-window: setup
-	signoff sim $(CONFIG) divider_window --corner $(CORNER)
+	signoff sim design/sweeps.toml divider_window --corner $(CORNER)
 
 # Model hops with the logic's cold start, outside CI (about 20 CPU minutes a corner)
 model-hops: setup
@@ -33,3 +42,17 @@ tables:
 
 clean:
 	rm -rf build
+
+.PHONY: logic-cosim logic-bench logic-reset logic-synth
+
+logic-cosim:
+	sh logic/build_cosim.sh build/logic
+
+logic-bench:
+	$(PYTHON) benches/logic.py
+
+logic-reset:
+	$(PYTHON) benches/reset.py
+
+logic-synth:
+	yosys -q -p "read_slang rtl/pll_logic.sv rtl/pll_regs.sv rtl/pll_seq.sv rtl/pll_band.sv rtl/pll_gain.sv rtl/pll_sdm.sv rtl/pll_lms.sv rtl/pll_lock.sv --top pll_logic; synth -top pll_logic; stat"
