@@ -50,12 +50,18 @@ PRE_EDGES = 2
 # edge after it come STEP_SIZE late. The step is well clear of the pump's turn-on.
 STEP_EDGE = 4
 STEP_SIZE = 100e-12
-SETTLE_CYCLES = 90
+# The settling run costs about 21 CPU s a reference cycle at this step (KLU), so it stops
+# 50 cycles after the step to keep the bench within its budget. The filter's zero (R1 C1,
+# about 37 cycles) still moves the error by a few ps after that, so the model's own response
+# is also run to 90 cycles and printed beside it.
+SETTLE_CYCLES = 50
+TAIL_CYCLES = 90
 # The settling run's oscillator is the fitted quadrature model, prewarped for this step. Twice
 # the transistor run's step halves the run's CPU time and moves its phase by about 2 ps in
 # 20 cycles against a 5 ps step.
 SETTLE_STEP = 10e-12
 STEP_OFFSETS = [0.0] * (ALIGNED + STEP_EDGE) + [STEP_SIZE] * SETTLE_CYCLES
+TAIL_OFFSETS = [0.0] * (ALIGNED + STEP_EDGE) + [STEP_SIZE] * TAIL_CYCLES
 WINDOW = (0.3, 0.9)
 FIRST_LIMIT = 100e-12
 RATIO_LIMIT = 0.10
@@ -99,7 +105,7 @@ def fit_blocks(env):
     """
     runner = blocks.Runner(blocks.Corner(env["header"], env["netlist"], env["work"], env["vdd"],
                                          env["vdd33"]))
-    target = N * FREF
+    target = tl.unwarped(N * FREF, STEP)
     _, table, swings = blocks.fit_oscillator(runner, bands=COARSE_BANDS)
     # The band is linear between fitted bands, so each band picked is fitted and the pick
     # made again until it settles.
@@ -125,7 +131,7 @@ def fit_blocks(env):
     codes = (ICP - 1, ICP, ICP + 1)
     pumps = {code: blocks.pump_run(runner, code, pump_volts) for code in codes}
     pump = pumps[ICP]
-    tdiv, windows, _ = blocks.fit_divider(runner, target, swings[band]["amplitude"], swings[band]["common"])
+    tdiv, windows, _ = blocks.fit_divider(runner, N * FREF, swings[band]["amplitude"], swings[band]["common"])
     # the later bit decides when p must be stable, as in the model bench
     tsample = max((a + b) / 2 for a, b in windows)
     fit = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=tdiv, tsample=tsample, dtc_t0=dtc_t0,
@@ -286,11 +292,9 @@ def main():
     kvco = fit.k1
     gain = model_loop.dtc_gain(fit, N)
     vlock = model_loop.locked_vctrl(fit, N)
-    # Trapezoidal steps lower the oscillator by (pi f h)^2 / 3, so the transistor run starts
-    # where the fitted curve less that shift meets N x fref.
-    target = N * FREF
-    lowered = target - np.arctan(np.pi * target * STEP) / (np.pi * STEP)
-    vguess = vlock + lowered / kvco
+    # The band and the preset are picked for the frequency the transistor run's step shows as
+    # N x fref.
+    vguess = model_loop.locked_vctrl(fit, N, tl.unwarped(N * FREF, STEP) / N)
     print(f"fit_band = {band}")
     print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"fit_vctrl_lock_v = {vlock:.4f}")
@@ -315,6 +319,8 @@ def main():
                                 env, SETTLE_STEP)
         model = step_run("behavioural", fit, STEP_OFFSETS, ALIGNED, env["work"] / "model_step", env,
                          SETTLE_STEP)
+        tail = step_run("behavioural", fit, TAIL_OFFSETS, ALIGNED, env["work"] / "model_tail", env,
+                        SETTLE_STEP)
         replay = step_run("behavioural", fit, OFFSETS, ALIGNED, env["work"] / "model_ten", env)
         pre, vpreset, waves = transistor_job.result()
         mixed = mixed_job.result()
@@ -323,9 +329,13 @@ def main():
     start = ALIGNED + STEP_EDGE
     last = min(mixed["error"].size, model["error"].size)
     settled = mixed["error"][start:last]
+    print(f"settling_step_ps = {SETTLE_STEP * 1e12:.0f}")
+    print(f"settling_cycles_after_step = {last - start}")
     print(f"lock_error_ps = {lm.lock_error(settled) * 1e12:.3f}")
     print(f"model_lock_error_ps = {lm.lock_error(model['error'][start:last]) * 1e12:.3f}")
     print(f"agreement_pct = {lm.agreement_pct(model['error'][start:last], settled, STEP_SIZE):.2f}")
+    print(f"model_lock_error_{TAIL_CYCLES}_cycles_ps = "
+          f"{lm.lock_error(tail['error'][start:start + TAIL_CYCLES]) * 1e12:.3f}")
     for k in range(start, last):
         print(f"step cycle {k - start}: settling run {mixed['error'][k] * 1e12:.1f} ps, "
               f"model {model['error'][k] * 1e12:.1f} ps")

@@ -22,7 +22,9 @@
 + tedge=30p cin=0
 
 .param tvco={1/f0}
-.param tlogic=1p
+* The gate delay is off the picosecond grid of the sources and the time step. At 1 ps the
+* hold edge can land within rounding of a reference corner, and ngspice then stalls there.
+.param tlogic=1.0173p
 .param amp=1
 .param q0init={count0 - 2*floor(count0/2)}
 .param q1init={floor(count0/2) - 2*floor(count0/4)}

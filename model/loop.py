@@ -360,7 +360,9 @@ def write_deck(path, mode, fit, n, icp_code, vctrl0, t_crossing, stop, tstep, vv
     if mixed:
         lines.append("Xdivbuf div divm vdd vss sg13g2_buf_2")
 
-    lines += ["", f".ic v(vctrl)={_spice(vctrl0)}", ".options method=trap", "",
+    # KLU takes a fifth off the mixed run, whose transistor cells dominate its matrix
+    options = ".options method=trap klu" if mixed else ".options method=trap"
+    lines += ["", f".ic v(vctrl)={_spice(vctrl0)}", options, "",
               ".control", f"pre_osdi {osdi}", "set num_threads=1", "set filetype=binary",
               "save " + " ".join(f"v({name})" for name in VECTORS),
               f"tran {_spice(tstep)} {_spice(stop)} 0 {_spice(tstep)}",

@@ -388,6 +388,16 @@ def _errors_only(text):
     return "\n".join(keep)
 
 
+def unwarped(frequency, step):
+    """Oscillator frequency that a fixed trapezoidal step shows as frequency.
+
+    A step h turns the phase by 2 atan(w h / 2) instead of w h, which lowers an oscillator by
+    about (pi f h)^2 / 3, 4.2 MHz at 3.7 GHz and 5 ps. That moves a preset found on the true
+    tuning curve by a third of a volt.
+    """
+    return float(np.tan(np.pi * frequency * step) / (np.pi * step))
+
+
 def oscillator_edges(waves):
     """Rising zero crossings of the differential tank voltage."""
     return lm.crossings(waves["time"], waves["tankp"] - waves["tankn"], 0.0, rising=True, name="tank")

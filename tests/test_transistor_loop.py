@@ -107,3 +107,13 @@ def test_top_ports_reject_unknown_and_missing(tmp_path):
     with pytest.raises(tl.SimulationError):
         tl.top_ports(tmp_path / "missing.spice")
 
+
+
+def test_unwarped_frequency_undoes_the_trapezoidal_step():
+    step = 5e-12
+    shown = 3.7e9
+    true = tl.unwarped(shown, step)
+    assert true - shown == pytest.approx((np.pi * shown * step) ** 2 / 3 * shown, rel=0.01)
+    assert true - shown == pytest.approx(4.17e6, rel=0.01)
+    assert np.arctan(np.pi * true * step) / (np.pi * step) == pytest.approx(shown, rel=1e-12)
+    assert tl.unwarped(shown, 1e-15) == pytest.approx(shown, rel=1e-9)
