@@ -175,7 +175,7 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
                   f"print all > {op_file}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
     start = dict(initial or {})
-    start.update({"xtop.vctrl": setup.vctrl, "xtop.xlpf.mid": setup.vctrl})
+    start.update({"xtop.vctrl": setup.vctrl, "xtop.c1": setup.vctrl})
     items = [f"v({node})={value:.9g}" for node, value in sorted(start.items())]
     for index in range(0, len(items), 8):
         lines.append(".ic " + " ".join(items[index:index + 8]))
@@ -184,15 +184,16 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
         "",
         "** start kick",
         # A current pulse into the tank starts the oscillator. An .ic across the tank
-        # would drive tens of mA through the coil at t = 0.
-        "ikick xtop.tankp xtop.tankn pulse(0 1m 10p 10p 10p 50p 1)",
+        # would drive tens of mA through the coil at t = 0. The pulse comes at 1 ns, so
+        # that the first div edge falls after the earliest reference edge the bench places.
+        "ikick xtop.tankp xtop.tankn pulse(0 1m 1n 10p 10p 50p 1)",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         f"tran {step} {setup.stop:.6e} 0 {step}",
         f"wrdata {wave_file} v(xtop.tankp) v(xtop.tankn) v(xtop.refd) v(div) v(xtop.vctrl)"
-        " v(xtop.xlpf.mid) v(p0) v(p1) i(vdd) i(vdd33)",
+        " v(xtop.c1) v(p0) v(p1) i(vdd) i(vdd33)",
         "quit",
         ".endc",
         ".end",
@@ -238,7 +239,7 @@ def divider_deck(header, netlist, vdd, vdd33, clock, raw_file):
     lines += [f"i{net} 0 {net} pwl(0 0 1n 100u)" for net in ("ib_div1", "ib_div2", "ib_c2c")]
     lines += [
         "xdiv vdd33 vdd vss divp divn p0 p1 div ib_div1 ib_div2 ib_c2c divider",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -387,6 +388,16 @@ def _errors_only(text):
     return "\n".join(keep)
 
 
+def unwarped(frequency, step):
+    """Oscillator frequency that a fixed trapezoidal step shows as frequency.
+
+    A step h turns the phase by 2 atan(w h / 2) instead of w h, which lowers an oscillator by
+    about (pi f h)^2 / 3, 4.2 MHz at 3.7 GHz and 5 ps. That moves a preset found on the true
+    tuning curve by a third of a volt.
+    """
+    return float(np.tan(np.pi * frequency * step) / (np.pi * step))
+
+
 def oscillator_edges(waves):
     """Rising zero crossings of the differential tank voltage."""
     return lm.crossings(waves["time"], waves["tankp"] - waves["tankn"], 0.0, rising=True, name="tank")
@@ -421,198 +432,3 @@ def expected_moduli(waves, t_div, vdd):
         out.append(lm.modulus(p1, p0))
     return np.array(out)
 
-
-# Block runs at the corner
-
-def filter_deck(header, netlist, out_file):
-    """Admittance of the loop filter at vctrl, at 1 kHz and 100 MHz."""
-    lines = [
-        "loop filter admittance",
-        f".include {header}",
-        f".include {netlist}",
-        "vtest vctrl 0 dc 0.6 ac 1",
-        "vvss vss 0 0",
-        "xlpf vctrl vss lpf",
-        ".control",
-        "set num_threads=1",
-        "ac lin 1 1k 1k",
-        "let y = -i(vtest)",
-        "print real(y) imag(y) > " + f"{out_file}.low",
-        "ac lin 1 100meg 100meg",
-        "let y = -i(vtest)",
-        "print real(y) imag(y) > " + f"{out_file}.high",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def _admittance(path):
-    """Real and imaginary parts printed by `print real(y) imag(y)`."""
-    try:
-        text = Path(path).read_text()
-    except OSError as err:
-        raise SimulationError(f"no admittance: {err}") from err
-    parts = {}
-    for line in text.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) == 3 and words[1] == "=" and words[0] in ("real(y)", "imag(y)"):
-            try:
-                parts[words[0]] = float(words[2])
-            except ValueError as err:
-                raise SimulationError(f"unreadable admittance line: {line}") from err
-    if len(parts) != 2:
-        raise SimulationError(f"{path}: no admittance lines")
-    return parts["real(y)"], parts["imag(y)"]
-
-
-def fit_filter(workdir, header, netlist):
-    """R1, C1 and C2 of the loop filter at this corner's passives, from two AC points.
-
-    At 100 MHz C1 is a short beside R1, so Y = 1/R1 + jwC2; at 1 kHz Y = jw(C1 + C2).
-    """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    out = workdir / "lpf_y.txt"
-    Path(f"{out}.high").unlink(missing_ok=True)
-    _ngspice(filter_deck(header, netlist, out), "lpf", workdir, f"{out}.high")
-    g_high, b_high = _admittance(f"{out}.high")
-    _, b_low = _admittance(f"{out}.low")
-    if g_high <= 0 or b_high <= 0 or b_low <= 0:
-        raise SimulationError("loop filter admittance has the wrong sign")
-    c2 = b_high / (2 * np.pi * 100e6)
-    c1 = b_low / (2 * np.pi * 1e3) - c2
-    return {"r1": 1.0 / g_high, "c1": c1, "c2": c2}
-
-
-def pump_deck(header, netlist, vdd, vdd33, vhold, icp, div_edges, ref_edges, stop, wave_file):
-    """Bias, detector and pump with vctrl held at vhold, driven by refd and div edges."""
-    lines = [
-        "detector and pump at the locked control voltage",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {STDCELLS}",
-        f"vdd vdd 0 {vdd}",
-        f"vdd33 vdd33 0 {vdd33}",
-        f"vlog vlog 0 {vdd}",
-        "vvss vss 0 0",
-        "xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
-    ]
-    lines += [f"rop_{net} {net} vss 7k" for net in ("ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_c2c",
-                                                      "ib_out")]
-    lines += [f"vrefsrc refsrc 0 {pwl_clock(ref_edges, vdd, stop)}", "rrefsrc refsrc refin 50",
-              "xrefbuf refd refin vlog vss sg13g2_buf_2",
-              f"vdivsrc divsrc 0 {pwl_clock(div_edges, vdd, stop)}", "rdivsrc divsrc divin 50",
-              "xdivbuf div divin vlog vss sg13g2_buf_2"]
-    for index, bit in enumerate(bits(icp, 5)):
-        lines.append(f"vicp{index} icp{index}_a 0 dc {vdd * bit}")
-        lines.append(f"xbicp{index} icp{index} icp{index}_a vlog vss sg13g2_buf_2")
-    lines += ["vpreset preset_a 0 dc 0", "xbpreset preset preset_a vlog vss sg13g2_buf_2",
-              "xpfd vdd vss refd div up upb dn dnb early pfd",
-              "xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl cp",
-              "* a source holds vctrl at the locked voltage and meters the pump's charge",
-              f"vhold vctrl 0 dc {vhold}",
-              ".options method=trap",
-              ".control", "set num_threads=1", "set wr_singlescale",
-              f"tran 2p {stop:.6e} 0 5p",
-              f"wrdata {wave_file} i(vhold)",
-              "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def pump_current(workdir, header, netlist, vdd, vdd33, vhold, icp, error=40e-12, cycles=6):
-    """Pump current seen through the detector: slope of charge per cycle against error.
-
-    div leads and lags refd by error in turns, two cycles each, and the charge of each
-    cycle is taken from the source that holds vctrl.
-    """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    first = 2e-9
-    ref_edges = [first + k * TREF for k in range(cycles)]
-    signs = [(-1) ** (k // 2) for k in range(cycles)]
-    div_edges = [edge + sign * error for edge, sign in zip(ref_edges, signs)]
-    stop = ref_edges[-1] + 0.75 * TREF
-    wave_file = workdir / "pump.txt"
-    _ngspice(pump_deck(header, netlist, vdd, vdd33, vhold, icp, div_edges, ref_edges, stop, wave_file),
-             "pump", workdir, wave_file)
-    waves = read_wrdata(wave_file, ["i_hold"])
-    t, current = waves["time"], waves["i_hold"]
-    bounds = np.array(ref_edges[1:] + [ref_edges[-1] + TREF]) - TREF / 2
-    charges = np.array([np.trapezoid(current[(t >= a) & (t <= b)], t[(t >= a) & (t <= b)])
-                        for a, b in zip(bounds[:-1], bounds[1:])])
-    errors = np.array(div_edges[1:]) - np.array(ref_edges[1:])
-    errors = errors[:charges.size]
-    # The first cycle of each pair follows a change of sign; only the second is used.
-    keep = np.array([k % 2 == 0 for k in range(charges.size)])
-    return lm.charge_ratio(errors[keep], charges[keep], 1e-12), errors, charges
-
-
-def dtc_deck(header, netlist, vdd, codes, wave_file):
-    """DTC driven by its reference buffer and loaded by the detector, one code a period.
-
-    Each code is launched 0.2 ns after a falling reference edge, as the logic launches it.
-    """
-    first = 2e-9
-    ref_edges = [first + k * TREF for k in range(len(codes))]
-    stop = ref_edges[-1] + TREF / 2
-    lines = [
-        "DTC step at the corner",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {STDCELLS}",
-        f"vdd vdd 0 {vdd}",
-        f"vlog vlog 0 {vdd}",
-        "vvss vss 0 0",
-        f"vrefsrc refsrc 0 {pwl_clock(ref_edges, vdd, stop)}",
-        "rrefsrc refsrc refin 50",
-        "xrefbuf ref refin vlog vss sg13g2_buf_2",
-    ]
-    for bit in range(10):
-        points = ["0 0"]
-        level = 0.0
-        for edge, code in zip(ref_edges, codes):
-            new = vdd * ((code >> bit) & 1)
-            launch = edge - TREF / 2 + 0.2e-9
-            if new != level and launch > 0:
-                points += [f"{launch:.6e} {level:g}", f"{launch + EDGE:.6e} {new:g}"]
-            elif new != level:
-                points = [f"0 {new:g}"]
-            level = new
-        lines += [f"vcode{bit} code{bit}_a 0 pwl({' '.join(points)})",
-                  f"xbc{bit} code{bit} code{bit}_a vlog vss sg13g2_buf_2"]
-    codes_text = " ".join(f"code{bit}" for bit in range(10))
-    lines += [f"xdtc vdd vss ref {codes_text} refd dtc",
-              "vdivlow divlow_a 0 dc 0", "xbdiv div divlow_a vlog vss sg13g2_buf_2",
-              "xpfd vdd vss refd div up upb dn dnb early pfd",
-              ".options method=trap",
-              ".control", "set num_threads=1", "set wr_singlescale",
-              f"tran 2p {stop:.6e} 0 5p",
-              f"wrdata {wave_file} v(ref) v(refd)",
-              "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", ref_edges
-
-
-def fit_dtc(workdir, header, netlist, vdd):
-    """DTC step in s a code, from the delay at codes 0 and 1023 at this corner.
-
-    Each code is held two periods and the second is measured, so the code before it
-    does not enter.
-    """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    codes = [0, 0, 1023, 1023]
-    wave_file = workdir / "dtc.txt"
-    text, ref_edges = dtc_deck(header, netlist, vdd, codes, wave_file)
-    _ngspice(text, "dtc", workdir, wave_file)
-    waves = read_wrdata(wave_file, ["ref", "refd"])
-    t_ref = lm.crossings(waves["time"], waves["ref"], vdd / 2, name="ref")
-    t_refd = lm.crossings(waves["time"], waves["refd"], vdd / 2, name="refd")
-    if t_ref.size != len(codes) or t_refd.size != len(codes):
-        raise lm.MeasureError(f"DTC run gave {t_ref.size} reference and {t_refd.size} refd edges")
-    delay = t_refd - t_ref
-    lsb = (delay[3] - delay[1]) / 1023
-    if not lsb > 0:
-        raise lm.MeasureError(f"DTC delay falls with the code ({lsb * 1e12:.4f} ps a code)")
-    return lsb, delay[1]

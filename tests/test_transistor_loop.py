@@ -108,13 +108,12 @@ def test_top_ports_reject_unknown_and_missing(tmp_path):
         tl.top_ports(tmp_path / "missing.spice")
 
 
-def test_admittance_lines(tmp_path):
-    path = tmp_path / "y.txt"
-    path.write_text("real(y) = 3.2e-05\nimag(y) = 6.4e-08\n")
-    assert tl._admittance(path) == (pytest.approx(3.2e-5), pytest.approx(6.4e-8))
-    path.write_text("real(y) = 3.2e-05\n")
-    with pytest.raises(tl.SimulationError):
-        tl._admittance(path)
-    path.write_text("real(y) = abc\nimag(y) = 6.4e-08\n")
-    with pytest.raises(tl.SimulationError):
-        tl._admittance(path)
+
+def test_unwarped_frequency_undoes_the_trapezoidal_step():
+    step = 5e-12
+    shown = 3.7e9
+    true = tl.unwarped(shown, step)
+    assert true - shown == pytest.approx((np.pi * shown * step) ** 2 / 3 * shown, rel=0.01)
+    assert true - shown == pytest.approx(4.17e6, rel=0.01)
+    assert np.arctan(np.pi * true * step) / (np.pi * step) == pytest.approx(shown, rel=1e-12)
+    assert tl.unwarped(shown, 1e-15) == pytest.approx(shown, rel=1e-9)
