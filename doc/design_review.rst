@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases through it. The first table holds the findings of that review and the second the cases of a later reading of the plan. Each row gives the failing case, its severity, the fix that is now in the design (or the reason for none) and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reading it against the specification and working concrete cases through it. The first table holds the findings of that review, the second the cases of a later reading of the plan, and the third the findings of a reading of the first closed loop. Each row gives the failing case, its severity, the fix that is now in the design (or the reason for none) and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -19,17 +19,17 @@ First review
      - At N = 29.6 the div edge falls 0.1 to 0.4 ns after the rising reference edge. A carry launched on that edge by a kit flip-flop changes inside the same window, so some periods take the old modulus and a whole oscillator period (270 ps) lands on the detector.
      - serious
      - The carry and the DTC code are launched on the falling reference edge, the modulus bits are retimed by div, and the code is delayed one reference cycle to meet the count it corrects (``rtl/pll_sdm.sv``).
-     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Loop bench at tt: lock_error 6.85 ps in the settling run, but 7 miscounts in the ten-cycle run on transistors, traced to the first divider cell's p0 swallow and listed as open. The fast corner gives no figure yet.
+     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods, but the run is voided by its charge check (pending); not run at fast.
    * - 2
      - A plain binary band search ends beside the target, 7 to 17 MHz off with the race's fixed offset, and vctrl settles outside the window. A target beyond band 63 makes auto-relock search without end.
      - serious
      - Races compare against the target offset by half a band step, the fixed offset is measured at cold start and subtracted, the last two bits race 64 cycles, and a final edge race sets band failure with no retry.
-     - Not built yet: ``pll_band`` and the model bench (row settled_control) are pending.
+     - Logic bench cases: targets 0.5 MHz either side of two band boundaries end on the nearest band or its neighbour with vctrl 0.436 to 0.728 V at tt, and a target beyond band 63 ends in band failure with no race for 20,000 cycles (pass at each corner's figures). The model's hops for row settled_control run outside CI (``make model-hops``) and give no figure yet (pending).
    * - 3
      - A 32-cycle KVCO race is uncertain by 30%, which moves fc to 1.35 MHz after a hop, and a 4-bit icp could not raise a low-gain corner.
      - serious
      - KVCO races of 1024 cycles, icp of 5 bits with 400 uA at code 16 (``cells/cp.spice`` has the 5-bit pump).
-     - Not built yet: ``pll_gain`` and the model bench (row loop_bandwidth) are pending.
+     - Logic bench case: KVCO of 24, 32 and 40 MHz/V with 20 start phases each is measured within -0.98 to +1.14%, and icp is 21, 16 and 13 every time (pass). The model bench's loop_bandwidth row takes the code that rule picks, at both ends of a 2% error: 1.88 to 2.31 MHz at tt and 1.88 to 2.33 at fast, no figure at slow (pending).
    * - 4
      - The varactor taps and vref come from the bias block on unregulated vdd33, and 1 mV on a tap costs 1.5 ps pk-pk through the loop.
      - serious
@@ -67,32 +67,32 @@ Second review
      - The KVCO races at the top and bottom varactor segments need N of 31.4 to 32.0 and 27.2 to 27.8, which the divider (28 to 31) cannot make, so KVCO reads about zero. Six bits of fraction resolve only 10% of a band's span.
      - serious
      - KVCO is to be measured in the bands that searches to 3.60, 3.69 and 3.78 GHz select, with an 8-bit search over 20 MHz either side, and the bandwidth row is to take its icp codes from the logic running that calibration.
-     - Not built yet: ``pll_gain`` is pending with this rule.
+     - ``pll_gain`` measures in the bands that searches to 3.60, 3.69 and 3.78 GHz select. Logic bench: the KVCO cases and the cold start with every calibration (pass).
    * - 2
      - The first search after power-up runs with the 0.5 ns race offset still unknown, so an early bit can pick a band 13.9 MHz off, vctrl settles near 0.17 V, the edge race may set band failure, and the offset is never measured.
      - serious
      - The first band search after reset is to race 1024 cycles, which leaves about 0.2 MHz of offset.
-     - Not built yet: ``pll_seq`` and ``pll_band`` are pending with this rule and a cold-start case.
+     - ``pll_seq`` and ``pll_band`` race the first search 1024 cycles. Logic bench: cold start with every calibration, which ends on the nearest band with vctrl in the window at each corner's figures (pass).
    * - 3
      - With 5% pump mismatch the loop rests at a 15 ps static offset, the early flag is constant below 11% DTC gain error, and sign-sign LMS stops far from the right gain.
      - serious
      - The flag's sampler is to get an adjustable delay servoed to a 50% flag, the model is to carry 20 ps of offset, and the noise budget is to use the resulting gain error.
-     - Not built yet: ``pll_lms`` and the noise budget are pending with this rule.
+     - ``pll_lms`` servoes the flag sampler's delay to a 50% flag. Logic bench: with 5% pump mismatch in the bench's loop the sampler's threshold lands within 0.5 ps of the static offset at each corner (pass). The detector's sampler delay is still fixed in ``cells/pfd.spice`` and the noise budget is not built (both pending).
    * - 4
      - On integer channels (3.625 and 3.750 GHz) the residue never changes sign, every sign-sign update goes one way, the gain saturates and a healthy part reports calibration failure.
      - serious
      - LMS is to accept an update only when the residue's sign differs from that of the last accepted update, and the logic bench is to hop from 3.750 GHz.
-     - Not built yet: ``pll_lms`` and the logic bench are pending with this rule.
+     - Logic bench: a hop to 3.750 GHz keeps the DTC gain at 567 over 8000 cycles with no calibration failure, and the hop back re-converges (pass). Near an integer (N = 29.001) LMS takes 1.86 ms at slow and 3.87 ms at fast from a gain of 580, against the bench's 4 ms bound.
    * - 5
      - The lock detector is to count cycles within a window, but the detector gives the logic only a sign, and a loop stuck 10 MHz off slips once in 370 cycles, so 64 clean cycles report a false lock.
      - serious
      - The detector is to get an in-window output from flops that sample up and dn after a stated delay, wider than the static offset plus the uncalibrated DTC error, and the model is to use the same definition.
-     - Not built yet: ``pll_lock`` and the in-window output of ``pfd`` are pending with this rule.
+     - ``pll_lock`` counts 64 cycles of the detector's in-window flag, which ``cells/pfd.spice`` now makes from two samplers. Logic bench: a loop stuck 10 MHz off sets no lock in 4000 cycles on either side, and pull-in from 4 MHz either side locks only after 64 in-window cycles (pass).
    * - 6
      - At 30% overlap a target on the boundary of bands 31 and 32 is decided by the first 32-cycle race alone, so the chosen band can be 6.7 MHz off and vctrl can settle 4 mV from the window edge.
      - serious
      - After the sixth bit the search is to repeat a 64-cycle race at the adjacent boundary that an earlier bit decided and move one band if the result differs (0.54 us inside the 6 us budget).
-     - Not built yet: ``pll_band`` is pending with this rule, and the model bench's hops to targets beside band boundaries are to cover it.
+     - ``pll_band`` repeats the 64-cycle race at the boundary an earlier bit decided. Logic bench: the boundary cases (pass). The model's hops beside band boundaries run outside CI and give no figure yet (pending).
 
 Review of the first loop
 ------------------------
@@ -111,13 +111,13 @@ The first closed loop was read against the specification: its netlists, its benc
    * - R1
      - With p1 = 0 and p0 = 1 the chain counted 28 for 29 at 3.7 GHz and right at 3.4 and 4.2 GHz, and its bench ran at 4.2 GHz only.
      - serious
-     - DIVIDER_FIX
-     - DIVIDER_RUN
+     - cml2cmos passes the modulus return through a CML flop on out1 that changes half a period from cell 2's sampling edge, and the sampling windows are measured by a delay sweep on each cell's modin (``make divider-window``).
+     - divider_count from vco_buf at 3.2, 3.7 and 4.3 GHz in one transient: 0 miscounts at tt and slow, 4 at fast (pending, with its attempts). The window sweep at tt before the last cell changes: no miscount with delays up to 0.75 to 1.01 of the sampled period on cells 1 and 2 and the return, and 0.5 to 0.67 on cell 3; not run at slow and fast.
    * - R2
      - The ten-cycle run released the accumulator from reset 1 ns before the aligned edge, so every edge carried about -330 ps and the run was out of lock.
      - serious
-     - LOOP_R2_FIX
-     - LOOP_R2_RUN
+     - An open-loop run with the accumulator running places the reference, the pump runs three edges before alignment, the run keeps a fixed 5 ps step with the band and preset picked for the frequency that step shows as N times the reference, and the reference moves 40 ps late and early for three cycles each.
+     - Ten-cycle run at tt: first judged error -4.2 ps, 0 miscounts in 10 periods, vctrl 0.626 to 0.655 V. The run is voided by the R13 charge check (below), so lock_count and lock_sign have no figure (pending). Not run at slow and fast.
    * - R3
      - The wrong-sign count took only disagreements, so a pump with a dead source or a run with no judged cycle read 0.
      - serious
@@ -126,13 +126,13 @@ The first closed loop was read against the specification: its netlists, its benc
    * - R4
      - The settling run took a typed divider delay table that fell back to tt, an ideal 400 uA pump and typical filter values at every corner.
      - serious
-     - MODEL_R4_FIX
-     - MODEL_R4_RUN
+     - The model bench and the loop bench take every parameter from block runs at their own corner through the sign-off netlist (``model/blocks.py``): pump charge per cycle with its offset, filter elements, divider delay and sampling moment, DTC delay per code, oscillator in nine bands. An unknown corner fails.
+     - The planted pump fault (one finger of two in the output mirror) drops the fitted pump to 232 uA at code 16 and the bandwidth to 0.99 to 1.27 MHz at tt, so loop_bandwidth catches it (run at tt on a patched copy; CI runs it at every corner). At slow the divider fit stops, so the model bench gives no figure there (pending).
    * - R5
      - The agreement step landed on the pump's turn-on, so six cycles of wrong charge counted as model error (28.4%).
      - serious
-     - LOOP_R5_FIX
-     - LOOP_R5_RUN
+     - The settling run and the model both step one reference edge by 100 ps from lock, seven edges after the pump turns on, and compare from that edge on. The model is also replayed on the ten-cycle run's edges.
+     - Loop bench at tt: 74.4% on the step and 25.6% cycle by cycle against the ten-cycle run (model_agreement missed, pending). The difference follows the pump: the ten-cycle run's charge per error is 21% below the model's pump fit. The pump bench found a static offset of +4.5, +20.5 and -0.9 fC at tt, slow and fast and a turn-on error of 10.4, -3.6 and 6.4 fC after preset release.
    * - R6
      - The pump sagged 9 to 13% at vctrl 0.9 V and up and down differed by 6% at tt, with 0.24 V of headroom at slow, and its replica matched only at code 16.
      - serious
@@ -147,17 +147,17 @@ The first closed loop was read against the specification: its netlists, its benc
      - Fixed taps against varactor steps that move with corners gave a KVCO ratio of 1.57 at slow and 1.53 at fast, and the vco bench fed ideal taps, regulator and tail current.
      - serious
      - Taps from replica varactors plus fixed offsets in ``cells/bias.spice``, equal degeneration drops in the core's tail mirror, a PTAT tail, and the bias block and regulator in the vco bench's deck. No amplitude loop is built.
-     - TANK_R8_RUN
+     - kvco_ratio from the vco bench with the bias block and regulator in its deck: 1.279 at tt and 1.240 at slow (met) and 1.411 at fast (pending, with its attempts). The varactor's dC/dV peak was found to move only 20 mV over corners, so most of the spread came from the swing, which the PTAT tail now tracks.
    * - R9
      - The bandgap's start-up device sat at 3.465 V against its 3.0 V rating at fast, and cml2cmos's idle input side was estimated over its Vce rating.
      - serious
      - An rhigh divider replaces the pull-up, the bandgap pair is cascoded, and every block bench checks ratings by simulation.
-     - RATINGS_RUN
+     - Each block bench checks its devices by simulation. The startup bench ramps vdd33 over 100 us up and down and checks every MOS Vgs, Vds, Vgd and npn Vce of bias, regulator and core at six corners (no excess). The dtc bench turns on the model cards' own checks (SWSOA) with a probe device (no excess at six corners). The vco bench checks four bands (no excess). The divider bench reports ngspice's npn13G2 check and the largest VDS and VGS of every MOS: at fast 18 npn sit at 1.62 to 1.66 V against 1.6 V, and the output buffer's predriver reaches 1.75 V while its coupling settles (pending). The pump's gate voltages reach 1.49 V in switching at fast, not yet judged against the card (pending). Drain and source to bulk limits of the hv devices are not checked.
    * - R10
      - At the first loop's rates the full set of benches with its faults would take about 600 CPU minutes against CI's 240.
      - serious
      - Each bench is planned from its measured CPU seconds per simulated nanosecond and prints its CPU minutes.
-     - CPU_RUN
+     - Every bench prints its CPU minutes: vco 19.9, 20.6 and 23.2 at tt, slow and fast (20 budgeted), divider 5.4 to 8.9 (6), dtc 1.6 to 1.7, pump 2.2 to 2.7, model 11 to 12 (8), loop 48.6 at tt (18), logic 9.8. The total with the planted faults stays over 240 CPU minutes (pending).
    * - R11
      - An in-window flag sampled only after the reference edge reads the same for a small error and for any lead of div, so a lead-side pull-in could declare lock.
      - moderate
@@ -171,5 +171,5 @@ The first closed loop was read against the specification: its netlists, its benc
    * - R13
      - In the ten-cycle run vctrl fell from 0.72 V to 5 to 36 mV within two cycles and stayed there, so its charges and sign count were judged on a railed loop.
      - serious
-     - LOOP_R13_FIX
-     - LOOP_R13_RUN
+     - The ten-cycle run fails when vctrl leaves the 0.3 to 0.9 V window in a judged cycle, prints vctrl at each judged edge and the charge per cycle against the error, and fails when their ratio is more than 10% off the pump current measured at that code and corner in the same bench.
+     - Ten-cycle run at tt: vctrl stays in the window in every judged cycle, and the charge per error is 345.7 uA against the 438.6 uA that the pump fit gives, 21% off, so the run fails (pending). The pump bench's charge slope at code 16 is 358 and 340 uA up and down, which the ten-cycle run agrees with, so the pump fit that the check compares against is the first suspect.

@@ -4,50 +4,58 @@ This IP is the sampling clock of an RF-sampling data converter. A charge-pump PL
 
 ```
  ref 125M --> [dtc] --refd--> [pfd] --up/dn--> [cp] --vctrl--+--[lpf]
-                 ^ code          ^ div             ^ icp, preset |
-                 |               |                               v
- [pll_sdm: accumulator, code] --band--> [vco_bank]--tank--[coil]
-        | p1 p0 (modulus)        |        [vco_core] <-- vosc <-- [ldo] <-- vdd33
-        v                        |              |
+                 ^ code          ^ div  |early,inwin ^ icp, preset  |c1
+                 |               |      v                           v
+ [logic: regs, seq, band search, KVCO gain, accumulator, LMS, lock] --band--> [vco_bank]--tank--[coil]
+        | p1 p0 (modulus)        |                                   [vco_core] <-- vosc <-- [ldo] <-- vdd33
+        v                        |                                       |
  [div23_cml]x2 --> [cml2cmos] --> [div23_cmos]x2 ---div--- [vco_buf] --> [outbuf] --> 100 ohm
- [bias]: npn13G2 bandgap feeding ldo, cp, dividers, buffers and varactor taps
+ [bias]: npn13G2 bandgap feeding ldo, cp, dividers, buffers, and varactor taps from replica varactors
 ```
 
 ## Results
 
-Every figure is from ngspice on the schematic netlists with the kit's models (no layout is drawn yet), at the locked corners tt (1.2 V, 3.3 V, 27 C), slow (ss, 1.14 V, 3.135 V, 125 C, worst-case passives and npn) and fast (ff, 1.26 V, 3.465 V, -40 C, best-case). Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
+Every figure is from ngspice on the schematic netlists with the kit's models (no layout is drawn yet), at the locked corners tt (1.2 V, 3.3 V, 27 C), slow (ss, 1.14 V, 3.135 V, 125 C, worst-case passives and npn) and fast (ff, 1.26 V, 3.465 V, -40 C, best-case). Each figure was made by `signoff sim` of the bench named, one bench at one corner, on the design as committed here unless its note says otherwise. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of any band (GHz) | at most 3.60 | 3.383 | 3.228 | 3.561 | schematic, vco bench |
-| Highest frequency of any band (GHz) | at least 3.78 | 4.017 | 3.837 | 4.222 | schematic, vco bench |
-| Least band overlap (%) | at least 30 | 43.3 | 33.8 | 51.1 | schematic, vco bench |
-| KVCO max/min | at most 1.3 | 1.259 | 1.571 (miss) | 1.526 (miss) | schematic, vco bench |
-| Mean KVCO (MHz/V) | | 33.9 | 27.7 | 41.3 | schematic, vco bench |
-| DTC span (ps) | at least 278 | 477.4 | 736.3 | 295.5 | schematic, dtc bench |
-| Divider miscounts, 4.2 GHz, 28 to 31 | 0 | 0 | 0 | 0 | schematic, divider bench |
-| Output swing at 3.78 GHz (mVppd) | at least 400 | 521.7 | 527.6 | 509.4 | schematic, buffer bench |
-| Largest detector error, last ten cycles (ps) | at most 20 | 6.85 | no figure | no figure | schematic, loop bench, settling run |
-| Divider periods off the modulus sequence | 0 | 7 of 17 (miss) | no figure | no figure | schematic, loop bench, ten-cycle run |
-| Cycles whose pump charge opposes the error | 0 | 0 of 10 | no figure | no figure | schematic, loop bench, ten-cycle run |
-| Model against settling run on a 100 ps step (%) | at most 20 | 28.4 (miss) | no figure | no figure | model and schematic, loop bench |
-| Power, both supplies, 3.70 GHz (mW) | at most 90 | 76.35 | | | schematic, loop bench, ten-cycle run |
-| Behavioural model, last ten cycles (ps) | | 0.82 | | | model, loop bench |
+| Lowest frequency of any band (GHz) | at most 3.60 | 3.393 | 3.237 | 3.573 | schematic, vco bench |
+| Highest frequency of any band (GHz) | at least 3.78 | 4.036 | 3.854 | 4.244 | schematic, vco bench |
+| Least band overlap (%) | at least 30 | 43.8 | 33.4 | 52.1 | schematic, vco bench |
+| KVCO max/min | at most 1.3 | 1.279 | 1.240 | 1.411 (miss) | schematic, vco bench |
+| DTC span (ps) | at least 278 | 441.1 | 613.2 | 306.4 | schematic, dtc bench |
+| DTC INL (ps), design target | at most 2 | 0.63 | 0.82 | 0.38 | schematic, dtc bench |
+| Divider miscounts, 3.2, 3.7 and 4.3 GHz from vco_buf | 0 | 0 | 0 | 4 (miss) | schematic, divider bench |
+| Output swing at 3.78 GHz (mVppd) | at least 400 | 518.2 | 525.1 | 505.4 | schematic, buffer bench |
+| Loop bandwidth, 9 bands, N 28.8 and 30.24 (MHz) | 1.5 to 2.5 | 1.88 to 2.31 | no figure | 1.88 to 2.33 | model fitted to block runs at the corner, model bench |
+| Phase margin (deg) | at least 55 | 58.6 to 59.0 | no figure | 57.5 to 58.1 | model fitted to block runs at the corner, model bench |
+| Lock time, hops 3.60 to 3.78 GHz (us) | at most 6 | no figure | no figure | no figure | model bench (hops not in it yet) |
+| Settled vctrl margin (mV) | at least 50 | no figure | no figure | no figure | model bench (hops not in it yet) |
+| Largest detector error, last ten cycles (ps) | at most 20 | 42.0 (miss, run voided) | not run | not run | schematic DTC, detector, pump, filter and bias with the oscillator and divider fitted at the corner, loop bench, settling run |
+| Divider periods off the modulus sequence | 0 | 0 of 10 (run voided) | not run | not run | schematic, loop bench, ten-cycle run |
+| Cycles whose pump charge opposes the error | 0 | 0 of 6, three of each sign (run voided) | not run | not run | schematic, loop bench, ten-cycle run |
+| Model against transistors on a 100 ps step (%) | at most 20 | 74.4 (miss) | not run | not run | model and settling run, loop bench |
+| Power, both supplies, 3.70 GHz, in lock (mW) | at most 90 | 79.92 (run voided) | | | schematic, loop bench, ten-cycle run |
+| Failed checks of the logic bench | 0 | 0 of 579 | | | RTL in Icarus around an event model of the loop at each corner's figures, logic bench |
+| Logic outputs unknown after reset | 0 | 0 of 70 bits | | | RTL in Icarus, reset bench |
 
-At tt the loop settles from a 100 ps phase error to 6.85 ps in the settling run. In the ten-cycle run on transistors the pump's charge had the sign of the error in all ten judged cycles, but every one of those errors was negative, so only one sign was exercised. The first CML divider cell does not swallow a cycle for p0 in the whole synthesiser, so the loop is not in lock there (errors of -1.5 to -1.9 ns) and seven periods miscount. At fast the loop bench finds no operating point, and at slow the ten-cycle run stops at 14 ns with a time step too small in the first divider cell, so the bench gives no figure at either. These rows stand in `signoff/pending`.
+At slow the model bench stops in its divider fit (the moment the divider takes its modulus bit did not come out the same in every period), so it gives no bandwidth or margin there. The fast corner's divider miss is at 3.7 GHz, where a 35 ps asymmetry in the third cell's latch shortens the returned modulus pulse; tt and slow count right at all three frequencies. The fast KVCO ratio is set by the 0.3 to 0.4 V step of the top and bottom bands against the 0.8 to 0.9 V step of bands 40 to 60.
 
-The loop is judged by the specification's two runs, because the whole transistor loop settling from a 100 ps error would take far over 30 minutes of one core. The settling run has the DTC, detector, pump, filter and bias on transistors and the oscillator and divider as behavioural blocks fitted at that corner. The ten-cycle run is the whole synthesiser on transistors, with the kit's standard cells, started from the locked vctrl with its reference edge aligned to a div edge, and with the reference moved 40 ps late for five cycles and 40 ps early for five, so that the pump must correct both ways.
+The loop bench at tt places the whole synthesiser in lock on transistors with the accumulator running, holds a fixed 5 ps step with the band and preset picked for the frequency that step shows, and moves the reference 40 ps late and then early for three cycles each. It counts every period right, judges three cycles of each sign with none wrong, keeps vctrl between 0.626 and 0.655 V, and draws 79.92 mW. Its charge per error, though, reads 345.7 uA against the 438.6 uA that the model's pump fit gives, so the run's own check fails and signoff voids every loop figure at tt. The same shortfall makes the settling run slow (42.0 ps over the last ten of 50 cycles after the step, where the model gives 6.0 ps). The pump bench's own charge slope at code 16 (358 and 340 uA up and down) agrees with the ten-cycle run, so the model's pump fit is the first suspect. The slow and fast corners of the loop bench were not run before this landing. The first loop's loop figures (6.85 ps, 0 wrong of 10, 76.35 mW) came from runs that the review of the first loop found out of lock or built on typed numbers, and they are not repeated here.
 
 ### Bench notes
 
-| Bench | What it runs | CPU at tt |
+| Bench | What it runs | CPU a corner |
 |---|---|---|
-| vco | 64 bands, one transient each with vctrl stepped 0.3 to 0.9 V, over four processes | 59 min (3513 s); 65 min at slow |
-| divider | 44 periods at 4.2 GHz with the modulus changed every period | 19 min |
-| dtc | one transient, codes 0 to 1023 on falling reference edges | 1.6 min |
+| vco | 64 bands with bias block and regulator in the deck, one transient each with vctrl stepped through seven values, 50 steps a cycle with the tan() correction, over two processes | 19.9 min at tt, 20.6 at slow, 23.2 at fast |
+| divider | vco_buf and the divider from a tank-like source stepped 3.2, 3.7 and 4.3 GHz in one transient, moduli 28 to 31 changed every period | 5.4 to 6.4 min at tt, 8.9 at fast |
+| dtc | codes 0 to 1023, memory and ratings in one transient | 1.6 to 1.7 min |
 | buffer | 262 cycles at 3.78 GHz | 0.5 min |
-| loop | band search and fit on transistors, DTC fit, the model and settling runs, the ten-cycle run | 44 min at tt |
-
+| pump | pump current and mismatch over codes 12 to 22 and 0.3 to 0.9 V, charge per cycle, preset, flags | 2.2 to 2.7 min |
+| model | block runs at the corner (pump, filter, divider, DTC, oscillator in nine bands) and the fitted loop's bandwidth and margin | 11 to 12 min |
+| loop | band pick and fits, open-loop placement, ten-cycle run on transistors, settling run and model runs | 48.6 min at tt (fits 8.4, settling run about 18, open-loop 4.3, ten-cycle 17.3) |
+| logic, reset | Icarus, no corner | 9.8 min and under 0.1 min |
+| startup | bias, regulator and core power-up and power-down with ratings | short |
 
 ## Set-up and use
 
@@ -59,6 +67,8 @@ The project needs the tools of this machine kind: ngspice 45 with OSDI and d_cos
 | `make signoff` | installs the Python packages and runs `signoff run signoff/pll.toml`, every bench at every corner |
 | `make bench-NAME CORNER=tt` | one bench at one corner while designing (`signoff sim`) |
 | `make tables` | regenerates the gm/ID and delay tables in `design/tables` |
+| `make crossings` | each block's shortest bench at the crossings slow and cold, fast and hot at 1.14 V, and slow MOS with fast passives (`design/crossings.toml`), outside CI |
+| `make divider-window CORNER=tt`, `make model-hops CORNER=tt` | the divider cells' sampling windows and the model's hops with the logic's cold start (`design/sweeps.toml`), outside CI |
 
 `.ci/run` does both on a fresh machine and prints `signoff/pending`.
 
@@ -68,9 +78,9 @@ The project needs the tools of this machine kind: ngspice 45 with OSDI and d_cos
 |---|---|
 | `cells/` | one subcircuit a file for each block, plus `coil.spice` (the pi model), `divider.spice` and `pll_top.spice`, which decks include |
 | `benches/` | ngspice decks and command benches named in `signoff/pll.toml` |
-| `rtl/`, `logic/` | `pll_sdm` and its co-simulation build for ngspice |
-| `model/`, `pll/model.py` | the behavioural loop with its Verilog-A oscillator |
+| `rtl/`, `logic/` | the logic (`pll_logic` with its registers, sequencer, band search, gain calibration, accumulator, LMS and lock detection) and its co-simulation build for ngspice |
+| `model/` | the behavioural loop with its Verilog-A oscillator, the fits from block runs and the hop model |
 | `pll/` | measurement code, with its tests in `tests/` |
 | `design/` | gm/ID and delay tables and their generator |
-| `doc/` | design review, failures and the datasheet |
+| `doc/` | design review, failures, the register map and programming sequence, and the datasheet |
 | `signoff/` | the locked limits, the configuration and the pending list |

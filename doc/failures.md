@@ -38,6 +38,8 @@ Each failure met while designing, with its cause and its fix.
 - **KVCO ripple from the taps.** The varactor's C-V step sits at a Vgs of about 0.38 V, so with the taps at 0.55, 0.90 and 1.25 V the steps fall at vctrl 0.17, 0.52 and 0.87 V, the last on the window's top edge, and the tank's swing falls from 0.34 to 0.24 V between band 0 and band 63. Group weights of 0.6 to 1 to 1 and a gate divider that gives the vb3 group 0.54 of the swing brought the ratio at tt from 1.36 to 1.62 down to 1.26.
 - **KVCO ratio 1.57 at slow and 1.53 at fast.** The taps were fixed while the varactors' C-V steps move over corners. Each tap is now a replica varactor's VGS at 4.2 uA/um plus a fixed offset, and the ratio came to 1.35 at slow and 1.42 at fast (still open, see the pending list).
 - **C-V step barely moves with corners.** An AC sweep put the varactor's dC/dV peak at VGS 0.355, 0.335 and 0.345 V at tt, slow and fast, a 20 mV spread rather than 0.1 V. Most of the spread came from the swing (0.64, 0.49 and 0.77 V differential at band 0 with a tail from the ladder). The tail now follows the bandgap's PTAT branch.
+- **Uneven gain in the top bands.** In bands 0 to 7 no unit varactor is selected, and the vb1 group's units were as large as its own varactor, so the gain's shape changed with the unit code and the first steps of the top bands were weak. A larger vb1 varactor, 20% smaller vb1 units, a smaller vb2 group and the vb1 tap 10 mV lower brought the ratio to 1.279 at tt and 1.240 at slow.
+- **KVCO ratio 1.411 at fast (open).** The 0.3 to 0.4 V step of the top and bottom bands is lowest and the 0.8 to 0.9 V step of bands 40 to 60 highest, rising with the unit code. Smaller vb3 units and a lower vb3 tap did not help.
 - **vco bench settling.** The varactor gates had a 3 ns time constant, which forced 7 ns a control point. Their resistors give 1 ns now, and the bench settles 1.3 ns a point. The extra tank loss, about 3%, is estimated and not simulated.
 - **Unit varactor capacitance not proportional to width**, because of about 2.4 fF a finger. The binary weights are set by finger count.
 - **Equalising capacitors gave 30 to 60% of their design step**, lost to the junctions of the series switches. They were resized from a fit of measured capacitance against the band bits.
@@ -104,13 +106,18 @@ Each failure met while designing, with its cause and its fix.
 - **Early flag polarity.** The detector's early flag is high when refd leads div, while the band search, gain calibration and LMS took it as div leading, so a cold start walked to band 0. The logic inverts the flag once at its input, and the logic bench models the detector's polarity.
 - **No operating point for the regulator loaded by the running core, or for the DTC with the new detector at fast.** The model bench solves bias and regulator alone and starts the DTC run from a supply ramp.
 - **Per-cycle frequency cannot judge 1 ppm**, because a few ps of detector residue is over 100 ppm. The hop measure uses f(band, C1) averaged over 32 cycles.
-- **Behavioural loop run stops advancing (open).** Since the new pump and detector ports, the model's open-loop run stops at 38.8 ns. The cause is not found, and its test is a listed miss.
 
 ## Whole synthesiser
 
 - **No operating point for the whole synthesiser.** Besides the divider, the solver found no operating point of the regulator loaded by the oscillator core, and bisecting by block gave different culprits for different element orders. A transistor run therefore starts from three partial operating points: everything but the divider with the regulator replaced by a 2.4 V source, the bias block and the regulator with the core's current as load, and the divider settled alone from ramped supplies. The run then begins from those voltages as initial conditions.
 - **vctrl left its preset value in the first transistor runs.** An operating point ignores `.ic`, so the filter's capacitors came out at 0.98 V and pulled vctrl there, which read a KVCO of 10.6 MHz/V. A source now holds vctrl in the operating-point run.
-- **The first divider cell does not swallow for p0 in the whole synthesiser (open).** In the ten-cycle run at tt every period set to 29 counts 28, while 28 and 30 count right, so the loop runs fast and sits 1.5 to 1.9 ns off lock. The divider bench, driven at 4.2 GHz from a 50 ohm source, counts every modulus right, so the drive from `vco_buf` (786 mVppd at vdd33 to vdd33 - 0.4 V) is the first suspect.
-- **Ten-cycle run stops at the slow corner (open).** The transient ends at 14 ns with a time step too small at the modulus input transistor of the first CML divider cell, so the loop bench gives no figure at slow.
-- **No operating point at the fast corner (open).** For band 63 of the loop bench's fit, the operating point of the synthesiser less its divider fails at the bandgap's Q1 in each of three element orders, so the loop bench gives no figure at fast.
-- **Transistor pump slower than the model.** The settling run's charge per cycle fits about 290 uA with a -2 fC offset against the model's ideal 400 uA, so the two responses to a 100 ps step differ by 28.4% of the step. The model is to take its pump from the pump bench.
+- **The first divider cell did not swallow for p0 in the whole synthesiser.** In the first ten-cycle run at tt every period set to 29 counted 28. The cause was the modulus return's timing at 3.7 GHz (see Divider), and the ten-cycle run now counts every period right at tt.
+- **Ten-cycle run stopped at the slow corner.** The transient ended at 14 ns with a time step too small in the first CML divider cell. With the divider's ramps and keep resistors the ten-cycle run reached its end at slow before the last block changes (0 miscounts, 0 wrong of 6), and has not been rerun at slow since.
+- **No operating point at the fast corner.** The operating point of the synthesiser less its divider failed at the bandgap's Q1. The bias block's own operating point now seeds the start state as `.nodeset`, which converges at fast (operating point only; the loop bench has not run to its end at fast).
+- **Transistor pump slower than the model.** The first settling run's charge per cycle fitted about 290 uA with a -2 fC offset against the model's ideal 400 uA, so the responses to a 100 ps step differed by 28.4%. The model now fits its pump from a pump run at the corner.
+- **Ten-cycle run out of lock.** The accumulator left reset 1 ns before alignment, so every edge carried about -330 ps. An open-loop run with the accumulator running now places the reference, and the pump runs three edges before alignment.
+- **Ten-cycle preset at 0.94 V.** The band was picked on the true tuning curve, but the 5 ps step lowers the oscillator by 4.2 MHz. The band and preset are picked for the step-lowered target, and vctrl sits at 0.62 V.
+- **Coarse band fit picked a band with vctrl below 0.3 V.** The loop bench refits each picked band and picks again until the choice settles.
+- **Placed reference edge came before the accumulator's release** once the DTC's delay grew. The tank kick moved to 1 ns and the release to 0.3 ns.
+- **Behavioural loop stalled at 38.77 ns.** With 1 ps gate delays the divider model's hold edge fell within rounding of a reference breakpoint and ngspice stopped advancing. The model's gate delay is 1.0173 ps.
+- **Charge per error 21% below the pump fit (open).** In the ten-cycle run at tt the charge per error reads 345.7 uA against the model's fitted 438.6 uA (fitted at vctrl 0.43 V, while the run sits at 0.62 V), so the run fails its own check and the settling run is about three times slower than the model (42.0 ps after 50 cycles). The pump bench's charge slope agrees with the ten-cycle run, so the pump fit is the first suspect.
