@@ -39,7 +39,7 @@ Every figure is from ngspice on the schematic netlists with the kit's models (no
 | Failed checks of the logic bench | 0 | 0 of 579 | | | RTL in Icarus around an event model of the loop at each corner's figures, logic bench |
 | Logic outputs unknown after reset | 0 | 0 of 70 bits | | | RTL in Icarus, reset bench |
 
-At slow the model bench stops in its divider fit (the moment the divider takes its modulus bit did not come out the same in every period), so it gives no bandwidth or margin there. The fast corner's divider miss is at 3.7 GHz, where a 35 ps asymmetry in the third cell's latch shortens the returned modulus pulse; tt and slow count right at all three frequencies. The fast KVCO ratio is set by the 0.3 to 0.4 V step of the top and bottom bands against the 0.8 to 0.9 V step of bands 40 to 60.
+In the CI run of this design the vco bench's power-up stopped with a time step too small at the bandgap's Q1 in many bands at slow and fast, so the vco rows have figures there only from the bench's own earlier runs (before vco_buf's last change, the first suspect); tt was the same in both (1.280 in CI). At slow the model bench stops in its divider fit (the moment the divider takes its modulus bit did not come out the same in every period), so it gives no bandwidth or margin there. The fast corner's divider miss is at 3.7 GHz, where a 35 ps asymmetry in the third cell's latch shortens the returned modulus pulse; tt and slow count right at all three frequencies. The fast KVCO ratio is set by the 0.3 to 0.4 V step of the top and bottom bands against the 0.8 to 0.9 V step of bands 40 to 60.
 
 The loop bench at tt places the whole synthesiser in lock on transistors with the accumulator running, holds a fixed 5 ps step with the band and preset picked for the frequency that step shows, and moves the reference 40 ps late and then early for three cycles each. It counts every period right, judges three cycles of each sign with none wrong, keeps vctrl between 0.626 and 0.655 V, and draws 79.92 mW. Its charge per error, though, reads 345.7 uA against the 438.6 uA that the model's pump fit gives, so the run's own check fails and signoff voids every loop figure at tt. The same shortfall makes the settling run slow (42.0 ps over the last ten of 50 cycles after the step, where the model gives 6.0 ps). The pump bench's own charge slope at code 16 (358 and 340 uA up and down) agrees with the ten-cycle run, so the model's pump fit is the first suspect. The slow and fast corners of the loop bench were not run before this landing. The first loop's loop figures (6.85 ps, 0 wrong of 10, 76.35 mW) came from runs that the review of the first loop found out of lock or built on typed numbers, and they are not repeated here.
 

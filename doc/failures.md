@@ -40,6 +40,7 @@ Each failure met while designing, with its cause and its fix.
 - **C-V step barely moves with corners.** An AC sweep put the varactor's dC/dV peak at VGS 0.355, 0.335 and 0.345 V at tt, slow and fast, a 20 mV spread rather than 0.1 V. Most of the spread came from the swing (0.64, 0.49 and 0.77 V differential at band 0 with a tail from the ladder). The tail now follows the bandgap's PTAT branch.
 - **Uneven gain in the top bands.** In bands 0 to 7 no unit varactor is selected, and the vb1 group's units were as large as its own varactor, so the gain's shape changed with the unit code and the first steps of the top bands were weak. A larger vb1 varactor, 20% smaller vb1 units, a smaller vb2 group and the vb1 tap 10 mV lower brought the ratio to 1.279 at tt and 1.240 at slow.
 - **KVCO ratio 1.411 at fast (open).** The 0.3 to 0.4 V step of the top and bottom bands is lowest and the 0.8 to 0.9 V step of bands 40 to 60 highest, rising with the unit code. Smaller vb3 units and a lower vb3 tap did not help.
+- **vco bench power-up fails at slow and fast (open).** In the CI run the power-up of many bands stopped with a time step too small at the bandgap's Q1 at slow and fast, although the bench's own runs passed there. The one cell of its deck that changed between those runs is vco_buf (an npn diode on its base-bias sink for the divider's ratings), which is the first suspect.
 - **vco bench settling.** The varactor gates had a 3 ns time constant, which forced 7 ns a control point. Their resistors give 1 ns now, and the bench settles 1.3 ns a point. The extra tank loss, about 3%, is estimated and not simulated.
 - **Unit varactor capacitance not proportional to width**, because of about 2.4 fF a finger. The binary weights are set by finger count.
 - **Equalising capacitors gave 30 to 60% of their design step**, lost to the junctions of the series switches. They were resized from a fit of measured capacitance against the band bits.
