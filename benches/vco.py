@@ -4,6 +4,7 @@
 import argparse
 import csv
 import functools
+import math
 import multiprocessing
 import os
 import resource
@@ -50,16 +51,16 @@ def control_source():
     return " ".join(f"{t:.4g} {v:g}" for t, v in points)
 
 
-def write_deck(folder, band, header, netlist, steps_per_cycle, rated, optran_step=200e-9):
-    period = 1.0 / (band_estimate(band) * 1.03)
-    step = period / steps_per_cycle
-    stop = point_end(len(VCTRL) - 1) + 2 * step
-    lines = [
-        f"vco bench, band {band}",
+def include_lines(header, netlist):
+    return [
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'coil.spice'}",
-        "",
+    ]
+
+
+def supply_and_bias_lines():
+    return [
         "** supplies",
         "Vvdd vdd 0 {vdd}",
         "Vvdd33 vdd33 0 {vdd33}",
@@ -73,6 +74,67 @@ def write_deck(folder, band, header, netlist, steps_per_cycle, rated, optran_ste
         "XRl_div2 ib_div2 0 0 rppd w=0.5u l=15u",
         "XRl_c2c ib_c2c 0 0 rppd w=0.5u l=15u",
         "XRl_out ib_out 0 0 rppd w=0.5u l=15u",
+    ]
+
+
+def core_and_buffer_lines(bank=True):
+    lines = ["** oscillator", "Xcore vosc 0 tankp tankn ib_vco vco_core"]
+    if bank:
+        lines.append("Xbank vdd 0 tankp tankn vctrl band0 band1 band2 band3 band4 band5 vb1 vb2 vb3 vco_bank")
+    lines += ["Xcoil tankp tankn vosc coil", ""]
+    if bank:
+        lines += [
+            "** start-up kick",
+            "Ikick tankp tankn PWL(0 0 20p 1m 70p 1m 90p 0)",
+            "",
+        ]
+    lines += [
+        "** buffer and its loads",
+        "Xbuf vdd33 0 tankp tankn ib_buf divp divn bufp bufn vco_buf",
+    ]
+    for net in ("divp", "divn", "bufp", "bufn"):
+        lines += [
+            f"XQ{net} vdd33 {net} {net}_emit 0 npn13G2 Nx=1",
+            f"XR{net} {net}_emit 0 0 rppd w=0.5u l=7.6u",
+        ]
+    return lines
+
+
+def write_seed_deck(folder, header, netlist):
+    """Operating point of the bench without the bank, whose nodes seed every band's deck.
+
+    The bank adds only gates and coupling capacitors to the nets it shares, so
+    this operating point is the band decks' own on those nets.
+    """
+    lines = [
+        "vco bench, operating point without the bank",
+        *include_lines(header, netlist),
+        "",
+        *supply_and_bias_lines(),
+        "",
+        *core_and_buffer_lines(bank=False),
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print all > seed.txt",
+        ".endc",
+        ".end",
+    ]
+    deck = folder / "seed.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def write_deck(folder, band, header, netlist, steps_per_cycle, rated, seed, optran_step=200e-9):
+    period = 1.0 / (band_estimate(band) * 1.03)
+    step = period / steps_per_cycle
+    stop = point_end(len(VCTRL) - 1) + 2 * step
+    lines = [
+        f"vco bench, band {band}",
+        *include_lines(header, netlist),
+        "",
+        *supply_and_bias_lines(),
         "",
         "** band code",
         "* static bits, each from a kit inverter, the lightest kit cell that can drive them",
@@ -86,23 +148,12 @@ def write_deck(folder, band, header, netlist, steps_per_cycle, rated, optran_ste
         f"Vctrl vsource 0 PWL({control_source()})",
         "XRctrl vsource vctrl 0 rppd w=1u l=3.8u",
         "",
-        "** oscillator",
-        "Xcore vosc 0 tankp tankn ib_vco vco_core",
-        "Xbank vdd 0 tankp tankn vctrl band0 band1 band2 band3 band4 band5 vb1 vb2 vb3 vco_bank",
-        "Xcoil tankp tankn vosc coil",
+        *core_and_buffer_lines(),
         "",
-        "** start-up kick",
-        "Ikick tankp tankn PWL(0 0 20p 1m 70p 1m 90p 0)",
-        "",
-        "** buffer and its loads",
-        "Xbuf vdd33 0 tankp tankn ib_buf divp divn bufp bufn vco_buf",
-    ]
-    for net in ("divp", "divn", "bufp", "bufn"):
-        lines += [
-            f"XQ{net} vdd33 {net} {net}_emit 0 npn13G2 Nx=1",
-            f"XR{net} {net}_emit 0 0 rppd w=0.5u l=7.6u",
-        ]
-    lines += [
+        "** operating point seed",
+        "* From this corner's run without the bank. Started from zero, the whole deck's operating",
+        "* point search loses itself in many bands at slow and fast, where the smaller deck does not.",
+        *seed,
         "",
         ".options method=trap",
         "",
@@ -122,6 +173,20 @@ def write_deck(folder, band, header, netlist, steps_per_cycle, rated, optran_ste
     deck = folder / f"band{band:02d}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def seed_run(folder, header, netlist):
+    """Runs the seed deck, returns (.nodeset lines or None, error, CPU seconds)."""
+    deck = write_seed_deck(folder, header, netlist)
+    failed, text, cpu = ngspice(folder, deck, folder / "seed.log")
+    if failed:
+        return None, f"ngspice failed on the seed, see {folder / 'seed.log'}", cpu
+    try:
+        nodes = vco_measure.operating_point((folder / "seed.txt").read_text(errors="replace"))
+        vco_measure.check_operating_point(nodes.get("vosc", math.nan), nodes.get("vbg", math.nan))
+    except (OSError, ValueError) as error:
+        return None, f"seed: {error}", cpu
+    return vco_measure.nodeset_lines(nodes), None, cpu
 
 
 def ngspice(folder, deck, log):
@@ -190,12 +255,17 @@ def main():
         return 1
 
     bands = list(range(BANDS)) if not args.bands else [int(b) for b in args.bands.split(",")]
+    seed, error, cpu_total = seed_run(folder, header, netlist)
+    if error:
+        print(f"cpu_min = {cpu_total / 60:.1f}")
+        print(error, file=sys.stderr)
+        return 1
     jobs = []
     for band in bands:
-        rebuild = functools.partial(write_deck, folder, band, header, netlist, args.steps, band in RATED_BANDS)
+        rebuild = functools.partial(write_deck, folder, band, header, netlist, args.steps, band in RATED_BANDS, seed)
         jobs.append((folder, band, rebuild(), netlist, rebuild))
 
-    table, errors, cpu_total, found, retries = {}, [], 0.0, [], 0
+    table, errors, found, retries = {}, [], [], 0
     with multiprocessing.Pool(args.processes) as pool:
         for band, freqs, cpu, error, stress, retried in pool.imap_unordered(run_band, jobs):
             cpu_total += cpu

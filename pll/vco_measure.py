@@ -61,6 +61,39 @@ def check_operating_point(vosc, vbg):
         raise ValueError(f"operating point has vbg at {vbg:.3f} V")
 
 
+def operating_point(text):
+    """Node voltages of an operating point printed by ngspice as 'name = value' lines.
+
+    Branch currents and device-internal nodes carry a '#' in their names and are
+    left out, so the result holds only what a .nodeset line can name.
+    """
+    nodes = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        try:
+            volts = float(value)
+        except ValueError:
+            volts = None
+        if not equals or not name or " " in name or volts is None:
+            raise ValueError(f"line {number} is not 'name = value': {line.strip()!r}")
+        if "#" in name:
+            continue
+        if not math.isfinite(volts):
+            raise ValueError(f"node {name} is not finite in the operating point")
+        nodes[name] = volts
+    if not nodes:
+        raise ValueError("no node voltages in the operating point")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    """One .nodeset line a node, in the order given."""
+    return [f".nodeset v({name})={volts:.6g}" for name, volts in nodes.items()]
+
+
 def band_ranges(table):
     """Lowest and highest frequency of every band: {band: (f_min, f_max)}."""
     return {band: (min(freqs), max(freqs)) for band, freqs in table.items()}
