@@ -189,3 +189,47 @@ def test_operating_point_accepts_running_supplies():
 def test_operating_point_off_raises(vosc, vbg):
     with pytest.raises(ValueError):
         vco_measure.check_operating_point(vosc, vbg)
+
+
+# operating point seed
+
+def test_seed_keeps_node_voltages():
+    nodes = vco_measure.operating_point((CASES / "vco_seed_op.txt").read_text())
+    assert nodes["vosc"] == pytest.approx(2.4063831244)
+    assert nodes["xbias.core"] == pytest.approx(1.0304297524)
+    assert nodes["xbias.xq1.t"] == pytest.approx(0.15573739758)
+    assert len(nodes) == 10
+
+
+def test_seed_leaves_out_branches_and_device_nodes():
+    nodes = vco_measure.operating_point((CASES / "vco_seed_op.txt").read_text())
+    assert not any("#" in name for name in nodes)
+
+
+def test_nodeset_lines_name_each_node_once():
+    lines = vco_measure.nodeset_lines({"vbg": 1.19750899, "xcore.vbase": 1.964996038})
+    assert lines == [".nodeset v(vbg)=1.19751", ".nodeset v(xcore.vbase)=1.965"]
+
+
+def test_seed_line_without_equals_raises():
+    with pytest.raises(ValueError, match="line 13"):
+        vco_measure.operating_point((CASES / "vco_seed_garbled.txt").read_text())
+
+
+def test_seed_with_nan_raises():
+    with pytest.raises(ValueError, match="vosc"):
+        vco_measure.operating_point((CASES / "vco_seed_nan.txt").read_text())
+
+
+def test_empty_seed_raises():
+    with pytest.raises(ValueError):
+        vco_measure.operating_point("")
+    with pytest.raises(ValueError):
+        vco_measure.operating_point("vvdd33#branch = -9.47e-03\n")
+
+
+def test_seed_in_the_off_state_fails_the_check():
+    # the state a short transient op leaves: regulator still off, reference half charged
+    nodes = vco_measure.operating_point("vosc = 8.8714e-03\nvbg = 1.1982\nvref = 0.8520\n")
+    with pytest.raises(ValueError, match="vosc"):
+        vco_measure.check_operating_point(nodes["vosc"], nodes["vbg"])
