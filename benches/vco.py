@@ -4,7 +4,6 @@
 import argparse
 import csv
 import functools
-import math
 import multiprocessing
 import os
 import resource
@@ -183,7 +182,7 @@ def seed_run(folder, header, netlist):
         return None, f"ngspice failed on the seed, see {folder / 'seed.log'}", cpu
     try:
         nodes = vco_measure.operating_point((folder / "seed.txt").read_text(errors="replace"))
-        vco_measure.check_operating_point(nodes.get("vosc", math.nan), nodes.get("vbg", math.nan))
+        vco_measure.check_seed(nodes)
     except (OSError, ValueError) as error:
         return None, f"seed: {error}", cpu
     return vco_measure.nodeset_lines(nodes), None, cpu

@@ -89,6 +89,20 @@ def operating_point(text):
     return nodes
 
 
+def check_seed(nodes):
+    """Fails unless a seed is a settled operating point with the regulator up.
+
+    vref is vbg through the reference filter, which feeds only gates, so any
+    difference between them means the filter had not settled.
+    """
+    missing = [name for name in ("vosc", "vbg", "vref") if name not in nodes]
+    if missing:
+        raise ValueError(f"seed lacks {', '.join(missing)}")
+    check_operating_point(nodes["vosc"], nodes["vbg"])
+    if abs(nodes["vref"] - nodes["vbg"]) > 5e-3:
+        raise ValueError(f"seed has vref {nodes['vref']:.3f} V against vbg {nodes['vbg']:.3f} V")
+
+
 def nodeset_lines(nodes):
     """One .nodeset line a node, in the order given."""
     return [f".nodeset v({name})={volts:.6g}" for name, volts in nodes.items()]

@@ -233,3 +233,21 @@ def test_seed_in_the_off_state_fails_the_check():
     nodes = vco_measure.operating_point("vosc = 8.8714e-03\nvbg = 1.1982\nvref = 0.8520\n")
     with pytest.raises(ValueError, match="vosc"):
         vco_measure.check_operating_point(nodes["vosc"], nodes["vbg"])
+
+
+def test_settled_seed_passes_its_check():
+    vco_measure.check_seed(vco_measure.operating_point((CASES / "vco_seed_op.txt").read_text()))
+
+
+def test_seed_with_unsettled_reference_fails():
+    nodes = {"vosc": 2.40, "vbg": 1.198, "vref": 1.150}
+    with pytest.raises(ValueError, match="vref"):
+        vco_measure.check_seed(nodes)
+    nodes = {"vosc": 2.40, "vbg": 1.150, "vref": 1.198}
+    with pytest.raises(ValueError, match="vref"):
+        vco_measure.check_seed(nodes)
+
+
+def test_seed_without_vref_fails():
+    with pytest.raises(ValueError, match="vref"):
+        vco_measure.check_seed({"vosc": 2.40, "vbg": 1.198})
