@@ -30,7 +30,12 @@ N = 29.6
 FREF = 125e6
 TREF = 1 / FREF
 ICP = 16
-STEP = 5e-12
+# The step is off the picosecond grid of every fixed delay (gate, bridge and co-simulator
+# delays, reference corners). An event launched from a time point by those delays then never
+# lands within rounding of a later time point, where ngspice would stall with no CPU time
+# spent on progress, whatever the fitted delays are. 5 ps + 0.0618 ps has small partial
+# quotients, so no run of fewer than 1e4 steps comes within 1e-17 s of the grid.
+STEP = 5.0618034e-12
 MIN_ERROR = 5e-12
 FIT_FROM = 3.0e-9
 COARSE_BANDS = (0, 21, 42, 63)
@@ -59,7 +64,7 @@ TAIL_CYCLES = 90
 # The settling run's oscillator is the fitted quadrature model, prewarped for this step. Twice
 # the transistor run's step halves the run's CPU time and moves its phase by about 2 ps in
 # 20 cycles against a 5 ps step.
-SETTLE_STEP = 10e-12
+SETTLE_STEP = 2 * STEP
 STEP_OFFSETS = [0.0] * (ALIGNED + STEP_EDGE) + [STEP_SIZE] * SETTLE_CYCLES
 TAIL_OFFSETS = [0.0] * (ALIGNED + STEP_EDGE) + [STEP_SIZE] * TAIL_CYCLES
 WINDOW = (0.3, 0.9)
@@ -94,6 +99,15 @@ def cpu_minutes():
     return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
 
 
+def transistor_cpu(folder, name):
+    """CPU seconds of one transistor transient, from the cpu_s line its run appends to the log."""
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    found = [line for line in text.splitlines() if line.startswith("cpu_s = ")]
+    if not found:
+        raise lm.MeasureError(f"{name}.log has no cpu_s line")
+    return float(found[-1].split("=")[1])
+
+
 # Block fits at the corner
 
 def fit_blocks(env):
@@ -119,6 +133,9 @@ def fit_blocks(env):
         raise lm.MeasureError(f"no band settles for {target / 1e9:.3f} GHz")
     tuning = tuning_of(table)
     f0, k1, k2 = tuning.coefficients(band)
+    print(f"fit_oscillator_cpu_min = {runner.cpu / 60:.1f}")
+    print(f"fit_oscillator_bands = {len(table)}")
+    mark = runner.cpu
 
     dtc_t0, dtc_lsb = blocks.fit_dtc(runner)
     r1, c1, c2, c_vco = blocks.fit_filter(runner)
@@ -131,9 +148,12 @@ def fit_blocks(env):
     codes = (ICP - 1, ICP, ICP + 1)
     pumps = {code: blocks.pump_run(runner, code, pump_volts) for code in codes}
     pump = pumps[ICP]
+    print(f"fit_dtc_filter_pump_cpu_min = {(runner.cpu - mark) / 60:.1f}")
+    mark = runner.cpu
     tdiv, windows, _ = blocks.fit_divider(runner, N * FREF, swings[band]["amplitude"], swings[band]["common"])
     # the later bit decides when p must be stable, as in the model bench
     tsample = max((a + b) / 2 for a, b in windows)
+    print(f"fit_divider_cpu_min = {(runner.cpu - mark) / 60:.1f}")
     fit = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=tdiv, tsample=tsample, dtc_t0=dtc_t0,
                          dtc_lsb=dtc_lsb, treset=pump["treset"], r1=r1, c1=c1, c2=c2, c_vco=c_vco,
                          icp_codes=codes, icp_amps=tuple(pumps[code]["icp"] for code in codes),
@@ -162,7 +182,7 @@ def prerun(state, band, vctrl, gain):
     if errors.size < PRE_EDGES + 1:
         raise lm.MeasureError(f"open-loop run paired {errors.size} edges")
     freq = tl.frequency(waves, FIT_FROM)
-    return {"errors": errors, "refd": refd, "freq": freq, "div": div}
+    return {"errors": errors, "refd": refd, "freq": freq, "div": div, "stop": float(waves["time"][-1])}
 
 
 def ten_cycles(state, band, vctrl, gain, shift, delay):
@@ -234,7 +254,7 @@ def step_run(mode, fit, offsets, aligned, workdir, env, tstep=STEP):
     vctrl0 = model_loop.locked_vctrl(fit, N)
     tref0 = max(2e-9, fit.tdiv + 1.5e-9)
     common = dict(mode=mode, fit=fit, n=N, icp_code=ICP, vctrl0=vctrl0, tstep=tstep,
-                  vvp=compiled["vvp"], osdi=compiled["osdi"], netlist=env["netlist"] if mixed else None,
+                  vvp=tl.cosim_path(compiled["vvp"], workdir), osdi=compiled["osdi"], netlist=env["netlist"] if mixed else None,
                   header=env["header"] if mixed else None, tref0=tref0)
     guess = tref0 + fit.dtc_t0 - fit.tdiv
 
@@ -249,6 +269,9 @@ def step_run(mode, fit, offsets, aligned, workdir, env, tstep=STEP):
         text = text.replace(old, f"Vref {node} 0 {tl.pwl_clock(edges, high, edges[-1] + TREF)}")
         deck.write_text(text)
         waves, cpu = model_loop.simulate(deck, workdir, mixed)
+        log = (workdir / f"{name}.log").read_text(errors="replace")
+        if tl.log_errors(log):
+            raise tl.SimulationError(f"{mode} {name} run: {tl.log_errors(log)}")
         (workdir / "loop.raw").unlink(missing_ok=True)
         cycles = model_loop.measure_cycles(waves["time"], waves["refd"], waves["div"], waves["vctrl"],
                                            waves["c1"], waves["xvco.y"], tdiv=fit.tdiv,
@@ -324,12 +347,13 @@ def main():
         replay = step_run("behavioural", fit, OFFSETS, ALIGNED, env["work"] / "model_ten", env)
         pre, vpreset, waves = transistor_job.result()
         mixed = mixed_job.result()
+    pre_span, ten_span = pre["stop"], float(waves["time"][-1])
 
     # settling run and model
     start = ALIGNED + STEP_EDGE
     last = min(mixed["error"].size, model["error"].size)
     settled = mixed["error"][start:last]
-    print(f"settling_step_ps = {SETTLE_STEP * 1e12:.0f}")
+    print(f"settling_step_ps = {SETTLE_STEP * 1e12:.4f}")
     print(f"settling_cycles_after_step = {last - start}")
     print(f"lock_error_ps = {lm.lock_error(settled) * 1e12:.3f}")
     print(f"model_lock_error_ps = {lm.lock_error(model['error'][start:last]) * 1e12:.3f}")
@@ -387,6 +411,14 @@ def main():
     except lm.MeasureError as err:
         failures.append(str(err))
     print(f"power_mw = {ten['power'] * 1e3:.2f}")
+
+    # CPU by run
+    print(f"settling_cpu_min = {mixed['cpu_s'] / 60:.1f}")
+    print(f"model_cpu_min = {(model['cpu_s'] + tail['cpu_s'] + replay['cpu_s']) / 60:.1f}")
+    for name, simulated in (("prerun", pre_span), ("ten_cycles", ten_span)):
+        seconds = transistor_cpu(env["work"] / "transistor", name)
+        print(f"{name}_cpu_min = {seconds / 60:.1f}")
+        print(f"{name}_cpu_s_per_ns = {seconds / (simulated * 1e9):.2f}")
     print(f"cpu_min = {cpu_minutes():.1f}")
     if failures:
         for text in failures:

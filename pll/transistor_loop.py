@@ -105,6 +105,20 @@ vdiv div vss dc 0
 """
 
 
+def cosim_path(vvp, workdir):
+    """The accumulator's compiled logic as a d_cosim argument, relative to the run folder.
+
+    ngspice lowercases a .model line, quoted sim_args included, so an absolute path with a
+    capital letter (a temporary folder such as /tmp/ci.ss2N) names no file. Icarus then never
+    starts, and the run either stalls with no CPU time used or goes on without an accumulator.
+    The deck therefore names the file from ngspice's working folder, which must be lowercase.
+    """
+    relative = os.path.relpath(Path(vvp).resolve(), Path(workdir).resolve())
+    if relative != relative.lower():
+        raise SimulationError(f"co-simulation file {relative} has capitals, which ngspice lowercases")
+    return relative
+
+
 def _sources(setup, vvp, vdd, vdd33):
     """Supplies, reference, accumulator and the kit buffers on every digital input."""
     lines = [
@@ -300,14 +314,14 @@ def _ngspice(deck_text, name, workdir, product):
     log_file = workdir / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_file, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=workdir, stdout=log,
+        result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=workdir, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                 env=os.environ.copy())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_file, "a") as log:
         log.write(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}\n")
     text = log_file.read_text(errors="replace")
-    if result.returncode != 0 or _errors_only(text) or not Path(product).exists():
+    if result.returncode != 0 or log_errors(text) or not Path(product).exists():
         raise SimulationError(f"{name}: ngspice failed, see {log_file}")
 
 
@@ -327,7 +341,8 @@ class StartState:
     def __init__(self, workdir, header, netlist, vvp, vdd, vdd33):
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
-        self.header, self.netlist, self.vvp = header, netlist, vvp
+        self.header, self.netlist = header, netlist
+        self.vvp = cosim_path(vvp, self.workdir)
         self.vdd, self.vdd33 = vdd, vdd33
         self.divider = None
 
@@ -381,10 +396,14 @@ def run(setup, name, state):
     return waves
 
 
-def _errors_only(text):
-    """Log lines that report an error or a failed analysis."""
+COSIM_FAILURES = ("unable to open input file", "mismatched xspice/co-simulator")
+
+
+def log_errors(text):
+    """Log lines that report an error, a failed analysis or a co-simulator that did not start."""
     keep = [line for line in text.splitlines()
-            if line.lower().startswith("error") or "simulation(s) aborted" in line]
+            if line.lower().startswith("error") or "simulation(s) aborted" in line
+            or any(failure in line.lower() for failure in COSIM_FAILURES)]
     return "\n".join(keep)
 
 

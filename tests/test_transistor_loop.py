@@ -117,3 +117,26 @@ def test_unwarped_frequency_undoes_the_trapezoidal_step():
     assert true - shown == pytest.approx(4.17e6, rel=0.01)
     assert np.arctan(np.pi * true * step) / (np.pi * step) == pytest.approx(shown, rel=1e-12)
     assert tl.unwarped(shown, 1e-15) == pytest.approx(shown, rel=1e-9)
+
+
+def test_cosim_path_is_relative_and_lowercase(tmp_path):
+    work = tmp_path / "work"
+    (work / "transistor").mkdir(parents=True)
+    vvp = work / "logic" / "pll_sdm_cosim.vvp"
+    assert tl.cosim_path(vvp, work / "transistor") == "../logic/pll_sdm_cosim.vvp"
+    assert tl.cosim_path(work / "compiled/lat0/x.vvp", work) == "compiled/lat0/x.vvp"
+
+
+def test_cosim_path_with_capitals_fails(tmp_path):
+    with pytest.raises(tl.SimulationError):
+        tl.cosim_path(tmp_path / "Logic" / "pll_sdm_cosim.vvp", tmp_path)
+
+
+def test_log_errors_catch_a_cosimulator_that_did_not_start():
+    good = "Circuit: whole synthesiser\nNo. of Data Rows : 5140\nngspice-45 done\n"
+    assert tl.log_errors(good) == ""
+    dead = ("/tmp/ci.ss2n/p/logic/pll_sdm_cosim.vvp: Unable to open input file.\n" + good +
+            "Instance: asdm   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.\n")
+    found = tl.log_errors(dead)
+    assert "Unable to open" in found and "input counts" in found
+    assert "Error: no such vector" in tl.log_errors("Error: no such vector\n")
