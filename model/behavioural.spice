@@ -22,8 +22,10 @@
 + tedge=30p cin=0
 
 .param tvco={1/f0}
-* The gate delay is off the picosecond grid of the sources and the time step. At 1 ps the
-* hold edge can land within rounding of a reference corner, and ngspice then stalls there.
+* An event launched from a time point lands on a later one, within rounding, when its delays
+* add up to whole steps, and ngspice then stalls there without advancing. The gate delay is
+* therefore off the picosecond grid of the other delays, and the loop bench's time step is
+* off that grid as well.
 .param tlogic=1.0173p
 .param amp=1
 .param q0init={count0 - 2*floor(count0/2)}

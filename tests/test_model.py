@@ -149,8 +149,6 @@ def test_tuning_curve_and_plan():
     assert model.dtc_gain(typical(dtc_lsb=0.8e-12), 29.6) == 338
 
 
-@pytest.mark.xfail(run=False, reason="since the logic and pump merges the open-loop run stops advancing "
-                   "at 38.8 ns and never ends; cause not found, so it is not run to keep the suite finite")
 def test_behavioural_loop_locks(tmp_path):
     # needs ngspice, openvaf and iverilog: a missing tool fails here
     result = model.run_loop("behavioural", typical(), n=29.6, cycles=40, tstep=5e-12,
