@@ -172,14 +172,15 @@ def sampling_window(div_edges, counts, base, p_times, p_levels, weight):
     p_times = np.asarray(p_times, dtype=float)
     p_levels = np.asarray(p_levels, dtype=int)
     bits = ((np.round(counts).astype(int) - base) // weight) & 1
-    earliest, latest = 0.0, np.inf
+
+    # A period can allow the bit at two separate times (it changes twice inside a long
+    # period), so every interval still possible is carried until later periods decide.
+    candidates = None
     for start, stop, bit in zip(div_edges[:-1], div_edges[1:], bits):
-        # changes of the bit inside the period, and its level at the start
-        level = p_levels[np.searchsorted(p_times, start, side="right") - 1] if p_times[0] <= start else None
-        inside = [(t - start, lv) for t, lv in zip(p_times, p_levels) if start < t < stop]
-        if level is None:
+        if p_times[0] > start:
             continue
-        # ts is allowed where the level equals bit
+        level = p_levels[np.searchsorted(p_times, start, side="right") - 1]
+        inside = [(t - start, lv) for t, lv in zip(p_times, p_levels) if start < t < stop]
         segments, t_prev, lv_prev = [], 0.0, level
         for offset, lv in inside:
             segments.append((t_prev, offset, lv_prev))
@@ -188,11 +189,16 @@ def sampling_window(div_edges, counts, base, p_times, p_levels, weight):
         allowed = [(a, b) for a, b, lv in segments if lv == bit]
         if not allowed:
             raise FitError(f"divider: period from {start * 1e9:.2f} ns counts {counts[0]:.0f} with no matching bit")
-        # keep the one interval that overlaps the current window
-        hits = [(max(a, earliest), min(b, latest)) for a, b in allowed if min(b, latest) > max(a, earliest)]
-        if len(hits) != 1:
+        if candidates is None:
+            candidates = allowed
+        else:
+            candidates = [(max(a, c), min(b, d)) for a, b in candidates for c, d in allowed
+                          if min(b, d) > max(a, c)]
+        if not candidates:
             raise FitError("divider: bit sampling moment is not consistent across periods")
-        earliest, latest = hits[0]
-    if not np.isfinite(latest):
+    if candidates is None:
         raise FitError("divider: no period bounds the sampling moment")
-    return earliest, latest
+    if len(candidates) != 1:
+        spans = ", ".join(f"{a * 1e9:.2f} to {b * 1e9:.2f} ns" for a, b in candidates)
+        raise FitError(f"divider: the bit's steps leave more than one sampling moment ({spans})")
+    return candidates[0]

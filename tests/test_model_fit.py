@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -115,6 +116,48 @@ def test_sampling_window_from_counts():
     swapped = 57 - counts
     with pytest.raises(fit.FitError):
         fit.sampling_window(div, swapped, 28, times, levels, 1)
+
+
+def read_edges(name):
+    rows = {}
+    for line in (Path(__file__).parent / "cases" / name).read_text().splitlines():
+        if line and not line.startswith("#"):
+            key, *values = line.split()
+            rows[key] = np.array([float(v) for v in values]) * 1e-9
+    return rows
+
+
+def bit_steps(rows, bit):
+    times = np.concatenate(([0.0], rows[f"p{bit}_rise"], rows[f"p{bit}_fall"]))
+    levels = np.concatenate(([0], np.ones(rows[f"p{bit}_rise"].size, int), np.zeros(rows[f"p{bit}_fall"].size, int)))
+    order = np.argsort(times)
+    return times[order], levels[order]
+
+
+def test_sampling_window_with_two_candidates_in_the_first_period():
+    # the slow corner's divider run: p0 is high twice inside the first 31-cycle period
+    rows = read_edges("divider_slow_edges.txt")
+    div = rows["div"]
+    counts = np.round(np.diff(div) * 3.7e9)
+    assert list(counts) == [31, 31, 30, 30, 30, 28]
+    low, high = fit.sampling_window(div, counts, 28, *bit_steps(rows, 0), 1)
+    assert (low, high) == pytest.approx((2.2153e-9, 3.1945e-9), abs=2e-12)
+    low, high = fit.sampling_window(div, counts, 28, *bit_steps(rows, 1), 2)
+    assert (low, high) == pytest.approx((1.8925e-9, 2.3846e-9), abs=2e-12)
+    # an inverted bit puts the moment elsewhere in the period
+    times, levels = bit_steps(rows, 0)
+    low, high = fit.sampling_window(div, counts, 28, times, 1 - levels, 1)
+    assert not low < 2.7e-9 < high
+
+
+def test_sampling_window_left_ambiguous_fails():
+    # the bit is high early and late in every period, so two moments remain
+    div = np.arange(5) * 8e-9
+    times = np.concatenate(([0.0], np.sort(np.concatenate([div[:-1] + d for d in (1e-9, 2e-9, 5e-9, 6e-9)]))))
+    levels = np.concatenate(([0], np.tile([1, 0], 8)))
+    counts = np.array([29, 29, 29, 29])
+    with pytest.raises(fit.FitError, match="more than one"):
+        fit.sampling_window(div, counts, 28, times, levels, 1)
 
 
 def test_loop_equations_known_answer():
