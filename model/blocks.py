@@ -23,12 +23,15 @@ TREF = 1 / FREF
 # oscillator runs
 FIT_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 FIT_VCTRL = (0.3, 0.6, 0.9)
-OSC_START = 6e-9
-OSC_SETTLE = 4e-9
+# Against 6 ns of start, 4 ns of settling and 50 steps a cycle, these move KVCO by 0.3% at
+# bands 0 and 32 and 0.8% at band 63 (tt), for half the CPU time.
+OSC_START = 4e-9
+OSC_SETTLE = 2e-9
 OSC_WINDOW = 2e-9
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 40
 
-# pump runs: div edge behind refd in each cycle, the first cycle is left out
+# pump runs: div edge behind refd in each cycle, the first cycle is left out. A 20 ps step
+# reads the charge slope 1% high and 30 ps 10% high against 5 ps, while 10 ps is within 0.1%.
 PUMP_ERRORS = (0.0, 100e-12, -100e-12, 50e-12, -50e-12)
 PUMP_STEP = 10e-12
 
@@ -36,6 +39,9 @@ PUMP_STEP = 10e-12
 DIV_START = 8e-9
 DIV_PERIODS = 7
 P_STEPS = (3.7e-9, 4.3e-9)
+# 30 steps a cycle moves the delay by 1 ps and the windows by 1 ps against 50; 20 stops the
+# run with a time step too small in cml2cmos
+DIV_STEPS_PER_CYCLE = 30
 
 
 class BlockError(RuntimeError):
@@ -254,16 +260,25 @@ def fit_oscillator(runner, bands=FIT_BANDS):
 # Pump
 
 def pump_run(runner, code, vctrl):
-    """Charge into a held vctrl per reference cycle, with div behind refd by PUMP_ERRORS."""
+    """Charge per reference cycle that the detector and pump deliver into the loop's own
+    filter, the bank's control network and the top-level wire, with div behind refd by
+    PUMP_ERRORS.
+
+    vctrl and C1 start at vctrl from an initial condition and move with the charge, as in
+    the loop. The charge is the integral of the pump's output current through a meter, so
+    the pump's own output capacitance is not counted as delivered charge.
+    """
     pts = ["0 0"]
     for k, error in enumerate(PUMP_ERRORS):
         t = 2e-9 + k * TREF + error
         pts += [f"{t:.6e} 0", f"{t + EDGE:.6e} {{vdd}}", f"{t + TREF / 2:.6e} {{vdd}}",
                 f"{t + TREF / 2 + EDGE:.6e} 0"]
     stop = 2e-9 + (len(PUMP_ERRORS) - 0.5) * TREF
+    bias = runner.bias
     body = supplies(runner.corner) + [
-        "", "** bias, from its own operating point", f"Iib vdd ib_cp {runner.bias['ib_cp']:.6g}",
-        f"Vpre vpresrc 0 {runner.bias['vpre']:.6g}", "Rpre vpresrc vpre 10k",
+        "", "** bias, from its own operating point", f"Iib vdd ib_cp {bias['ib_cp']:.6g}",
+        f"Vpre vpresrc 0 {bias['vpre']:.6g}", "Rpre vpresrc vpre 10k",
+        f"Vosc vosc 0 {bias['vosc']:.6g}", *(f"V{tap} {tap} 0 {bias[tap]:.6g}" for tap in ("vb1", "vb2", "vb3")),
         "", "** reference and divider",
         f"Vrefd refdsrc 0 pulse(0 {{vdd}} 2n {EDGE} {EDGE} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
         "Rrefd refdsrc refdin 50", "Xrefdbuf refd refdin vdd 0 sg13g2_buf_2",
@@ -273,18 +288,22 @@ def pump_run(runner, code, vctrl):
     for bit in range(5):
         body += driven(f"icp{bit}", "{vdd}" if (code >> bit) & 1 else 0)
     body += driven("preset", 0)
-    body += ["", "** detector, pump and filter",
+    body += band_lines(32)
+    body += ["", "** detector, pump and meter",
              runner.cell("Xpfd", "pfd", vss="0"),
-             runner.cell("Xcp", "cp", vss="0"),
-             runner.cell("Xlpf", "lpf", vss="0"),
-             "", "** held control", f"Vhold vctrl 0 {vctrl}"]
+             runner.cell("Xcp", "cp", vss="0", vctrl="vctrl_cp"),
+             "Vmeter vctrl_cp vctrl 0",
+             "", "** loads on vctrl", runner.cell("Xlpf", "lpf", vss="0"),
+             runner.cell("Xbank", "vco_bank", vss="0"), "Xcoil tankp tankn vosc coil", top_wire("vctrl"),
+             f".ic v(vctrl)={vctrl} v(c1)={vctrl}"]
     name = f"pump_c{code}_v{int(round(vctrl * 100))}"
-    waves = runner.run(name, f"Detector and pump, code {code}, vctrl {vctrl} V", body,
-                       ["save i(vhold) up inwin", f"tran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}",
-                        f"write {name}.raw i(vhold) up inwin"])
+    waves = runner.run(name, f"Detector and pump into the loop filter, code {code}, vctrl {vctrl} V", body,
+                       ["save i(vmeter) up inwin", f"tran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}",
+                        f"write {name}.raw i(vmeter) up inwin"])
     bounds = 2e-9 + (np.arange(len(PUMP_ERRORS) + 1) - 0.5) * TREF
     bounds[0], bounds[-1] = waves["time"][0], min(bounds[-1], waves["time"][-1])
-    charges = mf.cycle_charges(waves["time"], waves["i(vhold)"], bounds)
+    # the meter's current flows from the pump into vctrl
+    charges = mf.cycle_charges(waves["time"], waves["i(vmeter)"], bounds)
     errors = np.array(PUMP_ERRORS)[1:]
     icp, q0, residual = mf.fit_pump(errors, charges[1:])
     # up's width in the first cycle, at zero error, is the detector's reset overlap
@@ -363,6 +382,8 @@ def top_wire(net):
 # DTC
 
 DTC_CODES = (0, 0, 1023, 512, 256, 768)
+# 10 ps moves the fitted step by 0.02% and the delay by 0.1 ps against 5 ps, at half the time
+DTC_STEP = 10e-12
 
 
 def fit_dtc(runner):
@@ -390,7 +411,8 @@ def fit_dtc(runner):
              *driven("div", 0), runner.cell("Xpfd", "pfd", vss="0")]
     stop = 2e-9 + (len(DTC_CODES) - 0.4) * TREF
     waves = runner.run("dtc", "DTC delay against code", body,
-                       ["save ref refd", f"tran 5p {stop:.4g} 0 5p uic", "write dtc.raw ref refd"])
+                       ["save ref refd", f"tran {DTC_STEP:.3g} {stop:.4g} 0 {DTC_STEP:.3g} uic",
+                        "write dtc.raw ref refd"])
     half = runner.corner.vdd / 2
     t_ref = crossings(waves["time"], waves["ref"], half)
     t_refd = crossings(waves["time"], waves["refd"], half)
@@ -438,7 +460,7 @@ def divider_run(runner, f_clock, amplitude, vosc):
             t += step
         body += [f"Vp{bit} p{bit}_src 0 pwl({' '.join(pts)})",
                  f"Xp{bit}_buf p{bit} p{bit}_src vdd 0 sg13g2_buf_2"]
-    step_max = period / STEPS_PER_CYCLE
+    step_max = period / DIV_STEPS_PER_CYCLE
     waves = runner.run("divider", "Divider from vco_buf", [f".include {ROOT / 'cells' / 'divider.spice'}"] + body,
                        ["save div p0 p1 divp divn " + " ".join(f"xdiv.{n}" for n in CHAIN_NETS),
                         f"tran {step_max:.4g} {stop:.4g} 0 {step_max:.4g} uic",
