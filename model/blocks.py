@@ -32,7 +32,7 @@ STEPS_PER_CYCLE = 40
 
 # pump runs: div edge behind refd in each cycle, the first cycle is left out. A 20 ps step
 # reads the charge slope 1% high and 30 ps 10% high against 5 ps, while 10 ps is within 0.1%.
-PUMP_ERRORS = (0.0, 100e-12, -100e-12, 50e-12, -50e-12)
+PUMP_ERRORS = (0.0, 80e-12, -80e-12, -40e-12, 40e-12)
 PUMP_STEP = 10e-12
 
 # divider run
@@ -259,18 +259,20 @@ def fit_oscillator(runner, bands=FIT_BANDS):
 
 # Pump
 
-def pump_run(runner, code, vctrl):
+def pump_run(runner, code, vctrl, static=0.0):
     """Charge per reference cycle that the detector and pump deliver into the loop's own
     filter, the bank's control network and the top-level wire, with div behind refd by
     PUMP_ERRORS.
 
     vctrl and C1 start at vctrl from an initial condition and move with the charge, as in
     the loop. The charge is the integral of the pump's output current through a meter, so
-    the pump's own output capacitance is not counted as delivered charge.
+    the pump's own output capacitance is not counted as delivered charge. Every error is
+    taken about static, the error at which the pump's offset is cancelled as in lock;
+    otherwise the offset lifts vctrl about 40 mV above C1 and the run sits off its vctrl.
     """
     pts = ["0 0"]
     for k, error in enumerate(PUMP_ERRORS):
-        t = 2e-9 + k * TREF + error
+        t = 2e-9 + k * TREF + static + error
         pts += [f"{t:.6e} 0", f"{t + EDGE:.6e} {{vdd}}", f"{t + TREF / 2:.6e} {{vdd}}",
                 f"{t + TREF / 2 + EDGE:.6e} 0"]
     stop = 2e-9 + (len(PUMP_ERRORS) - 0.5) * TREF
@@ -304,7 +306,7 @@ def pump_run(runner, code, vctrl):
     bounds[0], bounds[-1] = waves["time"][0], min(bounds[-1], waves["time"][-1])
     # the meter's current flows from the pump into vctrl
     charges = mf.cycle_charges(waves["time"], waves["i(vmeter)"], bounds)
-    errors = np.array(PUMP_ERRORS)[1:]
+    errors = static + np.array(PUMP_ERRORS)[1:]
     icp, q0, residual = mf.fit_pump(errors, charges[1:])
     # up's width in the first cycle, at zero error, is the detector's reset overlap
     half = runner.corner.vdd / 2
@@ -322,6 +324,12 @@ def pump_run(runner, code, vctrl):
     window = (max(inside) if inside else 0.0, min(outside) if outside else float("inf"))
     return {"icp": icp, "q0": q0, "residual": residual, "treset": float(fall[0] - rise[0]),
             "window": window}
+
+
+def pump_static_error(runner, code=16, vctrl=0.6):
+    """The error at which the pump's charge per cycle is zero, from a first run about zero."""
+    first = pump_run(runner, code, vctrl)
+    return -first["q0"] / first["icp"]
 
 
 # Filter
@@ -563,12 +571,14 @@ def fit_corner(corner, band=None, n=29.6, log=print, strict=True):
     low, high = min(codes | {16}), max(codes | {16})
     fitted_codes = sorted({low if low < 16 else 15, 16, high if high > 16 else 17})
     pump = {}
+    static = pump_static_error(runner)
     for code in fitted_codes:
-        pump[(code, 0.6)] = pump_run(runner, code, 0.6)
+        pump[(code, 0.6)] = pump_run(runner, code, 0.6, static)
     for volts in PUMP_VCTRL:
         if volts != 0.6:
-            pump[(16, volts)] = pump_run(runner, 16, volts)
-    log(f"pump fitted at codes {fitted_codes}, {runner.cpu:.0f} CPU s")
+            pump[(16, volts)] = pump_run(runner, 16, volts, static)
+    log(f"pump fitted at codes {fitted_codes} about a static error of {static * 1e12:.1f} ps, "
+        f"{runner.cpu:.0f} CPU s")
 
     r1, c1, c2, c_vco = fit_filter(runner)
     dtc_t0, dtc_lsb = fit_dtc(runner)
