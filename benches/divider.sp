@@ -2,7 +2,7 @@ Divider chain from vco_buf at 3.2, 3.7 and 4.3 GHz, moduli 28 to 31 changed ever
 
 .include ../cells/divider.spice
 
-.param f1=3.2g f2=3.7g f3=4.3g t1=88n t2=160n tstop=228n
+.param f1=3.2g f2=3.7g f3=4.3g t1=48n t2=82n tstop=114n
 .param vtank=0.3 vosc=2.4 rtank=100 rsource=50 tramp=2n trelease=10n
 .csparam tstop={tstop}
 .options method=trap
@@ -74,6 +74,7 @@ Xbitp1 p1 q2a vlogic 0 sg13g2_buf_2
 set num_threads=1
 set wr_singlescale
 save v(div) v(p0) v(p1) v(clkp) v(clkn) v(xdiv.out1p) v(xdiv.out1n) v(xdiv.out2p) v(xdiv.out2n) v(xdiv.clk3) v(xdiv.out3)
+save v(xdiv.mod1p) v(xdiv.mod1n) v(xdiv.mod2p) v(xdiv.mod2n)
 save v(vdd33) v(vdd) v(xdiv.xconv.dump) v(xdiv.xconv.sense) v(xdiv.xconv.fold) v(xdiv.xconv.foldtop) v(ib_buf) v(xbuf.tail) v(xbuf.basesink) v(bufp) v(bufn)
 save v(xdiv.xconv.y) v(xdiv.xconv.pbias) v(xdiv.xconv.emodn) v(xdiv.xconv.smodn) v(xdiv.xconv.emodp) v(xdiv.xconv.smodp) v(xdiv.mod3) v(xdiv.xconv.modinb)
 save v(xdiv.xcell1.ex) v(xdiv.xcell1.sx) v(xdiv.p0buf) v(xdiv.xcell2.ex) v(xdiv.xcell2.sx) v(xdiv.p1buf)
@@ -83,6 +84,9 @@ let clk = v(clkp) - v(clkn)
 let out1 = v(xdiv.out1p) - v(xdiv.out1n)
 let out2 = v(xdiv.out2p) - v(xdiv.out2n)
 wrdata divider_waves.txt v(div) v(p0) v(p1) clk out1 out2 v(xdiv.clk3) v(xdiv.out3)
+let mod1 = v(xdiv.mod1p) - v(xdiv.mod1n)
+let mod2 = v(xdiv.mod2p) - v(xdiv.mod2n)
+wrdata divider_modout.txt v(div) mod1 mod2
 
 * MOS ratings over the whole run, start-up included (lv 1.6 V, hv 3.0 V by the model cards)
 let hv_c2c_dump_vds = vecmax(abs(v(vdd33) - v(xdiv.xconv.dump)))

@@ -12,8 +12,8 @@ XCbias ibias vss cap_cmim w=8u l=8u                         $ holds the mirror b
 * the collector rises to about 0.5 V below vdd33.
 XQfp vdd33 inp followp vss npn13G2 Nx=1                     $ 50 uA
 XQfn vdd33 inn follown vss npn13G2 Nx=1                     $ 50 uA
-XRdropfp followp sinkp vss rhigh w=1u l=13.4u               $ 20 kohm drops 1 V, so the sink stays below vce_max
-XRdropfn follown sinkn vss rhigh w=1u l=13.4u               $ 20 kohm drops 1 V, so the sink stays below vce_max
+XRdropfp followp sinkp vss rhigh w=1u l=17.5u               $ 26 kohm drops 1.3 V, so the sink stays below vce_max
+XRdropfn follown sinkn vss rhigh w=1u l=17.5u               $ 26 kohm drops 1.3 V, so the sink stays below vce_max
 XQsinkp sinkp ibias esinkp vss npn13G2 Nx=1                 $ 50 uA
 XQsinkn sinkn ibias esinkn vss npn13G2 Nx=1                 $ 50 uA
 XResinkp esinkp vss vss rppd w=1u l=8.91u                   $ 2.36 kohm halves the reference current
@@ -72,42 +72,79 @@ XResmp smodp vss vss rppd w=1u l=3.62u                      $ 1 kohm
 
 ** modulus retiming on the previous cell's clock
 * The return crosses this converter twice, 0.8 to 2 ns over corners, so it reaches the
-* previous cell through a flop on that cell's clock. The flop changes on the falling
-* clock edge, half a period from the edge on which the cell samples it.
-XQrfp vdd33 ckp rckp vss npn13G2 Nx=1                       $ clock follower, 0.1 mA into two clock pairs
-XQrfn vdd33 ckn rckn vss npn13G2 Nx=1                       $ clock follower, 0.1 mA into two clock pairs
-XRrdp rckp rsinkp vss rhigh w=1u l=6.7u                     $ 10 kohm drops 1 V, so the sink stays below vce_max
-XRrdn rckn rsinkn vss rhigh w=1u l=6.7u                     $ 10 kohm drops 1 V, so the sink stays below vce_max
+* previous cell through latches on that cell's clock, changing on the falling clock edge,
+* half a period from the edge on which the cell samples it. Cell 3's latch rises slower
+* than it falls, so the returned pulse is a little short of two clock periods and one
+* sampling edge can miss it. We therefore take only its start: one latch samples
+* ret and not modout, and modout is that sample or the one a period before, so it lasts
+* exactly two clock periods whichever edges caught ret (one, two or three).
+XQrfp vdd33 ckp rckp vss npn13G2 Nx=1                       $ clock follower, 0.1 mA into four clock pairs
+XQrfn vdd33 ckn rckn vss npn13G2 Nx=1                       $ clock follower, 0.1 mA into four clock pairs
+XRrdp rckp rsinkp vss rhigh w=1u l=9u                       $ 13 kohm drops 1.3 V, so the sink stays below vce_max
+XRrdn rckn rsinkn vss rhigh w=1u l=9u                       $ 13 kohm drops 1.3 V, so the sink stays below vce_max
 XQrsp rsinkp ibias ersp vss npn13G2 Nx=1                    $ 0.1 mA
 XQrsn rsinkn ibias ersn vss npn13G2 Nx=1                    $ 0.1 mA
 XRersp ersp vss vss rppd w=1u l=3.62u                       $ 1 kohm, copy of the reference
 XRersn ersn vss vss rppd w=1u l=3.62u                       $ 1 kohm, copy of the reference
 
-* master, transparent on clock high
-XQmtrack mtrack rckp mtail vss npn13G2 Nx=1                 $ 0.1 mA runs at 100 GHz fT, for a 2.15 GHz clock
-XQmhold mhold rckn mtail vss npn13G2 Nx=1
-XQmdp mn retp mtrack vss npn13G2 Nx=1
-XQmdn mp retn mtrack vss npn13G2 Nx=1
-XQmhp mn mp mhold vss npn13G2 Nx=1
-XQmhn mp mn mhold vss npn13G2 Nx=1
-XRmdrop mtail mtailc vss rppd w=1u l=14.5u                   $ 4 kohm drops 0.4 V, so the tail stays below vce_max
-XQmtail mtailc ibias emtail vss npn13G2 Nx=1                $ 0.1 mA
-XRemtail emtail vss vss rppd w=1u l=3.62u                   $ 1 kohm
-XRmp vdd33 mp vss rppd w=1u l=11.4u                         $ 3 kohm, 0.3 V swing
-XRmn vdd33 mn vss rppd w=1u l=11.4u                         $ 3 kohm, 0.3 V swing
+* gate reference, half a swing below vdd33
+XRref vdd33 vref vss rppd w=1u l=5.56u                      $ 1.5 kohm at 0.1 mA
+XCref vdd33 vref cap_cmim w=8u l=8u                         $ holds vref while the gates switch
+XRrefdown vref vss vss rppd w=1u l=112.2u                   $ 31 kohm, the same film as the top so the ratio holds
 
-* slave, transparent on clock low
-XQstrack strack rckn stail vss npn13G2 Nx=1                 $ 0.1 mA, as the master
-XQshold shold rckp stail vss npn13G2 Nx=1
-XQsdp modoutn mp strack vss npn13G2 Nx=1
-XQsdn modoutp mn strack vss npn13G2 Nx=1
-XQshp modoutn modoutp shold vss npn13G2 Nx=1
-XQshn modoutp modoutn shold vss npn13G2 Nx=1
-XRsdrop stail stailc vss rppd w=1u l=14.5u                   $ 4 kohm drops 0.4 V, so the tail stays below vce_max
-XQstail stailc ibias estail vss npn13G2 Nx=1                $ 0.1 mA
-XRestail estail vss vss rppd w=1u l=3.62u                   $ 1 kohm
-XRsp vdd33 modoutp vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swing
-XRsn vdd33 modoutn vss rppd w=1u l=11.4u                    $ 3 kohm, 0.3 V swing
+* sample = ret and not modout, transparent on clock high
+XQatrack atrack rckp atail vss npn13G2 Nx=1                 $ 0.1 mA runs at 100 GHz fT, for a 2.15 GHz clock
+XQahold ahold rckn atail vss npn13G2 Nx=1
+XQaret samplep retn atrack vss npn13G2 Nx=1
+XQamod samplep modoutp atrack vss npn13G2 Nx=1
+XQaref samplen vref atrack vss npn13G2 Nx=1
+XQah1 samplep samplen ahold vss npn13G2 Nx=1
+XQah2 samplen samplep ahold vss npn13G2 Nx=1
+XRadrop atail atailc vss rppd w=1u l=14.5u                  $ 4 kohm drops 0.4 V, so the tail stays below vce_max
+XQatail atailc ibias eatail vss npn13G2 Nx=1                $ 0.1 mA
+XReatail eatail vss vss rppd w=1u l=3.62u                   $ 1 kohm
+XRsamplep vdd33 samplep vss rppd w=1u l=11.4u               $ 3 kohm, 0.3 V swing
+XRsamplen vdd33 samplen vss rppd w=1u l=11.4u               $ 3 kohm, 0.3 V swing
+
+* held = sample, transparent on clock low
+XQbtrack btrack rckn btail vss npn13G2 Nx=1                 $ 0.1 mA, as the sampler
+XQbhold bhold rckp btail vss npn13G2 Nx=1
+XQbdp heldn samplep btrack vss npn13G2 Nx=1
+XQbdn heldp samplen btrack vss npn13G2 Nx=1
+XQbh1 heldn heldp bhold vss npn13G2 Nx=1
+XQbh2 heldp heldn bhold vss npn13G2 Nx=1
+XRbdrop btail btailc vss rppd w=1u l=14.5u                  $ 4 kohm drops 0.4 V, so the tail stays below vce_max
+XQbtail btailc ibias ebtail vss npn13G2 Nx=1                $ 0.1 mA
+XRebtail ebtail vss vss rppd w=1u l=3.62u                   $ 1 kohm
+XRheldp vdd33 heldp vss rppd w=1u l=11.4u                   $ 3 kohm, 0.3 V swing
+XRheldn vdd33 heldn vss rppd w=1u l=11.4u                   $ 3 kohm, 0.3 V swing
+
+* previous = held, transparent on clock high, so one period behind sample
+XQctrack ctrack rckp ctail vss npn13G2 Nx=1                 $ 0.1 mA, as the sampler
+XQchold chold rckn ctail vss npn13G2 Nx=1
+XQcdp previousn heldp ctrack vss npn13G2 Nx=1
+XQcdn previousp heldn ctrack vss npn13G2 Nx=1
+XQch1 previousn previousp chold vss npn13G2 Nx=1
+XQch2 previousp previousn chold vss npn13G2 Nx=1
+XRcdrop ctail ctailc vss rppd w=1u l=14.5u                  $ 4 kohm drops 0.4 V, so the tail stays below vce_max
+XQctail ctailc ibias ectail vss npn13G2 Nx=1                $ 0.1 mA
+XRectail ectail vss vss rppd w=1u l=3.62u                   $ 1 kohm
+XRpreviousp vdd33 previousp vss rppd w=1u l=11.4u           $ 3 kohm, 0.3 V swing
+XRpreviousn vdd33 previousn vss rppd w=1u l=11.4u           $ 3 kohm, 0.3 V swing
+
+* modout = sample or previous, transparent on clock low
+XQdtrack dtrack rckn dtail vss npn13G2 Nx=1                 $ 0.1 mA, as the sampler
+XQdhold dhold rckp dtail vss npn13G2 Nx=1
+XQdsample modoutn samplep dtrack vss npn13G2 Nx=1
+XQdprevious modoutn previousp dtrack vss npn13G2 Nx=1
+XQdref modoutp vref dtrack vss npn13G2 Nx=1
+XQdh1 modoutn modoutp dhold vss npn13G2 Nx=1
+XQdh2 modoutp modoutn dhold vss npn13G2 Nx=1
+XRddrop dtail dtailc vss rppd w=1u l=14.5u                  $ 4 kohm drops 0.4 V, so the tail stays below vce_max
+XQdtail dtailc ibias edtail vss npn13G2 Nx=1                $ 0.1 mA
+XRedtail edtail vss vss rppd w=1u l=3.62u                   $ 1 kohm
+XRmodoutp vdd33 modoutp vss rppd w=1u l=11.4u               $ 3 kohm, 0.3 V swing
+XRmodoutn vdd33 modoutn vss rppd w=1u l=11.4u               $ 3 kohm, 0.3 V swing
 
 ** wire load
 Xw_ibias ibias vss cparasitic c=5f
@@ -156,16 +193,31 @@ Xw_rsinkp rsinkp vss cparasitic c=1f
 Xw_rsinkn rsinkn vss cparasitic c=1f
 Xw_ersp ersp vss cparasitic c=1f
 Xw_ersn ersn vss cparasitic c=1f
-Xw_mtrack mtrack vss cparasitic c=1f
-Xw_mhold mhold vss cparasitic c=1f
-Xw_mtail mtail vss cparasitic c=1f
-Xw_mtailc mtailc vss cparasitic c=1f
-Xw_emtail emtail vss cparasitic c=1f
-Xw_mp mp vss cparasitic c=2f
-Xw_mn mn vss cparasitic c=2f
-Xw_strack strack vss cparasitic c=1f
-Xw_shold shold vss cparasitic c=1f
-Xw_stail stail vss cparasitic c=1f
-Xw_stailc stailc vss cparasitic c=1f
-Xw_estail estail vss cparasitic c=1f
+Xw_atrack atrack vss cparasitic c=1f
+Xw_ahold ahold vss cparasitic c=1f
+Xw_atail atail vss cparasitic c=1f
+Xw_atailc atailc vss cparasitic c=1f
+Xw_eatail eatail vss cparasitic c=1f
+Xw_btrack btrack vss cparasitic c=1f
+Xw_bhold bhold vss cparasitic c=1f
+Xw_btail btail vss cparasitic c=1f
+Xw_btailc btailc vss cparasitic c=1f
+Xw_ebtail ebtail vss cparasitic c=1f
+Xw_ctrack ctrack vss cparasitic c=1f
+Xw_chold chold vss cparasitic c=1f
+Xw_ctail ctail vss cparasitic c=1f
+Xw_ctailc ctailc vss cparasitic c=1f
+Xw_ectail ectail vss cparasitic c=1f
+Xw_dtrack dtrack vss cparasitic c=1f
+Xw_dhold dhold vss cparasitic c=1f
+Xw_dtail dtail vss cparasitic c=1f
+Xw_dtailc dtailc vss cparasitic c=1f
+Xw_edtail edtail vss cparasitic c=1f
+Xw_samplep samplep vss cparasitic c=2f
+Xw_samplen samplen vss cparasitic c=2f
+Xw_heldp heldp vss cparasitic c=2f
+Xw_heldn heldn vss cparasitic c=2f
+Xw_previousp previousp vss cparasitic c=2f
+Xw_previousn previousn vss cparasitic c=2f
+Xw_vref vref vss cparasitic c=3f
 .ends cml2cmos

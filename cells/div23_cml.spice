@@ -10,8 +10,8 @@ XCbias ibias vss cap_cmim w=8u l=8u                         $ holds the mirror b
 ** clock level shift
 XQckp vdd33 clkp ckp vss npn13G2 Nx=1                       $ follower, 0.3 mA for 4.2 GHz into four clock pairs
 XQckn vdd33 clkn ckn vss npn13G2 Nx=1                       $ follower, 0.3 mA for 4.2 GHz into four clock pairs
-XRckp ckp sinkp vss rppd w=1u l=12.5u                       $ 3.3 kohm drops 1 V, so the sink stays below vce_max
-XRckn ckn sinkn vss rppd w=1u l=12.5u                       $ 3.3 kohm drops 1 V, so the sink stays below vce_max
+XRckp ckp sinkp vss rppd w=1u l=16.5u                       $ 4.3 kohm drops 1.3 V, so the sink stays below vce_max
+XRckn ckn sinkn vss rppd w=1u l=16.5u                       $ 4.3 kohm drops 1.3 V, so the sink stays below vce_max
 XQsinkp sinkp ibias esinkp vss npn13G2 Nx=3                 $ 0.3 mA
 XQsinkn sinkn ibias esinkn vss npn13G2 Nx=3                 $ 0.3 mA
 XResinkp esinkp vss vss rppd w=1u l=1.02u                   $ 333 ohm, Nx=3 copy of the reference
@@ -47,7 +47,8 @@ XQas qa sp atrack vss npn13G2 Nx=1                          $ gate input, Nx=1 f
 XQaref qab vref atrack vss npn13G2 Nx=1                     $ reference side of the OR gate, Nx=1
 XQah1 qab qa ahold vss npn13G2 Nx=1                         $ hold pair, Nx=1 for the least load on the outputs
 XQah2 qa qab ahold vss npn13G2 Nx=1                         $ hold pair, Nx=1 for the least load on the outputs
-XQatail atail ibias aemit vss npn13G2 Nx=3                  $ 0.3 mA
+XRadrop atail atailc vss rppd w=1u l=3.62u                  $ 1 kohm drops 0.3 V, so the tail stays below vce_max
+XQatail atailc ibias aemit vss npn13G2 Nx=3                 $ 0.3 mA
 XRaemit aemit vss vss rppd w=1u l=1.02u                     $ 333 ohm
 XRqa vdd33 qa vss rppd w=1u l=3.62u                         $ 1 kohm, 0.3 V swing
 XRqab vdd33 qab vss rppd w=1u l=3.62u                       $ 1 kohm, 0.3 V swing
@@ -59,7 +60,8 @@ XQbd1 outn qa btrack vss npn13G2 Nx=1                       $ gate input, Nx=1 f
 XQbd2 outp qab btrack vss npn13G2 Nx=1                      $ gate input, Nx=1 for the least load on the driving net
 XQbh1 outn outp bhold vss npn13G2 Nx=1                      $ hold pair, Nx=1 for the least load on the outputs
 XQbh2 outp outn bhold vss npn13G2 Nx=1                      $ hold pair, Nx=1 for the least load on the outputs
-XQbtail btail ibias bemit vss npn13G2 Nx=3                  $ 0.3 mA
+XRbdrop btail btailc vss rppd w=1u l=3.62u                  $ 1 kohm drops 0.3 V, so the tail stays below vce_max
+XQbtail btailc ibias bemit vss npn13G2 Nx=3                 $ 0.3 mA
 XRbemit bemit vss vss rppd w=1u l=1.02u                     $ 333 ohm
 XRoutp vdd33 outp vss rppd w=1u l=3.62u                     $ 1 kohm, 0.3 V swing
 XRoutn vdd33 outn vss rppd w=1u l=3.62u                     $ 1 kohm, 0.3 V swing
@@ -72,7 +74,8 @@ XQmout modoutp outn mtrack vss npn13G2 Nx=1                 $ gate input, Nx=1 f
 XQmref modoutn vref mtrack vss npn13G2 Nx=1                 $ reference side of the OR gate, Nx=1
 XQmh1 modoutn modoutp mhold vss npn13G2 Nx=1                $ hold pair, Nx=1 for the least load on the outputs
 XQmh2 modoutp modoutn mhold vss npn13G2 Nx=1                $ hold pair, Nx=1 for the least load on the outputs
-XQmtail mtail ibias memit vss npn13G2 Nx=3                  $ 0.3 mA
+XRmdrop mtail mtailc vss rppd w=1u l=3.62u                  $ 1 kohm drops 0.3 V, so the tail stays below vce_max
+XQmtail mtailc ibias memit vss npn13G2 Nx=3                 $ 0.3 mA
 XRmemit memit vss vss rppd w=1u l=1.02u                     $ 333 ohm
 XRmodoutp vdd33 modoutp vss rppd w=1u l=3.62u               $ 1 kohm, 0.3 V swing
 XRmodoutn vdd33 modoutn vss rppd w=1u l=3.62u               $ 1 kohm, 0.3 V swing
@@ -85,7 +88,8 @@ XQsp sp xp strack vss npn13G2 Nx=1                          $ gate input, Nx=1 f
 XQsref sn vref strack vss npn13G2 Nx=1                      $ reference side of the OR gate, Nx=1
 XQsh1 sn sp shold vss npn13G2 Nx=1                          $ hold pair, Nx=1 for the least load on the outputs
 XQsh2 sp sn shold vss npn13G2 Nx=1                          $ hold pair, Nx=1 for the least load on the outputs
-XQstail stail ibias semit vss npn13G2 Nx=3                  $ 0.3 mA
+XRsdrop stail stailc vss rppd w=1u l=3.62u                  $ 1 kohm drops 0.3 V, so the tail stays below vce_max
+XQstail stailc ibias semit vss npn13G2 Nx=3                 $ 0.3 mA
 XRsemit semit vss vss rppd w=1u l=1.02u                     $ 333 ohm
 XRsp vdd33 sp vss rppd w=1u l=3.62u                         $ 1 kohm, 0.3 V swing
 XRsn vdd33 sn vss rppd w=1u l=3.62u                         $ 1 kohm, 0.3 V swing
@@ -110,24 +114,28 @@ Xw_sx sx vss cparasitic c=1f
 Xw_atrack atrack vss cparasitic c=2f
 Xw_ahold ahold vss cparasitic c=2f
 Xw_atail atail vss cparasitic c=2f
+Xw_atailc atailc vss cparasitic c=1f
 Xw_aemit aemit vss cparasitic c=1f
 Xw_qa qa vss cparasitic c=3f
 Xw_qab qab vss cparasitic c=3f
 Xw_btrack btrack vss cparasitic c=2f
 Xw_bhold bhold vss cparasitic c=2f
 Xw_btail btail vss cparasitic c=2f
+Xw_btailc btailc vss cparasitic c=1f
 Xw_bemit bemit vss cparasitic c=1f
 Xw_outp outp vss cparasitic c=4f
 Xw_outn outn vss cparasitic c=4f
 Xw_mtrack mtrack vss cparasitic c=2f
 Xw_mhold mhold vss cparasitic c=2f
 Xw_mtail mtail vss cparasitic c=2f
+Xw_mtailc mtailc vss cparasitic c=1f
 Xw_memit memit vss cparasitic c=1f
 Xw_modoutp modoutp vss cparasitic c=4f
 Xw_modoutn modoutn vss cparasitic c=4f
 Xw_strack strack vss cparasitic c=2f
 Xw_shold shold vss cparasitic c=2f
 Xw_stail stail vss cparasitic c=2f
+Xw_stailc stailc vss cparasitic c=1f
 Xw_semit semit vss cparasitic c=1f
 Xw_sp sp vss cparasitic c=3f
 Xw_sn sn vss cparasitic c=3f

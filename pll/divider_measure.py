@@ -82,6 +82,28 @@ def chain_delay(end_time, stages):
     return end_time - t
 
 
+def taken_after(div, modout, vdd, t_start, t_stop):
+    """Time from each div rising edge to the next falling edge of a cell's modout.
+
+    A cell takes its modulus bit in the latch that closes one latch delay before its
+    modout falls, so this is the moment p is taken, late by that delay. div is single-ended
+    on vdd, modout differential around 0 V. Each div period in the window must hold one
+    modout fall.
+    """
+    edges = crossings(*div, vdd / 2)
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    falls = crossings(*modout, 0.0, rising=False)
+    if len(edges) < 2:
+        raise ValueError(f"no whole div period from {t_start:g} s")
+    delays = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if len(inside) != 1:
+            raise ValueError(f"{len(inside)} modout falls in the div period from {start:g} s")
+        delays.append(inside[0] - start)
+    return np.array(delays)
+
+
 def parse_segment(text):
     """f_in:t_from:t_to:min_periods, one constant input frequency."""
     fields = text.split(":")

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pll.divider_measure import chain_delay, count_periods, crossings, main, parse_segment  # noqa: E402
+from pll.divider_measure import chain_delay, count_periods, crossings, main, parse_segment, taken_after  # noqa: E402
 from pll.waves import WaveError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -134,6 +134,51 @@ def test_segments_at_two_frequencies():
     wrong_rate = count_periods(div, p0, p1, F_IN * 29 / 28, VDD, 0, 10, t_stop=edges[10])
     assert first[0] == 0
     assert wrong_rate[0] == 10
+
+
+def modout_pulses(edges, time, after, width):
+    """Differential modout, +0.3 V for width from after each div edge, else -0.3 V."""
+    value = np.full_like(time, -0.3)
+    for edge in edges:
+        value[(time >= edge + after) & (time < edge + after + width)] = 0.3
+    return value
+
+
+def test_taken_after_known_answer():
+    div, _, _, edges = synthetic(SEQUENCE)
+    time = div[0]
+    # modout rises 1.5 ns and falls 2.0 ns after each edge, so p is taken at 2.0 ns
+    taken = taken_after(div, (time, modout_pulses(edges, time, 1.5e-9, 0.5e-9)), VDD, 0, time[-1])
+    assert len(taken) == len(SEQUENCE)
+    assert np.allclose(taken, 2.0e-9, atol=10e-12)
+
+
+def test_taken_after_takes_the_falling_edge():
+    div, _, _, edges = synthetic(SEQUENCE)
+    time = div[0]
+    # an inverted modout falls where the pulse starts, 1.5 ns after div
+    inverted = -modout_pulses(edges, time, 1.5e-9, 0.5e-9)
+    assert np.allclose(taken_after(div, (time, inverted), VDD, 0, time[-1]), 1.5e-9, atol=10e-12)
+
+
+def test_taken_after_unequal_periods():
+    div, _, _, edges = synthetic(SEQUENCE)
+    time = div[0]
+    value = modout_pulses(edges[:5], time, 1.0e-9, 0.5e-9) + modout_pulses(edges[5:], time, 2.0e-9, 0.5e-9) + 0.3
+    taken = taken_after(div, (time, value), VDD, 0, time[-1])
+    assert taken.min() == pytest.approx(1.5e-9, abs=10e-12)
+    assert taken.max() == pytest.approx(2.5e-9, abs=10e-12)
+
+
+def test_taken_after_missing_or_double_fall_raises():
+    div, _, _, edges = synthetic(SEQUENCE)
+    time = div[0]
+    missing = modout_pulses(edges[:3] + edges[4:], time, 1.5e-9, 0.5e-9)
+    with pytest.raises(ValueError):
+        taken_after(div, (time, missing), VDD, 0, time[-1])
+    double = modout_pulses(edges, time, 1.5e-9, 0.5e-9) + modout_pulses(edges, time, 3.0e-9, 0.5e-9) + 0.3
+    with pytest.raises(ValueError):
+        taken_after(div, (time, double), VDD, 0, time[-1])
 
 
 def test_parse_segment():
