@@ -7,8 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pll.divider_measure import main, taken_after  # noqa: E402
-from pll.waves import read_wrdata  # noqa: E402
+from pll.divider_measure import main  # noqa: E402
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = os.environ.get("SIGNOFF_VDD", "1.2")
@@ -17,15 +16,6 @@ vdd = os.environ.get("SIGNOFF_VDD", "1.2")
 # chain's latency) after the tank's step
 main([str(run / "divider_waves.txt"), vdd,
       "3.2e9:12e-9:48e-9:3", "3.7e9:50e-9:82e-9:3", "4.3e9:84e-9:114e-9:3"])
-
-# moment after div rises at which cells 1 and 2 take p0 and p1, with its spread over periods
-waves = read_wrdata(run / "divider_modout.txt", ["div", "mod1", "mod2"])
-for f_in, t_from, t_to in ((3.2e9, 12e-9, 48e-9), (3.7e9, 50e-9, 82e-9), (4.3e9, 84e-9, 114e-9)):
-    for bit, name in ((0, "mod1"), (1, "mod2")):
-        taken = taken_after((waves["time"], waves["div"]), (waves["time"], waves[name]), float(vdd), t_from, t_to)
-        print(f"# {f_in / 1e9:.1f} GHz: p{bit} taken {taken.min() * 1e9:.3f} to {taken.max() * 1e9:.3f} ns after div")
-        print(f"p{bit}_taken_ns = {taken.mean() * 1e9:.3f}")
-        print(f"p{bit}_taken_spread_ps = {(taken.max() - taken.min()) * 1e12:.1f}")
 
 log = (run / "run.log").read_text(errors="replace")
 cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
