@@ -29,7 +29,6 @@ from pll import transistor_loop as tl  # noqa: E402
 N = 29.6
 FREF = 125e6
 TREF = 1 / FREF
-ICP = 16
 # The step is off the picosecond grid of every fixed delay (gate, bridge and co-simulator
 # delays, reference corners). An event launched from a time point by those delays then never
 # lands within rounding of a later time point, where ngspice would stall with no CPU time
@@ -113,9 +112,11 @@ def transistor_cpu(folder, name):
 def fit_blocks(env):
     """The model's fits at this corner, from fewer oscillator bands and one pump point.
 
-    Four bands a quarter of the range apart find the band, which is then fitted on its own,
-    and the pump is run at codes beside ICP at the control voltage nearest the locked one. Returns
-    the Fit, the band, the pump's current there and the CPU seconds of the block runs.
+    Four bands a quarter of the range apart find the band, which is then fitted on its own.
+    The pump runs at the code that the gain calibration would choose for that band and at the
+    codes beside it, at the control voltage nearest the locked one. Returns the Fit, the band,
+    the code, the pump's control voltage and static error, the pump's own output capacitance
+    and the runner, which holds the CPU seconds of the block runs.
     """
     runner = blocks.Runner(blocks.Corner(env["header"], env["netlist"], env["work"], env["vdd"],
                                          env["vdd33"]))
@@ -133,21 +134,24 @@ def fit_blocks(env):
         raise lm.MeasureError(f"no band settles for {target / 1e9:.3f} GHz")
     tuning = tuning_of(table)
     f0, k1, k2 = tuning.coefficients(band)
+    code = model_loop.icp_code(blocks.calibration_kvco(tuning, band), N)
     print(f"fit_oscillator_cpu_min = {runner.cpu / 60:.1f}")
     print(f"fit_oscillator_bands = {len(table)}")
     mark = runner.cpu
 
     dtc_t0, dtc_lsb = blocks.fit_dtc(runner)
-    r1, c1, c2, c_vco = blocks.fit_filter(runner)
+    r1, c1, c2, c_vco, c_pump = blocks.fit_filter(runner)
     partial = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=0.0, tsample=0.0, dtc_t0=dtc_t0,
                              dtc_lsb=dtc_lsb, treset=0.0, r1=r1, c1=c1, c2=c2, c_vco=c_vco,
-                             icp_codes=(ICP,), icp_amps=(ICP * 25e-6,), q_offset=0.0)
+                             icp_codes=(code,), icp_amps=(code * 25e-6,), q_offset=0.0)
     vlock = model_loop.locked_vctrl(partial, N)
     pump_volts = round(min(max(vlock, WINDOW[0]), WINDOW[1]), 2)
-    # the model's pump takes three codes, so the codes beside ICP are run too
-    codes = (ICP - 1, ICP, ICP + 1)
-    pumps = {code: blocks.pump_run(runner, code, pump_volts) for code in codes}
-    pump = pumps[ICP]
+    # Errors are taken about the pump's static error, as in lock. The model's pump takes three
+    # codes, so the codes beside the calibrated one are run too.
+    static = blocks.pump_static_error(runner, code, pump_volts)
+    codes = (code - 1, code, code + 1)
+    pumps = {each: blocks.pump_run(runner, each, pump_volts, static) for each in codes}
+    pump = pumps[code]
     print(f"fit_dtc_filter_pump_cpu_min = {(runner.cpu - mark) / 60:.1f}")
     mark = runner.cpu
     tdiv, windows, _ = blocks.fit_divider(runner, N * FREF, swings[band]["amplitude"], swings[band]["common"])
@@ -156,9 +160,9 @@ def fit_blocks(env):
     print(f"fit_divider_cpu_min = {(runner.cpu - mark) / 60:.1f}")
     fit = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=tdiv, tsample=tsample, dtc_t0=dtc_t0,
                          dtc_lsb=dtc_lsb, treset=pump["treset"], r1=r1, c1=c1, c2=c2, c_vco=c_vco,
-                         icp_codes=codes, icp_amps=tuple(pumps[code]["icp"] for code in codes),
+                         icp_codes=codes, icp_amps=tuple(pumps[each]["icp"] for each in codes),
                          q_offset=pump["q0"])
-    return fit, band, pump, pump_volts, runner.cpu
+    return fit, band, code, pump_volts, static, c_pump, runner
 
 
 def tuning_of(table):
@@ -185,7 +189,7 @@ def prerun(state, band, vctrl, gain):
     return {"errors": errors, "refd": refd, "freq": freq, "div": div, "stop": float(waves["time"][-1])}
 
 
-def ten_cycles(state, band, vctrl, gain, shift, delay):
+def ten_cycles(state, band, code, vctrl, gain, shift, delay):
     """Whole synthesiser in lock, the reference moved late and then early.
 
     delay is the longest reference to refd delay of the open-loop run, so that the run
@@ -197,13 +201,13 @@ def ten_cycles(state, band, vctrl, gain, shift, delay):
                               "before the accumulator's reset is released")
     # The pump's code rises after the first falling reference edge, when the detector
     # has paired edge 0 and the accumulator has launched its first modulus.
-    setup = tl.Setup(band=band, vctrl=vctrl, icp=ICP, gain=gain, ref_edges=ref_edges,
+    setup = tl.Setup(band=band, vctrl=vctrl, icp=code, gain=gain, ref_edges=ref_edges,
                      reset_release=RESET_RELEASE, icp_on=ref_edges[0] + TREF / 2 + 0.5e-9,
                      stop=ref_edges[-1] + 0.5 * TREF + delay + 0.3e-9, step=STEP)
     return tl.run(setup, "ten_cycles", state), ref_edges
 
 
-def judge_ten(waves, vdd, vdd33, fit):
+def judge_ten(waves, vdd, vdd33, fit, c_pump):
     """Figures of the ten-cycle run from its waveforms."""
     t_refd = tl.rising(waves, "refd", vdd)
     t_div = tl.rising(waves, "div", vdd)
@@ -215,9 +219,10 @@ def judge_ten(waves, vdd, vdd33, fit):
         t_refd, errors_all, bounds = t_refd[:-1], errors_all[:-1], bounds[:-1]
     vc, v1 = waves["vctrl"], waves["c1"]
 
-    # Charge per cycle is what lands on vctrl's own capacitance (pump junctions and varactor
-    # network included) plus what R1 carries on to C1.
-    r1, c2 = fit.r1, fit.c2
+    # Charge per cycle is what the pump delivers past its own output capacitance, as its fit
+    # counts it through a meter: what lands on vctrl's capacitance without the pump's (bank,
+    # wire and C2) plus what R1 carries on to C1.
+    r1, c2 = fit.r1, fit.c2 - c_pump
     charges = []
     for a, b in zip(bounds[:-1], bounds[1:]):
         m = (t >= a) & (t <= b)
@@ -238,7 +243,7 @@ def judge_ten(waves, vdd, vdd33, fit):
 
 # Model and settling runs
 
-def step_run(mode, fit, offsets, aligned, workdir, env, tstep=STEP):
+def step_run(mode, fit, code, offsets, aligned, workdir, env, tstep=STEP):
     """Loop of the fitted blocks from lock, with the reference edges moved by offsets.
 
     An open-loop run first finds where div meets edge `aligned`, and the oscillator's start
@@ -253,7 +258,7 @@ def step_run(mode, fit, offsets, aligned, workdir, env, tstep=STEP):
     compiled = model_loop.build(out=workdir / "compiled")
     vctrl0 = model_loop.locked_vctrl(fit, N)
     tref0 = max(2e-9, fit.tdiv + 1.5e-9)
-    common = dict(mode=mode, fit=fit, n=N, icp_code=ICP, vctrl0=vctrl0, tstep=tstep,
+    common = dict(mode=mode, fit=fit, n=N, icp_code=code, vctrl0=vctrl0, tstep=tstep,
                   vvp=tl.cosim_path(compiled["vvp"], workdir), osdi=compiled["osdi"], netlist=env["netlist"] if mixed else None,
                   header=env["header"] if mixed else None, tref0=tref0)
     guess = tref0 + fit.dtc_t0 - fit.tdiv
@@ -290,7 +295,7 @@ def step_run(mode, fit, offsets, aligned, workdir, env, tstep=STEP):
     return cycles
 
 
-def transistor_runs(state, band, vguess, kvco, gain):
+def transistor_runs(state, band, code, vguess, kvco, gain):
     """Open-loop run, then the ten-cycle run placed and preset from it."""
     pre = prerun(state, band, vguess, gain)
     target = N * FREF
@@ -300,7 +305,7 @@ def transistor_runs(state, band, vguess, kvco, gain):
     t_aligned = pre["refd"][PRE_EDGES] + (ALIGNED - PRE_EDGES) * TREF
     shift = pre["errors"][PRE_EDGES] + (ALIGNED - PRE_EDGES) * walk + moved * t_aligned
     delay = float(np.max(pre["refd"] - (FIRST_EDGE + np.arange(pre["refd"].size) * TREF)))
-    waves, _ = ten_cycles(state, band, vpreset, gain, shift, delay)
+    waves, _ = ten_cycles(state, band, code, vpreset, gain, shift, delay)
     return pre, vpreset, waves
 
 
@@ -311,7 +316,8 @@ def main():
     failures = []
 
     # block fits at this corner
-    fit, band, pump_fit, pump_volts, fit_cpu = fit_blocks(env)
+    fit, band, code, pump_volts, static, c_pump, runner = fit_blocks(env)
+    fit_cpu = runner.cpu
     kvco = fit.k1
     gain = model_loop.dtc_gain(fit, N)
     vlock = model_loop.locked_vctrl(fit, N)
@@ -326,9 +332,11 @@ def main():
     print(f"fit_r1_kohm = {fit.r1 / 1e3:.3f}")
     print(f"fit_c1_pf = {fit.c1 * 1e12:.3f}")
     print(f"fit_c2_pf = {fit.c2 * 1e12:.3f}")
+    print(f"fit_c_pump_ff = {c_pump * 1e15:.1f}")
     print(f"fit_tdiv_ns = {fit.tdiv * 1e9:.3f}")
     print(f"fit_tsample_ns = {fit.tsample * 1e9:.3f}")
-    print(f"fit_icp_ua = {fit.icp(ICP) * 1e6:.1f}")
+    print(f"icp_code = {code}")
+    print(f"fit_icp_ua = {fit.icp(code) * 1e6:.1f}")
     print(f"fit_icp_vctrl_v = {pump_volts:.2f}")
     print(f"fit_q_offset_fc = {fit.q_offset * 1e15:.2f}")
     print(f"fit_cpu_min = {fit_cpu / 60:.1f}")
@@ -337,14 +345,14 @@ def main():
                           env["vdd"], env["vdd33"])
     state.nodes(tl.Setup(band=band, vctrl=vguess, icp=0), "first")
     with ProcessPoolExecutor(max_workers=2) as pool:
-        transistor_job = pool.submit(transistor_runs, state, band, vguess, kvco, gain)
-        mixed_job = pool.submit(step_run, "mixed", fit, STEP_OFFSETS, ALIGNED, env["work"] / "settling",
+        transistor_job = pool.submit(transistor_runs, state, band, code, vguess, kvco, gain)
+        mixed_job = pool.submit(step_run, "mixed", fit, code, STEP_OFFSETS, ALIGNED, env["work"] / "settling",
                                 env, SETTLE_STEP)
-        model = step_run("behavioural", fit, STEP_OFFSETS, ALIGNED, env["work"] / "model_step", env,
+        model = step_run("behavioural", fit, code, STEP_OFFSETS, ALIGNED, env["work"] / "model_step", env,
                          SETTLE_STEP)
-        tail = step_run("behavioural", fit, TAIL_OFFSETS, ALIGNED, env["work"] / "model_tail", env,
+        tail = step_run("behavioural", fit, code, TAIL_OFFSETS, ALIGNED, env["work"] / "model_tail", env,
                         SETTLE_STEP)
-        replay = step_run("behavioural", fit, OFFSETS, ALIGNED, env["work"] / "model_ten", env)
+        replay = step_run("behavioural", fit, code, OFFSETS, ALIGNED, env["work"] / "model_ten", env)
         pre, vpreset, waves = transistor_job.result()
         mixed = mixed_job.result()
     pre_span, ten_span = pre["stop"], float(waves["time"][-1])
@@ -369,10 +377,15 @@ def main():
     for k, err in enumerate(pre["errors"]):
         print(f"prerun cycle {k}: error {err * 1e12:.1f} ps")
     print(f"preset_vctrl_v = {vpreset:.4f}")
-    pump = pump_fit["icp"]
+    # The step lowers the transistor oscillator, so the ten-cycle run sits at a vctrl of its
+    # own, and its charge per error is judged against the pump run there.
+    check_volts = round(min(max(vpreset, WINDOW[0]), WINDOW[1]), 2)
+    check = blocks.pump_run(runner, code, check_volts, static)
+    pump = check["icp"]
     print(f"pump_current_ua = {pump * 1e6:.1f}")
+    print(f"pump_current_vctrl_v = {check_volts:.2f}")
 
-    ten = judge_ten(waves, env["vdd"], env["vdd33"], fit)
+    ten = judge_ten(waves, env["vdd"], env["vdd33"], fit, c_pump)
     errors, charges, vctrl = ten["errors"], ten["charges"], ten["vctrl"]
     count = min(errors.size, charges.size)
     for k in range(count):

@@ -335,7 +335,8 @@ def pump_static_error(runner, code=16, vctrl=0.6):
 # Filter
 
 def filter_admittance(runner):
-    """Y(f) of vctrl with the filter, the idle pump, the bank and the top-level wire."""
+    """Y(f) of vctrl with the filter, the idle pump, the bank and the top-level wire; of the
+    bank alone; and of the same network without the pump."""
     body = supplies(runner.corner) + [
         "", "** bias, from its own operating point", f"Iib vdd ib_cp {runner.bias['ib_cp']:.6g}",
         f"Vpre vpre 0 {runner.bias['vpre']:.6g}", f"Vosc vosc 0 {runner.bias['vosc']:.6g}",
@@ -352,29 +353,40 @@ def filter_admittance(runner):
              "", "** bank alone",
              runner.cell("Xbankb", "vco_bank", vss="0", vctrl="vctrlb", tankp="tankpb", tankn="tanknb"),
              "Xcoilb tankpb tanknb vosc coil",
-             "", "** probes", "Vprobe vctrl 0 dc 0.6 ac 1", "Vprobeb vctrlb 0 dc 0.6 ac 1"]
+             "", "** the same network without the pump",
+             runner.cell("Xlpff", "lpf", vss="0", vctrl="vctrlf", c1="c1f"),
+             runner.cell("Xbankf", "vco_bank", vss="0", vctrl="vctrlf", tankp="tankpf", tankn="tanknf"),
+             "Xcoilf tankpf tanknf vosc coil", top_wire("vctrl").replace("Xw_vctrl vctrl ", "Xw_vctrlf vctrlf ", 1),
+             "", "** probes", "Vprobe vctrl 0 dc 0.6 ac 1", "Vprobeb vctrlb 0 dc 0.6 ac 1",
+             "Vprobef vctrlf 0 dc 0.6 ac 1"]
     runner.run("filter", "Loop filter admittance at vctrl", body,
-               ["save i(vprobe) i(vprobeb)", "ac dec 5 30k 30meg", "set wr_singlescale",
-                "wrdata filter.txt real(i(vprobe)) imag(i(vprobe)) real(i(vprobeb)) imag(i(vprobeb))"],
+               ["save i(vprobe) i(vprobeb) i(vprobef)", "ac dec 5 30k 30meg", "set wr_singlescale",
+                "wrdata filter.txt real(i(vprobe)) imag(i(vprobe)) real(i(vprobeb)) imag(i(vprobeb))"
+                " real(i(vprobef)) imag(i(vprobef))"],
                raw=False)
     try:
         data = np.loadtxt(runner.folder / "filter.txt", ndmin=2)
     except ValueError as err:
         raise BlockError(f"filter: garbled AC output ({err})") from err
-    if data.shape[1] != 5 or data.shape[0] < 6:
+    if data.shape[1] != 7 or data.shape[0] < 6:
         raise BlockError("filter: garbled AC output")
     # each probe's current flows out of its node into the source, so Y = -I / V
-    return data[:, 0], -(data[:, 1] + 1j * data[:, 2]), -(data[:, 3] + 1j * data[:, 4])
+    return (data[:, 0], -(data[:, 1] + 1j * data[:, 2]), -(data[:, 3] + 1j * data[:, 4]),
+            -(data[:, 5] + 1j * data[:, 6]))
 
 
 def fit_filter(runner):
-    """R1, C1 and C2 at vctrl (C2 with every parasitic), and the bank's own part of C2."""
-    freqs, admittance, bank = filter_admittance(runner)
+    """R1, C1 and C2 at vctrl (C2 with every parasitic), the bank's own part of C2, and the
+    idle pump's own output capacitance, which the pump's charge through its meter leaves out."""
+    freqs, admittance, bank, without_pump = filter_admittance(runner)
     r1, c1, c2 = mf.fit_filter(freqs, admittance)
     c_vco = float(np.median(bank.imag / (2 * np.pi * freqs)))
     if not 0 < c_vco < c2:
         raise BlockError(f"filter: bank load of {c_vco * 1e15:.1f} fF on vctrl")
-    return r1, c1, c2, c_vco
+    c_pump = c2 - mf.fit_filter(freqs, without_pump)[2]
+    if not 0 < c_pump < c2:
+        raise BlockError(f"filter: pump output capacitance of {c_pump * 1e15:.1f} fF on vctrl")
+    return r1, c1, c2, c_vco, c_pump
 
 
 def top_wire(net):
@@ -580,7 +592,7 @@ def fit_corner(corner, band=None, n=29.6, log=print, strict=True):
     log(f"pump fitted at codes {fitted_codes} about a static error of {static * 1e12:.1f} ps, "
         f"{runner.cpu:.0f} CPU s")
 
-    r1, c1, c2, c_vco = fit_filter(runner)
+    r1, c1, c2, c_vco, _ = fit_filter(runner)
     dtc_t0, dtc_lsb = fit_dtc(runner)
     log(f"filter and DTC fitted, {runner.cpu:.0f} CPU s")
 

@@ -32,7 +32,7 @@ def test_step_run_from_a_folder_with_capitals(tmp_path):
     # the accumulator unloaded and the run stalled; needs ngspice, openvaf and iverilog
     loop = bench()
     offsets = [0.0] * (loop.ALIGNED + loop.STEP_EDGE) + [loop.STEP_SIZE] * 30
-    cycles = loop.step_run("behavioural", fit(), offsets, loop.ALIGNED, tmp_path / "Model_Step",
+    cycles = loop.step_run("behavioural", fit(), 16, offsets, loop.ALIGNED, tmp_path / "Model_Step",
                            {"vdd": 1.2, "netlist": None, "header": None}, loop.SETTLE_STEP)
     start = loop.ALIGNED + loop.STEP_EDGE
     error = cycles["error"]

@@ -40,7 +40,7 @@ Each failure met while designing, with its cause and its fix.
 - **C-V step barely moves with corners.** An AC sweep put the varactor's dC/dV peak at VGS 0.355, 0.335 and 0.345 V at tt, slow and fast, a 20 mV spread rather than 0.1 V. Most of the spread came from the swing (0.64, 0.49 and 0.77 V differential at band 0 with a tail from the ladder). The tail now follows the bandgap's PTAT branch.
 - **Uneven gain in the top bands.** In bands 0 to 7 no unit varactor is selected, and the vb1 group's units were as large as its own varactor, so the gain's shape changed with the unit code and the first steps of the top bands were weak. A larger vb1 varactor, 20% smaller vb1 units, a smaller vb2 group and the vb1 tap 10 mV lower brought the ratio to 1.279 at tt and 1.240 at slow.
 - **KVCO ratio 1.411 at fast (open).** The 0.3 to 0.4 V step of the top and bottom bands is lowest and the 0.8 to 0.9 V step of bands 40 to 60 highest, rising with the unit code. Smaller vb3 units and a lower vb3 tap did not help.
-- **vco bench power-up fails at slow and fast (open).** In the CI run the power-up of many bands stopped with a time step too small at the bandgap's Q1 at slow and fast, although the bench's own runs passed there. The one cell of its deck that changed between those runs is vco_buf (an npn diode on its base-bias sink for the divider's ratings), which is the first suspect.
+- **vco bench power-up failed at slow and fast.** In a CI run many bands stopped with a time step too small at the bandgap's Q1, although the bench's own runs had passed there. vco_buf was not the cause. The npn13G2 self-heating node gave NaN in the first Newton step of the power-up, and source stepping did not recover. Each corner now first solves the deck without the bank, and that operating point seeds every band's run as `.nodeset`. A seed is refused unless vosc and vbg lie in their ranges and vref is near vbg.
 - **vco bench settling.** The varactor gates had a 3 ns time constant, which forced 7 ns a control point. Their resistors give 1 ns now, and the bench settles 1.3 ns a point. The extra tank loss, about 3%, is estimated and not simulated.
 - **Unit varactor capacitance not proportional to width**, because of about 2.4 fF a finger. The binary weights are set by finger count.
 - **Equalising capacitors gave 30 to 60% of their design step**, lost to the junctions of the series switches. They were resized from a fit of measured capacitance against the band bits.
@@ -54,12 +54,12 @@ Each failure met while designing, with its cause and its fix.
 - **A `$` comment with no space before it** was read as part of the netlist. Every inline comment has a space before it.
 - **cml2cmos is slow:** 530 to 555 ps from the CML input to the CMOS clock at tt.
 - **Divider counted 28 for 29 at 3.7 GHz.** The modulus return crossed cml2cmos twice (about 1.1 ns) and arrived 2 ps after cell 2's sampling edge, with the returned pulse 89 ps short of two periods. cml2cmos now passes the return through a CML flop on out1 that changes half a period from cell 2's sampling edge. The chain counts right at tt and slow at 3.2, 3.7 and 4.3 GHz.
-- **Retiming band at fast (open).** Cell 3's end-of-cycle latch rises about 35 ps slower than it falls, so the returned pulse is 1046 ps long instead of 1081. Where a retiming edge lands in that gap the pulse loses one out1 period and cell 2 does not swallow, which at fast after the cascodes below gives 28 for 29 at 3.7 GHz. A kit buffer on modin left the gap at 35 ps, and 10 uA bleeds in cml2cmos's loads stopped the chain at slow, so both were taken out. A window built from rising edges only is the next fix.
+- **Retiming band at fast.** Cell 3's end-of-cycle latch rises about 35 ps slower than it falls, so the returned pulse was 1046 ps long instead of 1081. Where a retiming edge landed in that gap the pulse lost one out1 period and cell 2 did not swallow, which at fast gave 28 for 29 at 3.7 GHz. A kit buffer on modin left the gap at 35 ps, and 10 uA bleeds in cml2cmos's loads stopped the chain at slow. cml2cmos now opens the return window from the pulse's start only (a sampler, two delay latches and an OR), so modout lasts two out1 periods whatever the pulse's end does, and the chain counts right at every corner.
 - **Switched mirrors at 3.1 V Vce with the switch open.** Two cascodes on taps of vdd33 stand over each switched mirror (div23_cml's modulus bit, cml2cmos's return).
 - **cml2cmos input pair over its Vce rating.** One VBE of input shift and 20 kohm drops on the sinks.
 - **hv copy at 3.03 V VDS and vco_buf's base sink at 3.19 V**, against the model card's 3.0 V. An npn diode stands in series with each.
 - **Gate reference sink over Vce while the bias starts.** A resistor divider replaces the sink.
-- **Divider bench took 12 CPU minutes.** The LFSR is event-driven and the largest time step is 7 ps.
+- **Divider bench took 12 CPU minutes.** The LFSR is event-driven and the largest time step is 7 ps. The transient is now 114 ns, three periods at each frequency after the clock settles, for 2.3 to 3.4 CPU minutes.
 - **npn13G2 Vce of 1.62 to 1.66 V at fast (open)** on the CML latch tails and clock-follower sinks, against 1.6 V.
 
 ## Output buffers
@@ -121,4 +121,8 @@ Each failure met while designing, with its cause and its fix.
 - **Coarse band fit picked a band with vctrl below 0.3 V.** The loop bench refits each picked band and picks again until the choice settles.
 - **Placed reference edge came before the accumulator's release** once the DTC's delay grew. The tank kick moved to 1 ns and the release to 0.3 ns.
 - **Behavioural loop stalled at 38.77 ns.** With 1 ps gate delays the divider model's hold edge fell within rounding of a reference breakpoint and ngspice stopped advancing. The model's gate delay is 1.0173 ps.
-- **Charge per error 21% below the pump fit (open).** In the ten-cycle run at tt the charge per error reads 345.7 uA against the model's fitted 438.6 uA (fitted at vctrl 0.43 V, while the run sits at 0.62 V), so the run fails its own check and the settling run is about three times slower than the model (42.0 ps after 50 cycles). The pump bench's charge slope agrees with the ten-cycle run, so the pump fit is the first suspect.
+- **Co-simulated accumulator unloaded in CI.** ngspice lowercases the d_cosim `sim_args` path, so from a run folder with capitals (`/tmp/ci.ss2N`) the accumulator never loaded and the loop stopped at 47.5 ns. The path is now relative to the run folder, a run folder with capitals fails the run, and a co-simulator that never started fails it too.
+- **Time step too small at 644.42 ns.** With 5 ps steps an event launched by the picosecond-grid delays of gates, bridges and reference corners fell within rounding of a later time point. The step is 5.0618034 ps, off that grid.
+- **Model divider fit stopped at slow.** The moment the divider takes its modulus bit did not come out the same in every period, and the fit refused it. The sampling window now carries every interval seen, and the model takes p at the later bit's window centre.
+- **Charge per error 21% below the pump fit.** The model's pump was fitted with vctrl held by a source, which read 438.6 uA at code 16 against 345.7 uA in the ten-cycle run, and the run's check counted the charge that lands on the pump's own output capacitance (about 120 fF) as delivered. The pump is now fitted through a meter into the real filter, bank and wire with vctrl free and its errors taken about the static error, the check leaves the pump's output capacitance out of C2, and it compares with a pump run at the ten-cycle run's own vctrl. At tt the charge per error then came within 3.3% of the pump, and the settling run within 7.2% of the model.
+- **Loop bench ran at code 16.** The gain calibration chooses code 14 for band 32 at tt, so the bench ran the loop about 14% faster than the logic would. It now runs at the code that pll_gain chooses from the fitted band's KVCO.
