@@ -4,15 +4,18 @@
 
 ** bias
 * Both sides of the input mirror are self-cascoded, so its output sees the same drain
-* voltage as its input and the 1:2 ratio holds whatever vbp does.
+* voltage as its input and the 1:2 ratio holds whatever vbp does. The pump diode takes
+* its gate from below a replica up switch, so it runs at the sources' own drain voltage
+* (about 0.17 V) and the short sources copy it within 1% in spite of their low Vsd.
 XMbint ib_cp ib_cp bx vss sg13_lv_nmos w=32u l=2u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ 25 uA in, upper half of a self-cascode
 XMbinb bx ib_cp vss vss sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ W/L 8 times smaller, sits in triode near 0.1 V
 XMboutt vbp ib_cp by vss sg13_lv_nmos w=64u l=2u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u  $ 50 uA to the pump diode
 XMboutb by ib_cp vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XMbp vbp vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=29.58p ad=27.84p ps=213.9u pd=201.3u  $ two pump units as the diode
+XMbp bpx vbp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=32 as=14.79p ad=13.92p ps=111.9u pd=105.3u  $ two pump units
+XMbpc vbp vcp bpx vdd sg13_lv_pmos w=8u l=0.2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ the up switch at code 16's density
 
 ** amplifier tails
-XMtp vtn vbp vdd vdd sg13_lv_pmos w=36u l=1u ng=6 as=6.96p ad=5.22p ps=50.32u pd=37.74u  $ 9.4 uA
+XMtp vtn vbp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=6 as=3.48p ad=2.61p ps=26.32u pd=19.74u  $ 9.4 uA
 XMtn vtn vtn vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 ** code decode
@@ -54,72 +57,74 @@ XMgno4n gno4 en4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58
 ** switched sources and sinks
 * A disabled segment stays biased and sends its current to dump, so it is ready
 * the moment its bit is set. The replica has one eighth of every segment.
-XMsrc0 dp0 vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=15.66p ad=13.92p ps=113.2u pd=100.6u  $ 1 unit, gm/ID 18, saturated from 0.15 V
+XMsrc0 dp0 vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 as=7.83p ad=6.96p ps=59.22u pd=52.64u  $ 1 unit, gm/ID 18, L 0.5 um so dp0 and src carry half the junction
 XMpon0 dp0 enb0 src vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ 25 mV at slow
-XMpoff0 dp0 gpo0 dump vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ cascode at the up switch's density at code 16
-XMsnk0 dn0 vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ gm/ID 18
+XMpoff0 dp0 gpo0 dump vdd sg13_lv_pmos w=4u l=0.2u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ cascode at the up switch's density at code 16
+XMsnk0 dn0 vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u  $ gm/ID 18
 XMnon0 dn0 en0 snk vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMnoff0 dn0 gno0 dump vss sg13_lv_nmos w=0.75u l=0.13u as=0.2175p ad=0.2175p ps=2.08u pd=2.08u
-XMrsrc0 rp0 vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u
+XMnoff0 dn0 gno0 dump vss sg13_lv_nmos w=1.5u l=0.2u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+XMrsrc0 rp0 vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 XMrpon0 rp0 enb0 rsrc vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMrpoff0 rp0 gpo0 dump vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMrsnk0 rn0 vbn vss vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMrpoff0 rp0 gpo0 dump vdd sg13_lv_pmos w=0.5u l=0.2u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMrsnk0 rn0 vbn vss vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMrnon0 rn0 en0 rsnk vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMrnoff0 rn0 gno0 dump vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMsrc1 dp1 vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=29.58p ad=27.84p ps=213.9u pd=201.3u  $ 2 units
+XMrnoff0 rn0 gno0 dump vss sg13_lv_nmos w=0.3u l=0.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMsrc1 dp1 vbp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=32 as=14.79p ad=13.92p ps=111.9u pd=105.3u  $ 2 units
 XMpon1 dp1 enb1 src vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMpoff1 dp1 gpo1 dump vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMsnk1 dn1 vbn vss vss sg13_lv_nmos w=64u l=1u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
+XMpoff1 dp1 gpo1 dump vdd sg13_lv_pmos w=8u l=0.2u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMsnk1 dn1 vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=16 as=5.22p ad=4.64p ps=41.22u pd=36.64u
 XMnon1 dn1 en1 snk vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XMnoff1 dn1 gno1 dump vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
-XMrsrc1 rp1 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u
+XMnoff1 dn1 gno1 dump vss sg13_lv_nmos w=3u l=0.2u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMrsrc1 rp1 vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u
 XMrpon1 rp1 enb1 rsrc vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMrpoff1 rp1 gpo1 dump vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMrsnk1 rn1 vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+XMrpoff1 rp1 gpo1 dump vdd sg13_lv_pmos w=1u l=0.2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMrsnk1 rn1 vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 XMrnon1 rn1 en1 rsnk vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMrnoff1 rn1 gno1 dump vss sg13_lv_nmos w=0.188u l=0.13u as=0.05452p ad=0.05452p ps=0.956u pd=0.956u
-XMsrc2 dp2 vbp vdd vdd sg13_lv_pmos w=384u l=1u ng=64 as=57.42p ad=55.68p ps=415.1u pd=402.6u  $ 4 units
+XMrnoff1 rn1 gno1 dump vss sg13_lv_nmos w=0.376u l=0.2u as=0.109p ad=0.109p ps=1.332u pd=1.332u
+XMsrc2 dp2 vbp vdd vdd sg13_lv_pmos w=192u l=0.5u ng=64 as=28.71p ad=27.84p ps=217.1u pd=210.6u  $ 4 units
 XMpon2 dp2 enb2 src vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
-XMpoff2 dp2 gpo2 dump vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
-XMsnk2 dn2 vbn vss vss sg13_lv_nmos w=128u l=1u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u
+XMpoff2 dp2 gpo2 dump vdd sg13_lv_pmos w=16u l=0.2u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
+XMsnk2 dn2 vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=32 as=9.86p ad=9.28p ps=77.86u pd=73.28u
 XMnon2 dn2 en2 snk vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMnoff2 dn2 gno2 dump vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMrsrc2 rp2 vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u
+XMnoff2 dn2 gno2 dump vss sg13_lv_nmos w=6u l=0.2u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+XMrsrc2 rp2 vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 as=4.35p ad=3.48p ps=32.9u pd=26.32u
 XMrpon2 rp2 enb2 rsrc vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMrpoff2 rp2 gpo2 dump vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMrsnk2 rn2 vbn vss vss sg13_lv_nmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMrpoff2 rp2 gpo2 dump vdd sg13_lv_pmos w=2u l=0.2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMrsnk2 rn2 vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
 XMrnon2 rn2 en2 rsnk vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMrnoff2 rn2 gno2 dump vss sg13_lv_nmos w=0.376u l=0.13u as=0.109p ad=0.109p ps=1.332u pd=1.332u
-XMsrc3 dp3 vbp vdd vdd sg13_lv_pmos w=768u l=1u ng=128 as=113.1p ad=111.4p ps=817.7u pd=805.1u  $ 8 units
+XMrnoff2 rn2 gno2 dump vss sg13_lv_nmos w=0.752u l=0.2u as=0.2181p ad=0.2181p ps=2.084u pd=2.084u
+XMsrc3 dp3 vbp vdd vdd sg13_lv_pmos w=384u l=0.5u ng=128 as=56.55p ad=55.68p ps=427.7u pd=421.1u  $ 8 units
 XMpon3 dp3 enb3 src vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
-XMpoff3 dp3 gpo3 dump vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u
-XMsnk3 dn3 vbn vss vss sg13_lv_nmos w=256u l=1u ng=64 as=38.28p ad=37.12p ps=283.1u pd=274.6u
+XMpoff3 dp3 gpo3 dump vdd sg13_lv_pmos w=32u l=0.2u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u
+XMsnk3 dn3 vbn vss vss sg13_lv_nmos w=128u l=0.5u ng=64 as=19.14p ad=18.56p ps=151.1u pd=146.6u
 XMnon3 dn3 en3 snk vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
-XMnoff3 dn3 gno3 dump vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
-XMrsrc3 rp3 vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=15.66p ad=13.92p ps=113.2u pd=100.6u
+XMnoff3 dn3 gno3 dump vss sg13_lv_nmos w=12u l=0.2u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u
+XMrsrc3 rp3 vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 as=7.83p ad=6.96p ps=59.22u pd=52.64u
 XMrpon3 rp3 enb3 rsrc vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XMrpoff3 rp3 gpo3 dump vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMrsnk3 rn3 vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMrpoff3 rp3 gpo3 dump vdd sg13_lv_pmos w=4u l=0.2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMrsnk3 rn3 vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
 XMrnon3 rn3 en3 rsnk vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
-XMrnoff3 rn3 gno3 dump vss sg13_lv_nmos w=0.752u l=0.13u as=0.2181p ad=0.2181p ps=2.084u pd=2.084u
-XMsrc4 dp4 vbp vdd vdd sg13_lv_pmos w=1536u l=1u ng=256 as=224.5p ad=222.7p ps=1623u pd=1610u  $ 16 units
+XMrnoff3 rn3 gno3 dump vss sg13_lv_nmos w=1.504u l=0.2u as=0.4362p ad=0.4362p ps=3.588u pd=3.588u
+XMsrc4 dp4 vbp vdd vdd sg13_lv_pmos w=768u l=0.5u ng=256 as=112.2p ad=111.4p ps=848.8u pd=842.2u  $ 16 units
 XMpon4 dp4 enb4 src vdd sg13_lv_pmos w=128u l=0.13u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u
-XMpoff4 dp4 gpo4 dump vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=11.6p ad=9.28p ps=82.9u pd=66.32u
-XMsnk4 dn4 vbn vss vss sg13_lv_nmos w=512u l=1u ng=128 as=75.4p ad=74.24p ps=557.7u pd=549.1u
+XMpoff4 dp4 gpo4 dump vdd sg13_lv_pmos w=64u l=0.2u ng=8 as=11.6p ad=9.28p ps=82.9u pd=66.32u
+XMsnk4 dn4 vbn vss vss sg13_lv_nmos w=256u l=0.5u ng=128 as=37.7p ad=37.12p ps=297.7u pd=293.1u
 XMnon4 dn4 en4 snk vss sg13_lv_nmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
-XMnoff4 dn4 gno4 dump vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u
-XMrsrc4 rp4 vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=32 as=29.58p ad=27.84p ps=213.9u pd=201.3u
+XMnoff4 dn4 gno4 dump vss sg13_lv_nmos w=24u l=0.2u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u
+XMrsrc4 rp4 vbp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=32 as=14.79p ad=13.92p ps=111.9u pd=105.3u
 XMrpon4 rp4 enb4 rsrc vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMrpoff4 rp4 gpo4 dump vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMrsnk4 rn4 vbn vss vss sg13_lv_nmos w=64u l=1u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
+XMrpoff4 rp4 gpo4 dump vdd sg13_lv_pmos w=8u l=0.2u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMrsnk4 rn4 vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=16 as=5.22p ad=4.64p ps=41.22u pd=36.64u
 XMrnon4 rn4 en4 rsnk vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
-XMrnoff4 rn4 gno4 dump vss sg13_lv_nmos w=1.504u l=0.13u as=0.4362p ad=0.4362p ps=3.588u pd=3.588u
+XMrnoff4 rn4 gno4 dump vss sg13_lv_nmos w=3.008u l=0.2u as=0.8723p ad=0.8723p ps=6.596u pd=6.596u
 
 ** switch drivers
 * Preset holds every switch on the dump side. Each path is a gate, an inv_4 and a
 * last inverter of our own, so the four edges see the same delay and stay under 100 ps.
 * The last inverter swings an up switch between vdd and vcp, and a down switch between
-* vss and vcn, so a switch that is on works as the cascode of its sources.
+* vss and vcn, so a switch that is on works as the cascode of its sources. Its pull to
+* the level is wide, because the switch only carries its full current in the last
+* tenth of the edge, where a weak pull would make the on time depend on the level.
 Xpinv presetb preset vdd vss sg13g2_inv_1
 Xgup0 gup0 up presetb vdd vss sg13g2_nand2_2
 Xgup1 gup1 gup0 vdd vss sg13g2_inv_4
@@ -130,59 +135,61 @@ Xgdn1 gdn1 gdn0 vdd vss sg13g2_inv_4
 Xgdd0 gdd0 dn presetb vdd vss sg13g2_nand2_2
 Xgdd1 gdd1 gdd0 vdd vss sg13g2_inv_4
 XMgupp gup gup1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMgupn gup gup1 vcp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ pulls down to vcp only
+XMgupn gup gup1 vcp vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ pulls down to vcp only
 XMgudp gud gud1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMgudn gud gud1 vcp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XMgdnp gdn gdn1 vcn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u  $ pulls up to vcn only
+XMgudn gud gud1 vcp vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMgdnp gdn gdn1 vcn vcn sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ pulls up to vcn only, own well at vcn for drive
 XMgdnn gdn gdn1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XMgddp gdd gdd1 vcn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMgddp gdd gdd1 vcn vcn sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 XMgddn gdd gdd1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 
 ** cascode levels
-* Each level comes from four units, a narrow copy of their switch and a sink that asks
-* more than the units give (10% up, 25% down). The chain settles with vcp near 0.24 V
-* and vcn near 1.05 V, which keeps src near 0.9 V and snk near 0.3 V at code 22.
-* Neither level depends on vbn, so the matching loop cannot pull it away.
-XMcpr cpr vbp vdd vdd sg13_lv_pmos w=384u l=1u ng=64 as=57.42p ad=55.68p ps=415.1u pd=402.6u  $ four up units
-XMcpd cpr vcp vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ narrow, so src stays 0.15 V below vdd at slow
-XMcpst vcp ib_cp cpx vss sg13_lv_nmos w=140.8u l=2u ng=32 as=21.69p ad=20.42p ps=159.5u pd=150.1u  $ 110 uA, 4.4 times the input
-XMcpsb cpx ib_cp vss vss sg13_lv_nmos w=17.6u l=4u ng=4 as=3.828p ad=2.552p ps=28.14u pd=18.76u
-XCcp vcp vdd cap_cmim w=51.6u l=51.6u  $ 4 pF, the drivers' low rail
-XMcnr cnr vnd vss vss sg13_lv_nmos w=128u l=1u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u  $ four down units, biased apart from the matching loop
-XMnbp vnd vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=15.66p ad=13.92p ps=113.2u pd=100.6u  $ one up unit into a down unit as diode
-XMnbd vnd vnd vss vss sg13_lv_nmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
-XMcnd vcn vcn cnr vss sg13_lv_nmos w=2.2u l=0.13u as=0.638p ad=0.638p ps=4.98u pd=4.98u  $ the down switch's share at code 22
-XMcns vcn vbp vdd vdd sg13_lv_pmos w=480u l=1u ng=80 as=71.34p ad=69.6p ps=515.8u pd=503.2u  $ 125 uA, five up units
-XCcn vcn vss cap_cmim w=51.6u l=51.6u  $ 4 pF, the drivers' high rail
+* Each level is a replica switch at the main switch's density at code 16, with its source
+* held about 0.17 V from its rail by 200 uA in rppd. The bias current is vbg over rppd, so
+* the drop holds over corners. src then sits near 1.04 V and snk near 0.2 V at tt, which
+* leaves the sources saturated and keeps an on switch a cascode over most of the window.
+* The drivers dump every switch gate's charge into these rails, so the replicas run at
+* 200 uA and the rails have 8 pF each, so that charge lifts src by about 15 mV.
+XMcps vcp ib_cp cpx vss sg13_lv_nmos w=256u l=2u ng=64 as=38.28p ad=37.12p ps=283.1u pd=274.6u  $ 200 uA, eight times the input
+XMcpsb cpx ib_cp vss vss sg13_lv_nmos w=32u l=4u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMcpd cpr vcp vcp vdd sg13_lv_pmos w=32u l=0.2u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u  $ 6.25 uA/um, the up switch at code 16
+XRcp vdd cpr vss rppd w=4u l=12.5u  $ about 0.85 kohm
+XCcp vcp vdd cap_cmim w=73u l=73u  $ 8 pF, the drivers' low rail
+XMcns vcn vbp vdd vdd sg13_lv_pmos w=384u l=0.5u ng=128 as=56.55p ad=55.68p ps=427.7u pd=421.1u  $ 200 uA, eight units
+XMcnd vcn vcn cnr vss sg13_lv_nmos w=12u l=0.2u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u  $ 16.7 uA/um, the down switch at code 16
+XRcn cnr vss vss rppd w=4u l=12.5u  $ about 0.85 kohm
+XCcn vcn vss cap_cmim w=73u l=73u  $ 8 pF, the drivers' high rail
 
 ** steering switches
-XMupsw src gup vctrl vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u  $ cascode when on, wide for a low Vsg at code 22
-XMupdump src gud dump vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
-XMdnsw snk gdn vctrl vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u  $ cascode when on
-XMdndump snk gdd dump vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u
+XMupsw src gup vctrl vdd sg13_lv_pmos w=64u l=0.2u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u  $ cascode when on, L 0.2 um for output resistance
+XMupdump src gud dump vdd sg13_lv_pmos w=64u l=0.2u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
+XMdnsw snk gdn vctrl vss sg13_lv_nmos w=24u l=0.2u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u  $ cascode when on, wide for a low Vdsat at 0.36 V
+XMdndump snk gdd dump vss sg13_lv_nmos w=24u l=0.2u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u
 
 ** replica branch
 * The replica and the idle pump both land on dump, and the amplifier holds dump at
-* vctrl through vbn, which sets every sink equal to its source.
-XMrupsw rsrc vcp dump vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ one eighth of the up switch
-XMrdnsw rsnk vcn dump vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+* c1 through vbn, which sets every sink equal to its source.
+XMrupsw rsrc vcp dump vdd sg13_lv_pmos w=8u l=0.2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u  $ one eighth of the up switch
+XMrdnsw rsnk vcn dump vss sg13_lv_nmos w=3u l=0.2u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XRz vbn vbnz vss rppd w=1u l=6u  $ 1.6 kohm nulls the right-half-plane zero
 XCc vbnz dump cap_cmim w=25.8u l=25.8u  $ 1 pF Miller capacitor across the replica sink
 
 ** replica amplifier
-* Two input pairs in parallel keep the gain up from 0.3 to 0.9 V of vctrl.
-XMrant ratn vtn vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ 40 uA tail, so dump follows vctrl within a cycle
+* Two input pairs in parallel keep the gain up from 0.3 to 0.9 V of vctrl. The reference
+* is c1, which equals vctrl in lock, so that the pairs' gates stay off vctrl. On vctrl
+* they added 0.1 pF, which took a share of every pulse's charge from the filter.
+XMrant ratn vtn vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ 40 uA tail, so dump follows c1 within a cycle
 XMran1 rana dump ratn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ weak inversion, works from 0.5 V of input
-XMran2 ranb vctrl ratn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
+XMran2 ranb c1 ratn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
 XMrapa rana rana vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMrapb ranb ranb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMrapao vbn rana vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMrapbo rax ranb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMranx rax rax vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMranxo vbn rax vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMraqt ratp vbp vdd vdd sg13_lv_pmos w=144u l=1u ng=24 as=22.62p ad=20.88p ps=163.5u pd=151u  $ 37.5 uA tail
+XMraqt ratp vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=24 as=11.31p ad=10.44p ps=85.54u pd=78.96u  $ 37.5 uA tail
 XMraq1 raqa dump ratp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ weak inversion, works up to 0.6 V of input
-XMraq2 raqb vctrl ratp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
+XMraq2 raqb c1 ratp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
 XMrama raqa raqa vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMramb raqb raqb vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMramao vbn raqa vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -199,7 +206,7 @@ XCdump dump vss cap_cmim w=36.5u l=36.5u  $ 2 pF holds dump while one side steer
 XMpbntsw pbtn preset pbtns vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ tails run in preset only
 XMpbnt pbtns vtn vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ 40 uA, x4 at the output slews C1 and C2 together
 XMpbptsw pbtp presetb pbtps vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMpbqt pbtps vbp vdd vdd sg13_lv_pmos w=144u l=1u ng=24 as=22.62p ad=20.88p ps=163.5u pd=151u  $ 37.5 uA
+XMpbqt pbtps vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=24 as=11.31p ad=10.44p ps=85.54u pd=78.96u  $ 37.5 uA
 XMpbn1 pbna vpre pbtn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ weak inversion, works from 0.5 V of input
 XMpbn2 pbnb pre pbtn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
 XMpbpa pbna pbna vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -219,13 +226,14 @@ XMpbpyo pre pby vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74
 XCpre pre vss cap_cmim w=12u l=12u  $ 0.2 pF keeps pre steady between the switches
 
 ** preset switches
-XMpren pre preset vctrl vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-XMprep pre presetb vctrl vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
+XMpren pre preset vctrl vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.58p ps=7.74u pd=5.16u  $ small, vctrl carries only C2
+XMprep pre presetb vctrl vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.45p ad=1.16p ps=12.9u pd=10.32u
 XMprec1n pre preset c1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u  $ C1 directly, not through R1
 XMprec1p pre presetb c1 vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 
 ** wire load
 Xw_vbp vbp vss cparasitic c=30f
+Xw_bpx bpx vss cparasitic c=2f
 Xw_vbn vbn vss cparasitic c=30f
 Xw_vbnz vbnz vss cparasitic c=2f
 Xw_bx bx vss cparasitic c=2f
@@ -252,7 +260,6 @@ Xw_gno4 gno4 vss cparasitic c=2f
 Xw_vcn vcn vss cparasitic c=10f
 Xw_cpr cpr vss cparasitic c=5f
 Xw_cnr cnr vss cparasitic c=5f
-Xw_vnd vnd vss cparasitic c=2f
 Xw_cpx cpx vss cparasitic c=2f
 Xw_gup1 gup1 vss cparasitic c=2f
 Xw_gup gup vss cparasitic c=10f

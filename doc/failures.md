@@ -81,7 +81,7 @@ Each failure met while designing, with its cause and its fix.
 - **ngspice's echo prints six digits**, so delays over 1 ns lost their femtoseconds. The DTC table is written in whole picoseconds and femtoseconds.
 - **DTC delay moved later.** The pedestal that INL needs lengthens the delay at code 0, so refd follows the reference by 0.9 to 2.5 ns over code and corner (0.2 to 0.7 ns before). The div edge in lock moves with it, so the logic flow must time div over that window (open, see the pending list).
 - **Excess pump charge from a floating source node.** The dump switch turned off before the main switch turned on. The detector now makes up lag upb, so the switches make before they break.
-- **Static pump offset.** The first pump showed about -5 fC a cycle at 0.6 V. The second pump reads +4.5, +20.5 and -0.9 fC at tt, slow and fast; the 20 fC at slow (about 50 ps) is open.
+- **Static pump offset.** The first pump showed about -5 fC a cycle at 0.6 V. The second pump reads +4.5, +20.5 and -0.9 fC at tt, slow and fast, and the third +3.7, +14.0 and -1.6 fC; the 14 fC at slow (about 35 ps) is open.
 - **Preset too slow (695 ns to 5 mV).** The dump buffer could not supply R1's current. Its tail is boosted four times during preset, with four-times output mirrors and a 250 ohm preset switch.
 - **Preset could not bring C1 to vpre within 100 ns.** R1 C1 is 295 ns. The filter has a c1 port and a preset buffer of its own drives vctrl and C1 (24 and 27 ns at tt, 66 ns for C1 at slow and cold).
 - **Pump current sagged at vctrl 0.9 V.** At tt it dropped 9 to 13%, and up and down differed by 6%. The unit sources run at gm/ID 18 and the switches work as cascodes, driven to levels vcp and vcn.
@@ -90,7 +90,9 @@ Each failure met while designing, with its cause and its fix.
 - **Pump gain halved** because the source drains' capacitance is comparable to C2. The switches work as cascodes.
 - **DC latch at code 22.** The cascode level followed vbn and collapsed with it. The levels are biased from vbp.
 - **Up and down differ by 2.8% at slow (open).** Four attempts are recorded in the pending list. The best kept design gives 1.74, 2.80 and 1.40% at tt, slow and fast.
-- **Pump charge per cycle below the code's current (open).** The charge slope against time error at code 16 is 358/340, 361/297 and 320/225 uA (up/down) at tt, slow and fast, because of the output's own capacitance and the up cascode leaving saturation near the window's top. The model takes its pump from this run, so the loop's bandwidth sees it.
+- **Pump charge per error 23 to 54% under its current.** Through the model bench's meter, code 16 gave 232, 307 and 186 uA at 0.36, 0.6 and 0.84 V at tt against 400 uA in DC. Only about 0.6 pF of vctrl's load lies outside the pump, so every femtofarad the pump hangs on vctrl takes its share of a pulse before the filter sees it. The replica amplifier's input pairs put 0.1 pF there, and with levels near 0.24 and 1.1 V each switch left saturation towards its own edge of the window, so the sources' shared drain node (about 0.5 pF) followed vctrl during a pulse and gave its charge to dump afterwards. The amplifier now takes c1 as its reference, and the levels come from replica switches whose sources sit 0.17 V from each rail (src near 1.04 V, snk near 0.2 V). The switches are L 0.2 um, the sources L 0.5 um with half the drain junction, and the pump diode runs below a replica up switch, so the sources still copy it at their lower drain voltage. A switch reaches its full current only in the last tenth of its gate edge, so the drivers' pulls to vcp and vcn are four times wider and the level replicas run at 200 uA into 8 pF. Code 16 now gives 385, 406 and 367 uA at tt, 330, 346 and 317 uA at slow and 402, 424 and 407 uA at fast (the bias current is 22.8 uA at slow and 28.4 uA at fast).
+- **Up and down charge slopes differ (open).** The charge against error bends where the two switches' gate edges overlap, because the up side's drain node is the larger and vctrl moves during the one-sided part of a pulse. At tt the slopes on the two sides of the static error are 357 and 486 uA at 0.36 V and agree within 6% at 0.6 and 0.84 V; at fast they are 448 and 234 uA at 0.84 V.
+- **Pump current compressed at the window's top at slow (open).** With src held 0.17 V under vdd, the up switch's gate sits near 0.44 V, so above 0.85 V it is a weak switch and its drop takes the sources' headroom. At slow, code 22 at 0.9 V reads 11% low (4% before) and the pump bench's current error is -11.1% against -4.1%. A wider switch with src 0.2 V under vdd halves the loss but costs 6% of the charge per error at tt.
 - **Early flag offset of 110 ps** from the flip-flop's set-up time. A buf_1 on its clock brings it to 25 ps.
 - **In-window flag always low.** The up pulse at zero error is 530 ps wide. The samplers take their flag 1.1 ns after each edge.
 - **Skew between the up and down paths.** All four detector outputs are buffered.
