@@ -148,8 +148,8 @@ XMgddn gdd gdd1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.1
 * held about 0.17 V from its rail by 200 uA in rppd. The bias current is vbg over rppd, so
 * the drop holds over corners. src then sits near 1.04 V and snk near 0.2 V at tt, which
 * leaves the sources saturated and keeps an on switch a cascode over most of the window.
-* The drivers dump every switch gate's charge into these rails, so the replicas run at
-* 200 uA and the rails have 8 pF each, so that charge lifts src by about 15 mV.
+* The drivers dump every switch gate's charge into these rails. With the replicas at
+* 200 uA and 8 pF on each rail, that charge lifts src by about 15 mV.
 XMcps vcp ib_cp cpx vss sg13_lv_nmos w=256u l=2u ng=64 as=38.28p ad=37.12p ps=283.1u pd=274.6u  $ 200 uA, eight times the input
 XMcpsb cpx ib_cp vss vss sg13_lv_nmos w=32u l=4u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
 XMcpd cpr vcp vcp vdd sg13_lv_pmos w=32u l=0.2u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u  $ 6.25 uA/um, the up switch at code 16
