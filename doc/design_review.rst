@@ -19,7 +19,7 @@ First review
      - At N = 29.6 the div edge falls 0.1 to 0.4 ns after the rising reference edge. A carry launched on that edge by a kit flip-flop changes inside the same window, so some periods take the old modulus and a whole oscillator period (270 ps) lands on the detector.
      - serious
      - The carry and the DTC code are launched on the falling reference edge, the modulus bits are retimed by div, and the code is delayed one reference cycle to meet the count it corrects (``rtl/pll_sdm.sv``).
-     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods, but the run is voided by its charge check (pending); not run at fast.
+     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods, and the settling run's largest error over its last ten cycles is 13.8 ps (lock_count and lock_typical met at tt). Slow and fast: see the CI run's figures in the README.
    * - 2
      - A plain binary band search ends beside the target, 7 to 17 MHz off with the race's fixed offset, and vctrl settles outside the window. A target beyond band 63 makes auto-relock search without end.
      - serious
@@ -29,7 +29,7 @@ First review
      - A 32-cycle KVCO race is uncertain by 30%, which moves fc to 1.35 MHz after a hop, and a 4-bit icp could not raise a low-gain corner.
      - serious
      - KVCO races of 1024 cycles, icp of 5 bits with 400 uA at code 16 (``cells/cp.spice`` has the 5-bit pump).
-     - Logic bench case: KVCO of 24, 32 and 40 MHz/V with 20 start phases each is measured within -0.98 to +1.14%, and icp is 21, 16 and 13 every time (pass). The model bench's loop_bandwidth row takes the code that rule picks, at both ends of a 2% error: 1.88 to 2.31 MHz at tt and 1.88 to 2.33 at fast, no figure at slow (pending).
+     - Logic bench case: KVCO of 24, 32 and 40 MHz/V with 20 start phases each is measured within -0.98 to +1.14%, and icp is 21, 16 and 13 every time (pass). The model bench's loop_bandwidth row takes the code that rule picks, at both ends of a 2% error, at vctrl 0.36, 0.6 and 0.84 V: 1.54 to 1.93 MHz at slow (met). The loop bench runs at the code the rule picks for its band.
    * - 4
      - The varactor taps and vref come from the bias block on unregulated vdd33, and 1 mV on a tap costs 1.5 ps pk-pk through the loop.
      - serious
@@ -112,12 +112,12 @@ The first closed loop was read against the specification: its netlists, its benc
      - With p1 = 0 and p0 = 1 the chain counted 28 for 29 at 3.7 GHz and right at 3.4 and 4.2 GHz, and its bench ran at 4.2 GHz only.
      - serious
      - cml2cmos passes the modulus return through a CML flop on out1 that changes half a period from cell 2's sampling edge, and the sampling windows are measured by a delay sweep on each cell's modin (``make divider-window``).
-     - divider_count from vco_buf at 3.2, 3.7 and 4.3 GHz in one transient: 0 miscounts at tt and slow, 4 at fast (pending, with its attempts). The window sweep at tt before the last cell changes: no miscount with delays up to 0.75 to 1.01 of the sampled period on cells 1 and 2 and the return, and 0.5 to 0.67 on cell 3; not run at slow and fast.
+     - divider_count from vco_buf at 3.2, 3.7 and 4.3 GHz in one transient: 0 miscounts at tt, slow and fast (met), after cml2cmos opened the return window from the pulse's start only. The planted fault (one cell's modulus bit inverted) makes the row fail. The window sweep at tt before the last cell changes: no miscount with delays up to 0.75 to 1.01 of the sampled period on cells 1 and 2 and the return, and 0.5 to 0.67 on cell 3; not run at slow and fast.
    * - R2
      - The ten-cycle run released the accumulator from reset 1 ns before the aligned edge, so every edge carried about -330 ps and the run was out of lock.
      - serious
      - An open-loop run with the accumulator running places the reference, the pump runs three edges before alignment, the run keeps a fixed 5 ps step with the band and preset picked for the frequency that step shows as N times the reference, and the reference moves 40 ps late and early for three cycles each.
-     - Ten-cycle run at tt: first judged error -4.2 ps, 0 miscounts in 10 periods, vctrl 0.626 to 0.655 V. The run is voided by the R13 charge check (below), so lock_count and lock_sign have no figure (pending). Not run at slow and fast.
+     - Ten-cycle run at tt: first judged error -3.3 ps, 0 miscounts in 10 periods, vctrl 0.593 to 0.636 V in the judged cycles, and the run passes its own checks, so lock_count and lock_sign are judged at tt. Slow and fast: see the CI run's figures in the README.
    * - R3
      - The wrong-sign count took only disagreements, so a pump with a dead source or a run with no judged cycle read 0.
      - serious
@@ -127,17 +127,17 @@ The first closed loop was read against the specification: its netlists, its benc
      - The settling run took a typed divider delay table that fell back to tt, an ideal 400 uA pump and typical filter values at every corner.
      - serious
      - The model bench and the loop bench take every parameter from block runs at their own corner through the sign-off netlist (``model/blocks.py``): pump charge per cycle with its offset, filter elements, divider delay and sampling moment, DTC delay per code, oscillator in nine bands. An unknown corner fails.
-     - The planted pump fault (one finger of two in the output mirror) drops the fitted pump to 232 uA at code 16 and the bandwidth to 0.99 to 1.27 MHz at tt, so loop_bandwidth catches it (run at tt on a patched copy; CI runs it at every corner). At slow the divider fit stops, so the model bench gives no figure there (pending).
+     - The pump is fitted through a meter into the real filter, bank and wire with vctrl free, about its static error, at codes and control voltages the calibration can reach. The model bench gives loop_bandwidth 1.54 to 1.93 MHz and phase margin 60.5 to 60.7 degrees at slow (met), and a model bench run at tt 1.67 to 2.10 MHz with at least 59.8 degrees. The planted pump fault (one finger of two in the output mirror) halves the pump's bias, which loop_bandwidth must catch; CI runs it at every corner.
    * - R5
      - The agreement step landed on the pump's turn-on, so six cycles of wrong charge counted as model error (28.4%).
      - serious
      - The settling run and the model both step one reference edge by 100 ps from lock, seven edges after the pump turns on, and compare from that edge on. The model is also replayed on the ten-cycle run's edges.
-     - Loop bench at tt: 74.4% on the step and 25.6% cycle by cycle against the ten-cycle run (model_agreement missed, pending). The difference follows the pump: the ten-cycle run's charge per error is 21% below the model's pump fit. The pump bench found a static offset of +4.5, +20.5 and -0.9 fC at tt, slow and fast and a turn-on error of 10.4, -3.6 and 6.4 fC after preset release.
+     - Loop bench at tt: 18.7% on the step (met) and 16.8% cycle by cycle against the ten-cycle run. The pump bench finds a static offset of +3.7, +14.0 and -1.6 fC at tt, slow and fast and a turn-on error of -1.0, 6.3 and 5.9 fC after preset release. In the loop the offset at the locked vctrl sets the settled error (-11 ps at tt in the settling run).
    * - R6
      - The pump sagged 9 to 13% at vctrl 0.9 V and up and down differed by 6% at tt, with 0.24 V of headroom at slow, and its replica matched only at code 16.
      - serious
      - Unit sources at gm/ID 18, switches working as cascodes driven to levels, replica segments switched with the icp bits, disabled segments biased into the dump node (``cells/cp.spice``).
-     - The pump bench over 0.3 to 0.9 V and codes 12 to 22 (the range calibration can choose): current within -2.83, -4.07 and +3.48% of its code at tt, slow and fast (met), up and down within 1.74, 2.80 and 1.40% (the 2% target missed at slow after four recorded attempts).
+     - The pump bench over 0.3 to 0.9 V and codes 12 to 22 (the range calibration can choose): current within -3.99, -11.05 and +4.16% of its code at tt, slow and fast, up and down within 1.51, 7.34 and 1.09% (slow missed on both, pending). Charge per error through the model bench's meter at code 16 over 0.36 to 0.84 V: 367 to 406 uA at tt, 317 to 346 at slow and 402 to 424 at fast, where it was 186 to 307 uA at tt before the levels were moved.
    * - R7
      - The DTC code changed while its load was being reset and idle bottom plates floated, for 9.5 ps of INL and 1.9 ps of memory.
      - serious
@@ -172,4 +172,4 @@ The first closed loop was read against the specification: its netlists, its benc
      - In the ten-cycle run vctrl fell from 0.72 V to 5 to 36 mV within two cycles and stayed there, so its charges and sign count were judged on a railed loop.
      - serious
      - The ten-cycle run fails when vctrl leaves the 0.3 to 0.9 V window in a judged cycle, prints vctrl at each judged edge and the charge per cycle against the error, and fails when their ratio is more than 10% off the pump current measured at that code and corner in the same bench.
-     - Ten-cycle run at tt: vctrl stays in the window in every judged cycle, and the charge per error is 345.7 uA against the 438.6 uA that the pump fit gives, 21% off, so the run fails (pending). The pump bench's charge slope at code 16 is 358 and 340 uA up and down, which the ten-cycle run agrees with, so the pump fit that the check compares against is the first suspect.
+     - Ten-cycle run at tt: vctrl stays in the window in every judged cycle, and the charge per error is 318.6 uA against 353.1 uA from the pump run at the same code and vctrl, -9.8% (within 10%). The check counts what passes the pump's own output capacitance (58 fF at tt), as the pump fit's meter does.
