@@ -5,7 +5,9 @@ A whole transistor loop settling from a 100 ps phase error takes far over 30 min
 core, so the loop is judged by the specification's two runs: the settling run (transistor
 DTC, detector, pump, filter and bias with the oscillator and divider as behavioural blocks
 fitted here at this corner) and ten reference cycles of the whole synthesiser on transistors,
-started in lock. Each figure below names its run.
+started in lock. Each figure below names its run. The settling run is cut short of the
+filter's zero, so the settled error is taken as the larger of its last ten cycles and the
+static error that the pump's offset sets at this code and vctrl.
 """
 
 import os
@@ -363,7 +365,12 @@ def main():
     settled = mixed["error"][start:last]
     print(f"settling_step_ps = {SETTLE_STEP * 1e12:.4f}")
     print(f"settling_cycles_after_step = {last - start}")
-    print(f"lock_error_ps = {lm.lock_error(settled) * 1e12:.3f}")
+    # The settling run stops before the filter's zero has finished, and the loop then moves on
+    # to the error that cancels the pump's offset, taken from the pump run at this code.
+    static_error = -fit.q_offset / fit.icp(code)
+    print(f"settling_error_ps = {lm.lock_error(settled) * 1e12:.3f}")
+    print(f"static_error_ps = {static_error * 1e12:.3f}")
+    print(f"lock_error_ps = {lm.settled_error(settled, static_error) * 1e12:.3f}")
     print(f"model_lock_error_ps = {lm.lock_error(model['error'][start:last]) * 1e12:.3f}")
     print(f"agreement_pct = {lm.agreement_pct(model['error'][start:last], settled, STEP_SIZE):.2f}")
     print(f"model_lock_error_{TAIL_CYCLES}_cycles_ps = "

@@ -19,7 +19,7 @@ First review
      - At N = 29.6 the div edge falls 0.1 to 0.4 ns after the rising reference edge. A carry launched on that edge by a kit flip-flop changes inside the same window, so some periods take the old modulus and a whole oscillator period (270 ps) lands on the detector.
      - serious
      - The carry and the DTC code are launched on the falling reference edge, the modulus bits are retimed by div, and the code is delayed one reference cycle to meet the count it corrects (``rtl/pll_sdm.sv``).
-     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods, and the settling run's largest error over its last ten cycles is 13.8 ps (lock_count and lock_typical met at tt). Slow and fast: see the CI run's figures in the README.
+     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods (lock_count). The settling run's largest error over its last ten cycles is 13.8 ps, but the pump's offset at the locked code and vctrl sets a static error of -29.0 ps, which the loop moves on to after the run ends (the model reaches 25.9 ps at 90 cycles), so lock_typical stays open. Slow and fast: see the CI run's figures in the README.
    * - 2
      - A plain binary band search ends beside the target, 7 to 17 MHz off with the race's fixed offset, and vctrl settles outside the window. A target beyond band 63 makes auto-relock search without end.
      - serious

@@ -73,6 +73,18 @@ def lock_error(errors, last=10):
     return float(np.max(np.abs(errors[-last:])))
 
 
+def settled_error(errors, static, last=10):
+    """Largest phase error after settling, from a run cut short and the loop's static error.
+
+    A type-II loop settles to the error at which the pump's offset charge is cancelled
+    (static = -q0 / icp). A run stopped before that point is reached reads low, so the
+    figure is the larger of the run's last cycles and the static error.
+    """
+    if not np.isfinite(static):
+        raise MeasureError("non-finite static error")
+    return max(lock_error(errors, last), abs(float(static)))
+
+
 def modulus(p1, p0):
     """Divider modulus of the bits p1, p0."""
     return N_BASE + 2 * int(p1) + int(p0)

@@ -185,3 +185,21 @@ def test_read_wrdata(tmp_path):
         read_wrdata(bad, ["a", "b"])
     with pytest.raises(WaveError):
         read_wrdata(tmp_path / "missing.txt", ["a", "b"])
+
+
+def test_settled_error_takes_the_larger_of_run_and_static_error():
+    errors = np.array([100e-12] * 5 + [-11e-12, 12e-12, -10e-12] * 3 + [9e-12])
+    # a static error beyond the run's last cycles wins, whatever its sign
+    assert lm.settled_error(errors, -29e-12) == pytest.approx(29e-12)
+    assert lm.settled_error(errors, 29e-12) == pytest.approx(29e-12)
+    # a run still above its static error keeps its own figure
+    assert lm.settled_error(errors, 5e-12) == pytest.approx(12e-12)
+    assert lm.settled_error(-errors, -5e-12) == pytest.approx(12e-12)
+
+
+def test_settled_error_fails_on_missing_static_or_short_run():
+    errors = np.full(12, 3e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.settled_error(errors, float("nan"))
+    with pytest.raises(lm.MeasureError):
+        lm.settled_error(errors[:4], 1e-12)
