@@ -15,47 +15,49 @@ This IP is the sampling clock of an RF-sampling data converter. A charge-pump PL
 
 ## Results
 
-Every figure is from ngspice on the schematic netlists with the kit's models (no layout is drawn yet), at the locked corners tt (1.2 V, 3.3 V, 27 C), slow (ss, 1.14 V, 3.135 V, 125 C, worst-case passives and npn) and fast (ff, 1.26 V, 3.465 V, -40 C, best-case). Each figure was made by `signoff sim` of the bench named, one bench at one corner, on the design as committed here unless its note says otherwise. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
+Every figure is from ngspice on the schematic netlists with the kit's models (no layout is drawn yet), at the locked corners tt (1.2 V, 3.3 V, 27 C), slow (ss, 1.14 V, 3.135 V, 125 C, worst-case passives and npn) and fast (ff, 1.26 V, 3.465 V, -40 C, best-case). Each figure comes from one CI run of `signoff run signoff/pll.toml` on the design as committed here, from the bench named. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | Lowest frequency of any band (GHz) | at most 3.60 | 3.393 | 3.237 | 3.573 | schematic, vco bench |
 | Highest frequency of any band (GHz) | at least 3.78 | 4.036 | 3.854 | 4.244 | schematic, vco bench |
 | Least band overlap (%) | at least 30 | 43.8 | 33.4 | 52.1 | schematic, vco bench |
-| KVCO max/min | at most 1.3 | 1.279 | 1.240 | 1.411 (miss) | schematic, vco bench |
+| KVCO max/min | at most 1.3 | 1.280 | 1.240 | 1.410 (miss) | schematic, vco bench |
 | DTC span (ps) | at least 278 | 441.1 | 613.2 | 306.4 | schematic, dtc bench |
 | DTC INL (ps), design target | at most 2 | 0.63 | 0.82 | 0.38 | schematic, dtc bench |
-| Divider miscounts, 3.2, 3.7 and 4.3 GHz from vco_buf | 0 | 0 | 0 | 4 (miss) | schematic, divider bench |
-| Output swing at 3.78 GHz (mVppd) | at least 400 | 518.2 | 525.1 | 505.4 | schematic, buffer bench |
-| Loop bandwidth, 9 bands, N 28.8 and 30.24 (MHz) | 1.5 to 2.5 | 1.88 to 2.31 | no figure | 1.88 to 2.33 | model fitted to block runs at the corner, model bench |
-| Phase margin (deg) | at least 55 | 58.6 to 59.0 | no figure | 57.5 to 58.1 | model fitted to block runs at the corner, model bench |
+| Divider miscounts, 3.2, 3.7 and 4.3 GHz from vco_buf | 0 | 0 | 0 | 0 | schematic, divider bench |
+| Output swing at 3.78 GHz (mVppd) | at least 400 | 518.2 | 525.1 | 505.3 | schematic, buffer bench |
+| Loop bandwidth, 9 bands, N 28.8 and 30.24, vctrl 0.36 to 0.84 V (MHz) | 1.5 to 2.5 | 1.67 to 2.10 | 1.54 to 1.93 | 1.72 to 2.11 | model fitted to block runs at the corner, model bench |
+| Phase margin (deg) | at least 55 | 59.8 to 60.2 | 60.5 to 60.7 | 57.9 to 59.2 | model fitted to block runs at the corner, model bench |
 | Lock time, hops 3.60 to 3.78 GHz (us) | at most 6 | no figure | no figure | no figure | model bench (hops not in it yet) |
 | Settled vctrl margin (mV) | at least 50 | no figure | no figure | no figure | model bench (hops not in it yet) |
-| Largest detector error, last ten cycles (ps) | at most 20 | 42.0 (miss, run voided) | not run | not run | schematic DTC, detector, pump, filter and bias with the oscillator and divider fitted at the corner, loop bench, settling run |
-| Divider periods off the modulus sequence | 0 | 0 of 10 (run voided) | not run | not run | schematic, loop bench, ten-cycle run |
-| Cycles whose pump charge opposes the error | 0 | 0 of 6, three of each sign (run voided) | not run | not run | schematic, loop bench, ten-cycle run |
-| Model against transistors on a 100 ps step (%) | at most 20 | 74.4 (miss) | not run | not run | model and settling run, loop bench |
-| Power, both supplies, 3.70 GHz, in lock (mW) | at most 90 | 79.92 (run voided) | | | schematic, loop bench, ten-cycle run |
+| Largest detector error after settling (ps) | at most 20 | 29.0 (miss) | no figure (operating point) | no figure (operating point) | schematic DTC, detector, pump, filter and bias with the oscillator and divider fitted at the corner (settling run), and the pump's static error at the locked code, loop bench |
+| Divider periods off the modulus sequence | 0 | 0 of 10 | no figure (operating point) | no figure (operating point) | schematic, loop bench, ten-cycle run |
+| Cycles whose pump charge opposes the error | 0 | 0 of 6, three of each sign | no figure (operating point) | no figure (operating point) | schematic, loop bench, ten-cycle run |
+| Model against transistors on a 100 ps step (%) | at most 20 | 18.7 | no figure (operating point) | no figure (operating point) | model and settling run, loop bench |
+| Power, both supplies, 3.70 GHz, in lock (mW) | at most 90 | 81.01 | | | schematic, loop bench, ten-cycle run |
 | Failed checks of the logic bench | 0 | 0 of 579 | | | RTL in Icarus around an event model of the loop at each corner's figures, logic bench |
 | Logic outputs unknown after reset | 0 | 0 of 70 bits | | | RTL in Icarus, reset bench |
 
-In the CI run of this design the vco bench's power-up stopped with a time step too small at the bandgap's Q1 in many bands at slow and fast, so the vco rows have figures there only from the bench's own earlier runs (before vco_buf's last change, the first suspect); tt was the same in both (1.280 in CI). At slow the model bench stops in its divider fit (the moment the divider takes its modulus bit did not come out the same in every period), so it gives no bandwidth or margin there. The fast corner's divider miss is at 3.7 GHz, where a 35 ps asymmetry in the third cell's latch shortens the returned modulus pulse; tt and slow count right at all three frequencies. The fast KVCO ratio is set by the 0.3 to 0.4 V step of the top and bottom bands against the 0.8 to 0.9 V step of bands 40 to 60.
+The fast KVCO ratio is set by the 0.3 to 0.4 V step of the top and bottom bands against the 0.8 to 0.9 V step of bands 40 to 60. The pump's charge per error, measured through a meter into the real filter, bank and wire at code 16, is 367 to 406 uA at tt over vctrl 0.36 to 0.84 V, 317 to 346 uA at slow and 402 to 424 uA at fast, so the gain calibration's code holds the bandwidth inside its row over every band, both ends of N and the control window.
 
-The loop bench at tt places the whole synthesiser in lock on transistors with the accumulator running, holds a fixed 5 ps step with the band and preset picked for the frequency that step shows, and moves the reference 40 ps late and then early for three cycles each. It counts every period right, judges three cycles of each sign with none wrong, keeps vctrl between 0.626 and 0.655 V, and draws 79.92 mW. Its charge per error, though, reads 345.7 uA against the 438.6 uA that the model's pump fit gives, so the run's own check fails and signoff voids every loop figure at tt. The same shortfall makes the settling run slow (42.0 ps over the last ten of 50 cycles after the step, where the model gives 6.0 ps). The pump bench's own charge slope at code 16 (358 and 340 uA up and down) agrees with the ten-cycle run, so the model's pump fit is the first suspect. The slow and fast corners of the loop bench were not run before this landing. The first loop's loop figures (6.85 ps, 0 wrong of 10, 76.35 mW) came from runs that the review of the first loop found out of lock or built on typed numbers, and they are not repeated here.
+The loop bench runs at the code that the gain calibration chooses for its band (14, 19 and 12 at tt, slow and fast). At tt it places the whole synthesiser in lock on transistors with the accumulator running, holds a fixed 5.06 ps step with the band and preset picked for the frequency that step shows, and moves the reference 40 ps late and then early for three cycles each. It counts every period right, judges three cycles of each sign with none wrong, keeps vctrl between 0.593 and 0.636 V, and draws 81.01 mW. Its charge per error (318.6 uA) lies within 10% of a pump run at the same code and vctrl (353.1 uA). The settling run comes to within 13.8 ps over the last ten of 50 cycles after a 100 ps step, but it stops before the filter's zero has finished, and the loop then moves on to the error at which the pump's offset is cancelled. At the locked code and vctrl the pump's offset is 10.05 fC a cycle at 346.1 uA, which is -29.0 ps, so the settled error misses its row (the model, which agrees with the settling run within 18.7%, reaches 25.9 ps after 90 cycles). At slow and fast the loop bench stops before its first figure, because the solver finds no operating point at the bandgap's Q1 (at slow in the transistor start state, at fast in the settling run's open-loop run); the vco bench cured the same trouble with a seeded operating point, which the loop bench does not have yet. Its pump runs there give static errors of -32.5 ps at slow and -20.4 ps at fast. The first loop's loop figures (6.85 ps, 0 wrong of 10, 76.35 mW) came from runs that the review of the first loop found out of lock or built on typed numbers, and they are not repeated here.
 
 ### Bench notes
 
 | Bench | What it runs | CPU a corner |
 |---|---|---|
-| vco | 64 bands with bias block and regulator in the deck, one transient each with vctrl stepped through seven values, 50 steps a cycle with the tan() correction, over two processes | 19.9 min at tt, 20.6 at slow, 23.2 at fast |
-| divider | vco_buf and the divider from a tank-like source stepped 3.2, 3.7 and 4.3 GHz in one transient, moduli 28 to 31 changed every period | 5.4 to 6.4 min at tt, 8.9 at fast |
-| dtc | codes 0 to 1023, memory and ratings in one transient | 1.6 to 1.7 min |
+| vco | 64 bands with bias block and regulator in the deck, one transient each with vctrl stepped through seven values, 50 steps a cycle with the tan() correction, over two processes, from an operating point seeded by the deck without the bank | 19.9 min at tt, 22.2 at slow, 23.1 at fast |
+| divider | vco_buf and the divider from a tank-like source stepped 3.2, 3.7 and 4.3 GHz in one 114 ns transient, moduli 28 to 31 changed every period | 5.2 min at tt, 4.7 at slow, 7.2 at fast |
+| dtc | codes 0 to 1023, memory and ratings in one transient | 2.7 to 3.1 min |
 | buffer | 262 cycles at 3.78 GHz | 0.5 min |
-| pump | pump current and mismatch over codes 12 to 22 and 0.3 to 0.9 V, charge per cycle, preset, flags | 2.2 to 2.7 min |
-| model | block runs at the corner (pump, filter, divider, DTC, oscillator in nine bands) and the fitted loop's bandwidth and margin | 11 to 12 min |
-| loop | band pick and fits, open-loop placement, ten-cycle run on transistors, settling run and model runs | 48.6 min at tt (fits 8.4, settling run about 18, open-loop 4.3, ten-cycle 17.3) |
-| logic, reset | Icarus, no corner | 9.8 min and under 0.1 min |
-| startup | bias, regulator and core power-up and power-down with ratings | short |
+| pump | pump current and mismatch over codes 12 to 22 and 0.3 to 0.9 V, charge per cycle, preset, flags (outside CI) | 2.2 to 2.5 min |
+| model | block runs at the corner (pump, filter, divider, DTC, oscillator in nine bands) and the fitted loop's bandwidth and margin | 10.1 to 10.7 min |
+| loop | band pick and fits, open-loop placement, ten-cycle run on transistors, settling run and model runs | 48.3 min at tt (fits 8.3, settling run 17.3, open-loop 4.6, ten-cycle 15.9); at slow and fast it stopped after its fits (8.5 and 8.8 min) |
+| logic, reset | Icarus, no corner | 9.9 min and under 0.1 min |
+| startup | bias, regulator and core power-up and power-down with ratings (outside CI) | short |
+
+The CI run behind these figures took 263 CPU minutes (user and system time of `.ci/run`) and 61 minutes of wall time on eight cores, over the 240 CPU minutes that CI is budgeted; the `ci_cpu` row of `signoff/pending` splits it by bench. The planted pump fault is caught at tt and fast, where it drops the bandwidth to 0.95 to 1.10 and 1.07 to 1.23 MHz, but at slow the model bench's pump fit refuses the faulted pump, so that fault stands in the pending list.
 
 ## Set-up and use
 

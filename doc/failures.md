@@ -128,3 +128,5 @@ Each failure met while designing, with its cause and its fix.
 - **Model divider fit stopped at slow.** The moment the divider takes its modulus bit did not come out the same in every period, and the fit refused it. The sampling window now carries every interval seen, and the model takes p at the later bit's window centre.
 - **Charge per error 21% below the pump fit.** The model's pump was fitted with vctrl held by a source, which read 438.6 uA at code 16 against 345.7 uA in the ten-cycle run, and the run's check counted the charge that lands on the pump's own output capacitance (about 120 fF) as delivered. The pump is now fitted through a meter into the real filter, bank and wire with vctrl free and its errors taken about the static error, the check leaves the pump's output capacitance out of C2, and it compares with a pump run at the ten-cycle run's own vctrl. At tt the charge per error then came within 3.3% of the pump, and the settling run within 7.2% of the model.
 - **Loop bench ran at code 16.** The gain calibration chooses code 14 for band 32 at tt, so the bench ran the loop about 14% faster than the logic would. It now runs at the code that pll_gain chooses from the fitted band's KVCO.
+- **Settling run cut short of the static error.** At tt the settling run read 13.8 ps over the last ten of 50 cycles after the step, but the loop was still on its way to the error that cancels the pump's offset (-29.0 ps at the locked code and vctrl), which the model nears only after 90 cycles. The bench now takes the larger of the run's last ten cycles and that static error, from the pump run at the same code and vctrl (open: 29.0 ps against 20 ps).
+- **No operating point for the loop bench at slow and fast (open).** After the pump's last change, the transistor start state at slow (the synthesiser less its divider) and the settling run's open-loop run at fast stopped with a time step too small at the bandgap's Q1. This is the npn13G2 trouble that the vco bench cured with an operating point seeded by a simpler deck, and the loop bench has no such seed yet.
