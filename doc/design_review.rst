@@ -19,7 +19,7 @@ First review
      - At N = 29.6 the div edge falls 0.1 to 0.4 ns after the rising reference edge. A carry launched on that edge by a kit flip-flop changes inside the same window, so some periods take the old modulus and a whole oscillator period (270 ps) lands on the detector.
      - serious
      - The carry and the DTC code are launched on the falling reference edge, the modulus bits are retimed by div, and the code is delayed one reference cycle to meet the count it corrects (``rtl/pll_sdm.sv``).
-     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods (lock_count). The settling run's largest error over its last ten cycles is 13.8 ps, but the pump's offset at the locked code and vctrl sets a static error of -29.0 ps, which the loop moves on to after the run ends (the model reaches 25.9 ps at 90 cycles), so lock_typical stays open. Slow and fast: see the CI run's figures in the README.
+     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods (lock_count). The settling run's largest error over its last ten cycles is 13.8 ps, but the pump's offset at the locked code and vctrl sets a static error of -29.0 ps, which the loop moves on to after the run ends (the model reaches 25.9 ps at 90 cycles), so lock_typical stays open. At slow and fast the loop bench finds no operating point at the bandgap's Q1 and gives no figure (pending).
    * - 2
      - A plain binary band search ends beside the target, 7 to 17 MHz off with the race's fixed offset, and vctrl settles outside the window. A target beyond band 63 makes auto-relock search without end.
      - serious
@@ -117,7 +117,7 @@ The first closed loop was read against the specification: its netlists, its benc
      - The ten-cycle run released the accumulator from reset 1 ns before the aligned edge, so every edge carried about -330 ps and the run was out of lock.
      - serious
      - An open-loop run with the accumulator running places the reference, the pump runs three edges before alignment, the run keeps a fixed 5 ps step with the band and preset picked for the frequency that step shows as N times the reference, and the reference moves 40 ps late and early for three cycles each.
-     - Ten-cycle run at tt: first judged error -3.3 ps, 0 miscounts in 10 periods, vctrl 0.593 to 0.636 V in the judged cycles, and the run passes its own checks, so lock_count and lock_sign are judged at tt. Slow and fast: see the CI run's figures in the README.
+     - Ten-cycle run at tt: first judged error -3.3 ps, 0 miscounts in 10 periods, vctrl 0.593 to 0.636 V in the judged cycles, and the run passes its own checks, so lock_count and lock_sign are judged at tt. At slow and fast the loop bench finds no operating point at the bandgap's Q1 and gives no figure (pending).
    * - R3
      - The wrong-sign count took only disagreements, so a pump with a dead source or a run with no judged cycle read 0.
      - serious
@@ -127,7 +127,7 @@ The first closed loop was read against the specification: its netlists, its benc
      - The settling run took a typed divider delay table that fell back to tt, an ideal 400 uA pump and typical filter values at every corner.
      - serious
      - The model bench and the loop bench take every parameter from block runs at their own corner through the sign-off netlist (``model/blocks.py``): pump charge per cycle with its offset, filter elements, divider delay and sampling moment, DTC delay per code, oscillator in nine bands. An unknown corner fails.
-     - The pump is fitted through a meter into the real filter, bank and wire with vctrl free, about its static error, at codes and control voltages the calibration can reach. The model bench gives loop_bandwidth 1.54 to 1.93 MHz and phase margin 60.5 to 60.7 degrees at slow (met), and a model bench run at tt 1.67 to 2.10 MHz with at least 59.8 degrees. The planted pump fault (one finger of two in the output mirror) halves the pump's bias, which loop_bandwidth must catch; CI runs it at every corner.
+     - The pump is fitted through a meter into the real filter, bank and wire with vctrl free, about its static error, at codes and control voltages the calibration can reach. The model bench gives loop_bandwidth 1.67 to 2.10, 1.54 to 1.93 and 1.72 to 2.11 MHz and phase margin 59.8 to 60.2, 60.5 to 60.7 and 57.9 to 59.2 degrees at tt, slow and fast (met). The planted pump fault (one finger of two in the output mirror) drops the bandwidth to 0.95 to 1.10 MHz at tt and 1.07 to 1.23 MHz at fast, where loop_bandwidth catches it, but at slow the pump fit refuses the faulted pump (its static error lies beyond the fit's widest point), so the fault stands in the pending list.
    * - R5
      - The agreement step landed on the pump's turn-on, so six cycles of wrong charge counted as model error (28.4%).
      - serious
@@ -157,7 +157,7 @@ The first closed loop was read against the specification: its netlists, its benc
      - At the first loop's rates the full set of benches with its faults would take about 600 CPU minutes against CI's 240.
      - serious
      - Each bench is planned from its measured CPU seconds per simulated nanosecond and prints its CPU minutes.
-     - Every bench prints its CPU minutes: vco 19.9, 20.6 and 23.2 at tt, slow and fast (20 budgeted), divider 5.4 to 8.9 (6), dtc 1.6 to 1.7, pump 2.2 to 2.7, model 11 to 12 (8), loop 48.6 at tt (18), logic 9.8. The total with the planted faults stays over 240 CPU minutes (pending).
+     - Every bench prints its CPU minutes. In the last CI run: vco 19.9, 22.2 and 23.1 at tt, slow and fast (20 budgeted), divider 4.7 to 7.2 (6), dtc 2.7 to 3.1, model 10.1 to 10.7 (8), loop 48.3 at tt (18, and it stopped early at slow and fast), logic 9.9. The whole run took 263 CPU minutes with the planted faults, over the 240 budgeted (pending).
    * - R11
      - An in-window flag sampled only after the reference edge reads the same for a small error and for any lead of div, so a lead-side pull-in could declare lock.
      - moderate
