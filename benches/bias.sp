@@ -64,5 +64,6 @@ ac lin 1 $&fripple $&fripple
 let worst = max(max(max(mag(v(vb1)), mag(v(vb2))), max(mag(v(vb3)), mag(v(vref)))), mag(v(vpre)))
 let tap_ripple_mv = worst * 1e3
 echo "tap_ripple_mv = $&tap_ripple_mv"
+rusage time
 .endc
 .end

@@ -45,5 +45,6 @@ let droop_mv = (vstart - vlow) * 1e3
 let overshoot_mv = (vhigh - vstart) * 1e3
 echo "droop_mv = $&droop_mv"
 echo "overshoot_mv = $&overshoot_mv"
+rusage time
 .endc
 .end

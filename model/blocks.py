@@ -307,7 +307,7 @@ def pump_run(runner, code, vctrl, static=0.0):
     # the meter's current flows from the pump into vctrl
     charges = mf.cycle_charges(waves["time"], waves["i(vmeter)"], bounds)
     errors = static + np.array(PUMP_ERRORS)[1:]
-    icp, q0, residual = mf.fit_pump(errors, charges[1:])
+    icp, q0, residual = mf.fit_pump(errors, charges[1:], about=static)
     # up's width in the first cycle, at zero error, is the detector's reset overlap
     half = runner.corner.vdd / 2
     rise = crossings(waves["time"], waves["up"], half)

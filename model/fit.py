@@ -77,16 +77,18 @@ class Tuning:
 
 # Pump
 
-def fit_pump(errors, charges):
+def fit_pump(errors, charges, about=0.0):
     """Charge per cycle q = icp * (t_div - t_refd) + q0, least squares. Returns (icp, q0).
 
-    Both signs of error must be present, so that a one-sided pump cannot pass as linear.
+    Errors must lie on both sides of about, the error the run was centred on, so that a
+    one-sided pump cannot pass as linear. A pump whose offset lies beyond the run's widest
+    error is then fitted and its static error reported, instead of no figure.
     """
     errors, charges = _finite("pump", errors, charges)
     if errors.size != charges.size:
         raise FitError(f"pump: {errors.size} errors for {charges.size} charges")
-    if np.count_nonzero(errors > 0) < 1 or np.count_nonzero(errors < 0) < 1 or errors.size < 3:
-        raise FitError("pump: needs three or more cycles with errors of both signs")
+    if errors.size < 3 or np.count_nonzero(errors > about) < 1 or np.count_nonzero(errors < about) < 1:
+        raise FitError("pump: needs three or more cycles with errors on both sides of the run's centre")
     icp, q0 = np.polyfit(errors, charges, 1)
     if icp <= 0:
         raise FitError(f"pump: charge falls with a late div edge ({icp * 1e6:.1f} uA)")

@@ -60,6 +60,21 @@ def test_pump_one_sided_swapped_or_missing_fails():
         fit.fit_pump([100e-12, -100e-12, 0], [40e-15, -40e-15])
 
 
+def test_pump_errors_taken_about_the_run_centre():
+    # an offset of -120 ps puts every error of a run centred there below zero
+    errors = -120e-12 + np.array([0.0, 80e-12, -80e-12, -40e-12, 40e-12])
+    charges = 200e-6 * (errors + 120e-12)
+    icp, q0, _ = fit.fit_pump(errors, charges, about=-120e-12)
+    assert icp == pytest.approx(200e-6, rel=1e-9)
+    assert -q0 / icp == pytest.approx(-120e-12, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.fit_pump(errors, charges)
+    with pytest.raises(fit.FitError):
+        fit.fit_pump(errors, charges, about=-200e-12)
+    with pytest.raises(fit.FitError):
+        fit.fit_pump(errors, charges, about=-40e-12)
+
+
 def test_cycle_charges_of_a_known_current():
     t = np.linspace(0, 16e-9, 1601)
     current = np.where(t < 8e-9, 400e-6 * (np.abs(t - 4e-9) < 50e-12), -200e-6 * (np.abs(t - 12e-9) < 50e-12))
