@@ -127,7 +127,7 @@ The first closed loop was read against the specification: its netlists, its benc
      - The settling run took a typed divider delay table that fell back to tt, an ideal 400 uA pump and typical filter values at every corner.
      - serious
      - The model bench and the loop bench take every parameter from block runs at their own corner through the sign-off netlist (``model/blocks.py``): pump charge per cycle with its offset, filter elements, divider delay and sampling moment, DTC delay per code, oscillator in nine bands. An unknown corner fails.
-     - The pump is fitted through a meter into the real filter, bank and wire with vctrl free, about its static error, at codes and control voltages the calibration can reach. The model bench gives loop_bandwidth 1.67 to 2.10, 1.54 to 1.93 and 1.72 to 2.11 MHz and phase margin 59.8 to 60.2, 60.5 to 60.7 and 57.9 to 59.2 degrees at tt, slow and fast (met). The planted pump fault (one finger of two in the output mirror) drops the bandwidth to 0.95 to 1.10 MHz at tt and 1.07 to 1.23 MHz at fast, where loop_bandwidth catches it, but at slow the pump fit refuses the faulted pump (its static error lies beyond the fit's widest point), so the fault stands in the pending list.
+     - The pump is fitted through a meter into the real filter, bank and wire with vctrl free, about its static error, at codes and control voltages the calibration can reach. The model bench gives loop_bandwidth 1.67 to 2.10, 1.54 to 1.93 and 1.72 to 2.11 MHz and phase margin 59.8 to 60.2, 60.5 to 60.7 and 57.9 to 59.2 degrees at tt, slow and fast (met). The planted pump fault (one finger of two in the output mirror) drops the bandwidth to 0.95 to 1.10 MHz at tt, 0.82 to 1.02 MHz at slow and 1.07 to 1.23 MHz at fast, where loop_bandwidth catches it. At slow the faulted pump's static error lies beyond the fit's widest error, so the fit takes its errors about the run's own centre (``tests/test_model_fit.py``).
    * - R5
      - The agreement step landed on the pump's turn-on, so six cycles of wrong charge counted as model error (28.4%).
      - serious

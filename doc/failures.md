@@ -108,6 +108,7 @@ Each failure met while designing, with its cause and its fix.
 - **C2 larger than designed.** The model bench measured 1.00 pF on vctrl at tt against the loop's 0.74 pF (0.25 pF of it the bank's varactor bias network), which cost about 4 degrees of phase margin. C2 is drawn at 0.33 pF.
 - **Early flag polarity.** The detector's early flag is high when refd leads div, while the band search, gain calibration and LMS took it as div leading, so a cold start walked to band 0. The logic inverts the flag once at its input, and the logic bench models the detector's polarity.
 - **No operating point for the regulator loaded by the running core, or for the DTC with the new detector at fast.** The model bench solves bias and regulator alone and starts the DTC run from a supply ramp.
+- **Planted pump fault gave no figure at slow.** With one mirror finger of two the pump's offset put its static error beyond the fit's widest error of -80 ps, and the fit, which asked for errors of both signs about zero, stopped the model bench. The fit now asks for errors on both sides of the run's own centre (the static error), and at slow the faulted pump gives loop_bandwidth 0.82 to 1.02 MHz (caught).
 - **Per-cycle frequency cannot judge 1 ppm**, because a few ps of detector residue is over 100 ppm. The hop measure uses f(band, C1) averaged over 32 cycles.
 
 ## Whole synthesiser
