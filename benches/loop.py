@@ -260,9 +260,15 @@ def step_run(mode, fit, code, offsets, aligned, workdir, env, tstep=STEP):
     compiled = model_loop.build(out=workdir / "compiled")
     vctrl0 = model_loop.locked_vctrl(fit, N)
     tref0 = max(2e-9, fit.tdiv + 1.5e-9)
+    # The bandgap's solver fails among the pump and DTC at fast, so the mixed run holds the
+    # bias block at its own operating point while it finds its start.
+    bias = None
+    if mixed:
+        volts = tl.bias_point(workdir, env["header"], env["netlist"], env["vdd33"], "bias")
+        bias = tl.bias_nodes(volts)
     common = dict(mode=mode, fit=fit, n=N, icp_code=code, vctrl0=vctrl0, tstep=tstep,
                   vvp=tl.cosim_path(compiled["vvp"], workdir), osdi=compiled["osdi"], netlist=env["netlist"] if mixed else None,
-                  header=env["header"] if mixed else None, tref0=tref0)
+                  header=env["header"] if mixed else None, tref0=tref0, initial=bias)
     guess = tref0 + fit.dtc_t0 - fit.tdiv
 
     def simulate(name, t_crossing, close_time, edges):
@@ -279,6 +285,8 @@ def step_run(mode, fit, code, offsets, aligned, workdir, env, tstep=STEP):
         log = (workdir / f"{name}.log").read_text(errors="replace")
         if tl.log_errors(log):
             raise tl.SimulationError(f"{mode} {name} run: {tl.log_errors(log)}")
+        if mixed:
+            tl.check_held(waves, model_loop.BIAS_VECTORS)
         (workdir / "loop.raw").unlink(missing_ok=True)
         cycles = model_loop.measure_cycles(waves["time"], waves["refd"], waves["div"], waves["vctrl"],
                                            waves["c1"], waves["xvco.y"], tdiv=fit.tdiv,

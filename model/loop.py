@@ -22,6 +22,8 @@ PRERUN_EXTRA = 3
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 VECTORS = ("refd", "div", "vctrl", "c1", "xvco.y")
+# the bias block's outputs, which a mixed run is judged to have held
+BIAS_VECTORS = ("vbg", "vref")
 
 
 class ModelError(RuntimeError):
@@ -231,8 +233,11 @@ def _first_div(t_crossing, f_start, modulus0):
 
 
 def write_deck(path, mode, fit, n, icp_code, vctrl0, t_crossing, stop, tstep, vvp, osdi,
-               close_time, netlist=None, header=None, tref0=2e-9, fref=FREF):
-    """Writes the loop deck. close_time None keeps the pump at code 0 throughout."""
+               close_time, netlist=None, header=None, tref0=2e-9, fref=FREF, initial=None):
+    """Writes the loop deck. close_time None keeps the pump at code 0 throughout.
+
+    initial holds node voltages that the mixed deck starts from besides vctrl.
+    """
     if mode not in ("behavioural", "mixed"):
         raise ModelError(f"unknown mode {mode!r}")
     if not 0 <= icp_code <= 31:
@@ -362,11 +367,16 @@ def write_deck(path, mode, fit, n, icp_code, vctrl0, t_crossing, stop, tstep, vv
 
     # KLU takes a fifth off the mixed run, whose transistor cells dominate its matrix
     options = ".options method=trap klu" if mixed else ".options method=trap"
-    lines += ["", f".ic v(vctrl)={_spice(vctrl0)}", options, "",
+    vectors = VECTORS + (BIAS_VECTORS if mixed else ())
+    start = [f"v(vctrl)={_spice(vctrl0)}"]
+    start += [f"v({node})={volts:.9g}" for node, volts in sorted((initial or {}).items())]
+    lines.append("")
+    lines += [".ic " + " ".join(start[index:index + 8]) for index in range(0, len(start), 8)]
+    lines += [options, "",
               ".control", f"pre_osdi {osdi}", "set num_threads=1", "set filetype=binary",
-              "save " + " ".join(f"v({name})" for name in VECTORS),
+              "save " + " ".join(f"v({name})" for name in vectors),
               f"tran {_spice(tstep)} {_spice(stop)} 0 {_spice(tstep)}",
-              "write loop.raw " + " ".join(f"v({name})" for name in VECTORS),
+              "write loop.raw " + " ".join(f"v({name})" for name in vectors),
               ".endc", ".end", ""]
     Path(path).write_text("\n".join(lines))
     return {"count0": count0, "phase0": phase0, "gain": gain, "nint": nint, "frac": frac}

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from pll import loop_measure as lm
+from pll import vco_measure
 from pll.model import read_raw
 from pll.waves import read_wrdata
 
@@ -25,7 +26,7 @@ DRIVEN = {"ref", "preset", "p0", "p1"} | {f"code{i}" for i in range(10)} | {
     f"band{i}" for i in range(6)} | {f"icp{i}" for i in range(5)}
 SUPPLIES = {"vdd", "vdd33", "vss"}
 OUTPUTS = {"div", "early", "inwin", "outp", "outn"}
-SAVED = ["tankp", "tankn", "refd", "div", "vctrl", "c1", "p0", "p1", "i_vdd", "i_vdd33"]
+SAVED = ["tankp", "tankn", "refd", "div", "vctrl", "c1", "p0", "p1", "i_vdd", "i_vdd33", "vbg", "vosc"]
 
 
 class SimulationError(RuntimeError):
@@ -88,8 +89,9 @@ def top_ports(path=TOP):
 
 
 # Stand-ins used only to find a start state: the solver reaches no operating point for the
-# divider's latch loops, nor for the regulator loaded by the oscillator core. A subcircuit
-# defined ahead of the netlist wins over the netlist's own.
+# divider's latch loops, nor for the regulator loaded by the oscillator core, nor (at slow)
+# for the bandgap among the other blocks. A subcircuit defined ahead of the netlist wins over
+# the netlist's own.
 HINT_STANDINS = """\
 .subckt ldo vdd33 vss vref vosc
 vhold vosc vss dc {vosc}
@@ -103,6 +105,52 @@ r3 ib_c2c vss 7k
 vdiv div vss dc 0
 .ends divider
 """
+
+
+# Load on each bias current while the bias block is solved alone, about a receiver's diode
+BIAS_LOAD = 7e3
+BIAS_TAPS = ("vbg", "vref", "vb1", "vb2", "vb3", "vpre")
+BIAS_CURRENTS = ("ib_cp", "ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_c2c", "ib_out")
+
+
+def bias_standin(point):
+    """Bias block held at its own operating point, taps as sources and outputs as currents.
+
+    point holds the bias block's nets as solved alone, each current output into BIAS_LOAD.
+    """
+    missing = [net for net in BIAS_TAPS + BIAS_CURRENTS if net not in point]
+    if missing:
+        raise SimulationError(f"bias operating point lacks {', '.join(missing)}")
+    lines = [f".subckt bias vdd33 vss {' '.join(BIAS_TAPS + BIAS_CURRENTS)}"]
+    lines += [f"vhold_{net} {net} vss dc {point[net]:.9g}" for net in BIAS_TAPS]
+    lines += [f"ihold_{net} vdd33 {net} dc {point[net] / BIAS_LOAD:.6g}" for net in BIAS_CURRENTS]
+    return "\n".join(lines + [".ends bias", ""])
+
+
+def check_supplies(volts):
+    """Fails unless the bandgap and the regulator came up in an operating point.
+
+    volts holds the bias block's and regulator's nets by their own names. vref is vbg through
+    the reference filter, which feeds only gates, so the two must agree.
+    """
+    try:
+        vco_measure.check_seed({net: volts[net] for net in ("vosc", "vbg", "vref") if net in volts})
+    except ValueError as err:
+        raise SimulationError(f"wrong operating point of bias and regulator: {err}") from err
+
+
+def check_held(waves, names):
+    """Fails unless the bandgap's and regulator's nets stay in their ranges through a run."""
+    ranges = {"vbg": vco_measure.VBG_RANGE, "vref": vco_measure.VBG_RANGE,
+              "vosc": vco_measure.VOSC_RANGE}
+    for name in names:
+        if name not in waves or len(waves[name]) == 0:
+            raise SimulationError(f"the run has no {name}")
+        values = np.asarray(waves[name], dtype=float)
+        low, high = ranges[name]
+        if not np.all(np.isfinite(values)) or values.min() <= low or values.max() >= high:
+            raise SimulationError(f"{name} leaves {low} to {high} V in the run "
+                                  f"({np.nanmin(values):.3f} to {np.nanmax(values):.3f} V)")
 
 
 def cosim_path(vvp, workdir):
@@ -160,18 +208,20 @@ def _sources(setup, vvp, vdd, vdd33):
 
 
 def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, initial=None,
-         nodeset=None):
+         bias=None):
     """Deck text of one run of the whole synthesiser, pll_top included as written.
 
-    With op_file, the deck is the start-state hint: an operating point with the regulator
-    and divider replaced by stand-ins and vctrl held, printed to op_file. Otherwise it is
-    the transient from initial (node voltages), at a fixed step, written to wave_file.
-    nodeset gives the hint's solver a start for some nodes.
+    With op_file, the deck is the start-state hint: an operating point with the bias block,
+    regulator and divider replaced by stand-ins and vctrl held, printed to op_file. bias holds
+    the bias block's own operating point for its stand-in. Otherwise the deck is the transient
+    from initial (node voltages), at a fixed step, written to wave_file.
     """
     ports = top_ports()
     lines = ["whole synthesiser on transistors", f".include {header}"]
     if op_file:
-        lines += [".param vosc=" + f"{VOSC}", HINT_STANDINS]
+        if bias is None:
+            raise SimulationError("the start-state hint needs the bias block's operating point")
+        lines += [".param vosc=" + f"{VOSC}", HINT_STANDINS, bias_standin(bias)]
     lines += [f".include {netlist}", f".include {STDCELLS}", f".include {ROOT / 'cells/coil.spice'}"]
     if not op_file:
         lines.append(f".include {ROOT / 'cells/divider.spice'}")
@@ -182,9 +232,6 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
               "", ".options method=trap"]
     if op_file:
         # An operating point ignores .ic, so a source holds vctrl (and C1 through R1)
-        items = [f"v({node})={value:.9g}" for node, value in sorted((nodeset or {}).items())]
-        for index in range(0, len(items), 8):
-            lines.append(".nodeset " + " ".join(items[index:index + 8]))
         lines += [f"vop_ctrl xtop.vctrl vss dc {setup.vctrl}", ".control", "set num_threads=1", "op",
                   f"print all > {op_file}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -207,7 +254,7 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
         "set wr_singlescale",
         f"tran {step} {setup.stop:.6e} 0 {step}",
         f"wrdata {wave_file} v(xtop.tankp) v(xtop.tankn) v(xtop.refd) v(div) v(xtop.vctrl)"
-        " v(xtop.c1) v(p0) v(p1) i(vdd) i(vdd33)",
+        " v(xtop.c1) v(p0) v(p1) i(vdd) i(vdd33) v(xtop.vbg) v(xtop.vosc)",
         "quit",
         ".endc",
         ".end",
@@ -215,18 +262,23 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
     return "\n".join(lines) + "\n"
 
 
-def regulator_deck(header, netlist, vdd33, load, op_file):
-    """Operating point of the bias block and the regulator with the core's current as load."""
+def regulator_deck(header, netlist, vdd33, load, op_file, held=None):
+    """Operating point of the bias block and the regulator with the core's current as load.
+
+    Each current output goes into BIAS_LOAD, or with held into a source at held[net] volts.
+    """
     lines = [
         "regulator operating point",
         f".include {header}",
         f".include {netlist}",
         f"vdd33 vdd33 0 {vdd33}",
         "vvss vss 0 0",
-        "xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
+        f"xbias vdd33 vss {' '.join(BIAS_TAPS + BIAS_CURRENTS)} bias",
     ]
-    lines += [f"rop_{net} {net} vss 7k" for net in ("ib_cp", "ib_vco", "ib_buf", "ib_div1", "ib_div2",
-                                                      "ib_c2c", "ib_out")]
+    if held:
+        lines += [f"vop_{net} {net} vss dc {held[net]:.9g}" for net in BIAS_CURRENTS]
+    else:
+        lines += [f"rop_{net} {net} vss {BIAS_LOAD:g}" for net in BIAS_CURRENTS]
     lines += ["xldo vdd33 vss vref vosc ldo", f"iload vosc vss dc {load}"]
     return "\n".join(lines + [".control", "set num_threads=1", "op", f"print all > {op_file}",
                               "quit", ".endc", ".end"]) + "\n"
@@ -328,14 +380,32 @@ def _ngspice(deck_text, name, workdir, product):
 # Load of the regulator while the bias block's own operating point is found, about the
 # oscillator core's current. The regulator is solved again with the core's real current.
 REGULATOR_LOAD = 4.4e-3
-BIAS_NETS = {f"xtop.{net}" for net in ("vbg", "vref", "vb1", "vb2", "vb3", "vpre", "ib_cp", "ib_vco",
-                                       "ib_buf", "ib_div1", "ib_div2", "ib_c2c", "ib_out")}
+
+
+def bias_point(workdir, header, netlist, vdd33, name, load=REGULATOR_LOAD, held=None):
+    """Operating point of the bias block and regulator alone, checked, by their own net names."""
+    reg_file = Path(workdir) / f"{name}_regulator.txt"
+    reg_file.unlink(missing_ok=True)
+    _ngspice(regulator_deck(header, netlist, vdd33, load, reg_file, held), f"{name}_regulator",
+             Path(workdir), reg_file)
+    volts = read_op(reg_file, minimum=10)
+    check_supplies(volts)
+    return volts
+
+
+def bias_nodes(volts, prefix=""):
+    """The bias block's own nodes and its taps, which a deck can hold while it finds its start."""
+    return {prefix + node: value for node, value in volts.items()
+            if node.startswith("xbias.") or node in BIAS_TAPS}
 
 
 class StartState:
-    """Start state of the whole synthesiser at one corner, from three hint runs.
+    """Start state of the whole synthesiser at one corner, from four hint runs.
 
-    The divider's settled state does not depend on the band, so it is found once.
+    The bias block and regulator are solved alone, the rest of the synthesiser less its
+    divider with them held at that point, then bias and regulator again on the loads and the
+    core's current found there. Both of their points are checked. The divider's settled state
+    does not depend on the band, so it is found once, from ramped supplies.
     """
 
     def __init__(self, workdir, header, netlist, vvp, vdd, vdd33):
@@ -346,28 +416,24 @@ class StartState:
         self.vdd, self.vdd33 = vdd, vdd33
         self.divider = None
 
-    def _regulator(self, name, load):
-        reg_file = self.workdir / f"{name}_regulator.txt"
-        reg_file.unlink(missing_ok=True)
-        _ngspice(regulator_deck(self.header, self.netlist, self.vdd33, load, reg_file),
-                 f"{name}_regulator", self.workdir, reg_file)
-        return circuit_nodes(read_op(reg_file, minimum=10), "xtop.")
+    def _regulator(self, name, load, held=None):
+        return bias_point(self.workdir, self.header, self.netlist, self.vdd33, name, load, held)
 
     def nodes(self, setup, name):
-        # The bias block alone has one operating point, which starts the solver of the hint.
+        # The bandgap's solver fails among the other blocks at slow, but not alone.
         bias = self._regulator(f"{name}_bias", REGULATOR_LOAD)
-        bias = {node: value for node, value in bias.items()
-                if node.startswith("xtop.xbias.") or node in BIAS_NETS}
         op_file = self.workdir / f"{name}_op.txt"
         op_file.unlink(missing_ok=True)
         _ngspice(deck(setup, self.header, self.netlist, self.vvp, self.vdd, self.vdd33, op_file=op_file,
-                      nodeset=bias), f"{name}_op", self.workdir, op_file)
+                      bias=bias), f"{name}_op", self.workdir, op_file)
         hint = read_op(op_file)
         start = {node: value for node, value in circuit_nodes(hint).items()
-                 if not node.startswith(("xtop.xldo.", "xtop.xdiv."))}
-        regulator = self._regulator(name, -hint["vosc#branch"])
-        start.update({node: value for node, value in regulator.items() if node.startswith("xtop.xldo.")})
-        start["xtop.vosc"] = regulator["xtop.vosc"]
+                 if not node.startswith(("xtop.xbias.", "xtop.xldo.", "xtop.xdiv."))}
+        held = {net: hint[f"xtop.{net}"] for net in BIAS_CURRENTS}
+        regulator = circuit_nodes(self._regulator(name, -hint["vosc#branch"], held), "xtop.")
+        start.update({node: value for node, value in regulator.items()
+                      if node.startswith(("xtop.xbias.", "xtop.xldo."))})
+        start.update({f"xtop.{net}": regulator[f"xtop.{net}"] for net in BIAS_TAPS + ("vosc",)})
         if self.divider is None:
             raw_file = self.workdir / "divider.raw"
             _ngspice(divider_deck(self.header, self.netlist, self.vdd, self.vdd33,
@@ -391,6 +457,7 @@ def run(setup, name, state):
     _ngspice(deck(setup, state.header, state.netlist, state.vvp, state.vdd, state.vdd33, wave_file,
                   initial=start), name, state.workdir, wave_file)
     waves = read_wrdata(wave_file, SAVED)
+    check_held(waves, ("vbg", "vosc"))
     waves["i_vdd"] = -waves["i_vdd"]
     waves["i_vdd33"] = -waves["i_vdd33"]
     return waves

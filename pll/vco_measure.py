@@ -51,13 +51,19 @@ def band_frequencies(time, value, windows):
     return result
 
 
+# Ranges of a running regulator and bandgap, and how far vref may sit from vbg
+VOSC_RANGE = (2.2, 2.6)
+VBG_RANGE = (1.1, 1.3)
+VREF_TOLERANCE = 5e-3
+
+
 def check_operating_point(vosc, vbg):
     """Fails unless the regulator and the bandgap came up in the operating point."""
     if not (np.isfinite(vosc) and np.isfinite(vbg)):
         raise ValueError("operating point is not finite")
-    if not 2.2 < vosc < 2.6:
+    if not VOSC_RANGE[0] < vosc < VOSC_RANGE[1]:
         raise ValueError(f"operating point has vosc at {vosc:.3f} V")
-    if not 1.1 < vbg < 1.3:
+    if not VBG_RANGE[0] < vbg < VBG_RANGE[1]:
         raise ValueError(f"operating point has vbg at {vbg:.3f} V")
 
 
@@ -99,7 +105,7 @@ def check_seed(nodes):
     if missing:
         raise ValueError(f"seed lacks {', '.join(missing)}")
     check_operating_point(nodes["vosc"], nodes["vbg"])
-    if abs(nodes["vref"] - nodes["vbg"]) > 5e-3:
+    if abs(nodes["vref"] - nodes["vbg"]) > VREF_TOLERANCE:
         raise ValueError(f"seed has vref {nodes['vref']:.3f} V against vbg {nodes['vbg']:.3f} V")
 
 

@@ -186,3 +186,32 @@ def test_mixed_deck_wires_cells_by_port_name_and_buffers_their_inputs(tmp_path):
     assert "Rref refsrc refin 50" in lines
     assert "dtc_model" not in text and "pfd_model" not in text and "cp_model" not in text
     assert "sg13g2_stdcell.spice" in text
+    assert "v(vbg)" in next(line for line in lines if line.startswith("write loop.raw"))
+
+
+def test_mixed_deck_starts_from_the_given_nodes(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n.param vdd33=3.3\n")
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    netlist.write_text("\n".join((cells / f"{name}.spice").read_text()
+                                 for name in ("dtc", "pfd", "cp", "lpf", "bias")))
+    deck = tmp_path / "loop.sp"
+    start = {f"xbias.n{index}": 0.1 * index for index in range(10)} | {"vbg": 1.2}
+    model.write_deck(deck, "mixed", typical(), 29.6, 16, 0.6, 2e-9, 50e-9, 5e-12,
+                     "sdm.vvp", "vco.osdi", close_time=22e-9, netlist=netlist, header=header,
+                     initial=start)
+    items = [item for line in deck.read_text().splitlines() if line.startswith(".ic ")
+             for item in line.split()[1:]]
+    assert items[0] == "v(vctrl)=0.6"
+    assert "v(vbg)=1.2" in items and "v(xbias.n7)=0.7" in items
+    assert len(items) == 12
+
+
+def test_behavioural_deck_saves_no_bias(tmp_path):
+    deck = tmp_path / "loop.sp"
+    model.write_deck(deck, "behavioural", typical(), 29.6, 16, 0.6, 2e-9, 50e-9, 5e-12,
+                     "sdm.vvp", "vco.osdi", close_time=22e-9)
+    text = deck.read_text()
+    assert "v(vbg)" not in text
+    assert [line for line in text.splitlines() if line.startswith(".ic ")] == [".ic v(vctrl)=0.6"]

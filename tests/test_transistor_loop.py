@@ -140,3 +140,100 @@ def test_log_errors_catch_a_cosimulator_that_did_not_start():
     found = tl.log_errors(dead)
     assert "Unable to open" in found and "input counts" in found
     assert "Error: no such vector" in tl.log_errors("Error: no such vector\n")
+
+
+BIAS_POINT = {"vbg": 1.2, "vref": 1.2, "vb1": 0.55, "vb2": 0.9, "vb3": 1.25, "vpre": 0.6, "ib_cp": 0.175,
+              "ib_vco": 0.7, "ib_buf": 0.7, "ib_div1": 0.7, "ib_div2": 0.7, "ib_c2c": 0.7, "ib_out": 1.4}
+
+
+def test_bias_standin_holds_taps_and_currents():
+    text = tl.bias_standin(BIAS_POINT)
+    lines = text.splitlines()
+    assert lines[0].split()[:4] == [".subckt", "bias", "vdd33", "vss"]
+    assert lines[0].split()[4:] == list(tl.BIAS_TAPS + tl.BIAS_CURRENTS)
+    assert "vhold_vb2 vb2 vss dc 0.9" in lines
+    # current into the net, from the voltage it made across the load
+    assert "ihold_ib_vco vdd33 ib_vco dc 0.0001" in lines
+    assert "ihold_ib_out vdd33 ib_out dc 0.0002" in lines
+    assert "ihold_ib_cp vdd33 ib_cp dc 2.5e-05" in lines
+    assert lines[-1] == ".ends bias"
+
+
+def test_bias_standin_needs_every_net():
+    point = dict(BIAS_POINT)
+    del point["ib_c2c"]
+    with pytest.raises(tl.SimulationError):
+        tl.bias_standin(point)
+
+
+def test_hint_deck_needs_the_bias_point():
+    setup = tl.Setup(band=14, vctrl=0.7, icp=0)
+    with pytest.raises(tl.SimulationError):
+        tl.deck(setup, "h.spice", "n.spice", "x.vvp", 1.2, 3.3, op_file="op.txt")
+    text = tl.deck(setup, "h.spice", "n.spice", "x.vvp", 1.2, 3.3, op_file="op.txt", bias=BIAS_POINT)
+    assert text.index(".subckt bias") < text.index(".include n.spice")
+    assert "vop_ctrl xtop.vctrl vss dc 0.7" in text
+
+
+def test_regulator_deck_loads_or_holds_the_currents():
+    loaded = tl.regulator_deck("h.spice", "n.spice", 3.3, 4.4e-3, "op.txt")
+    assert "rop_ib_vco ib_vco vss 7000" in loaded and "vop_" not in loaded
+    held = {net: 0.5 + index / 10 for index, net in enumerate(tl.BIAS_CURRENTS)}
+    text = tl.regulator_deck("h.spice", "n.spice", 3.3, 4.4e-3, "op.txt", held)
+    assert "vop_ib_cp ib_cp vss dc 0.5" in text and "vop_ib_out ib_out vss dc 1.1" in text
+    assert "rop_" not in text
+    assert "iload vosc vss dc 0.0044" in text
+
+
+def test_supplies_check_takes_a_running_bandgap_and_regulator():
+    tl.check_supplies({"vbg": 1.2, "vref": 1.2, "vosc": 2.41, "xbias.core": 1.03})
+
+
+@pytest.mark.parametrize("bad", [{"vbg": 0.0, "vref": 0.0}, {"vbg": 1.45, "vref": 1.45}, {"vosc": 0.3},
+                                 {"vosc": 3.1}, {"vref": 1.1}, {"vbg": 1.11}])
+def test_supplies_check_refuses_a_wrong_point(bad):
+    volts = {"vbg": 1.2, "vref": 1.2, "vosc": 2.41} | bad
+    with pytest.raises(tl.SimulationError):
+        tl.check_supplies(volts)
+
+
+def test_supplies_check_refuses_a_missing_net():
+    with pytest.raises(tl.SimulationError):
+        tl.check_supplies({"vbg": 1.2, "vosc": 2.41})
+
+
+def held_waves(vbg=1.2, vosc=2.4):
+    t = np.linspace(0, 20e-9, 201)
+    return {"time": t, "vbg": np.full(t.size, vbg), "vosc": np.full(t.size, vosc) + 0.01 * np.sin(t * 1e9)}
+
+
+def test_held_bandgap_and_regulator_pass():
+    tl.check_held(held_waves(), ("vbg", "vosc"))
+    tl.check_held({"vbg": np.full(5, 1.2), "vref": np.full(5, 1.21)}, ("vbg", "vref"))
+
+
+def test_collapsing_bandgap_or_regulator_fails():
+    waves = held_waves()
+    waves["vbg"][150:] = 0.4
+    with pytest.raises(tl.SimulationError):
+        tl.check_held(waves, ("vbg", "vosc"))
+    with pytest.raises(tl.SimulationError):
+        tl.check_held(held_waves(vosc=2.9), ("vbg", "vosc"))
+    waves = held_waves()
+    waves["vosc"][3] = np.nan
+    with pytest.raises(tl.SimulationError):
+        tl.check_held(waves, ("vbg", "vosc"))
+
+
+def test_held_check_needs_its_waves():
+    with pytest.raises(tl.SimulationError):
+        tl.check_held(held_waves(), ("vbg", "vref"))
+    with pytest.raises(tl.SimulationError):
+        tl.check_held({"vbg": np.array([])}, ("vbg",))
+
+
+def test_bias_nodes_keep_the_block_and_its_taps():
+    volts = {"xbias.core": 1.03, "xbias.xq1.t": 0.17, "vbg": 1.2, "vpre": 0.6, "ib_cp": 0.16,
+             "xldo.mid": 2.9, "vosc": 2.41}
+    assert tl.bias_nodes(volts) == {"xbias.core": 1.03, "xbias.xq1.t": 0.17, "vbg": 1.2, "vpre": 0.6}
+    assert "xtop.vbg" in tl.bias_nodes(volts, "xtop.")
