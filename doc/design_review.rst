@@ -19,7 +19,7 @@ First review
      - At N = 29.6 the div edge falls 0.1 to 0.4 ns after the rising reference edge. A carry launched on that edge by a kit flip-flop changes inside the same window, so some periods take the old modulus and a whole oscillator period (270 ps) lands on the detector.
      - serious
      - The carry and the DTC code are launched on the falling reference edge, the modulus bits are retimed by div, and the code is delayed one reference cycle to meet the count it corrects (``rtl/pll_sdm.sv``).
-     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods (lock_count). The settling run's largest error over its last ten cycles is 13.8 ps, but the pump's offset at the locked code and vctrl sets a static error of -29.0 ps, which the loop moves on to after the run ends (the model reaches 25.9 ps at 90 cycles), so lock_typical stays open. At slow and fast the loop bench finds no operating point at the bandgap's Q1 and gives no figure (pending).
+     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods (lock_count). The settling run's largest error over its last ten cycles is 13.8 ps, but the pump's offset at the locked code and vctrl sets a static error of -29.0 ps, which the loop moves on to after the run ends (the model reaches 25.9 ps at 90 cycles), so lock_typical stays open. At slow and fast the ten-cycle run also counts 0 miscounts in 10 periods, and lock_corners reads the pump run's static error, 32.5 and 20.5 ps (pending).
    * - 2
      - A plain binary band search ends beside the target, 7 to 17 MHz off with the race's fixed offset, and vctrl settles outside the window. A target beyond band 63 makes auto-relock search without end.
      - serious
@@ -117,7 +117,7 @@ The first closed loop was read against the specification: its netlists, its benc
      - The ten-cycle run released the accumulator from reset 1 ns before the aligned edge, so every edge carried about -330 ps and the run was out of lock.
      - serious
      - An open-loop run with the accumulator running places the reference, the pump runs three edges before alignment, the run keeps a fixed 5 ps step with the band and preset picked for the frequency that step shows as N times the reference, and the reference moves 40 ps late and early for three cycles each.
-     - Ten-cycle run at tt: first judged error -3.3 ps, 0 miscounts in 10 periods, vctrl 0.593 to 0.636 V in the judged cycles, and the run passes its own checks, so lock_count and lock_sign are judged at tt. At slow and fast the loop bench finds no operating point at the bandgap's Q1 and gives no figure (pending).
+     - Ten-cycle run at tt: first judged error -3.3 ps, 0 miscounts in 10 periods, vctrl 0.593 to 0.636 V in the judged cycles, and the run passes its own checks, so lock_count and lock_sign are judged at tt. At slow and fast the first judged error is 1.1 and -2.9 ps, vctrl stays at 0.820 to 0.870 and 0.601 to 0.644 V, and the runs give 0 miscounts and 0 wrong of 6 (signoff sim of the loop bench).
    * - R3
      - The wrong-sign count took only disagreements, so a pump with a dead source or a run with no judged cycle read 0.
      - serious
@@ -132,7 +132,7 @@ The first closed loop was read against the specification: its netlists, its benc
      - The agreement step landed on the pump's turn-on, so six cycles of wrong charge counted as model error (28.4%).
      - serious
      - The settling run and the model both step one reference edge by 100 ps from lock, seven edges after the pump turns on, and compare from that edge on. The model is also replayed on the ten-cycle run's edges.
-     - Loop bench at tt: 18.7% on the step (met) and 16.8% cycle by cycle against the ten-cycle run. The pump bench finds a static offset of +3.7, +14.0 and -1.6 fC at tt, slow and fast and a turn-on error of -1.0, 6.3 and 5.9 fC after preset release. In the loop the offset at the locked vctrl sets the settled error (-11 ps at tt in the settling run).
+     - Loop bench: 18.7%, 21.4% and 15.5% on the step at tt, slow and fast, where slow misses because the model's pump offset drives it on towards -32.5 ps while the settling run stays near -0.6 ps (pending). Cycle by cycle against the ten-cycle run the model agrees within 16.8%, 38.6% and 9.3%. The pump bench finds a static offset of +3.7, +14.0 and -1.6 fC at tt, slow and fast and a turn-on error of -1.0, 6.3 and 5.9 fC after preset release. In the loop the offset at the locked vctrl sets the settled error (-11 ps at tt in the settling run).
    * - R6
      - The pump sagged 9 to 13% at vctrl 0.9 V and up and down differed by 6% at tt, with 0.24 V of headroom at slow, and its replica matched only at code 16.
      - serious
@@ -157,7 +157,7 @@ The first closed loop was read against the specification: its netlists, its benc
      - At the first loop's rates the full set of benches with its faults would take about 600 CPU minutes against CI's 240.
      - serious
      - Each bench is planned from its measured CPU seconds per simulated nanosecond and prints its CPU minutes.
-     - Every bench prints its CPU minutes. In the last CI run: vco 19.9, 22.2 and 23.1 at tt, slow and fast (20 budgeted), divider 4.7 to 7.2 (6), dtc 2.7 to 3.1, model 10.1 to 10.7 (8), loop 48.3 at tt (18, and it stopped early at slow and fast), logic 9.9. The whole run took 263 CPU minutes with the planted faults, over the 240 budgeted (pending).
+     - Every bench prints its CPU minutes. In the last CI run: vco 19.9, 22.2 and 23.1 at tt, slow and fast (20 budgeted), divider 4.7 to 7.2 (6), dtc 2.7 to 3.1, model 10.1 to 10.7 (8), loop 48.3 at tt (18, and it stopped early at slow and fast, where it later took 38.8 and 45.4 run to its end alone), logic 9.9. The whole run took 263 CPU minutes with the planted faults, over the 240 budgeted (pending).
    * - R11
      - An in-window flag sampled only after the reference edge reads the same for a small error and for any lead of div, so a lead-side pull-in could declare lock.
      - moderate

@@ -31,17 +31,17 @@ Every figure is from ngspice on the schematic netlists with the kit's models (no
 | Phase margin (deg) | at least 55 | 59.8 to 60.2 | 60.5 to 60.7 | 57.9 to 59.2 | model fitted to block runs at the corner, model bench |
 | Lock time, hops 3.60 to 3.78 GHz (us) | at most 6 | no figure | no figure | no figure | model bench (hops not in it yet) |
 | Settled vctrl margin (mV) | at least 50 | no figure | no figure | no figure | model bench (hops not in it yet) |
-| Largest detector error after settling (ps) | at most 20 | 29.0 (miss) | no figure (operating point) | no figure (operating point) | schematic DTC, detector, pump, filter and bias with the oscillator and divider fitted at the corner (settling run), and the pump's static error at the locked code, loop bench |
-| Divider periods off the modulus sequence | 0 | 0 of 10 | no figure (operating point) | no figure (operating point) | schematic, loop bench, ten-cycle run |
-| Cycles whose pump charge opposes the error | 0 | 0 of 6, three of each sign | no figure (operating point) | no figure (operating point) | schematic, loop bench, ten-cycle run |
-| Model against transistors on a 100 ps step (%) | at most 20 | 18.7 | no figure (operating point) | no figure (operating point) | model and settling run, loop bench |
+| Largest detector error after settling (ps) | at most 20 | 29.0 (miss) | 32.5 (miss) | 20.5 (miss) | schematic DTC, detector, pump, filter and bias with the oscillator and divider fitted at the corner (settling run), and the pump's static error at the locked code, loop bench |
+| Divider periods off the modulus sequence | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, loop bench, ten-cycle run |
+| Cycles whose pump charge opposes the error | 0 | 0 of 6, three of each sign | 0 of 6 | 0 of 6 | schematic, loop bench, ten-cycle run |
+| Model against transistors on a 100 ps step (%) | at most 20 | 18.7 | 21.4 (miss) | 15.5 | model and settling run, loop bench |
 | Power, both supplies, 3.70 GHz, in lock (mW) | at most 90 | 81.01 | | | schematic, loop bench, ten-cycle run |
 | Failed checks of the logic bench | 0 | 0 of 579 | | | RTL in Icarus around an event model of the loop at each corner's figures, logic bench |
 | Logic outputs unknown after reset | 0 | 0 of 70 bits | | | RTL in Icarus, reset bench |
 
 The fast KVCO ratio is set by the 0.3 to 0.4 V step of the top and bottom bands against the 0.8 to 0.9 V step of bands 40 to 60. The pump's charge per error, measured through a meter into the real filter, bank and wire at code 16, is 367 to 406 uA at tt over vctrl 0.36 to 0.84 V, 317 to 346 uA at slow and 402 to 424 uA at fast, so the gain calibration's code holds the bandwidth inside its row over every band, both ends of N and the control window.
 
-The loop bench runs at the code that the gain calibration chooses for its band (14, 19 and 12 at tt, slow and fast). At tt it places the whole synthesiser in lock on transistors with the accumulator running, holds a fixed 5.06 ps step with the band and preset picked for the frequency that step shows, and moves the reference 40 ps late and then early for three cycles each. It counts every period right, judges three cycles of each sign with none wrong, keeps vctrl between 0.593 and 0.636 V, and draws 81.01 mW. Its charge per error (318.6 uA) lies within 10% of a pump run at the same code and vctrl (353.1 uA). The settling run comes to within 13.8 ps over the last ten of 50 cycles after a 100 ps step, but it stops before the filter's zero has finished, and the loop then moves on to the error at which the pump's offset is cancelled. At the locked code and vctrl the pump's offset is 10.05 fC a cycle at 346.1 uA, which is -29.0 ps, so the settled error misses its row (the model, which agrees with the settling run within 18.7%, reaches 25.9 ps after 90 cycles). At slow and fast the loop bench stops before its first figure, because the solver finds no operating point at the bandgap's Q1 (at slow in the transistor start state, at fast in the settling run's open-loop run); the vco bench cured the same trouble with a seeded operating point, which the loop bench does not have yet. Its pump runs there give static errors of -32.5 ps at slow and -20.4 ps at fast. The first loop's loop figures (6.85 ps, 0 wrong of 10, 76.35 mW) came from runs that the review of the first loop found out of lock or built on typed numbers, and they are not repeated here.
+The loop bench runs at the code that the gain calibration chooses for its band (14, 19 and 12 at tt, slow and fast). At tt it places the whole synthesiser in lock on transistors with the accumulator running, holds a fixed 5.06 ps step with the band and preset picked for the frequency that step shows, and moves the reference 40 ps late and then early for three cycles each. It counts every period right, judges three cycles of each sign with none wrong, keeps vctrl between 0.593 and 0.636 V, and draws 81.01 mW. Its charge per error (318.6 uA) lies within 10% of a pump run at the same code and vctrl (353.1 uA). The settling run comes to within 13.8 ps over the last ten of 50 cycles after a 100 ps step, but it stops before the filter's zero has finished, and the loop then moves on to the error at which the pump's offset is cancelled. At the locked code and vctrl the pump's offset is 10.05 fC a cycle at 346.1 uA, which is -29.0 ps, so the settled error misses its row (the model, which agrees with the settling run within 18.7%, reaches 25.9 ps after 90 cycles). At slow and fast the loop bench now finds its start with the bias block solved alone and held at that point, and it runs to its end. It counts every period right and judges none of six cycles wrong at both corners, with charge per error within 8.7% and 4.5% of the pump run. The settled error is the pump's static error there, -32.5 ps at slow (13.02 fC at 400.3 uA, code 19) and -20.5 ps at fast (6.68 fC at 326.8 uA, code 12), because the settling runs themselves end within 2.2 and 3.9 ps. At slow the model, which carries the pump run's offset, moves on towards -32.5 ps while the settling run stays near -0.6 ps, so they part by 21.4% of the step. The ten-cycle runs' charges against their errors point to an offset of about 1.2 fC at slow and 4.2 fC at fast, well under the pump runs' figures (a fit over ten cycles, an estimate). The run draws 71.25 mW at slow and 92.17 mW at fast, where the power row is not judged. The slow and fast loop figures come from `signoff sim` runs of the loop bench alone, not from the CI run. The first loop's loop figures (6.85 ps, 0 wrong of 10, 76.35 mW) came from runs that the review of the first loop found out of lock or built on typed numbers, and they are not repeated here.
 
 ### Bench notes
 
@@ -53,7 +53,7 @@ The loop bench runs at the code that the gain calibration chooses for its band (
 | buffer | 262 cycles at 3.78 GHz | 0.5 min |
 | pump | pump current and mismatch over codes 12 to 22 and 0.3 to 0.9 V, charge per cycle, preset, flags (outside CI) | 2.2 to 2.5 min |
 | model | block runs at the corner (pump, filter, divider, DTC, oscillator in nine bands) and the fitted loop's bandwidth and margin | 10.1 to 10.7 min |
-| loop | band pick and fits, open-loop placement, ten-cycle run on transistors, settling run and model runs | 48.3 min at tt (fits 8.3, settling run 17.3, open-loop 4.6, ten-cycle 15.9); at slow and fast it stopped after its fits (8.5 and 8.8 min) |
+| loop | band pick and fits, open-loop placement, ten-cycle run on transistors, settling run and model runs | 48.3 min at tt (fits 8.3, settling run 17.3, open-loop 4.6, ten-cycle 15.9); 38.8 at slow (fits 6.2, settling run 14.2, open-loop 4.7, ten-cycle 12.1) and 45.4 at fast (6.6, 14.4, 4.7, 18.1) |
 | logic, reset | Icarus, no corner | 9.9 min and under 0.1 min |
 | startup | bias, regulator and core power-up and power-down with ratings (outside CI) | short |
 

@@ -116,7 +116,7 @@ Each failure met while designing, with its cause and its fix.
 - **vctrl left its preset value in the first transistor runs.** An operating point ignores `.ic`, so the filter's capacitors came out at 0.98 V and pulled vctrl there, which read a KVCO of 10.6 MHz/V. A source now holds vctrl in the operating-point run.
 - **The first divider cell did not swallow for p0 in the whole synthesiser.** In the first ten-cycle run at tt every period set to 29 counted 28. The cause was the modulus return's timing at 3.7 GHz (see Divider), and the ten-cycle run now counts every period right at tt.
 - **Ten-cycle run stopped at the slow corner.** The transient ended at 14 ns with a time step too small in the first CML divider cell. With the divider's ramps and keep resistors the ten-cycle run reached its end at slow before the last block changes (0 miscounts, 0 wrong of 6), and has not been rerun at slow since.
-- **No operating point at the fast corner.** The operating point of the synthesiser less its divider failed at the bandgap's Q1. The bias block's own operating point now seeds the start state as `.nodeset`, which converges at fast (operating point only; the loop bench has not run to its end at fast).
+- **No operating point at the fast corner.** The operating point of the synthesiser less its divider failed at the bandgap's Q1. The bias block's own operating point then seeded the start state as `.nodeset`, which converged at fast but later failed at slow (see below).
 - **Transistor pump slower than the model.** The first settling run's charge per cycle fitted about 290 uA with a -2 fC offset against the model's ideal 400 uA, so the responses to a 100 ps step differed by 28.4%. The model now fits its pump from a pump run at the corner.
 - **Ten-cycle run out of lock.** The accumulator left reset 1 ns before alignment, so every edge carried about -330 ps. An open-loop run with the accumulator running now places the reference, and the pump runs three edges before alignment.
 - **Ten-cycle preset at 0.94 V.** The band was picked on the true tuning curve, but the 5 ps step lowers the oscillator by 4.2 MHz. The band and preset are picked for the step-lowered target, and vctrl sits at 0.62 V.
@@ -129,4 +129,5 @@ Each failure met while designing, with its cause and its fix.
 - **Charge per error 21% below the pump fit.** The model's pump was fitted with vctrl held by a source, which read 438.6 uA at code 16 against 345.7 uA in the ten-cycle run, and the run's check counted the charge that lands on the pump's own output capacitance (about 120 fF) as delivered. The pump is now fitted through a meter into the real filter, bank and wire with vctrl free and its errors taken about the static error, the check leaves the pump's output capacitance out of C2, and it compares with a pump run at the ten-cycle run's own vctrl. At tt the charge per error then came within 3.3% of the pump, and the settling run within 7.2% of the model.
 - **Loop bench ran at code 16.** The gain calibration chooses code 14 for band 32 at tt, so the bench ran the loop about 14% faster than the logic would. It now runs at the code that pll_gain chooses from the fitted band's KVCO.
 - **Settling run cut short of the static error.** At tt the settling run read 13.8 ps over the last ten of 50 cycles after the step, but the loop was still on its way to the error that cancels the pump's offset (-29.0 ps at the locked code and vctrl), which the model nears only after 90 cycles. The bench now takes the larger of the run's last ten cycles and that static error, from the pump run at the same code and vctrl (open: 29.0 ps against 20 ps).
-- **No operating point for the loop bench at slow and fast (open).** After the pump's last change, the transistor start state at slow (the synthesiser less its divider) and the settling run's open-loop run at fast stopped with a time step too small at the bandgap's Q1. This is the npn13G2 trouble that the vco bench cured with an operating point seeded by a simpler deck, and the loop bench has no such seed yet.
+- **No operating point for the loop bench at slow and fast.** After the pump's last change, the start state's operating point at slow (the synthesiser less its divider, seeded with the bias block's own point) failed at the bandgap's Q1 after gmin stepping, source stepping and the transient operating point, at a cost of 4.9 CPU minutes. At fast the settling run's open-loop run failed there in its own first operating point. The bias block alone reaches the same point (vbg 1.200, 1.204 and 1.198 V at tt, slow and fast) whether its solver starts from the off state, from half its core voltage or from nothing, so the trouble lies in the solver among the other blocks and not in a second state of the bandgap. The start state therefore solves the bias block and regulator alone first and checks them (vbg 1.1 to 1.3 V, vref within 5 mV of vbg, vosc 2.2 to 2.6 V). The rest of the synthesiser is then solved with the bias block's taps held by sources and its outputs by current sources at that point, and the bias block and regulator once more on the loads and core current found there, which is checked again. The settling run holds the bias block's nodes at its own point with `.ic` while it finds its start, and every transistor and settling run fails when vbg, vref or vosc leaves its range. The start state at slow now takes 0.3 CPU minutes, and at fast, where the old start had converged, the open-loop run's errors moved by under 0.2 ps with the same band and preset. At fast the settling run's first operating point still needs source stepping. The loop bench then ran to its end at slow and fast, in 38.8 and 45.4 CPU minutes.
+- **Model 21.4% from the settling run at slow (open).** The two agree within 5 ps for 20 cycles after the step, and then the model moves on towards the pump run's static error (-32.5 ps from 13.02 fC at code 19 and 0.56 V) while the settling run stays near -0.6 ps. The ten-cycle runs' charges against their errors also point to a smaller offset in the whole loop than in the pump run (about 1.2 fC at slow and 4.2 fC at fast, a fit over ten cycles). The pump run's offset, which also sets lock_corners at slow and fast, is owed an explanation.
