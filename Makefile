@@ -43,7 +43,7 @@ tables:
 clean:
 	rm -rf build
 
-.PHONY: logic-cosim logic-bench logic-reset logic-synth
+.PHONY: logic-cosim logic-bench logic-reset logic-synth flow
 
 logic-cosim:
 	sh logic/build_cosim.sh build/logic
@@ -56,3 +56,7 @@ logic-reset:
 
 logic-synth:
 	yosys -q -p "read_slang rtl/pll_logic.sv rtl/pll_regs.sv rtl/pll_seq.sv rtl/pll_band.sv rtl/pll_gain.sv rtl/pll_sdm.sv rtl/pll_lms.sv rtl/pll_lock.sv --top pll_logic; synth -top pll_logic; stat"
+
+# The logic through OpenROAD-flow-scripts, in a folder under build/, outside CI (about 50 CPU minutes)
+flow:
+	$(PYTHON) benches/flow.py

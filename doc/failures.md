@@ -30,6 +30,14 @@ Each failure met while designing, with its cause and its fix.
 - **Bench model grew to 1.5 GB.** A `fork`/`join_any` with `disable` in a loop leaked, and femtosecond rounding made a zero-delay loop. The divider model polls every 500 ps and steps by 1 fs.
 - **LMS is slow near integer channels (open).** At N = 29.001 from a gain of 580 it takes 1.86 ms at slow and 3.87 ms at fast, because updates are taken only when the residue's sign changes, which the slow residue ramp does rarely. The bench allows 4 ms.
 
+## Logic flow
+
+- **Two clocks on div stopped the clock tree builder** (CTS-0114). The window of div after the reference is one clock at its early end with an inter-clock uncertainty of 1.6 ns, applied to hold from the reference and to setup into it.
+- **Accumulator inputs have half a period (open).** The fraction, the integer part and the DTC gain come from rising-edge registers into the adder and multiplier whose results launch on the falling edge, and at the slow corner with the 5% derate that path took 6.5 ns against 4 ns. Retiming the three inputs to the falling edge gave a routed setup slack of 0.177 ns at slow (hold 0.127 ns, no router violation), but it moves the accumulator's inputs one reference cycle later and the logic bench's LMS case at N = 29.001 at fast then misses its 4 ms bound, so that retiming is not in the logic. The logic as it is also misses that bound at seeds 2 to 7 of the bench.
+- **Race fraction and gain scaling take a full period (open).** The gain calibration forms each race fraction by a constant multiplication, and the gain scaling multiplies every trial gain by n_new. Running sums that give the same values in the same cycles (random co-simulation of old and new modules over 400,000 and 1,000,000 cycles) met timing in the same trial, and are not in the logic yet.
+- **Logic power 10.1 mW at typical against 5 mW (open).** At 125 MHz the clock pins of the 687 flip-flops take 4.9 mW and the clock tree 3.2 mW whatever the data does. The tree is built of buf_8, since the tree builder's own choice of buf_16 cost 1.5 mW more. Gating the clocks of the register port, the band search and the calibration is the remaining remedy.
+- **Flow takes 49 CPU minutes against the 15 budgeted (open).** Detailed routing of the 12,000 cells takes 41 of them, so the flow runs outside CI (`make flow`).
+
 ## Oscillator
 
 - **Parasitic 12 GHz oscillation.** The first bank had no fixed tank capacitor, so the tank held only 0.18 pF. A fixed cap_cmim pair of 1.24 pF is now in the bank.
@@ -79,7 +87,7 @@ Each failure met while designing, with its cause and its fix.
 - **DTC INL 2.78 ps at slow and cold with a 4 um restore stage.** The inverter switched with little overdrive at low supply and cold. Fixed as above.
 - **A 20 ps maximum step gave false DTC results.** Trapezoidal ringing showed 0.38 ps of memory and pushed kit latch nodes over 1.6 V. The bench uses a 10 ps maximum step.
 - **ngspice's echo prints six digits**, so delays over 1 ns lost their femtoseconds. The DTC table is written in whole picoseconds and femtoseconds.
-- **DTC delay moved later.** The pedestal that INL needs lengthens the delay at code 0, so refd follows the reference by 0.9 to 2.5 ns over code and corner (0.2 to 0.7 ns before). The div edge in lock moves with it, so the logic flow must time div over that window (open, see the pending list).
+- **DTC delay moved later.** The pedestal that INL needs lengthens the delay at code 0, so refd follows the reference by 0.9 to 2.5 ns over code and corner (0.2 to 0.7 ns before). The div edge in lock moves with it, so the logic flow times div over that window.
 - **Excess pump charge from a floating source node.** The dump switch turned off before the main switch turned on. The detector now makes up lag upb, so the switches make before they break.
 - **Static pump offset.** The first pump showed about -5 fC a cycle at 0.6 V. The second pump reads +4.5, +20.5 and -0.9 fC at tt, slow and fast, and the third +3.7, +14.0 and -1.6 fC; the 14 fC at slow (about 35 ps) is open.
 - **Preset too slow (695 ns to 5 mV).** The dump buffer could not supply R1's current. Its tail is boosted four times during preset, with four-times output mirrors and a 250 ohm preset switch.
