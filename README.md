@@ -61,7 +61,7 @@ The CI run behind these figures took 263 CPU minutes (user and system time of `.
 
 ## Set-up and use
 
-The project needs the tools of this machine kind: ngspice 45 with OSDI and d_cosim, Icarus Verilog, OpenVAF, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs the tools of this machine kind: ngspice 45 with OSDI and d_cosim, Icarus Verilog, OpenVAF, Python 3 with NumPy, OpenROAD-flow-scripts in `$FLOW_HOME` (for `make flow`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -71,6 +71,7 @@ The project needs the tools of this machine kind: ngspice 45 with OSDI and d_cos
 | `make tables` | regenerates the gm/ID and delay tables in `design/tables` |
 | `make crossings` | each block's shortest bench at the crossings slow and cold, fast and hot at 1.14 V, and slow MOS with fast passives (`design/crossings.toml`), outside CI |
 | `make divider-window CORNER=tt`, `make model-hops CORNER=tt` | the divider cells' sampling windows and the model's hops with the logic's cold start (`design/sweeps.toml`), outside CI |
+| `make flow` | the logic through the stock OpenROAD flow on ihp-sg13g2, timed at slow and fast with a 5% derate and div anywhere 0.9 to 2.5 ns after the reference, power at typical (about 50 CPU minutes), outside CI |
 
 `.ci/run` does both on a fresh machine and prints `signoff/pending`.
 
