@@ -15,7 +15,7 @@ This IP is the sampling clock of an RF-sampling data converter. A charge-pump PL
 
 ## Results
 
-Every figure is from ngspice on the schematic netlists with the kit's models (no layout is drawn yet), at the locked corners tt (1.2 V, 3.3 V, 27 C), slow (ss, 1.14 V, 3.135 V, 125 C, worst-case passives and npn) and fast (ff, 1.26 V, 3.465 V, -40 C, best-case). Each figure comes from one CI run of `signoff run signoff/pll.toml` on the design as committed here, from the bench named. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
+Every figure is from ngspice on the schematic netlists with the kit's models (no layout is drawn yet), at the locked corners tt (1.2 V, 3.3 V, 27 C), slow (ss, 1.14 V, 3.135 V, 125 C, worst-case passives and npn) and fast (ff, 1.26 V, 3.465 V, -40 C, best-case). The figures at tt, the model bench's figures and the block benches' figures come from CI runs of `signoff run signoff/pll.toml` on this design, and the loop bench's figures at slow and fast from one `signoff sim` run of that bench at each corner on this design, since the last CI run carried a pump change that was then reverted (see `doc/failures.md`). Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -47,17 +47,17 @@ The loop bench runs at the code that the gain calibration chooses for its band (
 
 | Bench | What it runs | CPU a corner |
 |---|---|---|
-| vco | 64 bands with bias block and regulator in the deck, one transient each with vctrl stepped through seven values, 50 steps a cycle with the tan() correction, over two processes, from an operating point seeded by the deck without the bank | 19.9 min at tt, 22.2 at slow, 23.1 at fast |
+| vco | 64 bands with bias block and regulator in the deck, one transient each with vctrl stepped through seven values, 50 steps a cycle with the tan() correction, over two processes, from an operating point seeded by the deck without the bank | 18.9 to 22.0 min |
 | divider | vco_buf and the divider from a tank-like source stepped 3.2, 3.7 and 4.3 GHz in one 114 ns transient, moduli 28 to 31 changed every period | 5.2 min at tt, 4.7 at slow, 7.2 at fast |
 | dtc | codes 0 to 1023, memory and ratings in one transient | 2.7 to 3.1 min |
 | buffer | 262 cycles at 3.78 GHz | 0.5 min |
 | pump | pump current and mismatch over codes 12 to 22 and 0.3 to 0.9 V, charge per cycle, preset, flags (outside CI) | 2.2 to 2.5 min |
-| model | block runs at the corner (pump, filter, divider, DTC, oscillator in nine bands) and the fitted loop's bandwidth and margin | 10.1 to 10.7 min |
-| loop | band pick and fits, open-loop placement, ten-cycle run on transistors, settling run and model runs | 48.3 min at tt (fits 8.3, settling run 17.3, open-loop 4.6, ten-cycle 15.9); 38.8 at slow (fits 6.2, settling run 14.2, open-loop 4.7, ten-cycle 12.1) and 45.4 at fast (6.6, 14.4, 4.7, 18.1) |
+| model | block runs at the corner (pump, filter, divider, DTC, oscillator in nine bands) and the fitted loop's bandwidth and margin | 9.3 to 9.5 min |
+| loop | band pick and fits, open-loop placement, ten-cycle run on transistors, settling run and model runs | 39.3 min at tt, 39.1 at slow, 44.2 at fast in the last CI run (settling run about 14, ten-cycle run 12 to 17) |
 | logic, reset | Icarus, no corner | 9.9 min and under 0.1 min |
 | startup | bias, regulator and core power-up and power-down with ratings (outside CI) | short |
 
-The CI run behind these figures took 263 CPU minutes (user and system time of `.ci/run`) and 61 minutes of wall time on eight cores, over the 240 CPU minutes that CI is budgeted; the `ci_cpu` row of `signoff/pending` splits it by bench. The planted pump fault is caught at tt and fast, where it drops the bandwidth to 0.95 to 1.10 and 1.07 to 1.23 MHz, but at slow the model bench's pump fit refuses the faulted pump, so that fault stands in the pending list.
+The last CI run took 289 CPU minutes (user and system time of `.ci/run`) and 65 minutes of wall time on eight cores with the loop bench at all three corners, over the 240 CPU minutes that CI is budgeted; the `ci_cpu` row of `signoff/pending` splits it by bench. The planted pump fault is caught at every corner: it drops the bandwidth to 0.95 to 1.10, 0.82 to 1.02 and 1.07 to 1.23 MHz at tt, slow and fast (the slow figure from one model bench run with the fault's patch).
 
 ## Set-up and use
 

@@ -105,6 +105,7 @@ Each failure met while designing, with its cause and its fix.
 - **In-window flag always low.** The up pulse at zero error is 530 ps wide. The samplers take their flag 1.1 ns after each edge.
 - **Skew between the up and down paths.** All four detector outputs are buffered.
 - **Detector had no operating point at slow and cold.** The flag deck ramps its supply from zero.
+- **Pump offset fix lowered the loop's gain at slow (reverted).** The 10.05 fC offset at tt, code 14 and 0.42 V was split with meters on the four steering switches: the kit flop's Q_N switches 46 ps ahead of Q, which opened the up window early and closed the down window early (about +27 fC), against about -17 fC from the pump's own first driver stages (the dump paths' nor2_2 and nand2_2 turn off later than the switches), with about 1 fC of DC mismatch. An extra buf_1 on each complement and nand2_1/nor2_1 first stages brought the locked-point offset to -1.08, 1.21 and -4.19 fC at tt, slow and fast (3.1, -3.0 and 12.4 ps). In a CI run it also lowered the charge per error at slow near 0.84 V, so loop_bandwidth read 1.485 MHz at one point against 1.5, the ten-cycle run at slow failed its charge check (376.6 against 340.3 uA, 10.7%) with one cycle of wrong sign at +5 ps, where the offset at vctrl 0.85 V sets the zero, and the 50-cycle settling runs read 29.2, 34.3 and 34.1 ps, because with the small offset the loop is still on its way back from the step when the run ends. The change was reverted, and it is owed again with the up switch's headroom at slow and a settling run that reaches its end.
 
 ## Loop model
 
