@@ -162,13 +162,19 @@ def test_behavioural_loop_locks(tmp_path):
     assert np.sum(result.modulus[1:36]) == pytest.approx(29.6 * 35)
 
 
-def test_mixed_deck_wires_cells_by_port_name_and_buffers_their_inputs(tmp_path):
+def mixed_cells(tmp_path):
+    """A header and the netlist of the cells that a mixed deck instantiates."""
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text(".param vdd=1.2\n.param vdd33=3.3\n")
     cells = Path(__file__).resolve().parent.parent / "cells"
     netlist.write_text("\n".join((cells / f"{name}.spice").read_text()
                                  for name in ("dtc", "pfd", "cp", "lpf", "bias")))
+    return header, netlist
+
+
+def test_mixed_deck_wires_cells_by_port_name_and_buffers_their_inputs(tmp_path):
+    header, netlist = mixed_cells(tmp_path)
     deck = tmp_path / "loop.sp"
     model.write_deck(deck, "mixed", typical(), 29.6, 16, 0.6, 2e-9, 50e-9, 5e-12,
                      "sdm.vvp", "vco.osdi", close_time=22e-9, netlist=netlist, header=header)
@@ -190,12 +196,7 @@ def test_mixed_deck_wires_cells_by_port_name_and_buffers_their_inputs(tmp_path):
 
 
 def test_mixed_deck_starts_from_the_given_nodes(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text(".param vdd=1.2\n.param vdd33=3.3\n")
-    cells = Path(__file__).resolve().parent.parent / "cells"
-    netlist.write_text("\n".join((cells / f"{name}.spice").read_text()
-                                 for name in ("dtc", "pfd", "cp", "lpf", "bias")))
+    header, netlist = mixed_cells(tmp_path)
     deck = tmp_path / "loop.sp"
     start = {f"xbias.n{index}": 0.1 * index for index in range(10)} | {"vbg": 1.2}
     model.write_deck(deck, "mixed", typical(), 29.6, 16, 0.6, 2e-9, 50e-9, 5e-12,
