@@ -5,9 +5,9 @@ A whole transistor loop settling from a 100 ps phase error takes far over 30 min
 core, so the loop is judged by the specification's two runs: the settling run (transistor
 DTC, detector, pump, filter and bias with the oscillator and divider as behavioural blocks
 fitted here at this corner) and ten reference cycles of the whole synthesiser on transistors,
-started in lock. Each figure below names its run. The settling run is cut short of the
-filter's zero, so the settled error is taken as the larger of its last ten cycles and the
-static error that the pump's offset sets at this code and vctrl.
+started in lock. Each figure below names its run. The settled error is the larger of the
+settling run's last ten cycles and the static error that the pump's offset sets at this code
+and vctrl, since the run starts from the model's locked vctrl and not from the pump's.
 """
 
 import os
@@ -56,18 +56,15 @@ PRE_EDGES = 2
 # edge after it come STEP_SIZE late. The step is well clear of the pump's turn-on.
 STEP_EDGE = 4
 STEP_SIZE = 100e-12
-# The settling run costs about 21 CPU s a reference cycle at this step (KLU), so it stops
-# 50 cycles after the step to keep the bench within its budget. The filter's zero (R1 C1,
-# about 37 cycles) still moves the error by a few ps after that, so the model's own response
-# is also run to 90 cycles and printed beside it.
-SETTLE_CYCLES = 50
-TAIL_CYCLES = 90
+# The filter's zero (R1 C1, about 37 cycles) sets the tail of the step response, which the
+# model puts at about 8 ps after 90 cycles, so the settling run goes on for 100 cycles after
+# the step, at about 17 CPU s a cycle.
+SETTLE_CYCLES = 100
 # The settling run's oscillator is the fitted quadrature model, prewarped for this step. Twice
 # the transistor run's step halves the run's CPU time and moves its phase by about 2 ps in
 # 20 cycles against a 5 ps step.
 SETTLE_STEP = 2 * STEP
 STEP_OFFSETS = [0.0] * (ALIGNED + STEP_EDGE) + [STEP_SIZE] * SETTLE_CYCLES
-TAIL_OFFSETS = [0.0] * (ALIGNED + STEP_EDGE) + [STEP_SIZE] * TAIL_CYCLES
 WINDOW = (0.3, 0.9)
 FIRST_LIMIT = 100e-12
 RATIO_LIMIT = 0.10
@@ -360,8 +357,6 @@ def main():
                                 env, SETTLE_STEP)
         model = step_run("behavioural", fit, code, STEP_OFFSETS, ALIGNED, env["work"] / "model_step", env,
                          SETTLE_STEP)
-        tail = step_run("behavioural", fit, code, TAIL_OFFSETS, ALIGNED, env["work"] / "model_tail", env,
-                        SETTLE_STEP)
         replay = step_run("behavioural", fit, code, OFFSETS, ALIGNED, env["work"] / "model_ten", env)
         pre, vpreset, waves = transistor_job.result()
         mixed = mixed_job.result()
@@ -373,16 +368,12 @@ def main():
     settled = mixed["error"][start:last]
     print(f"settling_step_ps = {SETTLE_STEP * 1e12:.4f}")
     print(f"settling_cycles_after_step = {last - start}")
-    # The settling run stops before the filter's zero has finished, and the loop then moves on
-    # to the error that cancels the pump's offset, taken from the pump run at this code.
     static_error = -fit.q_offset / fit.icp(code)
     print(f"settling_error_ps = {lm.lock_error(settled) * 1e12:.3f}")
     print(f"static_error_ps = {static_error * 1e12:.3f}")
     print(f"lock_error_ps = {lm.settled_error(settled, static_error) * 1e12:.3f}")
     print(f"model_lock_error_ps = {lm.lock_error(model['error'][start:last]) * 1e12:.3f}")
     print(f"agreement_pct = {lm.agreement_pct(model['error'][start:last], settled, STEP_SIZE):.2f}")
-    print(f"model_lock_error_{TAIL_CYCLES}_cycles_ps = "
-          f"{lm.lock_error(tail['error'][start:start + TAIL_CYCLES]) * 1e12:.3f}")
     for k in range(start, last):
         print(f"step cycle {k - start}: settling run {mixed['error'][k] * 1e12:.1f} ps, "
               f"model {model['error'][k] * 1e12:.1f} ps")
@@ -442,7 +433,7 @@ def main():
 
     # CPU by run
     print(f"settling_cpu_min = {mixed['cpu_s'] / 60:.1f}")
-    print(f"model_cpu_min = {(model['cpu_s'] + tail['cpu_s'] + replay['cpu_s']) / 60:.1f}")
+    print(f"model_cpu_min = {(model['cpu_s'] + replay['cpu_s']) / 60:.1f}")
     for name, simulated in (("prerun", pre_span), ("ten_cycles", ten_span)):
         seconds = transistor_cpu(env["work"] / "transistor", name)
         print(f"{name}_cpu_min = {seconds / 60:.1f}")
