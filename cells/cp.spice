@@ -119,21 +119,26 @@ XMrnon4 rn4 en4 rsnk vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.
 XMrnoff4 rn4 gno4 dump vss sg13_lv_nmos w=3.008u l=0.2u as=0.8723p ad=0.8723p ps=6.596u pd=6.596u
 
 ** switch drivers
-* Preset holds every switch on the dump side. Each path is a gate, an inv_4 and a
-* last inverter of our own, so the four edges see the same delay and stay under 100 ps.
+* Preset holds every switch on the dump side. Each path is a gate, an inverter and a
+* last inverter of our own, and the switch gates' edges stay under 100 ps.
+* A side steers its sources to vctrl from its dump switch's off edge to its own switch's
+* off edge, less what its sources lose while both of its switches are off. The first
+* two stages are sized so that both sides deliver the same charge at zero error. The
+* down side's dump path is the slowest, which shortens the gap before the down switch is
+* on, in which the sinks pull snk down.
 * The last inverter swings an up switch between vdd and vcp, and a down switch between
 * vss and vcn, so a switch that is on works as the cascode of its sources. Its pull to
 * the level is wide, because the switch only carries its full current in the last
 * tenth of the edge, where a weak pull would make the on time depend on the level.
 Xpinv presetb preset vdd vss sg13g2_inv_1
-Xgup0 gup0 up presetb vdd vss sg13g2_nand2_2
+Xgup0 gup0 up presetb vdd vss sg13g2_nand2_1  $ one pull-up, as strong as the nor2_2's series pair
 Xgup1 gup1 gup0 vdd vss sg13g2_inv_4
 Xgud0 gud0 upb preset vdd vss sg13g2_nor2_2
 Xgud1 gud1 gud0 vdd vss sg13g2_inv_4
-Xgdn0 gdn0 dnb preset vdd vss sg13g2_nor2_2
+Xgdn0 gdn0 dnb preset vdd vss sg13g2_nor2_1  $ slower off edge for the down switch
 Xgdn1 gdn1 gdn0 vdd vss sg13g2_inv_4
-Xgdd0 gdd0 dn presetb vdd vss sg13g2_nand2_2
-Xgdd1 gdd1 gdd0 vdd vss sg13g2_inv_4
+Xgdd0 gdd0 dn presetb vdd vss sg13g2_nand2_1  $ down dump off later, shorter gap at snk
+Xgdd1 gdd1 gdd0 vdd vss sg13g2_inv_2  $ likewise
 XMgupp gup gup1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
 XMgupn gup gup1 vcp vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u  $ pulls down to vcp only
 XMgudp gud gud1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u

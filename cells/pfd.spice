@@ -14,12 +14,15 @@ Xrnand resetn upq dnq vdd vss sg13g2_nand2_1
 Xrdelay resetb resetn vdd vss sg13g2_dlygate4sd1_1
 
 ** pump drive
-* All four outputs are buffers, the complements from Q_N, so the pump's switch
-* drivers see equal delays on every path.
+* The kit flop's Q_N switches about 45 ps ahead of its Q, which would widen the pump's
+* up window and narrow its down window by as much. The complements therefore pass an
+* extra buf_1, so the four outputs reach the pump within 10 ps of each other.
 Xupbuf up upq vdd vss sg13g2_buf_2
-Xupbbuf upb upqn vdd vss sg13g2_buf_2
+Xupbdly upqnd upqn vdd vss sg13g2_buf_1  $ matches Q_N to Q
+Xupbbuf upb upqnd vdd vss sg13g2_buf_2
 Xdnbuf dn dnq vdd vss sg13g2_buf_2
-Xdnbbuf dnb dnqn vdd vss sg13g2_buf_2
+Xdnbdly dnqnd dnqn vdd vss sg13g2_buf_1  $ matches Q_N to Q
+Xdnbbuf dnb dnqnd vdd vss sg13g2_buf_2
 
 ** early flag
 * The flag samples upq on the rising edge of dnq rather than of div, so both inputs
@@ -49,6 +52,8 @@ Xw_upq upq vss cparasitic c=2f
 Xw_upqn upqn vss cparasitic c=2f
 Xw_dnq dnq vss cparasitic c=2f
 Xw_dnqn dnqn vss cparasitic c=2f
+Xw_upqnd upqnd vss cparasitic c=1f
+Xw_dnqnd dnqnd vss cparasitic c=1f
 Xw_resetn resetn vss cparasitic c=1f
 Xw_resetb resetb vss cparasitic c=2f
 Xw_high high vss cparasitic c=1f

@@ -90,6 +90,9 @@ Each failure met while designing, with its cause and its fix.
 - **DTC delay moved later.** The pedestal that INL needs lengthens the delay at code 0, so refd follows the reference by 0.9 to 2.5 ns over code and corner (0.2 to 0.7 ns before). The div edge in lock moves with it, so the logic flow times div over that window.
 - **Excess pump charge from a floating source node.** The dump switch turned off before the main switch turned on. The detector now makes up lag upb, so the switches make before they break.
 - **Static pump offset.** The first pump showed about -5 fC a cycle at 0.6 V. The second pump reads +4.5, +20.5 and -0.9 fC at tt, slow and fast, and the third +3.7, +14.0 and -1.6 fC; the 14 fC at slow (about 35 ps) is open.
+- **Static offset of 10.05 fC at the locked code (29.0 ps of settled error at tt).** We split it at tt, code 14 and 0.42 V with meters on the four steering switches. A side steers its sources to vctrl from its dump switch's off edge to its own switch's off edge, and its sources lose current while both of its switches are off, because src and snk then drift and the sources have only about 0.17 V of headroom. The switches' own charge is part of that window (the up switch takes 49 fC from src as it turns on and hands 42 fC to vctrl as it turns off). The DC mismatch of the sources is worth about 1 fC over the 480 ps overlap, and 60 ps more overlap added only 0.9 fC. The offset came from timing. The kit flop's Q_N switches 46 ps ahead of Q, so upb (dump off) opened the up window early and dnb (switch off) closed the down window early, which was worth +27 fC. Against that, the pump's own driver paths took -17 fC, since the up dump's off edge passes the nor2_2's series pull-up (208 ps against 153 ps for the up switch) and the down dump's passes the nand2_2's series pull-down (163 against 139 ps). The complements now pass an extra buf_1, so the four detector outputs arrive within 14 ps of each other at tt (23 ps at slow). This undoes the lag of up behind upb noted above. The pump's first stages are nand2_1 and nor2_1 on the switches, and nand2_1 with an inv_2 on the down dump, which holds the gap before the down switch is on to 85 ps at tt (134 ps with the nor2_1 alone). The locked-point offset is now -1.08, 1.21 and -4.19 fC (3.1, -3.0 and 12.4 ps) at tt, slow and fast, against 10.05, 13.02 and 6.68 fC. Aligning the detector alone gave -17.2 fC at tt, adding the switch gates gave -7.5, -3.9 and -10.0 fC, and the down dump's nand2_1 with 1 fF on the new nets gave -3.1, 0.2 and -5.1 fC before the inv_2. Faster inverters (inv_8) behind the nor2s centred tt but spread the corners to 8.2 and -6.9 fC. The offset moves about 0.5 fC per ps of skew between the detector's outputs, so their four paths must stay matched in layout. The reset overlap is unchanged at 493, 700 and 355 ps at tt, slow and fast.
+- **Pump offset still depends on vctrl (open).** At code 16 from 0.36 to 0.84 V the offset is 1.7 to -4.4 fC at tt, 5.9 to -6.3 fC at slow and -2.4 to -6.3 fC at fast (it was 11.4 to 5.0, 17.2 to 7.0 and 10.2 to 5.3 fC). The down switch probably causes the rise at low vctrl, where it has the least drain voltage.
+- **Pump bench steps too coarse (open).** The pump bench runs its charge staircase at a 50 ps maximum step and its flag sweep at 100 ps. After the offset fix it read -11.1, 2.4 and -20.1 fC of offset at code 16 and 0.6 V, with slopes of 283 and 431 uA at slow. At a 10 ps step the same decks read -5.9, 0.1 and -11.5 fC and slopes within 6% (2.0, 12.5 and -1.1 fC before the fix). Its early flag moved from 25 to 35 ps, but a 1 ps sweep at a 10 ps step puts the change between 30 and 31 ps both before and after, and at 100 ps it flickers over 16 to 24 ps before the fix and 16 to 38 ps after it.
 - **Preset too slow (695 ns to 5 mV).** The dump buffer could not supply R1's current. Its tail is boosted four times during preset, with four-times output mirrors and a 250 ohm preset switch.
 - **Preset could not bring C1 to vpre within 100 ns.** R1 C1 is 295 ns. The filter has a c1 port and a preset buffer of its own drives vctrl and C1 (24 and 27 ns at tt, 66 ns for C1 at slow and cold).
 - **Pump current sagged at vctrl 0.9 V.** At tt it dropped 9 to 13%, and up and down differed by 6%. The unit sources run at gm/ID 18 and the switches work as cascodes, driven to levels vcp and vcn.
