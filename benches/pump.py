@@ -207,7 +207,7 @@ def window_deck(folder, header, netlist, add_stdcells):
         "Xupload upload up vdd vdd 0 sg13g2_nand2_1",
         "Xupbload upbload upb 0 vdd 0 sg13g2_nor2_2",
         "Xdnload dnload dn vdd vdd 0 sg13g2_nand2_1",
-        "Xdnbload dnbload dnb 0 vdd 0 sg13g2_nor2_1",
+        "Xdnbload dnbload dnb 0 vdd 0 sg13g2_nor2_2",
         "Xearlyload earlyq early vdd 0 sg13g2_buf_1",
         "Xinwinload inwinq inwin vdd 0 sg13g2_buf_1",
         "",

@@ -90,8 +90,7 @@ Each failure met while designing, with its cause and its fix.
 - **DTC delay moved later.** The pedestal that INL needs lengthens the delay at code 0, so refd follows the reference by 0.9 to 2.5 ns over code and corner (0.2 to 0.7 ns before). The div edge in lock moves with it, so the logic flow times div over that window.
 - **Excess pump charge from a floating source node.** The dump switch turned off before the main switch turned on. The detector now makes up lag upb, so the switches make before they break.
 - **Static pump offset.** The first pump showed about -5 fC a cycle at 0.6 V. The second pump reads +4.5, +20.5 and -0.9 fC at tt, slow and fast, and the third +3.7, +14.0 and -1.6 fC; the 14 fC at slow (about 35 ps) is open.
-- **Static offset of 10.05 fC at the locked code (29.0 ps of settled error at tt).** We split it at tt, code 14 and 0.42 V with meters on the four steering switches. A side steers its sources to vctrl from its dump switch's off edge to its own switch's off edge, and its sources lose current while both of its switches are off, because src and snk then drift and the sources have only about 0.17 V of headroom. The switches' own charge is part of that window (the up switch takes 49 fC from src as it turns on and hands 42 fC to vctrl as it turns off). The DC mismatch of the sources is worth about 1 fC over the 480 ps overlap, and 60 ps more overlap added only 0.9 fC. The offset came from timing. The kit flop's Q_N switches 46 ps ahead of Q, so upb (dump off) opened the up window early and dnb (switch off) closed the down window early, which was worth +27 fC. Against that, the pump's own driver paths took -17 fC, since the up dump's off edge passes the nor2_2's series pull-up (208 ps against 153 ps for the up switch) and the down dump's passes the nand2_2's series pull-down (163 against 139 ps). The complements now pass an extra buf_1, so the four detector outputs arrive within 14 ps of each other at tt (23 ps at slow). This undoes the lag of up behind upb noted above. The pump's first stages are nand2_1 and nor2_1 on the switches, and nand2_1 with an inv_2 on the down dump, which holds the gap before the down switch is on to 85 ps at tt (134 ps with the nor2_1 alone). The locked-point offset is now -1.08, 1.21 and -4.19 fC (3.1, -3.0 and 12.4 ps) at tt, slow and fast, against 10.05, 13.02 and 6.68 fC. Aligning the detector alone gave -17.2 fC at tt, adding the switch gates gave -7.5, -3.9 and -10.0 fC, and the down dump's nand2_1 with 1 fF on the new nets gave -3.1, 0.2 and -5.1 fC before the inv_2. Faster inverters (inv_8) behind the nor2s centred tt but spread the corners to 8.2 and -6.9 fC. The offset moves about 0.5 fC per ps of skew between the detector's outputs, so their four paths must stay matched in layout. The reset overlap is unchanged at 493, 700 and 355 ps at tt, slow and fast.
-- **Pump offset still depends on vctrl (open).** At code 16 from 0.36 to 0.84 V the offset is 1.7 to -4.4 fC at tt, 5.9 to -6.3 fC at slow and -2.4 to -6.3 fC at fast (it was 11.4 to 5.0, 17.2 to 7.0 and 10.2 to 5.3 fC). The down switch probably causes the rise at low vctrl, where it has the least drain voltage.
+- **Pump offset still depends on vctrl (open).** At code 16 from 0.36 to 0.84 V, about the static error at 0.6 V, the offset is 0.9 to -8.4 fC at tt, 6.0 to -4.8 fC at slow and 2.8 to -5.8 fC at fast, the largest at tt and 0.6 V (-8.4 fC, against -4.1 fC before the up switch was widened). Before the first offset fix it was 11.4 to 5.0, 17.2 to 7.0 and 10.2 to 5.3 fC. The down switch probably causes the rise at low vctrl, where it has the least drain voltage.
 - **Pump bench steps too coarse (open).** The pump bench runs its charge staircase at a 50 ps maximum step and its flag sweep at 100 ps. After the offset fix it read -11.1, 2.4 and -20.1 fC of offset at code 16 and 0.6 V, with slopes of 283 and 431 uA at slow. At a 10 ps step the same decks read -5.9, 0.1 and -11.5 fC and slopes within 6% (2.0, 12.5 and -1.1 fC before the fix). Its early flag moved from 25 to 35 ps, but a 1 ps sweep at a 10 ps step puts the change between 30 and 31 ps both before and after, and at 100 ps it flickers over 16 to 24 ps before the fix and 16 to 38 ps after it.
 - **Preset too slow (695 ns to 5 mV).** The dump buffer could not supply R1's current. Its tail is boosted four times during preset, with four-times output mirrors and a 250 ohm preset switch.
 - **Preset could not bring C1 to vpre within 100 ns.** R1 C1 is 295 ns. The filter has a c1 port and a preset buffer of its own drives vctrl and C1 (24 and 27 ns at tt, 66 ns for C1 at slow and cold).
@@ -103,12 +102,13 @@ Each failure met while designing, with its cause and its fix.
 - **Up and down differ by 2.8% at slow (open).** Four attempts are recorded in the pending list. The best kept design gives 1.74, 2.80 and 1.40% at tt, slow and fast.
 - **Pump charge per error 23 to 54% under its current.** Through the model bench's meter, code 16 gave 232, 307 and 186 uA at 0.36, 0.6 and 0.84 V at tt against 400 uA in DC. Only about 0.6 pF of vctrl's load lies outside the pump, so every femtofarad the pump hangs on vctrl takes its share of a pulse before the filter sees it. The replica amplifier's input pairs put 0.1 pF there, and with levels near 0.24 and 1.1 V each switch left saturation towards its own edge of the window, so the sources' shared drain node (about 0.5 pF) followed vctrl during a pulse and gave its charge to dump afterwards. The amplifier now takes c1 as its reference, and the levels come from replica switches whose sources sit 0.17 V from each rail (src near 1.04 V, snk near 0.2 V). The switches are L 0.2 um, the sources L 0.5 um with half the drain junction, and the pump diode runs below a replica up switch, so the sources still copy it at their lower drain voltage. A switch reaches its full current only in the last tenth of its gate edge, so the drivers' pulls to vcp and vcn are four times wider and the level replicas run at 200 uA into 8 pF. Code 16 now gives 385, 406 and 367 uA at tt, 330, 346 and 317 uA at slow and 402, 424 and 407 uA at fast (the bias current is 22.8 uA at slow and 28.4 uA at fast).
 - **Up and down charge slopes differ (open).** The charge against error bends where the two switches' gate edges overlap, because the up side's drain node is the larger and vctrl moves during the one-sided part of a pulse. At tt the slopes on the two sides of the static error are 357 and 486 uA at 0.36 V and agree within 6% at 0.6 and 0.84 V; at fast they are 448 and 234 uA at 0.84 V.
-- **Pump current compressed at the window's top at slow (open).** With src held 0.17 V under vdd, the up switch's gate sits near 0.44 V, so above 0.85 V it is a weak switch and its drop takes the sources' headroom. At slow, code 22 at 0.9 V reads 11% low (4% before) and the pump bench's current error is -11.1% against -4.1%. A wider switch with src 0.2 V under vdd halves the loss but costs 6% of the charge per error at tt.
+- **Pump current compressed at the window's top at slow (open).** With src held 0.17 V under vdd, the up switch's gate sits near 0.44 V, so above 0.85 V it is a weak switch and its drop takes the sources' headroom. At slow, code 22 at 0.9 V reads 11% low (4% before) and the pump bench's current error is -11.1% against -4.1%. A wider switch with src 0.2 V under vdd halves the loss but costs 6% of the charge per error at tt. The up switch is now that wider switch (see the second offset fix below). At slow, code 22 at 0.9 V reads 5.9% low, and the pump bench's current error is -5.9% and its up and down mismatch -3.5%, still over the 5% and 2% limits.
 - **Early flag offset of 110 ps** from the flip-flop's set-up time. A buf_1 on its clock brings it to 25 ps.
 - **In-window flag always low.** The up pulse at zero error is 530 ps wide. The samplers take their flag 1.1 ns after each edge.
 - **Skew between the up and down paths.** All four detector outputs are buffered.
 - **Detector had no operating point at slow and cold.** The flag deck ramps its supply from zero.
 - **Pump offset fix lowered the loop's gain at slow (reverted).** The 10.05 fC offset at tt, code 14 and 0.42 V was split with meters on the four steering switches: the kit flop's Q_N switches 46 ps ahead of Q, which opened the up window early and closed the down window early (about +27 fC), against about -17 fC from the pump's own first driver stages (the dump paths' nor2_2 and nand2_2 turn off later than the switches), with about 1 fC of DC mismatch. An extra buf_1 on each complement and nand2_1/nor2_1 first stages brought the locked-point offset to -1.08, 1.21 and -4.19 fC at tt, slow and fast (3.1, -3.0 and 12.4 ps). In a CI run it also lowered the charge per error at slow near 0.84 V, so loop_bandwidth read 1.485 MHz at one point against 1.5, the ten-cycle run at slow failed its charge check (376.6 against 340.3 uA, 10.7%) with one cycle of wrong sign at +5 ps, where the offset at vctrl 0.85 V sets the zero, and the 50-cycle settling runs read 29.2, 34.3 and 34.1 ps, because with the small offset the loop is still on its way back from the step when the run ends. The change was reverted, and it is owed again with the up switch's headroom at slow and a settling run that reaches its end.
+- **Pump offset fixed again, with headroom for the up switch at slow.** Most of the first fix's loss at slow came from where the pump run now sits. Centred near zero error rather than -35 ps, its late-div cycles lift vctrl past 0.84 V, where the up switch leaves saturation and src rises into the sources' 0.13 V of headroom. Centred at the same error, the pump before the fix read 309 uA instead of 317 uA at 0.84 V, and the first fix 304 uA. The up switch, its dump switch and every device at its density are now 1.5 times wider (96 um), while the up level's replica keeps 6.25 uA/um, so src sits about 0.2 V under vdd and at slow the up current falls 1.5% from 0.6 to 0.85 V (2.6% before). The up side's last stages follow the switch behind inv_8s, its pull to vcp is twice the dump's, and the down switch's gate is a nor2_2 again with a 56 um pull to vcn. These two pulls balance the sides at every corner, and the detector keeps its extra buf_1 on the complements. At the locked points the offset is 0.23, 0.36 and -2.09 fC at tt, slow and fast (-0.7, -0.9 and 6.6 ps). At code 16 and 0.36, 0.6 and 0.84 V the charge per error is 366, 394 and 362 uA at tt, 324, 344 and 320 uA at slow and 391, 427 and 406 uA at fast, and the model bench's loop_bandwidth at slow reads 1.557 to 1.923 MHz. With inv_4s behind the wider stages slow read 345 uA at 0.84 V and 1.663 MHz, but the gate edges took 125 ps at tt, and tt and fast ran 6 to 14% above their figures before the first fix.
 
 ## Loop model
 
