@@ -110,10 +110,16 @@ XMtp9 load sel9 bot9 vdd sg13_lv_pmos w=76.8u l=0.13u ng=512 as=14.64p ad=14.59p
 ** output restore
 XMresn loadb load vss vss sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  $ wide, so its own node is fast against the slowest ramp at slow and cold
 XMresp loadb load vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-XMholdn loadb refd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak feedback, makes the trip regenerative
-XMholdp loadb refd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoutn refd loadb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMoutp refd loadb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ sharp rising edge into the detector's flip-flop clock
+XMholdn loadb trip vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak feedback, makes the trip regenerative
+XMholdp loadb trip vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoutn trip loadb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMoutp trip loadb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ sharp rising edge into the output buffer
+
+** output buffer
+* The detector's flip-flops trip on their clock's edge and not at its midpoint, so refd is
+* driven by the same buf_4 as div, and a phase error read at the midpoints is the one the
+* detector sees at every corner.
+Xoutbuf refd trip vdd vss sg13g2_buf_4
 
 ** wire load
 Xw_ref1 ref1 vss cparasitic c=2f
@@ -122,6 +128,7 @@ Xw_refb refb vss cparasitic c=5f
 Xw_drvs drvs vss cparasitic c=5f
 Xw_load load vss cparasitic c=20f
 Xw_loadb loadb vss cparasitic c=2f
+Xw_trip trip vss cparasitic c=1f
 Xw_refd refd vss cparasitic c=2f
 Xw_lat lat vss cparasitic c=10f
 Xw_lat0 lat0 vss cparasitic c=1f

@@ -363,7 +363,8 @@ def write_deck(path, mode, fit, n, icp_code, vctrl0, t_crossing, stop, tstep, vv
               f"count0={count0} mod0={modulus0 - N_BASE} hstep={_spice(tstep)} "
               f"cin={_spice(fit.c_vco if mixed else 0.0)}"]
     if mixed:
-        lines.append("Xdivbuf div divm vdd vss sg13g2_buf_2")
+        # the divider's own output stage and wire
+        lines += ["Xdivbuf div divm vdd vss sg13g2_buf_4", "Xw_div div vss cparasitic c=10f"]
 
     # KLU takes a fifth off the mixed run, whose transistor cells dominate its matrix
     options = ".options method=trap klu" if mixed else ".options method=trap"
