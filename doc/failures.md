@@ -109,6 +109,7 @@ Each failure met while designing, with its cause and its fix.
 - **Detector had no operating point at slow and cold.** The flag deck ramps its supply from zero.
 - **Pump offset fix lowered the loop's gain at slow (reverted).** The 10.05 fC offset at tt, code 14 and 0.42 V was split with meters on the four steering switches: the kit flop's Q_N switches 46 ps ahead of Q, which opened the up window early and closed the down window early (about +27 fC), against about -17 fC from the pump's own first driver stages (the dump paths' nor2_2 and nand2_2 turn off later than the switches), with about 1 fC of DC mismatch. An extra buf_1 on each complement and nand2_1/nor2_1 first stages brought the locked-point offset to -1.08, 1.21 and -4.19 fC at tt, slow and fast (3.1, -3.0 and 12.4 ps). In a CI run it also lowered the charge per error at slow near 0.84 V, so loop_bandwidth read 1.485 MHz at one point against 1.5, the ten-cycle run at slow failed its charge check (376.6 against 340.3 uA, 10.7%) with one cycle of wrong sign at +5 ps, where the offset at vctrl 0.85 V sets the zero, and the 50-cycle settling runs read 29.2, 34.3 and 34.1 ps, because with the small offset the loop is still on its way back from the step when the run ends. The change was reverted, and it is owed again with the up switch's headroom at slow and a settling run that reaches its end.
 - **Pump offset fixed again, with headroom for the up switch at slow.** Most of the first fix's loss at slow came from where the pump run now sits. Centred near zero error rather than -35 ps, its late-div cycles lift vctrl past 0.84 V, where the up switch leaves saturation and src rises into the sources' 0.13 V of headroom. Centred at the same error, the pump before the fix read 309 uA instead of 317 uA at 0.84 V, and the first fix 304 uA. The up switch, its dump switch and every device at its density are now 1.5 times wider (96 um), while the up level's replica keeps 6.25 uA/um, so src sits about 0.2 V under vdd and at slow the up current falls 1.5% from 0.6 to 0.85 V (2.6% before). The up side's last stages follow the switch behind inv_8s, its pull to vcp is twice the dump's, and the down switch's gate is a nor2_2 again with a 56 um pull to vcn. These two pulls balance the sides at every corner, and the detector keeps its extra buf_1 on the complements. At the locked points the offset is 0.23, 0.36 and -2.09 fC at tt, slow and fast (-0.7, -0.9 and 6.6 ps). At code 16 and 0.36, 0.6 and 0.84 V the charge per error is 366, 394 and 362 uA at tt, 324, 344 and 320 uA at slow and 391, 427 and 406 uA at fast, and the model bench's loop_bandwidth at slow reads 1.557 to 1.923 MHz. With inv_4s behind the wider stages slow read 345 uA at 0.84 V and 1.663 MHz, but the gate edges took 125 ps at tt, and tt and fast ran 6 to 14% above their figures before the first fix.
+- **Loop settled later than the pump run's zero.** With the first offset fix, the 100-cycle settling runs headed for about +10, +20 and +17 ps at tt, slow and fast while the pump runs put their zeros at 3.1, -3.0 and 12.4 ps, and the ten-cycle runs' charges pointed the same way. The pump run drives refd and div through buf_2s, but in the loop refd came from the DTC's own small restore inverter and div from the divider's buf_4. The detector's flip-flops trip on their clock's edge and not at its midpoint, so the unequal edges moved the zero. Run cycle by cycle with the third pump, the same detector and pump read 2.8 to 4.9 fC more charge with the DTC and a buf_4 on div than with two buf_2s. refd now leaves the DTC through a buf_4, the divider's own output stage, and the settling run's div goes through a buf_4 and the divider's 10 fF wire. In that cycle-by-cycle run the zero then sits near -1, -2.5 and +5 ps at tt, slow and fast.
 
 ## Loop model
 
