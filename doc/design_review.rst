@@ -19,7 +19,7 @@ First review
      - At N = 29.6 the div edge falls 0.1 to 0.4 ns after the rising reference edge. A carry launched on that edge by a kit flip-flop changes inside the same window, so some periods take the old modulus and a whole oscillator period (270 ps) lands on the detector.
      - serious
      - The carry and the DTC code are launched on the falling reference edge, the modulus bits are retimed by div, and the code is delayed one reference cycle to meet the count it corrects (``rtl/pll_sdm.sv``).
-     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods (lock_count). The settling run's largest error over its last ten cycles is 13.8 ps, but the pump's offset at the locked code and vctrl sets a static error of -29.0 ps, which the loop moves on to after the run ends (the model reaches 25.9 ps at 90 cycles), so lock_typical stays open. At slow and fast the ten-cycle run also counts 0 miscounts in 10 periods, and lock_corners reads the pump run's static error, 32.5 and 20.5 ps (pending).
+     - Icarus bench of ``pll_sdm`` with the div edge swept 0 to 1 ns after the reference at N = 29.6, 29.001 and 29.999, comparing count and code every cycle (``tests/test_pll_sdm.py``, passes). Logic bench: the div edge swept 0.05 to 1.01 ns after the reference at N = 29.6 and 29.001 with the whole logic, error under 2 ps pk-pk at every step (pass). Ten-cycle run on transistors at tt: 0 miscounts in 10 periods (lock_count). The 100-cycle settling run's largest error over its last ten cycles is 2.857 ps and the pump run's static error at the locked code and vctrl is -0.692 ps, so lock_typical is met. At fast the ten-cycle run also counts 0 miscounts in 10 periods and lock_corners reads 6.586 ps (met). At slow it counts 0 of 10 wrong, but the bench fails on the ten-cycle run's charge check, so lock_corners has no figure there (pending).
    * - 2
      - A plain binary band search ends beside the target, 7 to 17 MHz off with the race's fixed offset, and vctrl settles outside the window. A target beyond band 63 makes auto-relock search without end.
      - serious
@@ -117,7 +117,7 @@ The first closed loop was read against the specification: its netlists, its benc
      - The ten-cycle run released the accumulator from reset 1 ns before the aligned edge, so every edge carried about -330 ps and the run was out of lock.
      - serious
      - An open-loop run with the accumulator running places the reference, the pump runs three edges before alignment, the run keeps a fixed 5 ps step with the band and preset picked for the frequency that step shows as N times the reference, and the reference moves 40 ps late and early for three cycles each.
-     - Ten-cycle run at tt: first judged error -3.3 ps, 0 miscounts in 10 periods, vctrl 0.593 to 0.636 V in the judged cycles, and the run passes its own checks, so lock_count and lock_sign are judged at tt. At slow and fast the first judged error is 1.1 and -2.9 ps, vctrl stays at 0.820 to 0.870 and 0.601 to 0.644 V, and the runs give 0 miscounts and 0 wrong of 6 (signoff sim of the loop bench).
+     - Ten-cycle run at tt: first judged error 0.7 ps, 0 miscounts in 10 periods, vctrl in the window in the judged cycles, and the run passes its own checks, so lock_count and lock_sign are judged at tt. At fast the first judged error is 0.9 ps with 0 miscounts and 0 wrong of 6. At slow the run counts 0 of 10 wrong and judges 0 of 6 wrong, but it sits at vctrl 0.85 V and fails its charge check (pending).
    * - R3
      - The wrong-sign count took only disagreements, so a pump with a dead source or a run with no judged cycle read 0.
      - serious
@@ -127,17 +127,17 @@ The first closed loop was read against the specification: its netlists, its benc
      - The settling run took a typed divider delay table that fell back to tt, an ideal 400 uA pump and typical filter values at every corner.
      - serious
      - The model bench and the loop bench take every parameter from block runs at their own corner through the sign-off netlist (``model/blocks.py``): pump charge per cycle with its offset, filter elements, divider delay and sampling moment, DTC delay per code, oscillator in nine bands. An unknown corner fails.
-     - The pump is fitted through a meter into the real filter, bank and wire with vctrl free, about its static error, at codes and control voltages the calibration can reach. The model bench gives loop_bandwidth 1.67 to 2.10, 1.54 to 1.93 and 1.72 to 2.11 MHz and phase margin 59.8 to 60.2, 60.5 to 60.7 and 57.9 to 59.2 degrees at tt, slow and fast (met). The planted pump fault (one finger of two in the output mirror) drops the bandwidth to 0.95 to 1.10 MHz at tt, 0.82 to 1.02 MHz at slow and 1.07 to 1.23 MHz at fast, where loop_bandwidth catches it. At slow the faulted pump's static error lies beyond the fit's widest error, so the fit takes its errors about the run's own centre (``tests/test_model_fit.py``).
+     - The pump is fitted through a meter into the real filter, bank and wire with vctrl free, about its static error, at codes and control voltages the calibration can reach. The model bench gives loop_bandwidth 1.61 to 2.03, 1.56 to 1.92 and 1.63 to 2.08 MHz and phase margin 59.4 to 59.9, 60.2 to 60.5 and 57.2 to 58.9 degrees at tt, slow and fast (met). The planted pump fault (one finger of two in the output mirror) drops the bandwidth to 0.93 to 1.06 MHz at tt, 0.80 to 0.99 MHz at slow and 1.03 to 1.19 MHz at fast, where loop_bandwidth catches it. At slow the faulted pump's static error lies beyond the fit's widest error, so the fit takes its errors about the run's own centre (``tests/test_model_fit.py``).
    * - R5
      - The agreement step landed on the pump's turn-on, so six cycles of wrong charge counted as model error (28.4%).
      - serious
      - The settling run and the model both step one reference edge by 100 ps from lock, seven edges after the pump turns on, and compare from that edge on. The model is also replayed on the ten-cycle run's edges.
-     - Loop bench: 18.7%, 21.4% and 15.5% on the step at tt, slow and fast, where slow misses because the model's pump offset drives it on towards -32.5 ps while the settling run stays near -0.6 ps (pending). Cycle by cycle against the ten-cycle run the model agrees within 16.8%, 38.6% and 9.3%. The pump bench finds a static offset of +3.7, +14.0 and -1.6 fC at tt, slow and fast and a turn-on error of -1.0, 6.3 and 5.9 fC after preset release. In the loop the offset at the locked vctrl sets the settled error (-11 ps at tt in the settling run).
+     - Loop bench over 100 cycles after the step: 36.50% at tt and 31.39% at fast (16.79% at slow, where the bench fails on its ten-cycle run), missed because the step pulls vctrl to 0.353 V at tt, where the pump's down current is compressed, while the model's pump is fitted at the locked vctrl (pending). Cycle by cycle against the ten-cycle run the model agrees within 12.87%, 22.54% and 6.70%. The pump run's static offset at the locked code and vctrl is 0.23, 0.36 and -2.09 fC at tt, slow and fast, and the settled error is 2.857 ps at tt and 6.586 ps at fast (met).
    * - R6
      - The pump sagged 9 to 13% at vctrl 0.9 V and up and down differed by 6% at tt, with 0.24 V of headroom at slow, and its replica matched only at code 16.
      - serious
      - Unit sources at gm/ID 18, switches working as cascodes driven to levels, replica segments switched with the icp bits, disabled segments biased into the dump node (``cells/cp.spice``).
-     - The pump bench over 0.3 to 0.9 V and codes 12 to 22 (the range calibration can choose): current within -3.99, -11.05 and +4.16% of its code at tt, slow and fast, up and down within 1.51, 7.34 and 1.09% (slow missed on both, pending). Charge per error through the model bench's meter at code 16 over 0.36 to 0.84 V: 367 to 406 uA at tt, 317 to 346 at slow and 402 to 424 at fast, where it was 186 to 307 uA at tt before the levels were moved.
+     - The pump bench over 0.3 to 0.9 V and codes 12 to 22 (the range calibration can choose): current within +3.29, -5.88 and +3.89% of its code at tt, slow and fast, up and down within -1.87, -3.53 and -1.42% (slow missed on both, pending). Charge per error through the model bench's meter at code 16 at 0.36, 0.6 and 0.84 V: 366, 394 and 362 uA at tt, 324, 344 and 320 at slow and 391, 427 and 406 at fast, where it was 186 to 307 uA at tt before the levels were moved.
    * - R7
      - The DTC code changed while its load was being reset and idle bottom plates floated, for 9.5 ps of INL and 1.9 ps of memory.
      - serious
@@ -157,7 +157,7 @@ The first closed loop was read against the specification: its netlists, its benc
      - At the first loop's rates the full set of benches with its faults would take about 600 CPU minutes against CI's 240.
      - serious
      - Each bench is planned from its measured CPU seconds per simulated nanosecond and prints its CPU minutes.
-     - Every bench prints its CPU minutes. In the last CI run: vco 19.9, 22.2 and 23.1 at tt, slow and fast (20 budgeted), divider 4.7 to 7.2 (6), dtc 2.7 to 3.1, model 10.1 to 10.7 (8), loop 48.3 at tt (18, and it stopped early at slow and fast, where it later took 38.8 and 45.4 run to its end alone), logic 9.9. The whole run took 263 CPU minutes with the planted faults, over the 240 budgeted (pending).
+     - Every bench prints its CPU minutes. In the last CI run: vco 19.3, 21.9 and 22.6 at tt, slow and fast (20 budgeted), divider 4.5 to 6.7 (6), dtc 3.0 to 3.1, model 9.4 to 9.6 (8), loop 54.4, 54.2 and 61.8 (18, of which the 100-cycle settling run takes about 28), logic 8.8. The whole run took 340 CPU minutes with the planted faults, over the 240 budgeted (pending).
    * - R11
      - An in-window flag sampled only after the reference edge reads the same for a small error and for any lead of div, so a lead-side pull-in could declare lock.
      - moderate
@@ -172,4 +172,4 @@ The first closed loop was read against the specification: its netlists, its benc
      - In the ten-cycle run vctrl fell from 0.72 V to 5 to 36 mV within two cycles and stayed there, so its charges and sign count were judged on a railed loop.
      - serious
      - The ten-cycle run fails when vctrl leaves the 0.3 to 0.9 V window in a judged cycle, prints vctrl at each judged edge and the charge per cycle against the error, and fails when their ratio is more than 10% off the pump current measured at that code and corner in the same bench.
-     - Ten-cycle run at tt: vctrl stays in the window in every judged cycle, and the charge per error is 318.6 uA against 353.1 uA from the pump run at the same code and vctrl, -9.8% (within 10%). The check counts what passes the pump's own output capacitance (58 fF at tt), as the pump fit's meter does.
+     - Ten-cycle run at tt: vctrl stays in the window in every judged cycle, and the charge per error is 328.3 uA against 338.9 uA from the pump run at the same code and vctrl, -3.1% (within 10%), and 9.8% at fast. At slow it is 418.1 uA against 369.5 uA (13.2%), so the bench fails there (pending). The check counts what passes the pump's own output capacitance, as the pump fit's meter does.

@@ -15,7 +15,7 @@ This IP is the sampling clock of an RF-sampling data converter. A charge-pump PL
 
 ## Results
 
-Every figure is from ngspice on the schematic netlists with the kit's models (no layout is drawn yet), at the locked corners tt (1.2 V, 3.3 V, 27 C), slow (ss, 1.14 V, 3.135 V, 125 C, worst-case passives and npn) and fast (ff, 1.26 V, 3.465 V, -40 C, best-case). The figures at tt, the model bench's figures and the block benches' figures come from CI runs of `signoff run signoff/pll.toml` on this design, and the loop bench's figures at slow and fast from one `signoff sim` run of that bench at each corner on this design, since the last CI run carried a pump change that was then reverted (see `doc/failures.md`). Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
+Every figure is from ngspice on the schematic netlists with the kit's models (no layout is drawn yet), at the locked corners tt (1.2 V, 3.3 V, 27 C), slow (ss, 1.14 V, 3.135 V, 125 C, worst-case passives and npn) and fast (ff, 1.26 V, 3.465 V, -40 C, best-case). The figures come from the last CI run of `signoff run signoff/pll.toml` on this design. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -23,41 +23,41 @@ Every figure is from ngspice on the schematic netlists with the kit's models (no
 | Highest frequency of any band (GHz) | at least 3.78 | 4.036 | 3.854 | 4.244 | schematic, vco bench |
 | Least band overlap (%) | at least 30 | 43.8 | 33.4 | 52.1 | schematic, vco bench |
 | KVCO max/min | at most 1.3 | 1.280 | 1.240 | 1.410 (miss) | schematic, vco bench |
-| DTC span (ps) | at least 278 | 441.1 | 613.2 | 306.4 | schematic, dtc bench |
-| DTC INL (ps), design target | at most 2 | 0.63 | 0.82 | 0.38 | schematic, dtc bench |
+| DTC span (ps) | at least 278 | 443.4 | 616.6 | 307.8 | schematic, dtc bench |
+| DTC INL (ps), design target | at most 2 | 0.65 | 0.86 | 0.40 | schematic, dtc bench |
 | Divider miscounts, 3.2, 3.7 and 4.3 GHz from vco_buf | 0 | 0 | 0 | 0 | schematic, divider bench |
 | Output swing at 3.78 GHz (mVppd) | at least 400 | 518.2 | 525.1 | 505.3 | schematic, buffer bench |
-| Loop bandwidth, 9 bands, N 28.8 and 30.24, vctrl 0.36 to 0.84 V (MHz) | 1.5 to 2.5 | 1.67 to 2.10 | 1.54 to 1.93 | 1.72 to 2.11 | model fitted to block runs at the corner, model bench |
-| Phase margin (deg) | at least 55 | 59.8 to 60.2 | 60.5 to 60.7 | 57.9 to 59.2 | model fitted to block runs at the corner, model bench |
+| Loop bandwidth, 9 bands, N 28.8 and 30.24, vctrl 0.36 to 0.84 V (MHz) | 1.5 to 2.5 | 1.61 to 2.03 | 1.56 to 1.92 | 1.63 to 2.08 | model fitted to block runs at the corner, model bench |
+| Phase margin (deg) | at least 55 | 59.4 to 59.9 | 60.2 to 60.5 | 57.2 to 58.9 | model fitted to block runs at the corner, model bench |
 | Lock time, hops 3.60 to 3.78 GHz (us) | at most 6 | no figure | no figure | no figure | model bench (hops not in it yet) |
 | Settled vctrl margin (mV) | at least 50 | no figure | no figure | no figure | model bench (hops not in it yet) |
-| Largest detector error after settling (ps) | at most 20 | 29.0 (miss) | 32.5 (miss) | 20.5 (miss) | schematic DTC, detector, pump, filter and bias with the oscillator and divider fitted at the corner (settling run), and the pump's static error at the locked code, loop bench |
-| Divider periods off the modulus sequence | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, loop bench, ten-cycle run |
-| Cycles whose pump charge opposes the error | 0 | 0 of 6, three of each sign | 0 of 6 | 0 of 6 | schematic, loop bench, ten-cycle run |
-| Model against transistors on a 100 ps step (%) | at most 20 | 18.7 | 21.4 (miss) | 15.5 | model and settling run, loop bench |
-| Power, both supplies, 3.70 GHz, in lock (mW) | at most 90 | 81.01 | | | schematic, loop bench, ten-cycle run |
+| Largest detector error after settling (ps) | at most 20 | 2.857 | no figure (bench fails at slow) | 6.586 | schematic DTC, detector, pump, filter and bias with the oscillator and divider fitted at the corner (settling run, 100 cycles), and the pump's static error at the locked code, loop bench |
+| Divider periods off the modulus sequence | 0 | 0 of 10 | no figure (0 of 10 in a failed run) | 0 of 10 | schematic, loop bench, ten-cycle run |
+| Cycles whose pump charge opposes the error | 0 | 0 of 6, three of each sign | no figure (0 of 6 in a failed run) | 0 of 6 | schematic, loop bench, ten-cycle run |
+| Model against transistors on a 100 ps step (%) | at most 20 | 36.50 (miss) | no figure (16.79 in a failed run) | 31.39 (miss) | model and settling run, loop bench |
+| Power, both supplies, 3.70 GHz, in lock (mW) | at most 90 | 81.04 | | | schematic, loop bench, ten-cycle run |
 | Failed checks of the logic bench | 0 | 0 of 579 | | | RTL in Icarus around an event model of the loop at each corner's figures, logic bench |
 | Logic outputs unknown after reset | 0 | 0 of 70 bits | | | RTL in Icarus, reset bench |
 
-The fast KVCO ratio is set by the 0.3 to 0.4 V step of the top and bottom bands against the 0.8 to 0.9 V step of bands 40 to 60. The pump's charge per error, measured through a meter into the real filter, bank and wire at code 16, is 367 to 406 uA at tt over vctrl 0.36 to 0.84 V, 317 to 346 uA at slow and 402 to 424 uA at fast, so the gain calibration's code holds the bandwidth inside its row over every band, both ends of N and the control window.
+The fast KVCO ratio is set by the 0.3 to 0.4 V step of the top and bottom bands against the 0.8 to 0.9 V step of bands 40 to 60. The pump's charge per error, measured through a meter into the real filter, bank and wire at code 16, is 362 to 394 uA at tt over vctrl 0.36 to 0.84 V, 320 to 344 uA at slow and 391 to 427 uA at fast, so the gain calibration's code holds the bandwidth inside its row over every band, both ends of N and the control window.
 
-The loop bench runs at the code that the gain calibration chooses for its band (14, 19 and 12 at tt, slow and fast). At tt it places the whole synthesiser in lock on transistors with the accumulator running, holds a fixed 5.06 ps step with the band and preset picked for the frequency that step shows, and moves the reference 40 ps late and then early for three cycles each. It counts every period right, judges three cycles of each sign with none wrong, keeps vctrl between 0.593 and 0.636 V, and draws 81.01 mW. Its charge per error (318.6 uA) lies within 10% of a pump run at the same code and vctrl (353.1 uA). The settling run comes to within 13.8 ps over the last ten of 50 cycles after a 100 ps step, but it stops before the filter's zero has finished, and the loop then moves on to the error at which the pump's offset is cancelled. At the locked code and vctrl the pump's offset is 10.05 fC a cycle at 346.1 uA, which is -29.0 ps, so the settled error misses its row (the model, which agrees with the settling run within 18.7%, reaches 25.9 ps after 90 cycles). At slow and fast the loop bench now finds its start with the bias block solved alone and held at that point, and it runs to its end. It counts every period right and judges none of six cycles wrong at both corners, with charge per error within 8.7% and 4.5% of the pump run. The settled error is the pump's static error there, -32.5 ps at slow (13.02 fC at 400.3 uA, code 19) and -20.5 ps at fast (6.68 fC at 326.8 uA, code 12), because the settling runs themselves end within 2.2 and 3.9 ps. At slow the model, which carries the pump run's offset, moves on towards -32.5 ps while the settling run stays near -0.6 ps, so they part by 21.4% of the step. The ten-cycle runs' charges against their errors point to an offset of about 1.2 fC at slow and 4.2 fC at fast, well under the pump runs' figures (a fit over ten cycles, an estimate). The run draws 71.25 mW at slow and 92.17 mW at fast, where the power row is not judged. The slow and fast loop figures come from `signoff sim` runs of the loop bench alone, not from the CI run. The first loop's loop figures (6.85 ps, 0 wrong of 10, 76.35 mW) came from runs that the review of the first loop found out of lock or built on typed numbers, and they are not repeated here.
+The loop bench runs at the code that the gain calibration chooses for its band (14, 19 and 12 at tt, slow and fast). At tt it places the whole synthesiser in lock on transistors with the accumulator running, holds a fixed 5.06 ps step with the band and preset picked for the frequency that step shows, and moves the reference 40 ps late and then early for three cycles each. It counts every period right, judges three cycles of each sign with none wrong, keeps vctrl in its window, and draws 81.04 mW. Its charge per error (328.3 uA) lies within 3.1% of a pump run at the same code and vctrl (338.9 uA). The settling run follows a 100 ps step for 100 cycles and ends within 2.857 ps over its last ten, and the pump run's static error at the locked code and vctrl is -0.692 ps, so the settled error meets its row. At fast the same runs give 6.586 ps (the pump run's static error, the settling run's last ten cycles being within 6.409 ps), 0 miscounts and 0 wrong of 6, with charge per error within 9.8% of the pump run. The model comes back from the step faster than the settling run (36.50% at tt and 31.39% at fast), because the step pulls vctrl from the locked 0.42 V to 0.353 V at tt, where the pump's down current is compressed and the charge per error falls to about 180 uA, while the model's pump is fitted at the locked vctrl. At slow the whole synthesiser needs vctrl 0.85 V in the band that the fitted oscillator picks, where the up switch is compressed, so the ten-cycle run's charge per error (418.1 uA) lies 13.2% from the pump run's and the bench fails at slow, although that run counts every period right and judges none of six cycles wrong and the settling run ends within 14.257 ps. The DTC drives refd through a buf_4, the divider's own output stage, because the detector's flip-flops trip on their clock's edge and the unequal edges of the DTC's restore inverter and the divider's buffer had moved the loop's zero by 7 to 20 ps from the pump run's. The first loop's loop figures (6.85 ps, 0 wrong of 10, 76.35 mW) came from runs that the review of the first loop found out of lock or built on typed numbers, and they are not repeated here.
 
 ### Bench notes
 
 | Bench | What it runs | CPU a corner |
 |---|---|---|
-| vco | 64 bands with bias block and regulator in the deck, one transient each with vctrl stepped through seven values, 50 steps a cycle with the tan() correction, over two processes, from an operating point seeded by the deck without the bank | 18.9 to 22.0 min |
-| divider | vco_buf and the divider from a tank-like source stepped 3.2, 3.7 and 4.3 GHz in one 114 ns transient, moduli 28 to 31 changed every period | 5.2 min at tt, 4.7 at slow, 7.2 at fast |
-| dtc | codes 0 to 1023, memory and ratings in one transient | 2.7 to 3.1 min |
-| buffer | 262 cycles at 3.78 GHz | 0.5 min |
-| pump | pump current and mismatch over codes 12 to 22 and 0.3 to 0.9 V, charge per cycle, preset, flags (outside CI) | 2.2 to 2.5 min |
-| model | block runs at the corner (pump, filter, divider, DTC, oscillator in nine bands) and the fitted loop's bandwidth and margin | 9.3 to 9.5 min |
-| loop | band pick and fits, open-loop placement, ten-cycle run on transistors, settling run and model runs | 39.3 min at tt, 39.1 at slow, 44.2 at fast in the last CI run (settling run about 14, ten-cycle run 12 to 17) |
-| logic, reset | Icarus, no corner | 9.9 min and under 0.1 min |
+| vco | 64 bands with bias block and regulator in the deck, one transient each with vctrl stepped through seven values, 50 steps a cycle with the tan() correction, over two processes, from an operating point seeded by the deck without the bank | 19.3 to 22.6 min |
+| divider | vco_buf and the divider from a tank-like source stepped 3.2, 3.7 and 4.3 GHz in one 114 ns transient, moduli 28 to 31 changed every period | 5.0 min at tt, 4.5 at slow, 6.7 at fast |
+| dtc | codes 0 to 1023, memory and ratings in one transient | 3.0 to 3.1 min |
+| buffer | 262 cycles at 3.78 GHz | 0.5 to 0.8 min |
+| pump | pump current and mismatch over codes 12 to 22 and 0.3 to 0.9 V, charge per cycle, preset, flags (outside CI) | 3.0 to 3.3 min |
+| model | block runs at the corner (pump, filter, divider, DTC, oscillator in nine bands) and the fitted loop's bandwidth and margin | 9.4 to 9.6 min |
+| loop | band pick and fits, open-loop placement, ten-cycle run on transistors, 100-cycle settling run and model runs | 54.4 min at tt, 54.2 at slow, 61.8 at fast (settling run 27.8 to 28.8, ten-cycle run 13.3 to 19.9) |
+| logic, reset | Icarus, no corner | 8.8 min and under 0.1 min |
 | startup | bias, regulator and core power-up and power-down with ratings (outside CI) | short |
 
-The last CI run took 289 CPU minutes (user and system time of `.ci/run`) and 65 minutes of wall time on eight cores with the loop bench at all three corners, over the 240 CPU minutes that CI is budgeted; the `ci_cpu` row of `signoff/pending` splits it by bench. The planted pump fault is caught at every corner: it drops the bandwidth to 0.95 to 1.10, 0.82 to 1.02 and 1.07 to 1.23 MHz at tt, slow and fast (the slow figure from one model bench run with the fault's patch).
+The last CI run took 340 CPU minutes (user and system time of `.ci/run`) and 67 minutes of wall time on eight cores, over the 240 CPU minutes that CI is budgeted, mostly because the loop bench's settling run follows the step for 100 cycles; the `ci_cpu` row of `signoff/pending` splits it by bench. The planted pump fault is caught at every corner: it drops the bandwidth to 0.93 to 1.06, 0.80 to 0.99 and 1.03 to 1.19 MHz at tt, slow and fast.
 
 ## Set-up and use
 

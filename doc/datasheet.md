@@ -40,7 +40,7 @@ Every figure below is from a schematic simulation (no layout is drawn yet) in ng
 | vco_bank | vdd | none | three-group varactor, switched units, cap bank with equalisers |
 | vco_buf | vdd33 | 1.98 mA | one CML pair and two followers |
 | divider | vdd33, vdd | 4.20 mA, 0.33 mA | two CML 2/3 cells, cml2cmos, two CMOS 2/3 cells |
-| dtc | vdd | 0.15 to 0.74 mA over the code pattern | 10-bit binary MIM load on a 2.4 pF pedestal, code latched after the load's reset |
+| dtc | vdd | 0.15 to 0.76 mA over the code pattern | 10-bit binary MIM load on a 2.4 pF pedestal, code latched after the load's reset, refd through a buf_4 like div |
 | pfd, cp | vdd | 0.65 mA before the last pump change, which raised its level replicas from 235 to 400 uA (not measured since) | kit flip-flops, current steering with replica amplifier and replica-switch levels |
 | outbuf | vdd33 | 10.95 mA | 10 mA pair and 1 mA predriver |
 

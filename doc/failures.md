@@ -109,7 +109,7 @@ Each failure met while designing, with its cause and its fix.
 - **Detector had no operating point at slow and cold.** The flag deck ramps its supply from zero.
 - **Pump offset fix lowered the loop's gain at slow (reverted).** The 10.05 fC offset at tt, code 14 and 0.42 V was split with meters on the four steering switches: the kit flop's Q_N switches 46 ps ahead of Q, which opened the up window early and closed the down window early (about +27 fC), against about -17 fC from the pump's own first driver stages (the dump paths' nor2_2 and nand2_2 turn off later than the switches), with about 1 fC of DC mismatch. An extra buf_1 on each complement and nand2_1/nor2_1 first stages brought the locked-point offset to -1.08, 1.21 and -4.19 fC at tt, slow and fast (3.1, -3.0 and 12.4 ps). In a CI run it also lowered the charge per error at slow near 0.84 V, so loop_bandwidth read 1.485 MHz at one point against 1.5, the ten-cycle run at slow failed its charge check (376.6 against 340.3 uA, 10.7%) with one cycle of wrong sign at +5 ps, where the offset at vctrl 0.85 V sets the zero, and the 50-cycle settling runs read 29.2, 34.3 and 34.1 ps, because with the small offset the loop is still on its way back from the step when the run ends. The change was reverted, and it is owed again with the up switch's headroom at slow and a settling run that reaches its end.
 - **Pump offset fixed again, with headroom for the up switch at slow.** Most of the first fix's loss at slow came from where the pump run now sits. Centred near zero error rather than -35 ps, its late-div cycles lift vctrl past 0.84 V, where the up switch leaves saturation and src rises into the sources' 0.13 V of headroom. Centred at the same error, the pump before the fix read 309 uA instead of 317 uA at 0.84 V, and the first fix 304 uA. The up switch, its dump switch and every device at its density are now 1.5 times wider (96 um), while the up level's replica keeps 6.25 uA/um, so src sits about 0.2 V under vdd and at slow the up current falls 1.5% from 0.6 to 0.85 V (2.6% before). The up side's last stages follow the switch behind inv_8s, its pull to vcp is twice the dump's, and the down switch's gate is a nor2_2 again with a 56 um pull to vcn. These two pulls balance the sides at every corner, and the detector keeps its extra buf_1 on the complements. At the locked points the offset is 0.23, 0.36 and -2.09 fC at tt, slow and fast (-0.7, -0.9 and 6.6 ps). At code 16 and 0.36, 0.6 and 0.84 V the charge per error is 366, 394 and 362 uA at tt, 324, 344 and 320 uA at slow and 391, 427 and 406 uA at fast, and the model bench's loop_bandwidth at slow reads 1.557 to 1.923 MHz. With inv_4s behind the wider stages slow read 345 uA at 0.84 V and 1.663 MHz, but the gate edges took 125 ps at tt, and tt and fast ran 6 to 14% above their figures before the first fix.
-- **Loop settled later than the pump run's zero.** With the first offset fix, the 100-cycle settling runs headed for about +10, +20 and +17 ps at tt, slow and fast while the pump runs put their zeros at 3.1, -3.0 and 12.4 ps, and the ten-cycle runs' charges pointed the same way. The pump run drives refd and div through buf_2s, but in the loop refd came from the DTC's own small restore inverter and div from the divider's buf_4. The detector's flip-flops trip on their clock's edge and not at its midpoint, so the unequal edges moved the zero. Run cycle by cycle with the third pump, the same detector and pump read 2.8 to 4.9 fC more charge with the DTC and a buf_4 on div than with two buf_2s. refd now leaves the DTC through a buf_4, the divider's own output stage, and the settling run's div goes through a buf_4 and the divider's 10 fF wire. In that cycle-by-cycle run the zero then sits near -1, -2.5 and +5 ps at tt, slow and fast.
+- **Loop settled later than the pump run's zero.** With the first offset fix, the 100-cycle settling runs headed for about +10, +20 and +17 ps at tt, slow and fast while the pump runs put their zeros at 3.1, -3.0 and 12.4 ps, and the ten-cycle runs' charges pointed the same way. The pump run drives refd and div through buf_2s, but in the loop refd came from the DTC's own small restore inverter and div from the divider's buf_4. The detector's flip-flops trip on their clock's edge and not at its midpoint, so the unequal edges moved the zero. Run cycle by cycle with the pump's offset fixed again, the same detector and pump read 2.8 to 4.9 fC more charge with the DTC and a buf_4 on div than with two buf_2s. refd now leaves the DTC through a buf_4, the divider's own output stage, and the settling run's div goes through a buf_4 and the divider's 10 fF wire. In that cycle-by-cycle run the zero then sits near -1, -2.5 and +5 ps at tt, slow and fast.
 
 ## Loop model
 
@@ -142,7 +142,9 @@ Each failure met while designing, with its cause and its fix.
 - **Model divider fit stopped at slow.** The moment the divider takes its modulus bit did not come out the same in every period, and the fit refused it. The sampling window now carries every interval seen, and the model takes p at the later bit's window centre.
 - **Charge per error 21% below the pump fit.** The model's pump was fitted with vctrl held by a source, which read 438.6 uA at code 16 against 345.7 uA in the ten-cycle run, and the run's check counted the charge that lands on the pump's own output capacitance (about 120 fF) as delivered. The pump is now fitted through a meter into the real filter, bank and wire with vctrl free and its errors taken about the static error, the check leaves the pump's output capacitance out of C2, and it compares with a pump run at the ten-cycle run's own vctrl. At tt the charge per error then came within 3.3% of the pump, and the settling run within 7.2% of the model.
 - **Loop bench ran at code 16.** The gain calibration chooses code 14 for band 32 at tt, so the bench ran the loop about 14% faster than the logic would. It now runs at the code that pll_gain chooses from the fitted band's KVCO.
-- **Settling run cut short of the static error.** At tt the settling run read 13.8 ps over the last ten of 50 cycles after the step, but the loop was still on its way to the error that cancels the pump's offset (-29.0 ps at the locked code and vctrl), which the model nears only after 90 cycles. The bench now takes the larger of the run's last ten cycles and that static error, from the pump run at the same code and vctrl (open: 29.0 ps against 20 ps).
+- **Settling run cut short of the static error.** At tt the settling run read 13.8 ps over the last ten of 50 cycles after the step, but the loop was still on its way to the error that cancels the pump's offset (-29.0 ps at the locked code and vctrl), which the model nears only after 90 cycles. The bench now takes the larger of the run's last ten cycles and that static error, from the pump run at the same code and vctrl. With the pump's offset fixed and the run 100 cycles long (below), the settled error at tt is 2.857 ps.
 - **No operating point for the loop bench at slow and fast.** After the pump's last change, the start state's operating point at slow (the synthesiser less its divider, seeded with the bias block's own point) failed at the bandgap's Q1 after gmin stepping, source stepping and the transient operating point, at a cost of 4.9 CPU minutes. At fast the settling run's open-loop run failed there in its own first operating point. The bias block alone reaches the same point (vbg 1.200, 1.204 and 1.198 V at tt, slow and fast) whether its solver starts from the off state, from half its core voltage or from nothing, so the trouble lies in the solver among the other blocks and not in a second state of the bandgap. The start state therefore solves the bias block and regulator alone first and checks them (vbg 1.1 to 1.3 V, vref within 5 mV of vbg, vosc 2.2 to 2.6 V). The rest of the synthesiser is then solved with the bias block's taps held by sources and its outputs by current sources at that point, and the bias block and regulator once more on the loads and core current found there, which is checked again. The settling run holds the bias block's nodes at its own point with `.ic` while it finds its start, and every transistor and settling run fails when vbg, vref or vosc leaves its range. The start state at slow now takes 0.3 CPU minutes, and at fast, where the old start had converged, the open-loop run's errors moved by under 0.2 ps with the same band and preset. At fast the settling run's first operating point still needs source stepping. The loop bench then ran to its end at slow and fast, in 38.8 and 45.4 CPU minutes.
-- **Model 21.4% from the settling run at slow (open).** The two agree within 5 ps for 20 cycles after the step, and then the model moves on towards the pump run's static error (-32.5 ps from 13.02 fC at code 19 and 0.56 V) while the settling run stays near -0.6 ps. The ten-cycle runs' charges against their errors also point to a smaller offset in the whole loop than in the pump run (about 1.2 fC at slow and 4.2 fC at fast, a fit over ten cycles). The pump run's offset, which also sets lock_corners at slow and fast, is owed an explanation.
+- **Model 21.4% from the settling run at slow (superseded).** The two agree within 5 ps for 20 cycles after the step, and then the model moves on towards the pump run's static error (-32.5 ps from 13.02 fC at code 19 and 0.56 V) while the settling run stays near -0.6 ps. The ten-cycle runs' charges against their errors also point to a smaller offset in the whole loop than in the pump run (about 1.2 fC at slow and 4.2 fC at fast, a fit over ten cycles). The pump run's offset, which also sets lock_corners at slow and fast, is owed an explanation. With the pump's offset fixed the model's pump no longer carries that offset, and the slow settling run agreed with the model within 16.79% over 100 cycles.
 - **Settling run too short for the filter's zero.** Fifty cycles after the 100 ps step the loop is still on its way back (the model needs about 90 cycles to come within 8 ps), so the run now goes on for 100 cycles, at about 17 CPU s a cycle. A phase-integral oscillator with the divider's count in the co-simulation, which frees the time step, was tried to cut that cost. Over 28 cycles at tt it took 240 CPU s against 378 s for the quadrature oscillator at its fixed 10 ps step, but with a 100 ps largest step its errors scattered by about 4 ps from cycle to cycle and returned from the step about 8 ps faster by cycle 19. A fixed 20 ps step on that oscillator took 280 s with the same faster return, and with the charge tolerance at 0.1 fC and trtol 1 the run took longer than the fixed 10 ps step. The transistor DTC, detector and pump set the cost, so the settling run keeps the fixed step.
+- **Model slower than the loop's answer to a step at the window's bottom (open).** With the pump's offset fixed again (the up switch widened) the settling runs come back from the 100 ps step at about 4 to 5 ps a cycle against the model's 7, for 36.50% at tt and 31.39% at fast against 20%. At tt the loop locks at 0.42 V, and the step's down pulses pull vctrl to 0.353 V, where the pump's down current is compressed: the charge per error falls from 311 uA in the step's first cycle to about 180 uA over the next ten. The model's pump is fitted at the locked vctrl with errors within 20 ps, so it keeps about 330 uA. The same run with the DTC's old output stage or with a buf_2 on div moves by under 4 ps, so the pump sets it. With the first offset fix the same 100-cycle runs gave 17.97% at tt and 13.59% at fast. A pump whose down current holds below 0.36 V, or a model pump fitted over the window, is owed.
+- **Ten-cycle run at slow over its charge check (open).** At slow the whole synthesiser on transistors needs vctrl 0.85 V in the band that the fitted oscillator picks for 3.70 GHz (the fitted oscillator puts it at 0.557 V), where the up switch is compressed. Its charge per error is 418.1 uA against the pump run's 369.5 uA at that code and vctrl (13.2%, limit 10%), and its charges at +3 ps of error are already negative, so the bench exits and no loop row counts at slow. The run counts 0 of 10 periods wrong and judges 0 of 6 cycles wrong. With the first offset fix and the DTC's old output stage it read 10.7% with one wrong cycle at +5 ps.
