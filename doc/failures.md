@@ -146,5 +146,5 @@ Each failure met while designing, with its cause and its fix.
 - **No operating point for the loop bench at slow and fast.** After the pump's last change, the start state's operating point at slow (the synthesiser less its divider, seeded with the bias block's own point) failed at the bandgap's Q1 after gmin stepping, source stepping and the transient operating point, at a cost of 4.9 CPU minutes. At fast the settling run's open-loop run failed there in its own first operating point. The bias block alone reaches the same point (vbg 1.200, 1.204 and 1.198 V at tt, slow and fast) whether its solver starts from the off state, from half its core voltage or from nothing, so the trouble lies in the solver among the other blocks and not in a second state of the bandgap. The start state therefore solves the bias block and regulator alone first and checks them (vbg 1.1 to 1.3 V, vref within 5 mV of vbg, vosc 2.2 to 2.6 V). The rest of the synthesiser is then solved with the bias block's taps held by sources and its outputs by current sources at that point, and the bias block and regulator once more on the loads and core current found there, which is checked again. The settling run holds the bias block's nodes at its own point with `.ic` while it finds its start, and every transistor and settling run fails when vbg, vref or vosc leaves its range. The start state at slow now takes 0.3 CPU minutes, and at fast, where the old start had converged, the open-loop run's errors moved by under 0.2 ps with the same band and preset. At fast the settling run's first operating point still needs source stepping. The loop bench then ran to its end at slow and fast, in 38.8 and 45.4 CPU minutes.
 - **Model 21.4% from the settling run at slow (superseded).** The two agree within 5 ps for 20 cycles after the step, and then the model moves on towards the pump run's static error (-32.5 ps from 13.02 fC at code 19 and 0.56 V) while the settling run stays near -0.6 ps. The ten-cycle runs' charges against their errors also point to a smaller offset in the whole loop than in the pump run (about 1.2 fC at slow and 4.2 fC at fast, a fit over ten cycles). The pump run's offset, which also sets lock_corners at slow and fast, is owed an explanation. With the pump's offset fixed the model's pump no longer carries that offset, and the slow settling run agreed with the model within 16.79% over 100 cycles.
 - **Settling run too short for the filter's zero.** Fifty cycles after the 100 ps step the loop is still on its way back (the model needs about 90 cycles to come within 8 ps), so the run now goes on for 100 cycles, at about 17 CPU s a cycle. A phase-integral oscillator with the divider's count in the co-simulation, which frees the time step, was tried to cut that cost. Over 28 cycles at tt it took 240 CPU s against 378 s for the quadrature oscillator at its fixed 10 ps step, but with a 100 ps largest step its errors scattered by about 4 ps from cycle to cycle and returned from the step about 8 ps faster by cycle 19. A fixed 20 ps step on that oscillator took 280 s with the same faster return, and with the charge tolerance at 0.1 fC and trtol 1 the run took longer than the fixed 10 ps step. The transistor DTC, detector and pump set the cost, so the settling run keeps the fixed step.
-- **Model slower than the loop's answer to a step at the window's bottom (open).** With the pump's offset fixed again (the up switch widened) the settling runs come back from the 100 ps step at about 4 to 5 ps a cycle against the model's 7, for 36.50% at tt and 31.39% at fast against 20%. At tt the loop locks at 0.42 V, and the step's down pulses pull vctrl to 0.353 V, where the pump's down current is compressed: the charge per error falls from 311 uA in the step's first cycle to about 180 uA over the next ten. The model's pump is fitted at the locked vctrl with errors within 20 ps, so it keeps about 330 uA. The same run with the DTC's old output stage or with a buf_2 on div moves by under 4 ps, so the pump sets it. With the first offset fix the same 100-cycle runs gave 17.97% at tt and 13.59% at fast. A pump whose down current holds below 0.36 V, or a model pump fitted over the window, is owed.
+- **Model slower than the loop's answer to a step at the window's bottom (open).** With the pump's offset fixed again (the up switch widened) the settling runs come back from the 100 ps step at about 4 to 5 ps a cycle against the model's 7, for 36.50% at tt and 31.39% at fast against 20%. At tt the loop locks at 0.42 V, and the step's down pulses pull vctrl to 0.353 V, where the pump's down current is compressed: the charge per error falls from 311 uA in the step's first cycle to about 180 uA over the next ten. The model's pump is fitted at the locked vctrl with errors within 20 ps, so it keeps about 330 uA. The same run with the DTC's old output stage or with a buf_2 on div moves by under 6 ps over the first 14 cycles, so the pump sets it. With the first offset fix the same 100-cycle runs gave 17.97% at tt and 13.59% at fast. A pump whose down current holds below 0.36 V, or a model pump fitted over the window, is owed.
 - **Ten-cycle run at slow over its charge check (open).** At slow the whole synthesiser on transistors needs vctrl 0.85 V in the band that the fitted oscillator picks for 3.70 GHz (the fitted oscillator puts it at 0.557 V), where the up switch is compressed. Its charge per error is 418.1 uA against the pump run's 369.5 uA at that code and vctrl (13.2%, limit 10%), and its charges at +3 ps of error are already negative, so the bench exits and no loop row counts at slow. The run counts 0 of 10 periods wrong and judges 0 of 6 cycles wrong. With the first offset fix and the DTC's old output stage it read 10.7% with one wrong cycle at +5 ps.
