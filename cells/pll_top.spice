@@ -1,6 +1,7 @@
 * synthesiser top level, every analog block as transistors
 .subckt pll_top vdd vdd33 vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + band0 band1 band2 band3 band4 band5 icp0 icp1 icp2 icp3 icp4 preset p0 p1 div early inwin outp outn
++ restart vpre0 vpre1 fd0 fd1 fd2 fd3 fd4 fd5
 
 ** bias and supply
 xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias

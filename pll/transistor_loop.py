@@ -23,7 +23,8 @@ VOSC = 2.4
 
 # Top-level ports the bench drives through kit buffers, and those it only loads
 DRIVEN = {"ref", "preset", "p0", "p1"} | {f"code{i}" for i in range(10)} | {
-    f"band{i}" for i in range(6)} | {f"icp{i}" for i in range(5)}
+    f"band{i}" for i in range(6)} | {f"icp{i}" for i in range(5)} | {
+    "restart", "vpre0", "vpre1"} | {f"fd{i}" for i in range(6)}
 SUPPLIES = {"vdd", "vdd33", "vss"}
 OUTPUTS = {"div", "early", "inwin", "outp", "outn"}
 SAVED = ["tankp", "tankn", "refd", "div", "vctrl", "c1", "p0", "p1", "i_vdd", "i_vdd33", "vbg", "vosc"]
@@ -201,6 +202,11 @@ def _sources(setup, vvp, vdd, vdd33):
         lines.append(f"vicp{index} icp{index}_a 0 {level}")
         lines.append(f"xbicp{index} icp{index} icp{index}_a vlog vss sg13g2_buf_2")
     lines += ["vpreset preset_a 0 dc 0", "xbpreset preset preset_a vlog vss sg13g2_buf_2"]
+    # restart low, preset level 0.6 V, early-flag sampler at mid-range
+    lines += ["vrestart restart_a 0 dc 0", "xbrestart restart restart_a vlog vss sg13g2_buf_2"]
+    for name, bit in (("vpre0", 0), ("vpre1", 0)) + tuple((f"fd{i}", int(i == 5)) for i in range(6)):
+        lines.append(f"v{name} {name}_a 0 dc {vdd * bit}")
+        lines.append(f"xb{name} {name} {name}_a vlog vss sg13g2_buf_2")
     for index, bit in enumerate(bits(setup.band, 6)):
         lines.append(f"vband{index} band{index}_a 0 dc {vdd * bit}")
         lines.append(f"xbband{index} band{index} band{index}_a vlog vss sg13g2_buf_2")
