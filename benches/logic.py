@@ -25,6 +25,7 @@ CORNERS = ["tt", "slow", "fast"]
 CORNER_CASES = [
     ("cold", []),
     ("hop", []),
+    ("warm", []),
     ("integer", []),
     ("boundary", []),
     ("relock", []),

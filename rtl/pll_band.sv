@@ -26,6 +26,10 @@ module pll_band #(
 
   input  logic               early_i,
 
+  // race offset written for a warm start
+  input  logic               offset_load_i,
+  input  logic signed [23:0] offset_value_i,
+
   output logic [5:0]         band_o,
   output logic               restart_o,
   output logic               racing_o,
@@ -277,6 +281,8 @@ module pll_band #(
         default: mode_d = Idle;
       endcase
     end
+
+    if (offset_load_i) offset_d = offset_value_i;
 
     // race start
     if (go) begin

@@ -31,6 +31,10 @@ module pll_gain #(
   input  logic [28:0] n_i,
   output logic [4:0]  icp_o,
 
+  // spans written for a warm start, one byte a segment
+  input  logic        kvco_load_i,
+  input  logic [23:0] kvco_value_i,
+
   output logic        fail_o,
   output logic [23:0] kvco_o
 );
@@ -182,6 +186,11 @@ module pll_gain #(
 
         default: state_d = Idle;
       endcase
+    end
+
+    if (kvco_load_i) begin
+      span_d  = kvco_value_i;
+      valid_d = '1;
     end
   end
 

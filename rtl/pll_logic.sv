@@ -39,7 +39,9 @@ module pll_logic (
   logic        early_q, inwin_q;
   logic        residue, residue_q, residue_lms_q;
 
-  logic        enable, autorelock;
+  logic        enable, autorelock, warm;
+  logic        kvco_we, offset_we;
+  logic [23:0] cal_wdata;
   logic [28:0] channel;
   logic        channel_write;
   logic [23:0] half_step;
@@ -102,10 +104,14 @@ module pll_logic (
     .rdata_o         (reg_rdata_o),
     .enable_o        (enable),
     .autorelock_o    (autorelock),
+    .warm_o          (warm),
     .channel_o       (channel),
     .channel_write_o (channel_write),
     .half_step_o     (half_step),
     .gain_init_o     (gain_init),
+    .kvco_we_o       (kvco_we),
+    .offset_we_o     (offset_we),
+    .cal_wdata_o     (cal_wdata),
     .lock_i          (lock),
     .slip_i          (slip),
     .band_fail_i     (seq_band_fail),
@@ -125,6 +131,7 @@ module pll_logic (
     .rst_ni,
     .enable_i        (enable),
     .autorelock_i    (autorelock),
+    .warm_i          (warm),
     .channel_i       (channel),
     .channel_write_i (channel_write),
     .search_o        (search),
@@ -169,6 +176,8 @@ module pll_logic (
     .race_n_i    (gain_race_n),
     .race_long_i (1'b1),
     .early_i     (early_q),
+    .offset_load_i  (offset_we),
+    .offset_value_i (cal_wdata),
     .band_o,
     .restart_o,
     .racing_o    (racing),
@@ -196,6 +205,8 @@ module pll_logic (
     .calc_i      (gain_calc),
     .n_i         (channel),
     .icp_o       (gain_icp),
+    .kvco_load_i  (kvco_we),
+    .kvco_value_i (cal_wdata),
     .fail_o      (gain_fail),
     .kvco_o      (kvco)
   );

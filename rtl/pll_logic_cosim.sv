@@ -11,6 +11,8 @@
 // loop and aux_o for the detector's sampler delay and the sticky status. The register port is driven
 // from plusargs, each value written once after reset: channel (N in units of 2^-24, refused
 // outside 28.8 to 30.24), half_step, gain (initial DTC gain), autorelock, then the enable.
+// "+warm=1" with "+kvco_word=K" (three span bytes, 3.60 GHz segment in the low byte) and
+// "+offset=F" (signed race offset) writes both before the enable and skips the calibration.
 // Hops are optional: "+hop_ps=T" "+channel_hop=N" and "+hop2_ps=T" "+channel2_hop=N" write a
 // new channel on the first rising reference edge after T. vpre is 0 for 0.6 V, 1 for 0.3 V and
 // 2 for 0.9 V. The values in use and each write are printed.
@@ -56,6 +58,7 @@ module pll_logic_cosim (
 
   // register writes from plusargs
   integer channel_arg, half_step_arg, gain_arg, autorelock_arg;
+  integer warm_arg, kvco_arg, offset_arg;
   integer channel_hop, channel2_hop;
   longint hop_ps, hop2_ps;
 
@@ -77,15 +80,24 @@ module pll_logic_cosim (
     if (!$value$plusargs("half_step=%d", half_step_arg)) half_step_arg = 637534;
     if (!$value$plusargs("gain=%d", gain_arg)) gain_arg = 580;
     if (!$value$plusargs("autorelock=%d", autorelock_arg)) autorelock_arg = 1;
+    if (!$value$plusargs("warm=%d", warm_arg)) warm_arg = 0;
+    if (!$value$plusargs("kvco_word=%d", kvco_arg)) kvco_arg = 0;
+    if (!$value$plusargs("offset=%d", offset_arg)) offset_arg = 0;
     $display("pll_logic_cosim: channel %0d half_step %0d gain %0d autorelock %0d",
              channel_arg, half_step_arg, gain_arg, autorelock_arg);
+    if (warm_arg != 0)
+      $display("pll_logic_cosim: warm start, kvco %0d offset %0d", kvco_arg, offset_arg);
 
     #2;
     wait (rst_n === 1'b1);
     write(4'h1, channel_arg);
     write(4'h2, half_step_arg);
     write(4'h3, gain_arg);
-    write(4'h0, {30'd0, autorelock_arg[0], 1'b1});
+    if (warm_arg != 0) begin
+      write(4'h6, kvco_arg);
+      write(4'h7, offset_arg);
+    end
+    write(4'h0, {29'd0, warm_arg != 0, autorelock_arg[0], 1'b1});
 
     if ($value$plusargs("hop_ps=%d", hop_ps)) begin
       if (!$value$plusargs("channel_hop=%d", channel_hop)) channel_hop = channel_arg;

@@ -1,6 +1,7 @@
 // Register port of the synthesiser, written and read on the reference clock. A channel write
 // outside 28.8 to 30.24 is refused: the running channel is kept and a sticky status bit is set.
-// Any write to STATUS clears the sticky bits.
+// Any write to STATUS clears the sticky bits. KVCO and OFFSET read the calibration in use, and a
+// write to either goes straight to the block that holds it, for a warm start.
 
 module pll_regs #(
   parameter logic [28:0] ChannelReset  = 29'd496607642,  // 29.6, 3.70 GHz
@@ -21,10 +22,14 @@ module pll_regs #(
   // fields
   output logic        enable_o,
   output logic        autorelock_o,
+  output logic        warm_o,
   output logic [28:0] channel_o,
   output logic        channel_write_o,
   output logic [23:0] half_step_o,
   output logic [9:0]  gain_init_o,
+  output logic        kvco_we_o,
+  output logic        offset_we_o,
+  output logic [23:0] cal_wdata_o,
 
   // status and readback
   input  logic        lock_i,
@@ -50,7 +55,7 @@ module pll_regs #(
   localparam logic [3:0] AddrKvco     = 4'h6;
   localparam logic [3:0] AddrOffset   = 4'h7;
 
-  logic        enable_q, autorelock_q;
+  logic        enable_q, autorelock_q, warm_q;
   logic [28:0] channel_q;
   logic [23:0] half_step_q;
   logic [9:0]  gain_init_q;
@@ -68,6 +73,7 @@ module pll_regs #(
     if (!rst_ni) begin
       enable_q        <= 1'b0;
       autorelock_q    <= 1'b0;
+      warm_q          <= 1'b0;
       channel_q       <= ChannelReset;
       channel_write_q <= 1'b0;
       half_step_q     <= HalfStepReset;
@@ -82,6 +88,7 @@ module pll_regs #(
           AddrControl: begin
             enable_q     <= wdata_i[0];
             autorelock_q <= wdata_i[1];
+            warm_q       <= wdata_i[2];
           end
           AddrChannel: begin
             if (channel_in_range) begin
@@ -109,7 +116,7 @@ module pll_regs #(
   always_comb begin
     rdata_d = '0;
     case (addr_i)
-      AddrControl:  rdata_d = {30'd0, autorelock_q, enable_q};
+      AddrControl:  rdata_d = {29'd0, warm_q, autorelock_q, enable_q};
       AddrChannel:  rdata_d = {3'd0, channel_q};
       AddrHalfStep: rdata_d = {8'd0, half_step_q};
       AddrGain:     rdata_d = {6'd0, gain_i, 6'd0, gain_init_q};
@@ -132,6 +139,10 @@ module pll_regs #(
   assign rdata_o         = rdata_q;
   assign enable_o        = enable_q;
   assign autorelock_o    = autorelock_q;
+  assign warm_o          = warm_q;
+  assign kvco_we_o       = we_i && addr_i == AddrKvco;
+  assign offset_we_o     = we_i && addr_i == AddrOffset;
+  assign cal_wdata_o     = wdata_i[23:0];
   assign channel_o       = channel_q;
   assign channel_write_o = channel_write_q;
   assign half_step_o     = half_step_q;

@@ -3,7 +3,8 @@
 // off and calibrates the oscillator gain in three segments before it hops to the channel and
 // enables LMS. A hop presets the loop, searches with 32 and 64-cycle races and closes the loop.
 // Loss of lock starts a new search when auto-relock is set. A band failure stops the sequence
-// until the next channel write.
+// until the next channel write. A warm start skips the calibration and goes straight to a hop
+// with the race offset, oscillator gains and DTC gain that were written to the registers.
 
 module pll_seq #(
   parameter int unsigned PresetCycles = 12,
@@ -16,6 +17,7 @@ module pll_seq #(
   input  logic        rst_ni,
   input  logic        enable_i,
   input  logic        autorelock_i,
+  input  logic        warm_i,
   input  logic [28:0] channel_i,
   input  logic        channel_write_i,
 
@@ -105,15 +107,22 @@ module pll_seq #(
     end else begin
       case (state_q)
         Idle: begin
-          gain_clear_o = 1'b1;
-          lms_load_o   = 1'b1;
-          cold_d       = 1'b1;
-          first_d      = 1'b1;
-          pending_d    = 1'b0;
-          band_fail_d  = 1'b0;
-          target_d     = channel_i;
-          count_d      = '0;
-          state_d      = Preset;
+          lms_load_o  = 1'b1;
+          pending_d   = 1'b0;
+          band_fail_d = 1'b0;
+          target_d    = channel_i;
+          count_d     = '0;
+          if (warm_i) begin
+            cold_d  = 1'b0;
+            first_d = 1'b0;
+            n_old_d = channel_top;
+            state_d = Hop;
+          end else begin
+            gain_clear_o = 1'b1;
+            cold_d       = 1'b1;
+            first_d      = 1'b1;
+            state_d      = Preset;
+          end
         end
 
         Preset, CalPreset: begin

@@ -152,6 +152,34 @@ module pll_logic_reset_tb;
       end
     join
 
+    // warm start from written calibration registers
+    @(negedge clk);
+    we    = 1'b1;
+    addr  = 4'h0;
+    wdata = 32'd0;
+    @(negedge clk) addr = 4'h6;
+    wdata = 32'h00_6a_5c_4e;
+    @(negedge clk) addr = 4'h7;
+    wdata = 32'hff_ff_fc_00;
+    @(negedge clk) addr = 4'h3;
+    wdata = 32'd560;
+    @(negedge clk) addr = 4'h0;
+    wdata = 32'd7;
+    @(negedge clk);
+    we = 1'b0;
+    for (int a = 0; a < 8; a++) begin
+      @(negedge clk) addr = a[3:0];
+      run(2, "register reads after the warm writes");
+    end
+    fork
+      run(2000, "warm start");
+      repeat (4000) begin
+        @(negedge clk);
+        early = $urandom_range(0, 1);
+        inwin = $urandom_range(0, 1);
+      end
+    join
+
     // asynchronous assertion between edges, then unknown inputs under reset
     @(posedge clk) #1700 rst_n = 1'b0;
     #1 sample("asynchronous assertion");

@@ -779,6 +779,65 @@ module pll_logic_tb;
     else settle_failure("dtcshort", 1'b0, 100000);
   endtask
 
+
+  // Warm start from the calibration that a cold start left in the registers, written back after
+  // a disable, to the far end of the range: no calibration state, a short search and lock.
+  task automatic case_warm();
+    int          taken, cal_states, gain_start;
+    logic [31:0] gain_word, kvco_word, offset_word, word;
+    real         loop_gain;
+    cold_start(29.6, 1, taken);
+    check("run", taken >= 0, $sformatf("run state after %0d cycles", taken));
+    cycles(3000);
+    reg_read(4'h3, gain_word);
+    reg_read(4'h6, kvco_word);
+    reg_read(4'h7, offset_word);
+    reg_write(4'h0, 0);
+    cycles(20);
+
+    rst_n = 1'b0;
+    cycles(4);
+    rst_n = 1'b1;
+    cycles(2);
+    channel_n = 30.24;
+    target_hz = channel_n * FRef;
+    reg_write(4'h1, channel_of(channel_n));
+    reg_write(4'h3, gain_word[25:16]);
+    reg_write(4'h6, kvco_word);
+    reg_write(4'h7, offset_word);
+    reg_read(4'h6, word);
+    check("kvco_written", word == kvco_word, $sformatf("KVCO reads %0h, written %0h", word,
+                                                      kvco_word));
+    reg_read(4'h7, word);
+    check("offset_written", word == offset_word, $sformatf("OFFSET reads %0h, written %0h", word,
+                                                          offset_word));
+    reg_write(4'h0, 32'd7);
+    cal_states = 0;
+    gain_start = -1;
+    taken      = -1;
+    for (int i = 0; i < 2000; i++) begin
+      @(posedge clk);
+      if (dut.u_seq.state_q >= 4 && dut.u_seq.state_q <= 7) cal_states++;
+      if (gain_start < 0 && dut.u_seq.state_q == StateHop) gain_start = dut.gain;
+      if (lock) begin
+        taken = i;
+        break;
+      end
+    end
+    check("warm_lock", taken >= 0 && taken <= 812 && cal_states == 0,
+          $sformatf("lock %0d cycles after the enable, %0d cycles in calibration states", taken,
+                    cal_states));
+    check("warm_gain", gain_start == gain_word[25:16],
+          $sformatf("DTC gain %0d at the start, %0d written", gain_start, gain_word[25:16]));
+    cycles(200);
+    check("warm_band", band == nearest_band(target_hz),
+          $sformatf("band %0d, nearest %0d", band, nearest_band(target_hz)));
+    check("warm_vctrl", v1 >= 0.36 && v1 <= 0.84, $sformatf("settled vctrl %0.3f V", v1));
+    loop_gain = icp * kvco_true(band) / channel_n / (16.0 * 32.0e6 / 29.6);
+    check("warm_icp", (loop_gain - 1.0) ** 2 <= (0.05 + 0.5 / icp) ** 2 && !cal_fail,
+          $sformatf("icp code %0d, Icp*KVCO/N at %0.3f of nominal", icp, loop_gain));
+  endtask
+
   // ------------------------------------------------------------------------------------------
 
   function automatic real real_arg(input string name, input real fallback);
@@ -827,6 +886,7 @@ module pll_logic_tb;
     if (case_name == "cold") case_cold();
     else if (case_name == "kvco") case_kvco();
     else if (case_name == "hop") case_hop();
+    else if (case_name == "warm") case_warm();
     else if (case_name == "integer") case_integer();
     else if (case_name == "boundary") case_boundary();
     else if (case_name == "relock") case_relock();

@@ -8,9 +8,10 @@ The logic has one synchronous register port on the buffered reference clock (125
 |---|---|---|---|---|---|
 | 0x0 | CONTROL | 0 | read/write | 0 | enable: a rising write starts the cold start, and 0 stops the sequencer |
 | | | 1 | read/write | 0 | auto-relock: a loss of lock starts a new band search |
+| | | 2 | read/write | 0 | warm: the enable skips calibration and starts from KVCO, OFFSET and GAIN as written |
 | 0x1 | CHANNEL | 28:0 | read/write | 496607642 (29.6) | N in units of 2^-24, from 483183821 (28.8) to 507343503 (30.24) |
 | 0x2 | HALFSTEP | 23:0 | read/write | 637534 (4.75 MHz) | half a band step in units of 2^-24 of N, the search's offset |
-| 0x3 | GAIN | 9:0 | read/write | 580 | DTC gain that LMS starts from at a cold start |
+| 0x3 | GAIN | 9:0 | read/write | 580 | DTC gain that LMS starts from at an enable |
 | | | 25:16 | read | | DTC gain in use |
 | 0x4 | STATUS | 0 | read | 0 | lock |
 | | | 1 | read, sticky | 0 | loss of lock since the last clear |
@@ -20,10 +21,10 @@ The logic has one synchronous register port on the buffered reference clock (125
 | 0x5 | LOOP | 5:0 | read | 32 | band in use |
 | | | 16:12 | read | 16 | pump code icp, 25 uA a step |
 | | | 20:17 | read | 0 | sequencer state (table below) |
-| 0x6 | KVCO | 23:0 | read | 0 | span between 0.3 and 0.9 V in steps of 0.15625 MHz, one byte a segment (3.60, 3.69 and 3.78 GHz from the low byte) |
-| 0x7 | OFFSET | 31:0 | read | 0 | race offset, signed, in units of 2^-24 of N for a 32-cycle race |
+| 0x6 | KVCO | 23:0 | read/write | 0 | span between 0.3 and 0.9 V in steps of 0.15625 MHz, one byte a segment (3.60, 3.69 and 3.78 GHz from the low byte) |
+| 0x7 | OFFSET | 23:0 | read/write | 0 | race offset, signed, in units of 2^-24 of N for a 32-cycle race; reads sign-extended to 31:0 |
 
-Any write to STATUS clears its two sticky bits. A CHANNEL write outside 28.8 to 30.24 is refused: the register keeps the running channel, the loop is not disturbed, and STATUS bit 4 is set. KVCO in MHz/V is the segment's span × 0.15625 / 0.6.
+KVCO and OFFSET read the values in use, which a cold start measures, and a write replaces them at once. A write to KVCO marks all three segments as measured. Any write to STATUS clears its two sticky bits. A CHANNEL write outside 28.8 to 30.24 is refused: the register keeps the running channel, the loop is not disturbed, and STATUS bit 4 is set. KVCO in MHz/V is the segment's span × 0.15625 / 0.6.
 
 ## Programming sequence
 
@@ -35,6 +36,15 @@ Any write to STATUS clears its two sticky bits. A CHANNEL write outside 28.8 to 
 | 4 | Poll STATUS until lock, or until bit 2 or 3 is set | Lock is 64 cycles in a row with the detector's in-window flag. |
 | 5 | Write CHANNEL to hop | Preset, a band search with 32 and 64-cycle races, the pump code and DTC gain scaled to the new N, loop closure. The logic bench reaches lock in about 460 cycles (3.7 us) after the write. |
 | 6 | Write STATUS to clear the sticky bits | |
+
+A warm start skips the 0.5 ms of calibration, for example after standby or when the values of an earlier cold start are known. Reset clears KVCO and OFFSET, so they are written again after it.
+
+| Step | Action | What the logic does |
+|---|---|---|
+| 1 | Write CONTROL = 0 if the loop runs | The sequencer stops with the pump in preset. |
+| 2 | Write CHANNEL, GAIN, KVCO and OFFSET | KVCO and OFFSET take effect at once. GAIN is loaded into LMS at the enable. |
+| 3 | Write CONTROL = 7 (enable, auto-relock, warm) | A hop to the channel: the pump code from the written KVCO of the channel's segment scaled by N, a band search with the written race offset, loop closure, then LMS from the written gain. |
+| 4 | Poll STATUS as after a cold start | |
 
 A band failure stops the sequencer with the pump in preset, and auto-relock does not retry. The next valid CHANNEL write starts again, with a cold start if the failure came before calibration ended. A loop that never locks leaves the sequencer waiting in state 3, and a write of 0 and then 3 to CONTROL starts again. A calibration failure leaves the loop running: the pump code is clamped to 1 or 31 when the gain is out of range, and LMS holds the DTC gain at its limit.
 
