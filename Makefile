@@ -43,7 +43,7 @@ tables:
 clean:
 	rm -rf build
 
-.PHONY: logic-cosim logic-bench logic-reset logic-synth flow
+.PHONY: logic-cosim logic-bench logic-reset logic-synth logic-cases flow
 
 logic-cosim:
 	sh logic/build_cosim.sh build/logic
@@ -53,6 +53,11 @@ logic-bench:
 
 logic-reset:
 	$(PYTHON) benches/reset.py
+
+# Logic bench corner files from the vco, dtc and pump runs that signoff leaves under build/signoff
+# (FIGURES=file takes the figures from a file instead)
+logic-cases:
+	$(PYTHON) design/logic_cases.py $(if $(FIGURES),--figures $(FIGURES))
 
 logic-synth:
 	yosys -q -p "read_slang rtl/pll_logic.sv rtl/pll_regs.sv rtl/pll_seq.sv rtl/pll_band.sv rtl/pll_gain.sv rtl/pll_sdm.sv rtl/pll_lms.sv rtl/pll_lock.sv --top pll_logic; synth -top pll_logic; stat"

@@ -2,8 +2,10 @@
 """Logic bench: pll_logic closed around an event model of the analog loop in Icarus.
 
 Each run is one case of tests/logic/pll_logic_tb.sv with the loop model of one corner
-(tests/cases/logic_CORNER.txt). The bench prints every failed check and the number of failed
-checks, where a run that crashes or stops without its closing line counts as a failure.
+(tests/cases/logic_CORNER.txt, written by design/logic_cases.py). The bench prints every failed
+check and the number of failed checks, where a run that crashes or stops without its closing line
+counts as a failure. Cases named in tests/cases/logic_misses.txt are listed misses: their failed
+checks are printed and counted apart.
 """
 
 import os
@@ -18,32 +20,44 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "tests" / "logic" / "pll_logic_tb.sv"
+MISSES = CASES / "logic_misses.txt"
 SOURCES = ["pll_logic.sv", "pll_regs.sv", "pll_seq.sv", "pll_band.sv", "pll_gain.sv",
            "pll_sdm.sv", "pll_lms.sv", "pll_lock.sv"]
 
 CORNERS = ["tt", "slow", "fast"]
+
+# Every corner case after the first starts warm from the calibration that the cold case leaves.
+# The off-frequency cases take the detector's window at its wide bracket.
 CORNER_CASES = [
     ("cold", []),
+    ("cold", ["+flag_fixed=1"]),
     ("hop", []),
+    ("hoptime", []),
     ("warm", []),
     ("integer", []),
     ("boundary", []),
     ("relock", []),
     ("pullin", []),
-    ("stuck", []),
+    ("stuck", ["wide"]),
+    ("nolock", ["wide"]),
     ("divsweep", ["+n=29.6"]),
     ("divsweep", ["+n=29.001"]),
     ("beyond", []),
     ("icprange", ["+kvco=14e6"]),
     ("dtcshort", ["+dtc_span=250"]),
 ]
+WARM_CASES = {"hop", "hoptime", "integer", "boundary", "relock", "pullin", "stuck", "nolock", "divsweep", "lms"}
+TT_CASES = [("calwrite", [])]
 # LMS near an integer channel starts from the typical gain, which is already right at tt
 LMS_CORNERS = ["slow", "fast"]
+LMS_SEEDS = range(1, 9)
 KVCO_VALUES = [24e6, 32e6, 40e6]
 KVCO_SEEDS = range(1, 21)
 
 CHECK = re.compile(r"^check (\S+) (\S+) (PASS|FAIL)(?: (.*))?$")
 DONE = re.compile(r"^done (\S+): (\d+) checks, (\d+) failed$")
+VALUE = re.compile(r"^value (\S+) (\w+) (-?[0-9.]+(?:e[-+]?\d+)?)$")
+CALIBRATION = re.compile(r"^note \S+ cold start to run in -?\d+ cycles, .*calibration kvco (\d+) offset (-?\d+)$")
 
 
 class BenchError(Exception):
@@ -51,8 +65,8 @@ class BenchError(Exception):
 
 
 def read_corner(path):
-    """Plusargs from a corner file of 'name value' lines."""
-    args = []
+    """Parameters of a corner file of 'name value' lines, in file order."""
+    params = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
@@ -65,19 +79,49 @@ def read_corner(path):
             float(value)
         except ValueError:
             raise BenchError(f"{path}:{number}: {value!r} is not a number") from None
-        args.append(f"+{name}={value}")
-    if not args:
+        if name in params:
+            raise BenchError(f"{path}:{number}: {name} given twice")
+        params[name] = value
+    if not params:
         raise BenchError(f"{path}: no parameters")
-    return args
+    return params
+
+
+def corner_args(params, wide=False):
+    """Plusargs of a corner; the wide bracket of the detector's window where asked."""
+    params = dict(params)
+    if wide:
+        for side in ("lag", "lead"):
+            key = f"wide_window_{side}"
+            if key not in params:
+                raise BenchError(f"the corner file has no {key}")
+            params[f"window_{side}"] = params[key]
+    return [f"+{name}={value}" for name, value in params.items() if not name.startswith("wide_")]
+
+
+def read_misses(path):
+    """Listed misses as {label: reason} from 'label: reason' lines."""
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        label, colon, reason = line.partition(": ")
+        if not colon or not label.strip() or not reason.strip():
+            raise BenchError(f"{path}:{number}: expected 'label: reason', got {line!r}")
+        if label.strip() in misses:
+            raise BenchError(f"{path}:{number}: {label.strip()} listed twice")
+        misses[label.strip()] = reason.strip()
+    return misses
 
 
 def parse_run(text, case):
-    """Checks of one run as (name, passed, detail), and whether it reached its closing line.
+    """Checks of one run as (name, passed, detail), and its values as (name, number).
 
     The closing line must agree with the checks printed before it, and every line that
-    starts with 'check' must parse, so a garbled or cut-off run never passes.
+    starts with 'check' or 'value' must parse, so a garbled or cut-off run never passes.
     """
     checks = []
+    values = []
     closing = None
     for line in text.splitlines():
         line = line.rstrip()
@@ -86,6 +130,11 @@ def parse_run(text, case):
             if not match or match.group(1) != case:
                 raise BenchError(f"unparsed check line: {line!r}")
             checks.append((match.group(2), match.group(3) == "PASS", match.group(4) or ""))
+        elif line.startswith("value"):
+            match = VALUE.match(line)
+            if not match or match.group(1) != case:
+                raise BenchError(f"unparsed value line: {line!r}")
+            values.append((match.group(2), float(match.group(3))))
         elif line.startswith("done"):
             match = DONE.match(line)
             if not match or match.group(1) != case:
@@ -99,7 +148,16 @@ def parse_run(text, case):
                          f"failed, but {len(checks)} and {failed} were printed")
     if not checks:
         raise BenchError(f"case {case} made no checks")
-    return checks
+    return checks, values
+
+
+def calibration(text):
+    """KVCO word and race offset that a cold case leaves, for the warm starts of its corner."""
+    for line in text.splitlines():
+        match = CALIBRATION.match(line.rstrip())
+        if match:
+            return int(match.group(1)), int(match.group(2))
+    raise BenchError("the cold case printed no calibration")
 
 
 def build(folder):
@@ -112,30 +170,39 @@ def build(folder):
     return vvp
 
 
+def label_of(corner, case, extra):
+    words = [a.lstrip("+") for a in extra if a != "wide"]
+    return " ".join([corner, case, *words])
+
+
 def runs():
-    """Every run as (label, case, plusargs)."""
+    """Every run as (label, case, corner, plusargs, warm). Icarus takes the first of two equal
+    plusargs, so the case's own go first."""
     for corner in CORNERS:
         params = read_corner(CASES / f"logic_{corner}.txt")
-        for case, extra in CORNER_CASES:
-            label = f"{corner} {case} {' '.join(a.lstrip('+') for a in extra)}".strip()
-            # Icarus takes the first of two equal plusargs, so the case's own go first
-            yield label, case, extra + params + [f"+case={case}"]
-    for corner in LMS_CORNERS:
-        params = read_corner(CASES / f"logic_{corner}.txt")
-        yield f"{corner} lms n=29.001", "lms", ["+n=29.001"] + params + ["+case=lms"]
+        cases = CORNER_CASES + (TT_CASES if corner == "tt" else [])
+        for case, extra in cases:
+            args = [a for a in extra if a != "wide"] + corner_args(params, "wide" in extra)
+            yield label_of(corner, case, extra), case, corner, args + [f"+case={case}"], case in WARM_CASES
+        if corner in LMS_CORNERS:
+            for seed in LMS_SEEDS:
+                extra = ["+n=29.001", f"+seed={seed}"]
+                yield (label_of(corner, "lms", extra), "lms", corner,
+                       extra + corner_args(params) + ["+case=lms"], True)
     params = read_corner(CASES / "logic_tt.txt")
     for kvco in KVCO_VALUES:
         for seed in KVCO_SEEDS:
             label = f"tt kvco {kvco / 1e6:.0f} MHz/V seed {seed}"
-            yield label, "kvco", [f"+kvco={kvco:g}", f"+seed={seed}", "+case=kvco"] + params
+            yield (label, "kvco", "tt",
+                   [f"+kvco={kvco:g}", f"+seed={seed}", "+case=kvco"] + corner_args(params), False)
 
 
-def run(vvp, case, args, log):
+def run(vvp, args, log):
     result = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True)
     log.write(f"$ vvp -n {vvp.name} {' '.join(args)}\n{result.stdout}{result.stderr}\n")
     if result.returncode != 0:
         raise BenchError(f"vvp exited with {result.returncode}")
-    return parse_run(result.stdout, case)
+    return result.stdout
 
 
 def main():
@@ -143,29 +210,59 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    misses = read_misses(MISSES)
+    plan = list(runs())
+    unknown = sorted(set(misses) - {label for label, *_ in plan})
+    if unknown:
+        raise BenchError(f"listed misses that are no case of the bench: {', '.join(unknown)}")
+
     vvp = build(folder)
     failures = 0
+    listed = 0
     broken = 0
     total = 0
+    hop_times = []
+    warm = {}
     with open(folder / "logic_runs.log", "w") as log:
-        for label, case, args in runs():
+        for label, case, corner, args, warm_start in plan:
             try:
-                checks = run(vvp, case, args, log)
+                if warm_start:
+                    if corner not in warm:
+                        raise BenchError(f"no calibration of the cold case at {corner}")
+                    kvco, offset = warm[corner]
+                    args = [f"+warm_kvco={kvco}", f"+warm_offset={offset}"] + args
+                text = run(vvp, args, log)
+                checks, values = parse_run(text, case)
+                if case == "cold" and "+flag_fixed=1" not in args:
+                    warm[corner] = calibration(text)
             except BenchError as error:
                 print(f"{label}: {error}")
                 failures += 1
                 broken += 1
                 continue
             total += len(checks)
+            hop_times += [value for name, value in values if name == "hop_us"]
             missed = [(name, detail) for name, passed, detail in checks if not passed]
-            failures += len(missed)
-            print(f"{label}: {len(checks) - len(missed)} of {len(checks)} checks pass")
+            where = "listed miss" if label in misses else "checks"
+            print(f"{label}: {len(checks) - len(missed)} of {len(checks)} checks pass"
+                  + (f" ({where}: {misses[label]})" if label in misses else ""))
             for name, detail in missed:
                 print(f"  FAIL {name}: {detail}")
+            if label in misses:
+                listed += len(missed)
+                if not missed:
+                    print(f"  note: listed miss {label!r} passes now")
+            else:
+                failures += len(missed)
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    for value in hop_times:
+        print(f"hop_us = {value:.3f}")
+    if hop_times:
+        print(f"hop_us_worst = {max(hop_times):.3f}")
     print(f"checks = {total}")
+    print(f"listed_misses = {listed}")
     print(f"failures = {failures}")
     print(f"cpu_min = {cpu / 60:.2f}")
     return 1 if broken else 0

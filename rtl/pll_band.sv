@@ -1,10 +1,12 @@
 // Band search by frequency races. A race sets a band, holds the divider and accumulator in restart
-// for three reference cycles, lets both run for 32, 64 or 1024 cycles, and reads the detector's
+// for three reference cycles, lets both run for 8, 32, 64 or 1024 cycles, and reads the detector's
 // early flag of the last edge pair: early means the oscillator beat the race's fraction. The
 // binary search compares against the target less half a band step, so that it ends on the band
-// nearest the target, then rechecks the boundary that an earlier bit decided and races the window
-// edge when it ends on band 0 or 63. The same races measure the fixed race offset once at cold
-// start and serve the gain calibration. Band codes rise as the frequency falls.
+// nearest the target. A hop races 8 cycles for the first four bits and 64 for the last two, and
+// races once more, for 64 cycles, the boundary beside the final band that an 8-cycle race decided
+// when that race ended with the in-window flag set. A search that ends on band 0 or 63 races the
+// window edge. The same races measure the fixed race offset once at cold start and serve the gain
+// calibration. Band codes rise as the frequency falls.
 
 module pll_band #(
   parameter int unsigned WaitCycles = 3,
@@ -25,6 +27,7 @@ module pll_band #(
   input  logic               race_long_i,
 
   input  logic               early_i,
+  input  logic               inwin_i,
 
   // race offset written for a warm start
   input  logic               offset_load_i,
@@ -52,6 +55,7 @@ module pll_band #(
   localparam logic [1:0] Length32   = 2'd0;
   localparam logic [1:0] Length64   = 2'd1;
   localparam logic [1:0] Length1024 = 2'd2;
+  localparam logic [1:0] Length8    = 2'd3;
 
   localparam logic [1:0] VpreMid  = 2'd0;
   localparam logic [1:0] VpreLow  = 2'd1;
@@ -73,7 +77,7 @@ module pll_band #(
   logic               fast_d, fast_q;
   logic               fail_d, fail_q;
   logic signed [23:0] offset_d, offset_q;
-  logic [12:0]        sar_d, sar_q;
+  logic [13:0]        sar_d, sar_q;
   logic [3:0]         offset_bit_d, offset_bit_q;
   logic               slow_wait_d, slow_wait_q;
   logic [3:0]         votes_d, votes_q;
@@ -81,8 +85,11 @@ module pll_band #(
   logic               restart_d, restart_q;
   logic               stopped_d, stopped_q;
   logic [5:0]         band_out_d, band_out_q;
+  logic               kept_close_d, kept_close_q;
+  logic               passed_close_d, passed_close_q;
 
   logic               race_end;
+  logic               race_close;
   logic [10:0]        race_cycles;
   logic               go;
   logic [5:0]         go_trial;
@@ -92,29 +99,32 @@ module pll_band #(
   logic signed [23:0] next_offset;
   logic [5:0]         kept;
   logic               kept_odd;
-  logic [12:0]        sar_trial;
+  logic [13:0]        sar_trial;
 
   // race fraction less the fixed offset, which scales as 32 / race length
   function automatic logic [28:0] less_offset(input logic [28:0] n, input logic signed [23:0] offset,
                                               input logic [1:0] length);
     logic signed [30:0] wide;
     wide = offset;
-    if (length == Length64) wide = wide >>> 1;
+    if (length == Length8) wide = wide <<< 2;
+    else if (length == Length64) wide = wide >>> 1;
     else if (length == Length1024) wide = wide >>> 5;
     return 29'($signed({2'b00, n}) - wide);
   endfunction
 
   function automatic logic [1:0] search_length(input logic long_search, input logic [2:0] position);
     if (long_search) return Length1024;
-    return (position >= 3'd2) ? Length32 : Length64;
+    return (position >= 3'd2) ? Length8 : Length64;
   endfunction
 
   assign race_cycles = (length_q == Length1024) ? 11'd1024 :
-                       (length_q == Length64)   ? 11'd64 : 11'd32;
+                       (length_q == Length64)   ? 11'd64 :
+                       (length_q == Length8)    ? 11'd8 : 11'd32;
+  assign race_close  = inwin_i && length_q == Length8;
   assign race_end    = race_q == RaceRun && count_q == race_cycles + 11'd2;
   assign kept        = early_i ? trial_q : band_q;
   assign kept_odd    = kept[0];
-  assign sar_trial   = sar_q | (13'd1 << offset_bit_q);
+  assign sar_trial   = sar_q | (14'd1 << offset_bit_q);
 
   always_comb begin
     mode_d       = mode_q;
@@ -139,6 +149,8 @@ module pll_band #(
     offset_bit_d = offset_bit_q;
     stopped_d    = stopped_q;
     slow_wait_d  = slow_wait_q;
+    kept_close_d   = kept_close_q;
+    passed_close_d = passed_close_q;
 
     next_offset = '0;
 
@@ -172,6 +184,8 @@ module pll_band #(
       band_d   = '0;
       bit_d    = 3'd5;
       fail_d   = 1'b0;
+      kept_close_d   = 1'b0;
+      passed_close_d = 1'b0;
       go       = 1'b1;
       go_trial = 6'd32;
       go_n     = less_offset(target_i - {5'd0, half_step_i}, offset_q, search_length(long_i, 3'd5));
@@ -180,7 +194,7 @@ module pll_band #(
       mode_d       = Offset;
       target_d     = target_i;
       sar_d        = '0;
-      offset_bit_d = 4'd12;
+      offset_bit_d = 4'd13;
       votes_d      = '0;
       fasts_d      = '0;
       go           = 1'b1;
@@ -192,29 +206,33 @@ module pll_band #(
       go_n      = less_offset(race_n_i, offset_q, go_length);
     end else if (race_end) begin
       case (mode_q)
+        // The last kept race decided the boundary below an even final band, and the last passed
+        // race the one above an odd final band.
         Search: begin
           band_d = kept;
+          if (early_i) kept_close_d = race_close;
+          else passed_close_d = race_close;
           if (bit_q != 3'd0) begin
             bit_d     = bit_q - 3'd1;
             go        = 1'b1;
             go_trial  = kept | (6'd1 << (bit_q - 3'd1));
             go_length = search_length(long_q, bit_q - 3'd1);
             go_n      = less_offset(target_q - {5'd0, half_step_i}, offset_q, go_length);
-          end else if (kept_odd && kept != 6'd63) begin
+          end else if (kept_odd && kept != 6'd63 && passed_close_d) begin
             mode_d    = Recheck;
             up_d      = 1'b1;
             go        = 1'b1;
             go_trial  = kept + 6'd1;
             go_length = long_q ? Length1024 : Length64;
             go_n      = less_offset(target_q - {5'd0, half_step_i}, offset_q, go_length);
-          end else if (!kept_odd && kept != 6'd0) begin
+          end else if (!kept_odd && kept != 6'd0 && kept_close_d) begin
             mode_d    = Recheck;
             up_d      = 1'b0;
             go        = 1'b1;
             go_trial  = kept;
             go_length = long_q ? Length1024 : Length64;
             go_n      = less_offset(target_q - {5'd0, half_step_i}, offset_q, go_length);
-          end else begin
+          end else if (kept == 6'd0 || kept == 6'd63) begin
             mode_d    = Edge;
             up_d      = kept == 6'd63;
             go        = 1'b1;
@@ -222,6 +240,9 @@ module pll_band #(
             go_length = long_q ? Length1024 : Length64;
             go_vpre   = (kept == 6'd63) ? VpreLow : VpreHigh;
             go_n      = less_offset(target_q, offset_q, go_length);
+          end else begin
+            mode_d = Idle;
+            done_d = 1'b1;
           end
         end
 
@@ -260,13 +281,13 @@ module pll_band #(
             if (offset_bit_q == 4'd0) begin
               mode_d   = Idle;
               done_d   = 1'b1;
-              offset_d = $signed({2'b00, sar_d, 9'd0}) - 24'sd2097152;
+              offset_d = $signed({1'b0, sar_d, 9'd0}) - 24'sd4194304;
             end else begin
               offset_bit_d = offset_bit_q - 4'd1;
             end
           end
           if (mode_d == Offset) begin
-            next_offset = $signed({2'b00, sar_d | (13'd1 << offset_bit_d), 9'd0}) - 24'sd2097152;
+            next_offset = $signed({1'b0, sar_d | (14'd1 << offset_bit_d), 9'd0}) - 24'sd4194304;
             go          = 1'b1;
             go_n        = less_offset(target_q, next_offset, Length32);
           end
@@ -326,6 +347,8 @@ module pll_band #(
       slow_wait_q  <= 1'b0;
       restart_q    <= 1'b1;
       band_out_q   <= 6'd32;
+      kept_close_q   <= 1'b0;
+      passed_close_q <= 1'b0;
     end else begin
       mode_q       <= mode_d;
       race_q       <= race_d;
@@ -351,6 +374,8 @@ module pll_band #(
       slow_wait_q  <= slow_wait_d;
       restart_q    <= restart_d;
       band_out_q   <= band_out_d;
+      kept_close_q   <= kept_close_d;
+      passed_close_q <= passed_close_d;
     end
   end
 

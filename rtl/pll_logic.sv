@@ -48,7 +48,7 @@ module pll_logic (
   logic [9:0]  gain_init;
 
   logic        search, search_long, offset_start;
-  logic [28:0] target;
+  logic [28:0] target, loop_n;
   logic        band_done, band_fast, band_fail;
   logic        racing;
   logic [28:0] band_race_n;
@@ -69,7 +69,8 @@ module pll_logic (
   logic [9:0]  gain;
   logic [5:0]  lms_delay;
 
-  logic        lock_enable, lock, slip;
+  logic        lock_enable, lock, slip, timeout;
+  logic [5:0]  lock_delay;
   logic [1:0]  seq_vpre;
   logic        seq_band_fail;
   logic [3:0]  state;
@@ -116,6 +117,7 @@ module pll_logic (
     .slip_i          (slip),
     .band_fail_i     (seq_band_fail),
     .cal_fail_i      (cal_fail_o),
+    .timeout_i       (timeout),
     .band_i          (band_o),
     .icp_i           (icp_o),
     .gain_i          (gain),
@@ -138,6 +140,7 @@ module pll_logic (
     .search_long_o   (search_long),
     .offset_o        (offset_start),
     .target_o        (target),
+    .loop_n_o        (loop_n),
     .band_done_i     (band_done),
     .band_fail_i     (band_fail),
     .gain_clear_o    (gain_clear),
@@ -161,6 +164,7 @@ module pll_logic (
     .icp_o,
     .band_fail_o     (seq_band_fail),
     .cal_fail_o,
+    .timeout_o       (timeout),
     .state_o         (state)
   );
 
@@ -176,6 +180,7 @@ module pll_logic (
     .race_n_i    (gain_race_n),
     .race_long_i (1'b1),
     .early_i     (early_q),
+    .inwin_i     (inwin_q),
     .offset_load_i  (offset_we),
     .offset_value_i (cal_wdata),
     .band_o,
@@ -230,14 +235,17 @@ module pll_logic (
   pll_lock u_lock (
     .clk_i,
     .rst_ni,
-    .enable_i (lock_enable),
-    .inwin_i  (inwin_q),
-    .lock_o   (lock),
-    .slip_o   (slip)
+    .clear_i      (lms_load),
+    .enable_i     (lock_enable),
+    .inwin_i      (inwin_q),
+    .early_i      (early_q),
+    .lock_o       (lock),
+    .slip_o       (slip),
+    .flag_delay_o (lock_delay)
   );
 
-  // accumulator on the race fraction while racing, else on the channel
-  assign sdm_n = racing ? band_race_n : channel;
+  // accumulator on the race fraction while racing, else on the sequencer's target
+  assign sdm_n = racing ? band_race_n : loop_n;
   assign nint  = (sdm_n < NMin) ? 2'd0 : sdm_n[25:24];
   assign frac  = (sdm_n < NMin) ? 24'd0 : sdm_n[23:0];
 
@@ -255,7 +263,7 @@ module pll_logic (
   );
 
   assign vpre_o       = (band_vpre != 2'd0) ? band_vpre : seq_vpre;
-  assign flag_delay_o = lms_run ? lms_delay : 6'd32;
+  assign flag_delay_o = lock_enable ? lock_delay : 6'd32;
   assign lock_o       = lock;
   assign band_fail_o  = seq_band_fail;
 

@@ -36,6 +36,7 @@ module pll_regs #(
   input  logic        slip_i,
   input  logic        band_fail_i,
   input  logic        cal_fail_i,
+  input  logic        timeout_i,
   input  logic [5:0]  band_i,
   input  logic [4:0]  icp_i,
   input  logic [9:0]  gain_i,
@@ -120,7 +121,7 @@ module pll_regs #(
       AddrChannel:  rdata_d = {3'd0, channel_q};
       AddrHalfStep: rdata_d = {8'd0, half_step_q};
       AddrGain:     rdata_d = {6'd0, gain_i, 6'd0, gain_init_q};
-      AddrStatus:   rdata_d = {27'd0, refused_q, cal_fail_i, band_fail_i, loss_q, lock_i};
+      AddrStatus:   rdata_d = {26'd0, timeout_i, refused_q, cal_fail_i, band_fail_i, loss_q, lock_i};
       AddrLoop:     rdata_d = {11'd0, state_i, icp_i, 6'd0, band_i};
       AddrKvco:     rdata_d = {8'd0, kvco_i};
       AddrOffset:   rdata_d = offset_word;

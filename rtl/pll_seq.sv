@@ -1,14 +1,15 @@
 // Start-up and hop sequencer. A cold start presets the loop, searches the band with 1024-cycle
 // races, closes the loop and waits for lock, then measures the race offset with the pump held
 // off and calibrates the oscillator gain in three segments before it hops to the channel and
-// enables LMS. A hop presets the loop, searches with 32 and 64-cycle races and closes the loop.
-// Loss of lock starts a new search when auto-relock is set. A band failure stops the sequence
-// until the next channel write. A warm start skips the calibration and goes straight to a hop
-// with the race offset, oscillator gains and DTC gain that were written to the registers.
+// enables LMS. A hop presets the loop in its first state and searches with 8 and 64-cycle races.
+// A channel written during calibration is held and taken at the hop that ends it, and the loop
+// runs on the sequencer's target until then. A loop not locked LockTimeout cycles after closure
+// sets a status bit and is searched once more. A warm start skips the calibration and goes
+// straight to a hop with the race offset, oscillator gains and DTC gain written to the registers.
 
 module pll_seq #(
   parameter int unsigned PresetCycles = 12,
-  parameter int unsigned HopCycles    = 12,
+  parameter int unsigned LockTimeout  = 2048,
   parameter logic [28:0] SegmentLow   = 29'd483183821,  // 28.8, 3.60 GHz
   parameter logic [28:0] SegmentMid   = 29'd495262501,  // 29.52, 3.69 GHz
   parameter logic [28:0] SegmentHigh  = 29'd507343503   // 30.24, 3.78 GHz
@@ -26,6 +27,7 @@ module pll_seq #(
   output logic        search_long_o,
   output logic        offset_o,
   output logic [28:0] target_o,
+  output logic [28:0] loop_n_o,
   input  logic        band_done_i,
   input  logic        band_fail_i,
 
@@ -57,6 +59,7 @@ module pll_seq #(
   output logic [4:0]  icp_o,
   output logic        band_fail_o,
   output logic        cal_fail_o,
+  output logic        timeout_o,
   output logic [3:0]  state_o
 );
 
@@ -69,6 +72,9 @@ module pll_seq #(
   logic        cold_d, cold_q;
   logic        first_d, first_q;
   logic        pending_d, pending_q;
+  logic [10:0] timer_d, timer_q;
+  logic        retried_d, retried_q;
+  logic        timeout_d, timeout_q;
   logic [1:0]  segment_d, segment_q;
   logic [28:0] target_d, target_q;
   logic [12:0] n_old_d, n_old_q;
@@ -93,6 +99,9 @@ module pll_seq #(
     target_d    = target_q;
     n_old_d     = n_old_q;
     band_fail_d = band_fail_q;
+    timer_d     = '0;
+    retried_d   = retried_q;
+    timeout_d   = timeout_q;
 
     search_o      = 1'b0;
     offset_o      = 1'b0;
@@ -110,6 +119,8 @@ module pll_seq #(
           lms_load_o  = 1'b1;
           pending_d   = 1'b0;
           band_fail_d = 1'b0;
+          retried_d   = 1'b0;
+          timeout_d   = 1'b0;
           target_d    = channel_i;
           count_d     = '0;
           if (warm_i) begin
@@ -150,11 +161,26 @@ module pll_seq #(
         end
 
         Close: begin
+          timer_d = (timer_q == '1) ? timer_q : timer_q + 11'd1;
           if (lock_i && cold_q) begin
             offset_o = 1'b1;
             state_d  = Offset;
           end else if (lock_i) begin
-            state_d = Run;
+            retried_d = 1'b0;
+            state_d   = Run;
+          end else if (timer_q == 11'(LockTimeout - 1)) begin
+            timeout_d = 1'b1;
+            if (!retried_q) begin
+              retried_d = 1'b1;
+              first_d   = cold_q;
+              count_d   = '0;
+              if (cold_q) begin
+                state_d = Preset;
+              end else begin
+                search_o = 1'b1;
+                state_d  = Search;
+              end
+            end
           end
         end
 
@@ -194,27 +220,20 @@ module pll_seq #(
           end
         end
 
-        // pump code and DTC gain for the new channel, then a search
+        // preset, pump code and DTC gain for the new channel, and the search, in one state
         Hop: begin
-          count_d = count_q + 5'd1;
-          if (count_q == 5'd0) begin
-            gain_calc_o = 1'b1;
-            if (n_old_q != channel_top) lms_scale_o = 1'b1;
-            n_old_d   = channel_top;
-            pending_d = 1'b0;
-          end
-          if (count_q == 5'(HopCycles - 1)) begin
-            target_d = channel_i;
-            count_d  = '0;
-            state_d  = Preset;
-          end
+          gain_calc_o = 1'b1;
+          if (n_old_q != channel_top) lms_scale_o = 1'b1;
+          n_old_d   = channel_top;
+          pending_d = 1'b0;
+          target_d  = channel_i;
+          search_o  = 1'b1;
+          state_d   = Search;
         end
 
         Run: begin
           if (slip_i) begin
-            count_d  = '0;
-            target_d = channel_i;
-            if (autorelock_i) state_d = Preset;
+            if (autorelock_i) state_d = Hop;
             else state_d = Close;
           end
         end
@@ -224,16 +243,17 @@ module pll_seq #(
         default: state_d = Idle;
       endcase
 
-      // channel writes
+      // Channel writes. One during calibration waits for the hop that ends it.
       if (channel_write_i) begin
         case (state_q)
           Close, Run: begin
             if (!cold_q) begin
-              state_d = Hop;
-              count_d = '0;
+              state_d   = Hop;
+              retried_d = 1'b0;
+              timeout_d = 1'b0;
             end
           end
-          Preset, Search: if (!cold_q) pending_d = 1'b1;
+          Search: if (!cold_q) pending_d = 1'b1;
           Fail: begin
             band_fail_d = 1'b0;
             count_d     = '0;
@@ -269,6 +289,9 @@ module pll_seq #(
       cold_q      <= 1'b1;
       first_q     <= 1'b1;
       pending_q   <= 1'b0;
+      timer_q     <= '0;
+      retried_q   <= 1'b0;
+      timeout_q   <= 1'b0;
       segment_q   <= '0;
       target_q    <= '0;
       n_old_q     <= '0;
@@ -282,6 +305,9 @@ module pll_seq #(
       cold_q      <= cold_d;
       first_q     <= first_d;
       pending_q   <= pending_d;
+      timer_q     <= timer_d;
+      retried_q   <= retried_d;
+      timeout_q   <= timeout_d;
       segment_q   <= segment_d;
       target_q    <= target_d;
       n_old_q     <= n_old_d;
@@ -293,7 +319,8 @@ module pll_seq #(
   end
 
   assign search_long_o  = first_q;
-  assign target_o       = (state_q == Close) ? channel_i : target_q;
+  assign target_o       = (state_q == Hop) ? channel_i : target_q;
+  assign loop_n_o       = target_q;
   assign gain_segment_o = segment_q;
   assign lms_run_o      = state_q == Run;
   assign n_old_o        = n_old_q;
@@ -303,6 +330,7 @@ module pll_seq #(
   assign icp_o          = icp_q;
   assign band_fail_o    = band_fail_q;
   assign cal_fail_o     = gain_fail_i | lms_fail_i;
+  assign timeout_o      = timeout_q;
   assign state_o        = state_q;
 
 endmodule

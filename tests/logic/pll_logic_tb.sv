@@ -10,8 +10,9 @@ module pll_logic_tb;
   // plant parameters, from plusargs
   real   f_high, f_low, kvco, kvco_ratio, step_ratio, shift;
   real   dtc_span, dtc_inl, t_dtc0, t_start, t_divout;
-  real   icp_unit, pump_mismatch, t_reset, r1, c1, c2, tau_preset;
-  real   window, flag_step, vctrl_min, vctrl_max;
+  real   icp_unit, pump_mismatch, t_reset, r1, c1, c2, t_preset, tau_preset;
+  real   window_lag, window_lead, flag_step, flag_span, vctrl_min, vctrl_max;
+  bit    flag_fixed;
   int    seed;
   string case_name;
 
@@ -164,8 +165,11 @@ module pll_logic_tb;
   bit  pfd_on = 1'b0;
   bit  ignore_refd = 1'b0;
 
-  // record of pairs
+  // record of pairs, and of the oscillator's phase at each reference edge
   localparam int Ring = 4096;
+  real edge_phase [Ring];
+  real edge_time [Ring];
+  int  edges = 0;
   real err_ring [Ring];
   real lag_ring [Ring];
   int  pairs = 0;
@@ -176,9 +180,9 @@ module pll_logic_tb;
     err_ring[pairs % Ring] = e;
     lag_ring[pairs % Ring] = ($realtime - last_ref);
     pairs++;
-    threshold = (int'(flag_delay) - 32) * flag_step;
+    threshold = flag_threshold();
     early <= #50 !(e < threshold);
-    inwin <= #50 (e < window && e > -window);
+    inwin <= #50 (e < window_lag && e > -window_lead);
     if (!preset && icp != 5'd0) begin
       i_up   = icp_unit * icp * (1.0 + pump_mismatch / 2.0);
       i_down = icp_unit * icp * (1.0 - pump_mismatch / 2.0);
@@ -189,6 +193,17 @@ module pll_logic_tb;
     end
     retune();
   endtask
+
+  // The sampler's delay moves flag_step a code about code 32 and saturates at flag_span. A fixed
+  // sampler ignores the code.
+  function automatic real flag_threshold();
+    real t;
+    if (flag_fixed) return 0.0;
+    t = (int'(flag_delay) - 32) * flag_step;
+    if (t > flag_span) t = flag_span;
+    if (t < -flag_span) t = -flag_span;
+    return t;
+  endfunction
 
   task automatic pfd_refd();
     if (!pfd_on) return;
@@ -299,6 +314,9 @@ module pll_logic_tb;
       #1;
       clk = 1'b1;
       retune();
+      edge_phase[edges % Ring] = phase_at($realtime);
+      edge_time[edges % Ring]  = $realtime;
+      edges++;
       if (start) begin
         fork
           begin
@@ -424,8 +442,15 @@ module pll_logic_tb;
   real gain_at_lock;
 
   // start up with the channel and wait for the run state
+  // Start-up with the channel, to the run state. With +warm_kvco and +warm_offset, which the bench
+  // takes from the corner's cold case, the start is warm and skips the calibration.
+  int warm_kvco = -1;
+  int warm_offset = 0;
+
   task automatic cold_start(input real n, input int autorelock, output int taken,
-                            input int gain_init = 0);
+                            input int gain_init = 0, input bit force_cold = 0);
+    bit warm;
+    warm = warm_kvco >= 0 && !force_cold;
     channel_n = n;
     target_hz = n * FRef;
     rst_n = 1'b0;
@@ -434,20 +459,76 @@ module pll_logic_tb;
     cycles(2);
     reg_write(4'h1, channel_of(n));
     if (gain_init != 0) reg_write(4'h3, gain_init);
-    reg_write(4'h0, {30'd0, autorelock[0], 1'b1});
+    if (warm) begin
+      reg_write(4'h6, warm_kvco);
+      reg_write(4'h7, warm_offset);
+    end
+    reg_write(4'h0, {29'd0, warm, autorelock[0], 1'b1});
     wait_state(StateRun, 100000, taken);
-    $display("note %s cold start to run in %0d cycles, band %0d, icp %0d, offset %0d",
-             case_name, taken, band, icp, $signed(dut.u_band.offset_q));
+    $display("note %s %s start to run in %0d cycles, band %0d, icp %0d, calibration kvco %0d offset %0d",
+             case_name, warm ? "warm" : "cold", taken, band, icp, dut.u_gain.span_q,
+             $signed(dut.u_band.offset_q));
   endtask
 
-  // a hop: cycles from the write to lock, and the band and vctrl it settles at
-  task automatic hop(input real n, input string label, input int settle);
+  // Mean oscillator frequency over the PpmWindow reference cycles that end at edge i, as the
+  // least-squares slope of its phase at the reference edges. A plain difference of the end phases
+  // reads the accumulator's pattern of a few tenths of a ps as several ppm.
+  localparam int PpmWindow = 128;
+
+  function automatic real window_hz(input int i);
+    real t0, sum_t, sum_p, sum_tt, sum_tp, t, ph;
+    t0 = edge_time[i % Ring];
+    sum_t = 0.0;
+    sum_p = 0.0;
+    sum_tt = 0.0;
+    sum_tp = 0.0;
+    for (int k = i - PpmWindow + 1; k <= i; k++) begin
+      t  = edge_time[k % Ring] - t0;
+      ph = edge_phase[k % Ring] - edge_phase[i % Ring];
+      sum_t  += t;
+      sum_p  += ph;
+      sum_tt += t * t;
+      sum_tp += t * ph;
+    end
+    return (PpmWindow * sum_tp - sum_t * sum_p) / (PpmWindow * sum_tt - sum_t * sum_t) * 1.0e12;
+  endfunction
+
+  // Time from t_write to the end of the last window whose frequency lies more than 1 ppm from the
+  // target. The first window judged ends at the write. 99 us if the last window is still outside.
+  function automatic real ppm_settle_us(input real t_write, input real f_target);
+    real f;
+    for (int i = edges - 1; i >= PpmWindow && i > edges - Ring + PpmWindow; i--) begin
+      if (edge_time[i % Ring] < t_write) return 0.0;
+      f = window_hz(i);
+      if ((f - f_target) ** 2 > (1.0e-6 * f_target) ** 2) begin
+        if (i == edges - 1) return 99.0;
+        return (edge_time[i % Ring] - t_write) * 1.0e-6;
+      end
+    end
+    return 99.0;
+  endfunction
+
+  bit trace = 1'b0;
+  task automatic trace_hop(input real t_write, input real f_target);
+    real f;
+    for (int i = edges - Ring + 40; i < edges; i += 8) begin
+      if (edge_time[i % Ring] < t_write) continue;
+      f = window_hz(i);
+      $display("trace %0.3f us %0.3f ppm", (edge_time[i % Ring] - t_write) * 1.0e-6,
+               (f / f_target - 1.0) * 1.0e6);
+    end
+  endtask
+
+  // a hop: cycles from the write to lock, time to 1 ppm, and the band and vctrl it settles at
+  task automatic hop(input real n, input string label, input int settle, input bit judge_ppm = 0);
     int  taken;
     int  nearest;
     real settled;
+    real t_write, hop_us;
     channel_n = n;
     target_hz = n * FRef;
     reg_write(4'h1, channel_of(n));
+    t_write = $realtime - TRef / 2.0;
     for (int i = 0; i < 4 && lock; i++) @(posedge clk);
     wait_lock(2000, taken);
     gain_at_lock = dut.gain;
@@ -457,6 +538,14 @@ module pll_logic_tb;
           $sformatf("lock %0d cycles after the write (%0.2f us), limit 812", taken,
                     taken * 0.008));
     cycles(settle);
+    if (judge_ppm) begin
+      while ($realtime < t_write + 7.0e6) @(posedge clk);
+      hop_us = ppm_settle_us(t_write, target_hz);
+      if (trace) trace_hop(t_write, target_hz);
+      $display("value %s hop_us %0.3f", case_name, hop_us);
+      check({label, "_ppm"}, hop_us <= 6.0,
+            $sformatf("1 ppm %0.3f us after the write, limit 6 us", hop_us));
+    end
     settled = v1;
     check({label, "_band"}, band == nearest || (osc_hz(band, 0.6) - target_hz) ** 2
                             <= (0.5 * (osc_hz(nearest, 0.6) - osc_hz(nearest + (nearest < 63), 0.6)) + 2.0e6) ** 2,
@@ -469,6 +558,9 @@ module pll_logic_tb;
   // ------------------------------------------------------------------------------------------
   // cases
 
+  int recheck_count = 0;
+  always @(posedge clk) if (dut.u_band.mode_q != 3'd2 && dut.u_band.mode_d == 3'd2) recheck_count++;
+
   // bands in use while each segment's gain is measured
   int seg_bands [3];
   always @(posedge clk) begin
@@ -480,7 +572,7 @@ module pll_logic_tb;
     logic [31:0] word;
     real         k_meas, k_true, n_seg, gain_now, gain_ideal, loop_gain;
     int          seg_band;
-    cold_start(29.6, 1, taken);
+    cold_start(29.6, 1, taken, 0, 1'b1);
     check("run", taken >= 0, $sformatf("run state after %0d cycles", taken));
     check("band", band == nearest_band(target_hz),
           $sformatf("band %0d, nearest %0d", band, nearest_band(target_hz)));
@@ -496,9 +588,10 @@ module pll_logic_tb;
     check("error", error_spread(200) < 20.0,
           $sformatf("error over 200 cycles %0.2f ps pk-pk about %0.2f ps", error_spread(200),
                     error_mean(200)));
-    check("flag_servo", ((int'(flag_delay) - 32) * flag_step - error_mean(200)) ** 2 <= 25.0,
-          $sformatf("flag threshold %0.1f ps, mean error %0.2f ps",
-                    (int'(flag_delay) - 32) * flag_step, error_mean(200)));
+    if (!flag_fixed)
+      check("flag_servo", (flag_threshold() - error_mean(200)) ** 2 <= 25.0,
+            $sformatf("flag threshold %0.1f ps, mean error %0.2f ps", flag_threshold(),
+                      error_mean(200)));
     reg_read(4'h6, word);
     for (int s = 0; s < 3; s++) begin
       n_seg    = (s == 0) ? 28.8 : (s == 1) ? 29.52 : 30.24;
@@ -590,6 +683,47 @@ module pll_logic_tb;
           $sformatf("DTC gain %0d, ideal %0.1f", dut.gain, ideal_gain(29.6)));
   endtask
 
+  // Band b nearest 3.69 GHz whose boundary with b + 1 lies in 3.60 to 3.78 GHz and is decided by
+  // one of the 8-cycle races (b + 1 a multiple of 4).
+  function automatic int early_boundary();
+    int  best;
+    real edge_hz, err;
+    best = -1;
+    err  = 1.0e30;
+    for (int b = 3; b < 63; b += 4) begin
+      edge_hz = 0.5 * (osc_hz(b, 0.6) + osc_hz(b + 1, 0.6));
+      if (edge_hz > 3.6e9 + 1.0e6 && edge_hz < 3.78e9 - 1.0e6 && (edge_hz - 3.69e9) ** 2 < err) begin
+        err  = (edge_hz - 3.69e9) ** 2;
+        best = b;
+      end
+    end
+    return best;
+  endfunction
+
+  // Lock time on the worst path: 3.60 to 3.78 GHz and back, and either side of a boundary that
+  // an 8-cycle race decides, where the recheck race runs.
+  task automatic case_hoptime();
+    int  taken, b, rechecks;
+    real edge_hz;
+    cold_start(28.8, 1, taken);
+    check("run", taken >= 0, $sformatf("run state after %0d cycles", taken));
+    cycles(3000);
+    hop(30.24, "up", 200, 1'b1);
+    cycles(2000);
+    hop(28.8, "down", 200, 1'b1);
+    b       = early_boundary();
+    edge_hz = 0.5 * (osc_hz(b, 0.6) + osc_hz(b + 1, 0.6));
+    check("early_boundary", b >= 0, $sformatf("boundary of bands %0d and %0d at %0.2f MHz", b, b + 1,
+                                              edge_hz / 1.0e6));
+    for (int side = 0; side < 2; side++) begin
+      cycles(2000);
+      rechecks = recheck_count;
+      hop((edge_hz + (side == 0 ? 0.5e6 : -0.5e6)) / FRef, side == 0 ? "above" : "below", 200, 1'b1);
+      $display("note %s %0d recheck races in the hop %s the boundary", case_name,
+               recheck_count - rechecks, side == 0 ? "above" : "below");
+    end
+  endtask
+
   task automatic case_boundary();
     int  taken;
     int  b;
@@ -598,7 +732,7 @@ module pll_logic_tb;
     check("run", taken >= 0, $sformatf("run state after %0d cycles", taken));
     cycles(2000);
     for (int k = 0; k < 2; k++) begin
-      b       = nearest_band((k == 0 ? 29.6 : 30.1) * FRef);
+      b = (k == 0) ? early_boundary() : nearest_band(30.1 * FRef);
       edge_hz = 0.5 * (osc_hz(b, 0.6) + osc_hz(b + 1, 0.6));
       hop((edge_hz + 0.5e6) / FRef, $sformatf("edge%0d_above", k), 200);
       hop((edge_hz - 0.5e6) / FRef, $sformatf("edge%0d_below", k), 200);
@@ -643,7 +777,9 @@ module pll_logic_tb;
       for (int i = 0; i < 4 && lock; i++) @(posedge clk);
       wait_lock(3000, taken);
       errors_out = 0;
-      for (int i = 1; i <= 64; i++) if (err_ring[(pairs - i) % Ring] ** 2 >= window ** 2) errors_out++;
+      for (int i = 1; i <= 64; i++)
+        if (err_ring[(pairs - i) % Ring] >= window_lag || err_ring[(pairs - i) % Ring] <= -window_lead)
+          errors_out++;
       label = side == 0 ? "pullin_below" : "pullin_above";
       check(label, taken >= 0 && errors_out == 0,
             $sformatf("lock after %0d cycles, %0d of the last 64 errors outside the window",
@@ -655,61 +791,182 @@ module pll_logic_tb;
     end
   endtask
 
-  // A loop stuck 10 MHz off must never report lock.
+  // A loop held off frequency must never report lock: 10 MHz either side, and 2 MHz and 500 kHz,
+  // which stay inside the detector's window for hundreds of cycles. The hold ends before the
+  // lock timeout.
   task automatic case_stuck();
     int    taken;
     int    locked;
+    real   offset_hz;
     string label;
     cold_start(29.6, 1, taken);
     check("run", taken >= 0, $sformatf("run state after %0d cycles", taken));
     cycles(1000);
-    for (int side = 0; side < 2; side++) begin
-      channel_n = side == 0 ? 29.3 : 29.9;
+    for (int side = 0; side < 4; side++) begin
+      // from the run state, so that no search of the side before is still under way
+      wait_state(StateRun, 4000, taken);
+      offset_hz = (side == 0) ? 10.0e6 : (side == 1) ? -10.0e6 : (side == 2) ? 2.0e6 : -0.5e6;
+      channel_n = (side % 2 == 0) ? 29.3 : 29.9;
       target_hz = channel_n * FRef;
       reg_write(4'h1, channel_of(channel_n));
       wait_state(StateClose, 2000, taken);
-      label    = side == 0 ? "stuck_high" : "stuck_low";
-      stuck_hz = target_hz + (side == 0 ? 10.0e6 : -10.0e6);
+      label    = $sformatf("stuck_%0.0fkhz", offset_hz / 1.0e3);
+      stuck_hz = target_hz + offset_hz;
       stuck    = 1'b1;
       retune();
       locked = 0;
-      for (int i = 0; i < 4000; i++) begin
+      for (int i = 0; i < 1800; i++) begin
         @(posedge clk);
         if (lock) locked++;
       end
       check(label, locked == 0,
-            $sformatf("lock flag set in %0d of 4000 cycles with the oscillator 10 MHz off",
-                      locked));
+            $sformatf("lock flag set in %0d of 1800 cycles with the oscillator %0.1f MHz off",
+                      locked, offset_hz / 1.0e6));
       stuck = 1'b0;
       retune();
       wait_lock(4000, taken);
       check({label, "_released"}, taken >= 0,
             $sformatf("lock %0d cycles after release", taken));
+      cycles(200);
     end
   endtask
 
-  // Design review finding 1: div edge swept 0 to 1 ns after the reference. LMS starts from
+  // A loop that can never lock: the lock timeout sets its status bit, the band is searched once
+  // more, and no further search follows.
+  task automatic case_nolock();
+    int          taken, searches, locked;
+    logic [31:0] word;
+    cold_start(29.6, 1, taken);
+    check("run", taken >= 0, $sformatf("run state after %0d cycles", taken));
+    cycles(1000);
+    channel_n = 29.9;
+    target_hz = channel_n * FRef;
+    reg_write(4'h1, channel_of(channel_n));
+    wait_state(StateClose, 2000, taken);
+    stuck_hz = target_hz + 10.0e6;
+    stuck    = 1'b1;
+    retune();
+    searches = 0;
+    locked   = 0;
+    for (int i = 0; i < 12000; i++) begin
+      @(posedge clk);
+      if (dut.search) searches++;
+      if (lock) locked++;
+    end
+    reg_read(4'h4, word);
+    check("timeout_status", word[5] && dut.u_seq.timeout_q,
+          $sformatf("STATUS %0h, lock timeout bit %0b", word, word[5]));
+    check("one_more_search", searches == 1 && locked == 0,
+          $sformatf("%0d searches and %0d cycles of lock in 12000 cycles after closure",
+                    searches, locked));
+    stuck = 1'b0;
+    retune();
+  endtask
+
+  // A channel written during each calibration step is held and taken at the hop that ends the
+  // calibration. Until then the accumulator runs on the sequencer's target.
+  int write_state = -1;
+  always @(posedge clk) if (dut.channel_write) write_state = dut.u_seq.state_q;
+
+  task automatic case_calwrite();
+    int  taken, wrong, written;
+    real next_n [8];
+    next_n = '{29.0, 29.9, 29.3, 30.1, 28.9, 29.7, 30.0, 29.45};
+    channel_n = 29.6;
+    target_hz = channel_n * FRef;
+    rst_n = 1'b0;
+    cycles(4);
+    rst_n = 1'b1;
+    cycles(2);
+    reg_write(4'h1, channel_of(29.6));
+    reg_write(4'h0, 32'd3);
+    written = 0;
+    wrong   = 0;
+    for (int state = 1; state <= 7; state++) begin
+      taken = -1;
+      for (int i = 0; i < 100000; i++) begin
+        @(posedge clk);
+        if (!dut.racing && dut.sdm_n != dut.u_seq.target_q) wrong++;
+        if (dut.u_seq.state_q == state) begin
+          taken = i;
+          break;
+        end
+      end
+      channel_n = next_n[written];
+      reg_write(4'h1, channel_of(channel_n));
+      cycles(2);
+      check($sformatf("write_in_state%0d", state), taken >= 0 && write_state == state,
+            $sformatf("N %0.4f written in state %0d, reached after %0d cycles", channel_n,
+                      write_state, taken));
+      written++;
+    end
+    target_hz = channel_n * FRef;
+    taken = -1;
+    for (int i = 0; i < 100000; i++) begin
+      @(posedge clk);
+      if (!dut.racing && dut.u_seq.state_q != StateRun && dut.sdm_n != dut.u_seq.target_q) wrong++;
+      if (dut.u_seq.state_q == StateRun) begin
+        taken = i;
+        break;
+      end
+    end
+    check("accumulator_on_target", wrong == 0,
+          $sformatf("%0d cycles with the accumulator off the sequencer's target", wrong));
+    cycles(500);
+    check("taken_at_run", taken >= 0 && dut.u_seq.target_q == channel_of(channel_n) && lock,
+          $sformatf("run after %0d cycles on N %0.6f, last written %0.6f, lock %0b", taken,
+                    n_of(dut.u_seq.target_q), channel_n, lock));
+    check("band", band == nearest_band(target_hz),
+          $sformatf("band %0d, nearest %0d", band, nearest_band(target_hz)));
+    check("no_failure", !band_fail && !cal_fail,
+          $sformatf("band_fail %0b cal_fail %0b", band_fail, cal_fail));
+  endtask
+
+  // Div edge swept 0.9 to 2.5 ns after the reference, where the DTC puts it. LMS starts from
   // the model's own gain, so that the case judges the pairing of count and code and not how
   // long LMS takes near an integer channel (case lms).
+  // The DTC's delay moves in steps of at most StepPs, which the loop follows in lock, because the
+  // race offset of the warm start holds for the case file's delay only.
+  localparam real StepPs = 140.0;
+
+  task automatic move_dtc(input real to);
+    while ((to - t_dtc0) ** 2 > 1.0) begin
+      if (to > t_dtc0 + StepPs) t_dtc0 = t_dtc0 + StepPs;
+      else if (to < t_dtc0 - StepPs) t_dtc0 = t_dtc0 - StepPs;
+      else t_dtc0 = to;
+      cycles(300);
+    end
+  endtask
+
   task automatic case_divsweep(input real n);
-    int  taken;
-    real low, high, all_low, all_high;
+    int  taken, first;
+    real low, high, all_low, all_high, point;
     cold_start(n, 1, taken, int'(ideal_gain(n) + 0.5));
     check("run", taken >= 0, $sformatf("run state after %0d cycles", taken));
     cycles(4000);
     all_low  = 1.0e9;
     all_high = -1.0e9;
-    for (int step = 0; step <= 10; step++) begin
-      t_dtc0 = step * 75.0;
-      cycles(1500);
-      lag_range(300, low, high);
+
+    // down from the case's delay to 0.9 ns, then up to 2.5 ns less the codes in use
+    first = 0;
+    while (first < 10 && 900.0 + (first + 1) * (1600.0 - 1.0e12 / (n * FRef)) / 10.0 <= t_dtc0) first++;
+    for (int k = 0; k <= 10; k++) begin
+      int step;
+      step  = (k <= first) ? first - k : k;
+      point = 900.0 + step * (1600.0 - 1.0e12 / (n * FRef)) / 10.0;
+      move_dtc(point);
+      cycles(1200);
+
+      // Near an integer channel the residue covers its range only in about 1000 cycles.
+      lag_range(1200, low, high);
       all_low  = (low < all_low) ? low : all_low;
       all_high = (high > all_high) ? high : all_high;
+      lag_range(300, low, high);
       check($sformatf("sweep%0d", step), lock && error_spread(300) < 20.0,
             $sformatf("div %0.3f to %0.3f ns after ref, error %0.2f ps pk-pk, lock %0b",
                       low / 1000.0, high / 1000.0, error_spread(300), lock));
     end
-    check("sweep_span", all_low <= 100.0 && all_high >= 900.0,
+    check("sweep_span", all_low <= 1000.0 && all_high >= 2400.0,
           $sformatf("div edges %0.3f to %0.3f ns after ref", all_low / 1000.0, all_high / 1000.0));
   endtask
 
@@ -786,7 +1043,7 @@ module pll_logic_tb;
     int          taken, cal_states, gain_start;
     logic [31:0] gain_word, kvco_word, offset_word, word;
     real         loop_gain;
-    cold_start(29.6, 1, taken);
+    cold_start(29.6, 1, taken, 0, 1'b1);
     check("run", taken >= 0, $sformatf("run state after %0d cycles", taken));
     cycles(3000);
     reg_read(4'h3, gain_word);
@@ -838,6 +1095,26 @@ module pll_logic_tb;
           $sformatf("icp code %0d, Icp*KVCO/N at %0.3f of nominal", icp, loop_gain));
   endtask
 
+  // Known answer of the lock-time measure: reference edges with the oscillator +offset_ppm off
+  // until step_us after the write at 2 us, and on frequency after it. Prints the measured time.
+  task automatic case_measure();
+    real offset_ppm, step_us, f_target, phase, t;
+    offset_ppm = real_arg("offset_ppm", 3.0);
+    step_us    = real_arg("step_us", 2.0);
+    f_target   = 3.7e9;
+    phase      = 0.0;
+    edges      = 0;
+    for (int i = 0; i < 1000; i++) begin
+      t = i * TRef;
+      edge_time[edges % Ring]  = t;
+      edge_phase[edges % Ring] = phase;
+      edges++;
+      phase += f_target * 1.0e-12 * TRef * ((t < (2.0 + step_us) * 1.0e6) ? 1.0 + offset_ppm * 1.0e-6 : 1.0);
+    end
+    $display("value %s settle_us %0.4f", case_name, ppm_settle_us(2.0e6, f_target));
+    check("measured", 1'b1, "");
+  endtask
+
   // ------------------------------------------------------------------------------------------
 
   function automatic real real_arg(input string name, input real fallback);
@@ -857,7 +1134,7 @@ module pll_logic_tb;
     shift         = real_arg("shift", 0.0);
     dtc_span      = real_arg("dtc_span", 477.4);
     dtc_inl       = real_arg("dtc_inl", 2.0);
-    t_dtc0        = real_arg("t_dtc0", 150.0);
+    t_dtc0        = real_arg("t_dtc0", 900.0);
     t_start       = real_arg("t_start", 250.0);
     t_divout      = real_arg("t_divout", 250.0);
     icp_unit      = real_arg("icp_unit", 25.0e-6);
@@ -866,15 +1143,22 @@ module pll_logic_tb;
     r1            = real_arg("r1", 31.0e3);
     c1            = real_arg("c1", 9.5e-12);
     c2            = real_arg("c2", 0.74e-12);
-    tau_preset    = real_arg("tau_preset", 20.0e-9);
-    window        = real_arg("window", 200.0);
+    t_preset      = real_arg("t_preset", 100.0e-9);
+    window_lag    = real_arg("window_lag", 1000.0);
+    window_lead   = real_arg("window_lead", 1000.0);
     flag_step     = real_arg("flag_step", 1.0);
+    flag_span     = real_arg("flag_span", 25.0);
+    flag_fixed    = real_arg("flag_fixed", 0.0) != 0.0;
     vctrl_min     = real_arg("vctrl_min", 0.05);
     vctrl_max     = real_arg("vctrl_max", 1.15);
     n_arg         = real_arg("n", 29.6);
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    trace = $test$plusargs("trace");
+    if (!$value$plusargs("warm_kvco=%d", warm_kvco)) warm_kvco = -1;
+    if (!$value$plusargs("warm_offset=%d", warm_offset)) warm_offset = 0;
     if (!$value$plusargs("case=%s", case_name)) case_name = "cold";
 
+    tau_preset = t_preset / $ln(60.0);
     build_bands();
     seed_state = seed;
     void'($urandom(seed_state));
@@ -887,8 +1171,12 @@ module pll_logic_tb;
     else if (case_name == "kvco") case_kvco();
     else if (case_name == "hop") case_hop();
     else if (case_name == "warm") case_warm();
+    else if (case_name == "nolock") case_nolock();
+    else if (case_name == "calwrite") case_calwrite();
     else if (case_name == "integer") case_integer();
     else if (case_name == "boundary") case_boundary();
+    else if (case_name == "hoptime") case_hoptime();
+    else if (case_name == "measure") case_measure();
     else if (case_name == "relock") case_relock();
     else if (case_name == "pullin") case_pullin();
     else if (case_name == "stuck") case_stuck();
