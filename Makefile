@@ -55,7 +55,7 @@ logic-reset:
 	$(PYTHON) benches/reset.py
 
 logic-synth:
-	yosys -q -p "read_slang rtl/pll_logic.sv rtl/pll_regs.sv rtl/pll_seq.sv rtl/pll_band.sv rtl/pll_gain.sv rtl/pll_sdm.sv rtl/pll_lms.sv rtl/pll_lock.sv --top pll_logic; synth -top pll_logic; stat"
+	yosys -q -p "read_liberty -lib $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/pll_logic.sv rtl/pll_regs.sv rtl/pll_seq.sv rtl/pll_band.sv rtl/pll_gain.sv rtl/pll_sdm.sv rtl/pll_lms.sv rtl/pll_lock.sv --top pll_logic; synth -top pll_logic; stat"
 
 # The logic through OpenROAD-flow-scripts, in a folder under build/, outside CI (about 50 CPU minutes)
 flow:

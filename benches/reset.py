@@ -14,6 +14,9 @@ RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "logic" / "pll_logic_reset_tb.sv"
 SOURCES = ["pll_logic.sv", "pll_regs.sv", "pll_seq.sv", "pll_band.sv", "pll_gain.sv",
            "pll_sdm.sv", "pll_lms.sv", "pll_lock.sv"]
+# the kit's clock gate, read as library modules
+CELLS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 OUTPUT_BITS = 70
 
 UNKNOWN = re.compile(r"^unknown (\S+) during (.+) at (\d+)$")
@@ -63,6 +66,10 @@ def main():
     vvp = folder / "pll_logic_reset_tb.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(vvp), str(BENCH)]
     command += [str(RTL / name) for name in SOURCES]
+    for name in CELL_MODELS:
+        if not (CELLS / name).is_file():
+            raise BenchError(f"no kit cell model {CELLS / name}")
+        command += ["-l", str(CELLS / name)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)

@@ -14,9 +14,23 @@ set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
 if {$corner eq "typical"} {
-  # power at 125 MHz
-  # Inputs toggle once in ten cycles, and activity propagates from there through the logic.
+  # power at 125 MHz, in lock
+  # In lock the sequencer is in Run: the register port and reset are quiet, inwin stays high, and
+  # the early flag dithers about the servoed delay, taken as a change every other cycle. The
+  # band search, gain calibration, sequencer, register writes, gain scaling and accumulator
+  # start then hold their clock gates off by construction, so each gate's enable is set low and
+  # its clock carries no activity. Activity propagates from there through the logic.
   set_power_activity -input -activity 0.1
+  set_power_activity -input_ports [get_ports {rst_ni inwin_i}] -activity 0 -duty 1
+  set_power_activity -input_ports [get_ports {reg_we_i reg_addr_i* reg_wdata_i*}] -activity 0 -duty 0
+  set_power_activity -input_ports [get_ports early_i] -activity 0.5
+  set gates [get_cells -hierarchical -filter "ref_name == sg13g2_lgcp_1"]
+  if {[llength $gates] != 6} {
+    error "expected 6 clock gates in the routed logic, found [llength $gates]"
+  }
+  foreach gate $gates {
+    set_power_activity -pins [get_pins -of_objects $gate -filter "name == GATE"] -activity 0 -duty 0
+  }
   report_power -digits 6 > $out/power_typical.rpt
 
   # router violations of the final database

@@ -3,6 +3,8 @@
 // the fraction over 20 MHz either side of the centre finds each frequency. The difference D, in
 // steps of 40 MHz / 256, stands for KVCO. The pump code is then the nearest to LoopGain * N / D,
 // so that Icp * KVCO / N stays at 400 uA * 32 MHz/V / 29.6; a hop takes D from its segment.
+// The centre and the channel are read where they are held (the sequencer's target and the
+// channel register), which stay put while a measurement or a code search runs.
 
 module pll_gain #(
   parameter logic [11:0] LoopGain  = 12'd2125,        // 2 * 16 * 122.88 / 29.6, scaled by 16
@@ -32,7 +34,8 @@ module pll_gain #(
   output logic [4:0]  icp_o,
 
   output logic        fail_o,
-  output logic [23:0] kvco_o
+  output logic [23:0] kvco_o,
+  output logic        busy_o
 );
 
   typedef enum logic [2:0] {
@@ -45,9 +48,10 @@ module pll_gain #(
 
   state_e      state_d, state_q;
   logic [1:0]  segment_d, segment_q;
-  logic [28:0] centre_d, centre_q;
   logic        high_d, high_q;
   logic [7:0]  sar_d, sar_q;
+  logic [22:0] point_d, point_q;
+  logic [22:0] point_trial;
   logic [2:0]  bit_d, bit_q;
   logic [7:0]  low_d, low_q;
   logic [3:0]  count_d, count_q;
@@ -59,35 +63,35 @@ module pll_gain #(
   logic [28:0] race_n_d, race_n_q;
   logic [4:0]  icp_d, icp_q;
   logic [4:0]  code_d, code_q;
-  logic [12:0] n_d, n_q;
   logic [1:0]  calc_segment;
   logic [7:0]  trial;
   logic [7:0]  span;
   logic [5:0]  code_trial;
   logic [4:0]  code_bits;
-  logic [12:0] n_top;
   logic [26:0] lhs, rhs, lhs_top;
 
   assign trial        = sar_q | (8'd1 << bit_q);
+  assign point_trial  = point_q + (23'(Step) << bit_q);
   assign calc_segment = (n_i < Segment1) ? 2'd0 : (n_i < Segment2) ? 2'd1 : 2'd2;
   assign span         = span_q[segment_q];
   assign code_trial   = {1'b0, code_q | (5'd1 << bit_q)};
   assign code_bits    = code_trial[4:0];
-  assign n_top        = n_i[28:16];
   assign lhs          = (27'(code_trial) * 27'd2 - 27'd1) * 27'(span) << 12;
   assign lhs_top      = 27'(63) * 27'(span) << 12;
-  assign rhs          = 27'(n_q) * 27'(LoopGain);
+  assign rhs          = 27'(n_i[28:16]) * 27'(LoopGain);
 
-  function automatic logic [28:0] race_point(input logic [28:0] centre, input logic [7:0] x);
-    return centre - 29'(Step) * 29'd128 + 29'(Step) * 29'(x);
+  // Race fraction of sar | (1 << b), from point = Step * sar, so that no multiply is needed
+  function automatic logic [28:0] race_point(input logic [28:0] centre, input logic [22:0] point,
+                                             input logic [2:0] b);
+    return centre - 29'(Step) * 29'd128 + 29'(point) + (29'(Step) << b);
   endfunction
 
   always_comb begin
     state_d   = state_q;
     segment_d = segment_q;
-    centre_d  = centre_q;
     high_d    = high_q;
     sar_d     = sar_q;
+    point_d   = point_q;
     bit_d     = bit_q;
     low_d     = low_q;
     count_d   = count_q;
@@ -99,7 +103,6 @@ module pll_gain #(
     race_n_d  = race_n_q;
     icp_d     = icp_q;
     code_d    = code_q;
-    n_d       = n_q;
 
     if (clear_i) begin
       state_d = Idle;
@@ -109,16 +112,15 @@ module pll_gain #(
     end else if (start_i) begin
       state_d   = Settle;
       segment_d = segment_i;
-      centre_d  = centre_i;
       high_d    = 1'b0;
       sar_d     = '0;
+      point_d   = '0;
       bit_d     = 3'd7;
       count_d   = '0;
     end else if (calc_i) begin
       if (valid_q[calc_segment]) begin
         state_d   = Calc;
         segment_d = calc_segment;
-        n_d       = n_top;
         code_d    = '0;
         bit_d     = 3'd4;
       end else begin
@@ -132,7 +134,7 @@ module pll_gain #(
           if (count_q == 4'(SettleCycles - 1)) begin
             state_d  = Race;
             race_d   = 1'b1;
-            race_n_d = race_point(centre_q, trial);
+            race_n_d = race_point(centre_i, point_q, bit_q);
           end
         end
 
@@ -140,16 +142,20 @@ module pll_gain #(
 
         Wait: begin
           if (race_done_i) begin
-            if (race_fast_i) sar_d = trial;
+            if (race_fast_i) begin
+              sar_d   = trial;
+              point_d = point_trial;
+            end
             if (bit_q != 3'd0) begin
               bit_d    = bit_q - 3'd1;
               state_d  = Race;
               race_d   = 1'b1;
-              race_n_d = race_point(centre_q, sar_d | (8'd1 << (bit_q - 3'd1)));
+              race_n_d = race_point(centre_i, point_d, bit_q - 3'd1);
             end else if (!high_q) begin
               low_d   = sar_d;
               high_d  = 1'b1;
               sar_d   = '0;
+              point_d = '0;
               bit_d   = 3'd7;
               count_d = '0;
               state_d = Settle;
@@ -189,9 +195,9 @@ module pll_gain #(
     if (!rst_ni) begin
       state_q   <= Idle;
       segment_q <= '0;
-      centre_q  <= '0;
       high_q    <= 1'b0;
       sar_q     <= '0;
+      point_q   <= '0;
       bit_q     <= '0;
       low_q     <= '0;
       count_q   <= '0;
@@ -203,13 +209,12 @@ module pll_gain #(
       race_n_q  <= '0;
       icp_q     <= 5'd16;
       code_q    <= '0;
-      n_q       <= '0;
     end else begin
       state_q   <= state_d;
       segment_q <= segment_d;
-      centre_q  <= centre_d;
       high_q    <= high_d;
       sar_q     <= sar_d;
+      point_q   <= point_d;
       bit_q     <= bit_d;
       low_q     <= low_d;
       count_q   <= count_d;
@@ -221,7 +226,6 @@ module pll_gain #(
       race_n_q  <= race_n_d;
       icp_q     <= icp_d;
       code_q    <= code_d;
-      n_q       <= n_d;
     end
   end
 
@@ -232,5 +236,6 @@ module pll_gain #(
   assign icp_o    = icp_q;
   assign fail_o   = fail_q;
   assign kvco_o   = span_q;
+  assign busy_o   = state_q != Idle || done_q || race_q;
 
 endmodule

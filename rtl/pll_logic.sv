@@ -1,5 +1,7 @@
 // Logic of the synthesiser on the buffered reference clock: registers, sequencer, band search,
-// gain calibration, accumulator, LMS and lock detection.
+// gain calibration, accumulator, LMS and lock detection. The sequencer, the band search and the
+// gain calibration idle in Run, so each runs on a copy of the reference gated by the kit's
+// integrated clock gate, enabled only in a cycle where it has work.
 
 module pll_logic (
   input  logic        clk_i,
@@ -38,6 +40,12 @@ module pll_logic (
 
   logic        early_q, inwin_q;
   logic        residue, residue_q, residue_lms_q;
+  logic        step, step_q, step_lms_q;
+  logic        near;
+  logic        band_clk, band_enable;
+  logic        gain_clk, gain_enable;
+  logic        gain_busy;
+  logic        seq_clk, seq_enable;
 
   logic        enable, autorelock;
   logic [28:0] channel;
@@ -85,11 +93,15 @@ module pll_logic (
       inwin_q       <= 1'b0;
       residue_q     <= 1'b0;
       residue_lms_q <= 1'b0;
+      step_q        <= 1'b0;
+      step_lms_q    <= 1'b0;
     end else begin
       early_q       <= !early_i;
       inwin_q       <= inwin_i;
       residue_q     <= residue;
       residue_lms_q <= residue_q;
+      step_q        <= step;
+      step_lms_q    <= step_q;
     end
   end
 
@@ -120,8 +132,18 @@ module pll_logic (
     .refused_o
   );
 
+  // Sequencer clock. In Run the sequencer waits for a slip, a channel write or a CONTROL
+  // write that clears enable, and every other input it reads there is held.
+  assign seq_enable = !lms_run || slip || channel_write || !enable;
+
+  sg13g2_lgcp_1 u_seq_gate (
+    .GCLK (seq_clk),
+    .CLK  (clk_i),
+    .GATE (seq_enable)
+  );
+
   pll_seq u_seq (
-    .clk_i,
+    .clk_i           (seq_clk),
     .rst_ni,
     .enable_i        (enable),
     .autorelock_i    (autorelock),
@@ -157,8 +179,18 @@ module pll_logic (
     .state_o         (state)
   );
 
+  // Band search clock: a request, a race or the cycle that clears done. Idle and without a
+  // request, pll_band holds every register, so it needs no edge then.
+  assign band_enable = search || offset_start || gain_race || racing || band_done;
+
+  sg13g2_lgcp_1 u_band_gate (
+    .GCLK (band_clk),
+    .CLK  (clk_i),
+    .GATE (band_enable)
+  );
+
   pll_band u_band (
-    .clk_i,
+    .clk_i       (band_clk),
     .rst_ni,
     .search_i    (search),
     .long_i      (search_long),
@@ -180,8 +212,17 @@ module pll_logic (
     .offset_o    (race_offset)
   );
 
+  // gain calibration clock, from a request until pll_gain is idle again
+  assign gain_enable = gain_clear || gain_start || gain_calc || gain_busy;
+
+  sg13g2_lgcp_1 u_gain_gate (
+    .GCLK (gain_clk),
+    .CLK  (clk_i),
+    .GATE (gain_enable)
+  );
+
   pll_gain u_gain (
-    .clk_i,
+    .clk_i       (gain_clk),
     .rst_ni,
     .clear_i     (gain_clear),
     .start_i     (gain_start),
@@ -197,7 +238,8 @@ module pll_logic (
     .n_i         (channel),
     .icp_o       (gain_icp),
     .fail_o      (gain_fail),
-    .kvco_o      (kvco)
+    .kvco_o      (kvco),
+    .busy_o      (gain_busy)
   );
 
   pll_lms u_lms (
@@ -208,6 +250,8 @@ module pll_logic (
     .enable_i     (lms_run),
     .early_i      (early_q),
     .residue_i    (residue_lms_q),
+    .step_i       (step_lms_q),
+    .near_i       (near),
     .scale_i      (lms_scale),
     .n_old_i      (n_old),
     .n_new_i      (channel[28:16]),
@@ -229,6 +273,7 @@ module pll_logic (
   assign sdm_n = racing ? band_race_n : channel;
   assign nint  = (sdm_n < NMin) ? 2'd0 : sdm_n[25:24];
   assign frac  = (sdm_n < NMin) ? 24'd0 : sdm_n[23:0];
+  assign near  = frac[23:21] == 3'd0 || frac[23:21] == 3'd7;
 
   pll_sdm u_sdm (
     .clk_i,
@@ -240,7 +285,8 @@ module pll_logic (
     .gain_i    (gain),
     .p_o,
     .code_o,
-    .residue_o (residue)
+    .residue_o (residue),
+    .step_o    (step)
   );
 
   assign vpre_o       = (band_vpre != 2'd0) ? band_vpre : seq_vpre;

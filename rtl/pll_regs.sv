@@ -1,6 +1,7 @@
-// Register port of the synthesiser, written and read on the reference clock. A channel write
-// outside 28.8 to 30.24 is refused: the running channel is kept and a sticky status bit is set.
-// Any write to STATUS clears the sticky bits.
+// Register port of the synthesiser, written on the reference clock and read through a
+// multiplexer. A channel write outside 28.8 to 30.24 is refused: the running channel is kept and
+// a sticky status bit is set. Any write to STATUS clears the sticky bits. The registers clock
+// only in a cycle that can change them, on a gated copy of the reference.
 
 module pll_regs #(
   parameter logic [28:0] ChannelReset  = 29'd496607642,  // 29.6, 3.70 GHz
@@ -57,14 +58,23 @@ module pll_regs #(
   logic        loss_q, refused_q;
   logic        channel_write_q;
   logic        channel_in_range;
-  logic [31:0] rdata_d, rdata_q;
+  logic [31:0] rdata;
   logic [31:0] offset_word;
+  logic        write_clk, write_enable;
 
   assign channel_in_range = wdata_i[28:0] >= ChannelMin && wdata_i[28:0] <= ChannelMax
                             && wdata_i[31:29] == 3'd0;
 
-  // writes
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // writes, and the cycle after a channel write that clears its pulse
+  assign write_enable = we_i || slip_i || channel_write_q;
+
+  sg13g2_lgcp_1 u_write_gate (
+    .GCLK (write_clk),
+    .CLK  (clk_i),
+    .GATE (write_enable)
+  );
+
+  always_ff @(posedge write_clk or negedge rst_ni) begin
     if (!rst_ni) begin
       enable_q        <= 1'b0;
       autorelock_q    <= 1'b0;
@@ -104,32 +114,26 @@ module pll_regs #(
   end
 
   // reads
+  // The read data is not registered: the addressed field is steady by the next edge, and a
+  // register would clock 32 more flip-flops in every cycle.
   assign offset_word = {{8{offset_i[23]}}, offset_i};
 
   always_comb begin
-    rdata_d = '0;
+    rdata = '0;
     case (addr_i)
-      AddrControl:  rdata_d = {30'd0, autorelock_q, enable_q};
-      AddrChannel:  rdata_d = {3'd0, channel_q};
-      AddrHalfStep: rdata_d = {8'd0, half_step_q};
-      AddrGain:     rdata_d = {6'd0, gain_i, 6'd0, gain_init_q};
-      AddrStatus:   rdata_d = {27'd0, refused_q, cal_fail_i, band_fail_i, loss_q, lock_i};
-      AddrLoop:     rdata_d = {11'd0, state_i, icp_i, 6'd0, band_i};
-      AddrKvco:     rdata_d = {8'd0, kvco_i};
-      AddrOffset:   rdata_d = offset_word;
-      default:      rdata_d = '0;
+      AddrControl:  rdata = {30'd0, autorelock_q, enable_q};
+      AddrChannel:  rdata = {3'd0, channel_q};
+      AddrHalfStep: rdata = {8'd0, half_step_q};
+      AddrGain:     rdata = {6'd0, gain_i, 6'd0, gain_init_q};
+      AddrStatus:   rdata = {27'd0, refused_q, cal_fail_i, band_fail_i, loss_q, lock_i};
+      AddrLoop:     rdata = {11'd0, state_i, icp_i, 6'd0, band_i};
+      AddrKvco:     rdata = {8'd0, kvco_i};
+      AddrOffset:   rdata = offset_word;
+      default:      rdata = '0;
     endcase
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      rdata_q <= '0;
-    end else begin
-      rdata_q <= rdata_d;
-    end
-  end
-
-  assign rdata_o         = rdata_q;
+  assign rdata_o         = rdata;
   assign enable_o        = enable_q;
   assign autorelock_o    = autorelock_q;
   assign channel_o       = channel_q;

@@ -85,7 +85,8 @@ module pll_sdm_cosim #(
     .gain_i (gain),
     .p_o,
     .code_o,
-    .residue_o ()
+    .residue_o (),
+    .step_o    ()
   );
 
 endmodule

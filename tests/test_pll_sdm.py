@@ -1,5 +1,6 @@
 """Icarus benches of pll_sdm and its d_cosim smoke deck."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -12,6 +13,8 @@ RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "logic"
 SMOKE_DECK = ROOT / "tests" / "cases" / "logic_cosim_smoke.cir"
 IVERILOG_FLAGS = ["-g2012", "-Wall", "-Wno-timescale"]
+CELLS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+CELL_MODELS = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 
 
 def tool(name):
@@ -26,9 +29,15 @@ def build(out, top, sources, parameters=()):
     command = [tool("iverilog"), *IVERILOG_FLAGS, "-o", str(vvp)]
     command += [f"-P{top}.{name}={value}" for name, value in parameters]
     command += [str(source) for source in sources]
+    for model in CELL_MODELS:
+        if not model.is_file():
+            pytest.fail(f"no kit cell model {model}")
+        command += ["-l", str(model)]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "warning" not in result.stderr.lower(), result.stderr
+    # the kit's own models raise notes of their own, so only our sources are held to no warning
+    own = [line for line in result.stderr.splitlines() if str(CELLS) not in line]
+    assert not any("warning" in line.lower() for line in own), result.stderr
     return vvp
 
 
@@ -52,7 +61,7 @@ def test_count_and_code_pairing(tmp_path, latency):
     output = run(vvp)
     passed, failed = tally(output)
     assert failed == 0, output
-    assert passed == 81, output
+    assert passed == 189, output
 
 
 @pytest.mark.parametrize("latency", [0, 1])

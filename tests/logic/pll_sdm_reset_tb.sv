@@ -27,7 +27,8 @@ module pll_sdm_reset_tb;
     .gain_i (gain),
     .p_o    (p),
     .code_o (code),
-    .residue_o ()
+    .residue_o (),
+    .step_o ()
   );
 
   // reference and div, each started on demand

@@ -29,7 +29,8 @@ module pll_sdm_tb;
     .gain_i (gain),
     .p_o    (p),
     .code_o (code),
-    .residue_o ()
+    .residue_o (),
+    .step_o ()
   );
 
   always #(TRef / 2) clk = ~clk;
@@ -191,15 +192,15 @@ module pll_sdm_tb;
   initial begin
     $display("pll_sdm pairing, DivLatency %0d", DivLatency);
 
-    // design review finding 1: div swept 0 to 1 ns after ref
-    sweep(1, 10066330, 675, 0.0, 1000.0, 50.0);  // 29.6
-    sweep(1, 16777, 675, 0.0, 1000.0, 50.0);     // 29.001
-    sweep(1, 16760446, 675, 0.0, 1000.0, 50.0);  // 29.999
+    // div swept 0 to 2.5 ns after ref, where the DTC and divider put it in lock (0.9 to 2.5 ns)
+    sweep(1, 10066330, 675, 0.0, 2500.0, 50.0);  // 29.6
+    sweep(1, 16777, 675, 0.0, 2500.0, 50.0);     // 29.001
+    sweep(1, 16760446, 675, 0.0, 2500.0, 50.0);  // 29.999
 
     // ends of the range and of the code
-    sweep(0, 13421773, 675, 0.0, 1000.0, 250.0); // 28.8
-    sweep(2, 4026532, 675, 0.0, 1000.0, 250.0);  // 30.24
-    sweep(2, 16760446, 675, 0.0, 1000.0, 250.0); // 30.999
+    sweep(0, 13421773, 675, 0.0, 2500.0, 250.0); // 28.8
+    sweep(2, 4026532, 675, 0.0, 2500.0, 250.0);  // 30.24
+    sweep(2, 16760446, 675, 0.0, 2500.0, 250.0); // 30.999
     sweep(1, 0, 675, 300.0, 300.0, 1.0);         // 29
     sweep(1, 10066330, 1023, 300.0, 300.0, 1.0);
     sweep(1, 10066330, 300, 300.0, 300.0, 1.0);
