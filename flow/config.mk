@@ -36,6 +36,10 @@ export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 
 export HOLD_SLACK_MARGIN = 0.05
 
+# Repair to 0.2 ns of setup slack, because the routed wires add delay after the last repair and
+# a run through clock-tree synthesis ended at 0.000 ns at slow
+export SETUP_SLACK_MARGIN = 0.2
+
 # Decap cells break rule M1.b, so fill with fill cells alone
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

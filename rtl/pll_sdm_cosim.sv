@@ -15,9 +15,10 @@
 // frac (0 to 2^24-1), nint (0 to 2) and gain (0 to 1023) are plusargs, so a bench changes
 // them without a rebuild. A missing one falls back to N = 29.6 and gain 675, and the values
 // in use are printed at start. A hop to a second setting is optional ("+hop_ps=2000000"
-// "+frac_hop=4026532" "+nint_hop=2" "+gain_hop=661"). Put hop_ps on a rising reference edge,
-// as the register port would, because a change on a falling edge races the accumulator. For
-// the same reason rst_n is released near a rising reference edge.
+// "+frac_hop=4026532" "+nint_hop=2" "+gain_hop=661"). The hop lands as a register write on
+// that instant would, after any edge there has sampled, and the accumulator takes it on the next
+// rising reference edge, so its first carry and code go out on the falling edge after that.
+// rst_n is released near a rising reference edge, as the register port's reset would be.
 
 `timescale 1ps/1ps
 
@@ -65,11 +66,11 @@ module pll_sdm_cosim #(
       if (!$value$plusargs("nint_hop=%d", nint_hop)) nint_hop = nint_arg;
       if (!$value$plusargs("gain_hop=%d", gain_hop)) gain_hop = gain_arg;
       #(hop_ps);
-      frac = frac_hop[23:0];
-      nint = nint_hop[1:0];
-      gain = gain_hop[9:0];
+      frac <= frac_hop[23:0];
+      nint <= nint_hop[1:0];
+      gain <= gain_hop[9:0];
       $display("pll_sdm_cosim: hop at %0d ps to frac %0d nint %0d gain %0d",
-               hop_ps, frac, nint, gain);
+               hop_ps, frac_hop[23:0], nint_hop[1:0], gain_hop[9:0]);
     end
   end
 
