@@ -164,6 +164,11 @@ def build(folder):
     vvp = Path(folder) / "pll_logic_tb.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(vvp), str(BENCH)]
     command += [str(RTL / name) for name in SOURCES]
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    for model in ("sg13g2_stdcell.v", "sg13g2_udp.v"):
+        if not (cells / model).is_file():
+            raise BenchError(f"no kit cell model {cells / model}")
+        command += ["-l", str(cells / model)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
