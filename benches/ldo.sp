@@ -9,7 +9,7 @@ Vsup vdd33 0 dc {vdd33} ac 1
 Vss vss 0 0
 
 ** reference
-Xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias
+Xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre_low vpre vpre_high ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias
 XQvco ib_vco ib_vco vss vss npn13G2 Nx=1
 XMcp ib_cp ib_cp vss vss sg13_lv_nmos w=0.65u l=0.52u ng=1 as=0.1885p ad=0.1885p ps=1.88u pd=1.88u
 XQbuf ib_buf ib_buf vss vss npn13G2 Nx=1

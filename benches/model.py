@@ -138,6 +138,13 @@ def main():
     fit, details = blocks.fit_corner(corner, log=lambda text: print(text, flush=True), strict=False)
     print_fit(fit, details)
     bandwidth_rows(fit, details)
+    preset, preset_cpu = blocks.preset_settling(corner)
+    print(f"preset run: {preset_cpu / 60:.2f} CPU minutes")
+    for code, settle, level in preset:
+        print(f"preset code {code}: within {blocks.PRESET_TOLERANCE * 1e3:.0f} mV in {settle * 1e9:.1f} ns, "
+              f"at {level:.4f} V")
+        print(f"preset_settle_ns = {settle * 1e9:.1f}")
+        print(f"preset_level_v = {level:.4f}")
     if args.hops and not details["divider_error"]:
         hop_rows(fit, details, corner, args.invert_early)
     print(f"block_cpu_min = {details['cpu_s'] / 60:.2f}")

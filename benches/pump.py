@@ -23,8 +23,9 @@ TREF = 8e-9
 FIRST_EDGE = 4e-9
 EDGE = 30e-12
 
-# main transient: preset from 0.9 V, release, charge staircase, icp change
-VPRE_START, VPRE = 0.9, 0.6
+# main transient: preset from the 0.9 V tap to the 0.6 V tap, release, charge staircase, icp change
+TAPS = ("vpre_low", "vpre", "vpre_high")
+TAP_VOLTS = (0.3, 0.6, 0.9)
 PRESET_ON = 10e-9
 PRESET_EDGE = 98e-9
 RELEASE_CYCLE = 2
@@ -33,6 +34,15 @@ STAIRCASE = [0, 0, 100, 100, 0, -100, -100, 0, 50, 50, -50, -50, 10, 10, -10, -1
 CODE_BEFORE, CODE_AFTER = 16, 22
 HOP_ERROR = 50e-12
 SIX = 6
+
+# preset run: each vpre code entered from the one before (0.6 to 0.3, 0.3 to 0.9, 0.9 to 0.6 V)
+PRESET_CODES = (0, 1, 2, 0)
+CODE_TAP = {0: "vpre", 1: "vpre_low", 2: "vpre_high", 3: "vpre_high"}
+PRESET_START = 20e-9
+PRESET_HOLD = 150e-9
+PRESET_TAIL = 5e-9
+# 1% of the 0.6 V span of the KVCO races
+PRESET_TOLERANCE = 5e-3
 
 # in-window sweep: a shorter period, since only the detector runs
 WINDOW_PERIOD = 4e-9
@@ -51,6 +61,14 @@ def deck_head(title, header, netlist, add_stdcells, bias=True):
     ]
     if bias:
         lines.append("Iib vdd ib_cp 25u  $ the bias block's pump current")
+    return lines
+
+
+def preset_taps():
+    """The bias block's preset levels, as sources behind 10 kohm."""
+    lines = []
+    for tap, volts in zip(TAPS, TAP_VOLTS):
+        lines += [f"V{tap} {tap}_src 0 {volts}", f"R{tap} {tap}_src {tap} 10k"]
     return lines
 
 
@@ -78,16 +96,16 @@ def code_inputs(code_of_time):
 
 def dc_deck(folder, header, netlist, add_stdcells, codes):
     lines = deck_head("pump bench, currents against code and vctrl", header, netlist, add_stdcells)
-    lines += ["Vpre vpre 0 0.6", "Vctrl vctrl 0 0.6", ""]
+    lines += preset_taps() + ["Vctrl vctrl 0 0.6", ""]
     lines += ["** controls"]
-    for name in ("up", "upb", "dn", "dnb", "preset"):
+    for name in ("up", "upb", "dn", "dnb", "preset", "vpre0", "vpre1"):
         lines += logic_input(name, "0")
     for bit in range(5):
         lines += logic_input(f"icp{bit}", "0")
     lines += [
         "",
         "** pump and filter",
-        "Xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl c1 cp",
+        f"Xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre0 vpre1 {' '.join(TAPS)} ib_cp vctrl c1 cp",
         "Xlpf vctrl c1 0 lpf",
         "",
         ".control",
@@ -142,12 +160,7 @@ def main_deck(folder, header, netlist, add_stdcells):
     hop = ref[hop_cycle] - TREF / 2
     stop = ref[-1] + TREF - 1e-9
     lines = deck_head("pump bench, preset, charge per cycle and icp change", header, netlist, add_stdcells)
-    lines += [
-        f"Vpre vpre_src 0 pwl(0 {VPRE_START} 4n {VPRE_START} 5n {VPRE})",
-        "Rpre vpre_src vpre 10k",
-        "",
-        "** reference and divider",
-    ]
+    lines += preset_taps() + ["", "** reference and divider"]
     lines += [f"Vrefd refd_src 0 {clock_pwl(ref)}", "Rrefd refd_src refd_in 50",
               "Xrefdbuf refd refd_in vdd 0 sg13g2_buf_2"]
     lines += [f"Vdiv div_src 0 {clock_pwl(div)}", "Rdiv div_src div_in 50",
@@ -156,11 +169,13 @@ def main_deck(folder, header, netlist, add_stdcells):
     lines += logic_input("preset", f"pwl(0 {{vdd}} 2n {{vdd}} {2e-9 + EDGE:.4g} 0 {PRESET_ON:.4g} 0 "
                                    f"{PRESET_ON + EDGE:.4g} {{vdd}} {release:.6g} {{vdd}} {release + EDGE:.6g} 0)")
     lines += code_inputs([(0.0, CODE_BEFORE), (hop, CODE_AFTER)])
+    lines += logic_input("vpre0", "0")
+    lines += logic_input("vpre1", f"pwl(0 {{vdd}} 4n {{vdd}} {4e-9 + EDGE:.4g} 0)")
     lines += [
         "",
         "** detector, pump and filter",
         "Xpfd vdd 0 refd div up upb dn dnb early inwin pfd",
-        "Xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl_cp c1 cp",
+        f"Xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre0 vpre1 {' '.join(TAPS)} ib_cp vctrl_cp c1 cp",
         "Vmeas vctrl_cp vctrl 0",
         "Xlpf vctrl c1 0 lpf",
         "XCvco vctrl 0 cap_cmim w=7.5u l=7.5u  $ varactor bias network of vco_bank, estimated",
@@ -168,15 +183,62 @@ def main_deck(folder, header, netlist, add_stdcells):
         ".options method=trap",
         ".control",
         "set num_threads=1",
-        "save i(Vmeas) vctrl c1 vpre refd div",
+        "save i(Vmeas) vctrl c1 refd div",
         f"tran 10p {stop:.6g} 0 50p",
-        "wrdata pump_main.dat i(Vmeas) v(vctrl) v(c1) v(vpre) v(refd) v(div)",
+        "wrdata pump_main.dat i(Vmeas) v(vctrl) v(c1) v(refd) v(div)",
         ".endc",
         ".end",
     ]
     path = folder / "pump_main.sp"
     path.write_text("\n".join(lines) + "\n")
     return path, errors, release, hop, hop_cycle
+
+
+def preset_deck(folder, header, netlist, add_stdcells):
+    """The preset select stepped through its codes with the bias block's own taps."""
+    switches = PRESET_START + PRESET_HOLD * np.arange(len(PRESET_CODES) - 1)
+    stop = switches[-1] + PRESET_HOLD
+    lines = deck_head("pump bench, preset levels and settling", header, netlist, add_stdcells, bias=False)
+    lines += [
+        "Vdd33 vdd33 0 {vdd33}",
+        "Xbias vdd33 0 vbg vref vb1 vb2 vb3 vpre_low vpre vpre_high ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c"
+        " ib_out bias",
+        "",
+        "** receivers of the other bias outputs",
+    ]
+    lines += [f"V{net} {net} 0 0.8" for net in ("ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_c2c", "ib_out")]
+    lines += ["", "** controls"]
+    for name in ("up", "dn"):
+        lines += logic_input(name, "0")
+    for name in ("upb", "dnb", "preset"):
+        lines += logic_input(name, "{vdd}")
+    lines += code_inputs([(0.0, CODE_BEFORE)])
+    for bit in range(2):
+        points, level = [f"0 {{vdd}}" if (PRESET_CODES[0] >> bit) & 1 else "0 0"], (PRESET_CODES[0] >> bit) & 1
+        for time, code in zip(switches, PRESET_CODES[1:]):
+            new = (code >> bit) & 1
+            points.append(f"{time:.6g} {'{vdd}' if level else 0} {time + EDGE:.6g} {'{vdd}' if new else 0}")
+            level = new
+        lines += logic_input(f"vpre{bit}", f"pwl({' '.join(points)})")
+    lines += [
+        "",
+        "** pump and filter",
+        f"Xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre0 vpre1 {' '.join(TAPS)} ib_cp vctrl c1 cp",
+        "Xlpf vctrl c1 0 lpf",
+        "XCvco vctrl 0 cap_cmim w=7.5u l=7.5u  $ varactor bias network of vco_bank, estimated",
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "save vctrl c1 vpre_low vpre vpre_high",
+        f"tran 10p {stop:.6g} 0 100p",
+        "wrdata pump_preset.dat v(vctrl) v(c1) v(vpre_low) v(vpre) v(vpre_high)",
+        ".endc",
+        ".end",
+    ]
+    path = folder / "pump_preset.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, switches
 
 
 def window_errors():
@@ -294,7 +356,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(header).read_text(errors="replace") + Path(netlist).read_text(errors="replace")
     add_stdcells = "sg13g2_stdcell" not in text
-    for cell in ("pfd", "cp", "lpf"):
+    for cell in ("pfd", "cp", "lpf", "bias"):
         if f".subckt {cell} " not in text.lower():
             print(f"{cell} is not in the netlist", file=sys.stderr)
             return 1
@@ -327,20 +389,16 @@ def main():
         deck, errors, release, hop, hop_cycle = main_deck(folder, header, netlist, add_stdcells)
         _, cpu = ngspice(deck)
         cpu_total += cpu
-        waves = pump_measure.read_columns(folder / "pump_main.dat", ["i", "vctrl", "c1", "vpre", "refd", "div"])
+        waves = pump_measure.read_columns(folder / "pump_main.dat", ["i", "vctrl", "c1", "refd", "div"])
         ref, _ = edge_times(errors, PRESET_EDGE)
         ref = ref + check_edges(waves, ref, vdd)
         windows = np.append(ref - 2e-9, ref[-1] + TREF - 2e-9)
         charges = pump_measure.cycle_charges(waves["time"], waves["i"], windows)
 
-        held = waves["time"] < release
-        time, target = waves["time"][held], waves["vpre"][held]
-        preset_vctrl = pump_measure.settle_time(time, waves["vctrl"][held], target, 5e-3, PRESET_ON)
-        preset_c1 = pump_measure.settle_time(time, waves["c1"][held], target, 5e-3, PRESET_ON)
-        print(f"preset_vctrl_ns = {1e9 * preset_vctrl:.1f}")
-        print(f"preset_c1_ns = {1e9 * preset_c1:.1f}")
-        if preset_c1 > release - PRESET_ON or preset_vctrl > release - PRESET_ON:
-            raise ValueError("preset did not settle before its release")
+        # the release must find vctrl and C1 at the 0.6 V tap, entered from 0.9 V
+        [(settle, level)] = pump_measure.preset_steps(waves["time"], [waves["vctrl"], waves["c1"]], [PRESET_ON],
+                                                      [release], PRESET_TOLERANCE, PRESET_TAIL)
+        print(f"preset before release: {1e9 * settle:.1f} ns to {level:.4f} V")
 
         stair = slice(RELEASE_CYCLE + SIX, RELEASE_CYCLE + SIX + len(STAIRCASE))
         stair_errors = np.array(STAIRCASE) * 1e-12
@@ -363,6 +421,25 @@ def main():
         print(f"turn_on_icp_fc = {1e15 * (hop_q[0] - hop_q[3:].mean()):.2f}")
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"charge: {problem}", file=sys.stderr)
+        failed = True
+
+    # preset levels and settling
+    try:
+        deck, switches = preset_deck(folder, header, netlist, add_stdcells)
+        _, cpu = ngspice(deck)
+        cpu_total += cpu
+        waves = pump_measure.read_columns(folder / "pump_preset.dat", ["vctrl", "c1"] + list(TAPS))
+        steps = pump_measure.preset_steps(waves["time"], [waves["vctrl"], waves["c1"]], switches,
+                                          switches + PRESET_HOLD, PRESET_TOLERANCE, PRESET_TAIL)
+        for before, code, switch, (settle, level) in zip(PRESET_CODES, PRESET_CODES[1:], switches, steps):
+            tap = CODE_TAP[code]
+            tap_volts = np.interp(switch + PRESET_HOLD, waves["time"], waves[tap])
+            print(f"preset code {code} from code {before}: vctrl and C1 within {1e3 * PRESET_TOLERANCE:.0f} mV "
+                  f"in {1e9 * settle:.1f} ns, at {level:.4f} V, {1e3 * (level - tap_volts):+.1f} mV from {tap}")
+            print(f"preset_settle_ns = {1e9 * settle:.1f}")
+            print(f"preset_level_v = {level:.4f}")
+    except (RuntimeError, ValueError, OSError) as problem:
+        print(f"preset: {problem}", file=sys.stderr)
         failed = True
 
     # early and in-window flags

@@ -19,7 +19,7 @@ HOLD = 60e-6
 
 CIRCUIT = """
 ** device under test
-Xbias vdd33 0 vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias
+Xbias vdd33 0 vbg vref vb1 vb2 vb3 vpre_low vpre vpre_high ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias
 Xldo vdd33 0 vref vosc ldo
 Xcore vosc 0 tankp tankn ib_vco vco_core
 Xcoil tankp tankn vosc coil

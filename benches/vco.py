@@ -65,7 +65,7 @@ def supply_and_bias_lines():
         "Vvdd33 vdd33 0 {vdd33}",
         "",
         "** bias and regulator",
-        "Xbias vdd33 0 vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
+        "Xbias vdd33 0 vbg vref vb1 vb2 vb3 vpre_low vpre vpre_high ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
         "Xldo vdd33 0 vref vosc ldo",
         "* other receivers, as their diode voltage at the unit current",
         "XRl_cp ib_cp 0 0 rppd w=0.5u l=60u",

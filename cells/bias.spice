@@ -1,5 +1,5 @@
 * bias: npn13G2 bandgap, varactor taps from threshold replicas, filtered references and bias currents
-.subckt bias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out
+.subckt bias vdd33 vss vbg vref vb1 vb2 vb3 vpre_low vpre vpre_high ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out
 
 ** bandgap core
 * Brokaw pair at 15 uA a side. R1 sets the zero-TC point, where the base node sits at 1.03 V
@@ -27,8 +27,10 @@ XCpg pg vdd33 cap_cmim w=58u l=58u  $ 5 pF, holds the mirror gate to vdd33 again
 * 3% long for the heads that the unit ladder had.
 XRL25 vtop vbg vss rppd w=1u l=7.47u  $ 1 unit
 XRL24 vbg core vss rppd w=1u l=25.6u  $ 3.35 units, the core sits at 20.65 units
-XRL21 core tap12 vss rppd w=1u l=66.7u  $ 8.65 units
-XRL12 tap12 vss vss rppd w=1u l=92.6u  $ 12 units, vpre at 0.6 V
+XRL21 core tap18 vss rppd w=1u l=20.4u  $ 2.65 units
+XRL18 tap18 tap12 vss rppd w=1u l=46.3u  $ 6 units, vpre_high at 0.9 V
+XRL12 tap12 tap6 vss rppd w=1u l=46.3u  $ 6 units, vpre at 0.6 V
+XRL6 tap6 vss vss rppd w=1u l=46.3u  $ 6 units, vpre_low at 0.3 V
 
 ** start-up
 * A divider, not a pull-up device, holds su at 0.55 of vdd33 while the core is off, so XMs1 and
@@ -62,6 +64,10 @@ XRFb2 rv2 vb2 vss rppd w=0.5u l=1946u
 XCFb2 vb2 vss cap_cmim w=81.5u l=81.5u
 XRFpre tap12 vpre vss rppd w=0.5u l=1946u
 XCFpre vpre vss cap_cmim w=81.5u l=81.5u
+XRFprel tap6 vpre_low vss rppd w=0.5u l=1946u
+XCFprel vpre_low vss cap_cmim w=81.5u l=81.5u
+XRFpreh tap18 vpre_high vss rppd w=0.5u l=1946u
+XCFpreh vpre_high vss cap_cmim w=81.5u l=81.5u
 XRFb1 rv1 vb1 vss rppd w=0.5u l=1946u
 XCFb1 vb1 vss cap_cmim w=81.5u l=81.5u
 
@@ -95,13 +101,17 @@ Xw_rv3 rv3 vss cparasitic c=3f
 Xw_rs1 rs1 vss cparasitic c=2f
 Xw_rs2 rs2 vss cparasitic c=2f
 Xw_rs3 rs3 vss cparasitic c=2f
+Xw_tap6 tap6 vss cparasitic c=1f
 Xw_tap12 tap12 vss cparasitic c=1f
+Xw_tap18 tap18 vss cparasitic c=1f
 Xw_vbg vbg vss cparasitic c=5f
 Xw_vref vref vss cparasitic c=20f
 Xw_vb1 vb1 vss cparasitic c=20f
 Xw_vb2 vb2 vss cparasitic c=20f
 Xw_vb3 vb3 vss cparasitic c=20f
+Xw_vpre_low vpre_low vss cparasitic c=20f
 Xw_vpre vpre vss cparasitic c=20f
+Xw_vpre_high vpre_high vss cparasitic c=20f
 Xw_ib_cp ib_cp vss cparasitic c=20f
 Xw_ib_vco ib_vco vss cparasitic c=20f
 Xw_ib_buf ib_buf vss cparasitic c=20f

@@ -1,6 +1,7 @@
 * Current-steering charge pump with per-code replica, dump steering and preset of both filter nodes
 
-.subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl c1
+.subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre0 vpre1 vpre_low vpre vpre_high
++ ib_cp vctrl c1
 
 ** bias
 * Both sides of the input mirror are self-cascoded, so its output sees the same drain
@@ -208,29 +209,69 @@ XMrapyo vbn ray vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4
 ** dump
 XCdump dump vss cap_cmim w=36.5u l=36.5u  $ 2 pF holds dump while one side steers
 
+** preset level select
+* Code 0 takes vpre (0.6 V), 1 vpre_low (0.3 V), 2 and 3 vpre_high (0.9 V). The taps sit on
+* 10 pF in the bias block, so sharing the 0.1 pF of vsel moves a tap by about 3 mV at most.
+Xselhb selhb vpre1 vdd vss sg13g2_inv_1
+Xselh selh selhb vdd vss sg13g2_inv_1
+Xsel0b sel0b vpre0 vdd vss sg13g2_inv_1
+Xselm selm vpre0 vpre1 vdd vss sg13g2_nor2_1
+Xselmb selmb selm vdd vss sg13g2_inv_1
+Xsell sell sel0b vpre1 vdd vss sg13g2_nor2_1
+Xsellb sellb sell vdd vss sg13g2_inv_1
+XMsmn vpre selm vsel vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ 0.1 pF of vsel in under 5 ns
+XMsmp vpre selmb vsel vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XMsln vpre_low sell vsel vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMslp vpre_low sellb vsel vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XMshn vpre_high selh vsel vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMshp vpre_high selhb vsel vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+
+** preset buffer cascode levels
+* Each output mirror is a wide-swing cascode, so its drain voltage follows the level while its
+* lower device stays at its diode's. Without them the buffer's gain of about 45 shrank the
+* 0.3 to 0.9 V span by 13 mV.
+XMpbcnt pbcps presetb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ runs in preset only
+XMpbcns pbcn vbp pbcps vdd sg13_lv_pmos w=18u l=0.5u ng=6 as=3.48p ad=2.61p ps=26.32u pd=19.74u  $ 9.4 uA
+XMpbcnd pbcn pbcn vss vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ narrow and long, one VGS plus about 0.15 V
+XMpbcpt pbcns preset vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMpbcps pbcp vtn pbcns vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ 9.4 uA
+XMpbcpd pbcp pbcp vdd vdd sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
 ** preset buffer
-* A buffer of its own drives vctrl and C1 to vpre. Were dump to do it, a sink current
+* A buffer of its own drives vctrl and C1 to the selected level. Were dump to do it, a sink current
 * above the sources could pull dump, vctrl and the replica's reference to ground together.
 XMpbntsw pbtn preset pbtns vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ tails run in preset only
 XMpbnt pbtns vtn vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ 40 uA, x4 at the output slews C1 and C2 together
 XMpbptsw pbtp presetb pbtps vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMpbqt pbtps vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=24 as=11.31p ad=10.44p ps=85.54u pd=78.96u  $ 37.5 uA
-XMpbn1 pbna vpre pbtn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ weak inversion, works from 0.5 V of input
+XMpbn1 pbna vsel pbtn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u  $ weak inversion for gm, works from 0.5 V of input
 XMpbn2 pbnb pre pbtn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
-XMpbpa pbna pbna vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMpbpb pbnb pbnb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMpbpao pre pbna vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ output mirror x4
-XMpbpbo pbx pbnb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMpbnx pbx pbx vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMpbnxo pre pbx vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=0.87p ad=0.58p ps=7.74u pd=5.16u
-XMpbq1 pbqa vpre pbtp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ weak inversion, works up to 0.6 V of input
+XMpbpa pbpac pbna vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u  $ wide load, so the pair keeps its drain voltage at 0.9 V in
+XMpbpac pbna pbcp pbpac vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
+XMpbpb pbpbc pbnb vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
+XMpbpbc pbnb pbcp pbpbc vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
+XMpbpao pbpaoc pbna vdd vdd sg13_lv_pmos w=64u l=1u ng=32 as=9.86p ad=9.28p ps=77.86u pd=73.28u  $ output mirror x4, L 1 um so its drain voltage moves the level by little
+XMpbpaoc pre pbcp pbpaoc vdd sg13_lv_pmos w=64u l=0.5u ng=32 as=9.86p ad=9.28p ps=77.86u pd=73.28u
+XMpbpbo pbpboc pbnb vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
+XMpbpboc pbx pbcp pbpboc vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
+XMpbnx pbnxc pbx vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMpbnxc pbx pbcn pbnxc vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMpbnxo pbnxoc pbx vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XMpbnxoc pre pbcn pbnxoc vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XMpbq1 pbqa vsel pbtp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u  $ weak inversion for gm, works up to 0.6 V of input
 XMpbq2 pbqb pre pbtp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
-XMpbma pbqa pbqa vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMpbmb pbqb pbqb vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMpbmao pre pbqa vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=0.87p ad=0.58p ps=7.74u pd=5.16u
-XMpbmbo pby pbqb vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMpbpy pby pby vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMpbpyo pre pby vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XMpbma pbmac pbqa vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ wide load, so the pair keeps its drain voltage at 0.3 V in
+XMpbmac pbqa pbcn pbmac vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XMpbmb pbmbc pbqb vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XMpbmbc pbqb pbcn pbmbc vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XMpbmao pbmaoc pbqa vss vss sg13_lv_nmos w=32u l=1u ng=16 as=5.22p ad=4.64p ps=41.22u pd=36.64u
+XMpbmaoc pre pbcn pbmaoc vss sg13_lv_nmos w=32u l=0.5u ng=16 as=5.22p ad=4.64p ps=41.22u pd=36.64u
+XMpbmbo pbmboc pbqb vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XMpbmboc pby pbcn pbmboc vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XMpbpy pbpyc pby vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XMpbpyc pby pbcp pbpyc vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XMpbpyo pbpyoc pby vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
+XMpbpyoc pre pbcp pbpyoc vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
 XCpre pre vss cap_cmim w=12u l=12u  $ 0.2 pF keeps pre steady between the switches
 
 ** preset switches
@@ -329,6 +370,30 @@ Xw_pby pby vss cparasitic c=2f
 Xw_pbtns pbtns vss cparasitic c=2f
 Xw_pbtps pbtps vss cparasitic c=2f
 Xw_pre pre vss cparasitic c=2f
+Xw_vsel vsel vss cparasitic c=5f
+Xw_pbpac pbpac vss cparasitic c=2f
+Xw_pbpaoc pbpaoc vss cparasitic c=2f
+Xw_pbpyc pbpyc vss cparasitic c=2f
+Xw_pbpyoc pbpyoc vss cparasitic c=2f
+Xw_pbnxc pbnxc vss cparasitic c=2f
+Xw_pbnxoc pbnxoc vss cparasitic c=2f
+Xw_pbmac pbmac vss cparasitic c=2f
+Xw_pbmaoc pbmaoc vss cparasitic c=2f
+Xw_pbpbc pbpbc vss cparasitic c=2f
+Xw_pbpboc pbpboc vss cparasitic c=2f
+Xw_pbmbc pbmbc vss cparasitic c=2f
+Xw_pbmboc pbmboc vss cparasitic c=2f
+Xw_pbcp pbcp vss cparasitic c=2f
+Xw_pbcn pbcn vss cparasitic c=2f
+Xw_pbcps pbcps vss cparasitic c=2f
+Xw_pbcns pbcns vss cparasitic c=2f
+Xw_selh selh vss cparasitic c=2f
+Xw_selhb selhb vss cparasitic c=2f
+Xw_sel0b sel0b vss cparasitic c=2f
+Xw_selm selm vss cparasitic c=2f
+Xw_selmb selmb vss cparasitic c=2f
+Xw_sell sell vss cparasitic c=2f
+Xw_sellb sellb vss cparasitic c=2f
 Xw_vctrl vctrl vss cparasitic c=5f
 
 .ends cp

@@ -4,7 +4,7 @@
 + restart vpre0 vpre1 fd0 fd1 fd2 fd3 fd4 fd5
 
 ** bias and supply
-xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias
+xbias vdd33 vss vbg vref vb1 vb2 vb3 vpre_low vpre vpre_high ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias
 xldo vdd33 vss vref vosc ldo
 
 ** oscillator
@@ -21,7 +21,7 @@ xdtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref
 xpfd vdd vss refd div up upb dn dnb early inwin pfd
 
 ** pump and filter
-xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl c1 cp
+xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre0 vpre1 vpre_low vpre vpre_high ib_cp vctrl c1 cp
 xlpf vctrl c1 vss lpf
 
 ** output

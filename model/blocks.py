@@ -168,6 +168,7 @@ def band_lines(band):
 # budget as the regulator's load and each bias current into 0.8 V (about a receiver's diode),
 # and the oscillator runs from the voltages and currents found there.
 CORE_LOAD = 4.3e-3
+PRESET_TAPS = ("vpre_low", "vpre", "vpre_high")
 BIAS_NETS = ("ib_cp", "ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_c2c", "ib_out")
 
 
@@ -176,7 +177,7 @@ def bias_point(runner):
         "", "** bias and regulator", runner.cell("Xbias", "bias", vss="0"),
         runner.cell("Xldo", "ldo", vss="0"), f"Iload vosc 0 {CORE_LOAD}", "", "** receivers"]
     body += [f"V{net} {net} 0 0.8" for net in BIAS_NETS]
-    names = ["vosc", "vb1", "vb2", "vb3", "vpre"]
+    names = ["vosc", "vb1", "vb2", "vb3", "vpre_low", "vpre", "vpre_high"]
     lets = [f"let {n}_op = v({n})" for n in names] + [f"let {n}_op = i(v{n})" for n in BIAS_NETS]
     echo = " ".join(f"{n} = $&{n}_op" for n in names + list(BIAS_NETS))
     runner.run("bias", "Bias and regulator operating point", body,
@@ -279,7 +280,7 @@ def pump_run(runner, code, vctrl, static=0.0):
     bias = runner.bias
     body = supplies(runner.corner) + [
         "", "** bias, from its own operating point", f"Iib vdd ib_cp {bias['ib_cp']:.6g}",
-        f"Vpre vpresrc 0 {bias['vpre']:.6g}", "Rpre vpresrc vpre 10k",
+        *(f"V{tap} {tap}src 0 {bias[tap]:.6g}" for tap in PRESET_TAPS), *(f"R{tap} {tap}src {tap} 10k" for tap in PRESET_TAPS),
         f"Vosc vosc 0 {bias['vosc']:.6g}", *(f"V{tap} {tap} 0 {bias[tap]:.6g}" for tap in ("vb1", "vb2", "vb3")),
         "", "** reference and divider",
         f"Vrefd refdsrc 0 pulse(0 {{vdd}} 2n {EDGE} {EDGE} {TREF / 2 - EDGE:.6e} {TREF:.6e})",
@@ -289,7 +290,7 @@ def pump_run(runner, code, vctrl, static=0.0):
         "", "** pump code"]
     for bit in range(5):
         body += driven(f"icp{bit}", "{vdd}" if (code >> bit) & 1 else 0)
-    body += driven("preset", 0)
+    body += driven("preset", 0) + driven("vpre0", 0) + driven("vpre1", 0)
     body += band_lines(32)
     body += ["", "** detector, pump and meter",
              runner.cell("Xpfd", "pfd", vss="0"),
@@ -339,12 +340,12 @@ def filter_admittance(runner):
     bank alone; and of the same network without the pump."""
     body = supplies(runner.corner) + [
         "", "** bias, from its own operating point", f"Iib vdd ib_cp {runner.bias['ib_cp']:.6g}",
-        f"Vpre vpre 0 {runner.bias['vpre']:.6g}", f"Vosc vosc 0 {runner.bias['vosc']:.6g}",
+        *(f"V{tap} {tap} 0 {runner.bias[tap]:.6g}" for tap in PRESET_TAPS), f"Vosc vosc 0 {runner.bias['vosc']:.6g}",
         *(f"V{tap} {tap} 0 {runner.bias[tap]:.6g}" for tap in ("vb1", "vb2", "vb3")),
         "", "** idle detector", *driven("refd", 0), *driven("div", 0)]
     for bit in range(5):
         body += driven(f"icp{bit}", "{vdd}" if bit == 4 else 0)
-    body += driven("preset", 0)
+    body += driven("preset", 0) + driven("vpre0", 0) + driven("vpre1", 0)
     body += [*band_lines(32),
              "", "** blocks on vctrl",
              runner.cell("Xpfd", "pfd", vss="0"), runner.cell("Xcp", "cp", vss="0"),
@@ -643,3 +644,61 @@ def calibration_kvco(tuning, band):
     segments = [band_for(tuning, target) for target in SEGMENT_TARGETS]
     entry = min(segments, key=lambda s: abs(s - band))
     return float((tuning.frequency(entry, 0.9) - tuning.frequency(entry, 0.3)) / 0.6)
+
+
+# Preset
+
+# vpre codes in the order run, each entered from the one before: 0.6 to 0.3, 0.3 to 0.9, 0.9 to 0.6
+PRESET_CODES = (0, 1, 2, 0)
+PRESET_START = 20e-9
+PRESET_HOLD = 150e-9
+PRESET_TAIL = 5e-9
+# 1% of the 0.6 V span of the KVCO races
+PRESET_TOLERANCE = 5e-3
+PRESET_BAND = 63
+
+
+def preset_settling(corner):
+    """Settling time and settled level of the pump's preset for each vpre code.
+
+    The bias block runs in the deck, so the levels and their filters are its own, and the
+    pump's preset buffer drives vctrl and C1 through the loop filter, the bank at its band
+    with the most varactor units on vctrl, and the top-level wire. Returns a list of
+    (code, settling time, settled vctrl) and the run's CPU seconds.
+    """
+    from pll import pump_measure
+
+    runner = Runner(corner)
+    runner.bias = bias_point(runner)
+    switches = PRESET_START + PRESET_HOLD * np.arange(len(PRESET_CODES) - 1)
+    stop = PRESET_START + PRESET_HOLD * (len(PRESET_CODES) - 1)
+    vdd = corner.vdd
+    body = supplies(corner) + ["", "** bias block, the rest of its outputs into receivers at 0.8 V",
+                               runner.cell("Xbias", "bias", vss="0"), f"Vosc vosc 0 {runner.bias['vosc']:.6g}"]
+    body += [f"V{net} {net} 0 0.8" for net in BIAS_NETS if net != "ib_cp"]
+    body += ["", "** idle detector", *driven("refd", 0), *driven("div", 0), "", "** pump code and preset"]
+    for bit in range(5):
+        body += driven(f"icp{bit}", "{vdd}" if bit == 4 else 0)
+    body += driven("preset", "{vdd}")
+    for bit in range(2):
+        points, level = [f"0 {vdd * ((PRESET_CODES[0] >> bit) & 1)}"], (PRESET_CODES[0] >> bit) & 1
+        for time, code in zip(switches, PRESET_CODES[1:]):
+            new = (code >> bit) & 1
+            points += [f"{time:.6e} {vdd * level}", f"{time + EDGE:.6e} {vdd * new}"]
+            level = new
+        body += [f"Vvpre{bit} vpre{bit}_src 0 pwl({' '.join(points)})",
+                 f"Xvpre{bit}_buf vpre{bit} vpre{bit}_src vdd 0 sg13g2_buf_2"]
+    body += [*band_lines(PRESET_BAND), "", "** detector, pump and loads on vctrl",
+             runner.cell("Xpfd", "pfd", vss="0"), runner.cell("Xcp", "cp", vss="0"),
+             runner.cell("Xlpf", "lpf", vss="0"), runner.cell("Xbank", "vco_bank", vss="0"),
+             "Xcoil tankp tankn vosc coil", top_wire("vctrl")]
+    before = runner.cpu
+    waves = runner.run("preset", "Preset select through the loop filter", body,
+                       ["save vctrl c1", f"tran 10p {stop:.4g} 0 100p", "write preset.raw vctrl c1"])
+    # the buffers' edges reach the pump about 0.1 ns after the sources'
+    try:
+        steps = pump_measure.preset_steps(waves["time"], [waves["vctrl"], waves["c1"]], switches,
+                                          switches + PRESET_HOLD, PRESET_TOLERANCE, PRESET_TAIL)
+    except ValueError as err:
+        raise BlockError(f"preset: {err}") from err
+    return [(code, settle, level) for code, (settle, level) in zip(PRESET_CODES[1:], steps)], runner.cpu - before

@@ -333,8 +333,10 @@ def write_deck(path, mode, fit, n, icp_code, vctrl0, t_crossing, stop, tstep, vv
             lines.append(f"Xicpbuf{bit} icp{bit} {src} vdd vss sg13g2_buf_2")
         icp_nets.append(f"icp{bit}")
     if mixed:
-        lines += ["Vpreset presetsrc 0 0", "Xpresetbuf preset presetsrc vdd vss sg13g2_buf_2",
-                  cell("Xcp", "cp")]
+        lines += ["Vpreset presetsrc 0 0", "Xpresetbuf preset presetsrc vdd vss sg13g2_buf_2"]
+        for bit in range(2):
+            lines += [f"Vvpre{bit} vpre{bit}src 0 0", f"Xvpre{bit}buf vpre{bit} vpre{bit}src vdd vss sg13g2_buf_2"]
+        lines.append(cell("Xcp", "cp"))
         lines += ["", "** bias",
                   cell("Xbias", "bias")]
         # The oscillator, buffers and dividers are behavioural here, so their bias currents

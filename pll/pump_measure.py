@@ -168,3 +168,35 @@ def logic_at(time, value, at, vdd, undecided_ok=False):
     if undecided:
         raise ValueError("logic level between the rails at a sampling time")
     return levels > vdd / 2
+
+
+def preset_steps(time, nodes, switches, ends, tolerance, average):
+    """Settling time and settled level of each preset step.
+
+    nodes holds the waves that must settle (vctrl and C1). Step k starts at switches[k] and
+    is judged up to ends[k]; its level is the mean of the first node over the last average
+    seconds of the step, and its settling time the latest that any node enters and stays
+    within tolerance of its own mean there. A step that has not settled before that last
+    stretch, or moves by over a fifth of the tolerance within it, fails.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(switches) != len(ends) or not len(switches):
+        raise ValueError("preset steps need one end for each switch")
+    results = []
+    for start, end in zip(switches, ends):
+        if not time[0] <= start < end - average or end > time[-1]:
+            raise ValueError(f"preset step {start:.3g} to {end:.3g} s lies outside the waveform")
+        inside = (time >= start) & (time <= end)
+        tail = inside & (time >= end - average)
+        worst, level = 0.0, None
+        for wave in nodes:
+            wave = np.asarray(wave, dtype=float)
+            final = float(np.mean(wave[tail]))
+            if np.ptp(wave[tail]) > tolerance / 5:
+                raise ValueError(f"preset step at {start:.3g} s still moves in its last {average:.3g} s")
+            level = final if level is None else level
+            worst = max(worst, settle_time(time[inside], wave[inside], final, tolerance, start))
+        if worst > end - average - start:
+            raise ValueError(f"preset step at {start:.3g} s still moves in its last {average:.3g} s")
+        results.append((worst, level))
+    return results

@@ -110,7 +110,7 @@ vdiv div vss dc 0
 
 # Load on each bias current while the bias block is solved alone, about a receiver's diode
 BIAS_LOAD = 7e3
-BIAS_TAPS = ("vbg", "vref", "vb1", "vb2", "vb3", "vpre")
+BIAS_TAPS = ("vbg", "vref", "vb1", "vb2", "vb3", "vpre_low", "vpre", "vpre_high")
 BIAS_CURRENTS = ("ib_cp", "ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_c2c", "ib_out")
 
 

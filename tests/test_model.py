@@ -186,7 +186,7 @@ def test_mixed_deck_wires_cells_by_port_name_and_buffers_their_inputs(tmp_path):
     assert cells["Xbias"][-1] == "bias"
     driven = {words[1] for words in cells.values() if words[-1] == "sg13g2_buf_2"}
     inputs = {f"code{bit}" for bit in range(10)} | {f"icp{bit}" for bit in range(5)}
-    assert inputs | {"ref", "preset"} <= driven
+    assert inputs | {"ref", "preset", "vpre0", "vpre1"} <= driven
     assert cells["Xdivbuf"][1] == "div" and cells["Xdivbuf"][-1] == "sg13g2_buf_4"
     assert cells["Xcp"][cells["Xcp"].index("vctrl") + 1] == "c1"
     assert cells["Xlpf"][1:4] == ["vctrl", "c1", "vss"]

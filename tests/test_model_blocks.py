@@ -6,7 +6,7 @@ from model.netlist import NetlistError, instance, subckt_ports
 
 NETLIST = """* cells
 .subckt cp vdd vss up upb dn dnb icp0 icp1
-+ icp2 icp3 icp4 preset vpre ib_cp vctrl c1
++ icp2 icp3 icp4 preset vpre0 vpre1 vpre_low vpre vpre_high ib_cp vctrl c1
 XM1 a b c d sg13_lv_nmos w=1u l=1u
 .ends cp
 .subckt lpf vctrl vss w=1u
@@ -16,7 +16,7 @@ XM1 a b c d sg13_lv_nmos w=1u l=1u
 
 def test_ports_follow_continuation_lines_and_skip_parameters():
     ports = subckt_ports(NETLIST, "cp")
-    assert ports[:3] == ["vdd", "vss", "up"] and ports[-1] == "c1" and len(ports) == 16
+    assert ports[:3] == ["vdd", "vss", "up"] and ports[-1] == "c1" and len(ports) == 20
     assert subckt_ports(NETLIST, "LPF") == ["vctrl", "vss"]
 
 

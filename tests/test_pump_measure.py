@@ -120,3 +120,39 @@ def test_undecided_samples_are_counted_when_allowed():
     levels, undecided = pump_measure.logic_at(time, np.array([0, 0.6, 1.2]), [0.1e-9, 1e-9, 1.9e-9], 1.2, True)
     assert list(levels) == [False, False, True]
     assert undecided == 1
+
+
+def preset_waves(tau_vctrl, tau_c1):
+    """0.6 to 0.3 V at 10 ns and 0.3 to 0.9 V at 160 ns, first-order with the given constants."""
+    time = np.linspace(0, 310e-9, 31001)
+    levels = [(0.0, 0.6), (10e-9, 0.3), (160e-9, 0.9)]
+    waves = []
+    for tau in (tau_vctrl, tau_c1):
+        value = np.full_like(time, 0.6)
+        for (start, level), (_, before) in zip(levels[1:], levels[:-1]):
+            after = time >= start
+            previous = value[np.argmax(after) - 1]
+            value[after] = level + (previous - level) * np.exp(-(time[after] - start) / tau)
+        waves.append(value)
+    return time, waves
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_preset_steps_take_the_slower_node_in_either_order(order):
+    time, waves = preset_waves(10e-9, 20e-9)
+    steps = pump_measure.preset_steps(time, waves[::order], [10e-9, 160e-9], [160e-9, 310e-9], 5e-3, 5e-9)
+    # 20 ns * ln(0.3 / 5 mV) = 81.9 ns and 20 ns * ln(0.6 / 5 mV) = 95.7 ns
+    assert steps[0][0] == pytest.approx(20e-9 * np.log(0.3 / 5e-3), rel=0.01)
+    assert steps[1][0] == pytest.approx(20e-9 * np.log(0.6 / 5e-3), rel=0.02)
+    assert [level for _, level in steps] == pytest.approx([0.3, 0.9], abs=1e-3)
+
+
+def test_preset_steps_that_never_settle_or_lie_outside_fail():
+    time, waves = preset_waves(200e-9, 200e-9)
+    with pytest.raises(ValueError):
+        pump_measure.preset_steps(time, waves, [10e-9], [160e-9], 5e-3, 5e-9)
+    time, waves = preset_waves(10e-9, 10e-9)
+    with pytest.raises(ValueError):
+        pump_measure.preset_steps(time, waves, [10e-9], [400e-9], 5e-3, 5e-9)
+    with pytest.raises(ValueError):
+        pump_measure.preset_steps(time, waves, [10e-9, 160e-9], [160e-9], 5e-3, 5e-9)

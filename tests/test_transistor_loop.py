@@ -142,8 +142,8 @@ def test_log_errors_catch_a_cosimulator_that_did_not_start():
     assert "Error: no such vector" in tl.log_errors("Error: no such vector\n")
 
 
-BIAS_POINT = {"vbg": 1.2, "vref": 1.2, "vb1": 0.55, "vb2": 0.9, "vb3": 1.25, "vpre": 0.6, "ib_cp": 0.175,
-              "ib_vco": 0.7, "ib_buf": 0.7, "ib_div1": 0.7, "ib_div2": 0.7, "ib_c2c": 0.7, "ib_out": 1.4}
+BIAS_POINT = {"vbg": 1.2, "vref": 1.2, "vb1": 0.55, "vb2": 0.9, "vb3": 1.25, "vpre_low": 0.3, "vpre": 0.6,
+              "vpre_high": 0.9, "ib_cp": 0.175, "ib_vco": 0.7, "ib_buf": 0.7, "ib_div1": 0.7, "ib_div2": 0.7, "ib_c2c": 0.7, "ib_out": 1.4}
 
 
 def test_bias_standin_holds_taps_and_currents():
