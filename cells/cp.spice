@@ -211,7 +211,8 @@ XCdump dump vss cap_cmim w=36.5u l=36.5u  $ 2 pF holds dump while one side steer
 
 ** preset level select
 * Code 0 takes vpre (0.6 V), 1 vpre_low (0.3 V), 2 and 3 vpre_high (0.9 V). The taps sit on
-* 10 pF in the bias block, so sharing the 0.1 pF of vsel moves a tap by about 3 mV at most.
+* 10 pF in the bias block, so sharing vsel's charge moves a tap by up to 4 mV, which decays
+* through the tap's own filter (10 us).
 Xselhb selhb vpre1 vdd vss sg13g2_inv_1
 Xselh selh selhb vdd vss sg13g2_inv_1
 Xsel0b sel0b vpre0 vdd vss sg13g2_inv_1
@@ -219,7 +220,7 @@ Xselm selm vpre0 vpre1 vdd vss sg13g2_nor2_1
 Xselmb selmb selm vdd vss sg13g2_inv_1
 Xsell sell sel0b vpre1 vdd vss sg13g2_nor2_1
 Xsellb sellb sell vdd vss sg13g2_inv_1
-XMsmn vpre selm vsel vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ 0.1 pF of vsel in under 5 ns
+XMsmn vpre selm vsel vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ small, vsel carries only the buffer's input gates
 XMsmp vpre selmb vsel vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 XMsln vpre_low sell vsel vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMslp vpre_low sellb vsel vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
@@ -250,7 +251,7 @@ XMpbpa pbpac pbna vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=2.9p ad=2.32p ps=22.9u
 XMpbpac pbna pbcp pbpac vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
 XMpbpb pbpbc pbnb vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
 XMpbpbc pbnb pbcp pbpbc vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
-XMpbpao pbpaoc pbna vdd vdd sg13_lv_pmos w=64u l=1u ng=32 as=9.86p ad=9.28p ps=77.86u pd=73.28u  $ output mirror x4, L 1 um so its drain voltage moves the level by little
+XMpbpao pbpaoc pbna vdd vdd sg13_lv_pmos w=64u l=1u ng=32 as=9.86p ad=9.28p ps=77.86u pd=73.28u  $ output mirror x4
 XMpbpaoc pre pbcp pbpaoc vdd sg13_lv_pmos w=64u l=0.5u ng=32 as=9.86p ad=9.28p ps=77.86u pd=73.28u
 XMpbpbo pbpboc pbnb vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
 XMpbpboc pbx pbcp pbpboc vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
