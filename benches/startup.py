@@ -11,7 +11,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from pll import ratings  # noqa: E402
-from pll.model import ModelError, read_raw  # noqa: E402
+from pll.waves import WaveError, read_raw  # noqa: E402
 
 CELLS = ("bias", "ldo", "vco_core")
 RAMP = 100e-6
@@ -110,7 +110,7 @@ def main():
         waves = read_raw(folder / "startup.raw")
         devices = ratings.flatten(cells, ratings.instance_lines(text, CELLS))
         found = ratings.stresses(devices, waves)
-    except (ModelError, ratings.RatingError) as error:
+    except (WaveError, ratings.RatingError) as error:
         print(f"ratings: {error}", file=sys.stderr)
         return 1
     for model, quantity in [("sg13_hv_nmos", "vds"), ("sg13_hv_nmos", "vgs"), ("sg13_hv_pmos", "vds"),

@@ -15,8 +15,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from pll import ratings, vco_measure  # noqa: E402
-from pll.model import ModelError, read_raw  # noqa: E402
-from pll.waves import WaveError, read_wrdata  # noqa: E402
+from pll.waves import WaveError, read_raw, read_wrdata  # noqa: E402
 
 BANDS = 64
 VCTRL = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
@@ -231,7 +230,7 @@ def run_band(job):
     try:
         freqs = band_frequencies(folder / f"band{band:02d}.dat")
         stress = band_stresses(folder, band, deck, netlist) if band in RATED_BANDS else []
-    except (OSError, ValueError, WaveError, ModelError) as error:
+    except (OSError, ValueError, WaveError) as error:
         return band, None, cpu, f"band {band}: {error}", [], retried
     return band, freqs, cpu, None, stress, retried
 

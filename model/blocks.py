@@ -11,7 +11,8 @@ import numpy as np
 
 from model import fit as mf
 from pll import divider_measure
-from model.loop import Fit, FREF, icp_code, read_raw
+from pll.waves import WaveError, read_raw
+from model.loop import Fit, FREF, icp_code
 from model.netlist import NetlistError, instance, subckt_ports
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,7 +130,12 @@ class Runner:
         if code != 0 or re.search(r"^Error|aborted|simulation interrupted|doAnalyses", text,
                                   re.IGNORECASE | re.MULTILINE):
             raise BlockError(f"{name}: ngspice failed (exit {code}), see {log}")
-        return read_raw(self.folder / f"{name}.raw") if raw else None
+        if not raw:
+            return None
+        try:
+            return read_raw(self.folder / f"{name}.raw")
+        except WaveError as err:
+            raise BlockError(str(err)) from err
 
 
 DEFAULT_NETS = {"vss": "0"}

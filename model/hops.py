@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.loop import FREF, ModelError, read_raw
+from model.loop import FREF, ModelError
+from pll.waves import WaveError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 TREF = 1 / FREF
@@ -171,7 +172,10 @@ def simulate(deck, workdir):
     text = log.read_text(errors="replace")
     if code != 0 or not raw.exists() or "ERROR" in text or "fatal" in text.lower():
         raise ModelError(f"hop run failed (exit {code}), see {log}")
-    return read_raw(raw), cpu
+    try:
+        return read_raw(raw), cpu
+    except WaveError as err:
+        raise ModelError(str(err)) from err
 
 
 # Measurement

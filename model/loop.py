@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import resource
 import subprocess
 from dataclasses import dataclass, field
@@ -12,6 +11,7 @@ import numpy as np
 
 from model.netlist import NetlistError, instance, subckt_ports
 from pll.loop_measure import MeasureError, crossings
+from pll.waves import WaveError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 125e6
@@ -427,65 +427,10 @@ def simulate(deck, workdir, mixed):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if done.returncode != 0 or not raw.exists():
         raise ModelError(f"ngspice failed on {deck} (exit {done.returncode}), see its log")
-    return read_raw(raw), cpu
-
-
-def read_raw(path):
-    """Reads a real ngspice raw file, binary or ASCII, into a dict of vectors by name."""
-    path = Path(path)
     try:
-        blob = path.read_bytes()
-    except OSError as err:
-        raise ModelError(f"{path}: {err}") from err
-    names, count, points, body, binary = [], None, None, None, None
-    offset = 0
-    while offset < len(blob):
-        end = blob.find(b"\n", offset)
-        if end < 0:
-            break
-        line = blob[offset:end].decode("latin-1").strip()
-        offset = end + 1
-        key = line.split(":", 1)[0].lower()
-        if key == "flags" and "complex" in line.lower():
-            raise ModelError(f"{path}: complex data")
-        elif key == "no. variables":
-            count = int(line.split(":", 1)[1])
-        elif key == "no. points":
-            points = int(line.split(":", 1)[1])
-        elif key == "variables":
-            if count is None:
-                raise ModelError(f"{path}: variables before their count")
-            for _ in range(count):
-                end = blob.find(b"\n", offset)
-                fields = blob[offset:end].decode("latin-1").split()
-                offset = end + 1
-                if len(fields) < 3:
-                    raise ModelError(f"{path}: garbled variable line")
-                names.append(fields[1].lower())
-        elif key in ("binary", "values"):
-            binary = key == "binary"
-            body = blob[offset:]
-            break
-    if body is None or count is None or points is None or len(names) != count:
-        raise ModelError(f"{path}: not a raw file")
-    if binary:
-        if len(body) < 8 * count * points:
-            raise ModelError(f"{path}: {len(body)} bytes for {points} points of {count} vectors")
-        data = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
-    else:
-        numbers = [float(tok) for line in body.decode("latin-1").split("\n")
-                   for tok in line.split()[-1:] if tok]
-        if len(numbers) != count * points:
-            raise ModelError(f"{path}: {len(numbers)} values for {points} points of {count} vectors")
-        data = np.array(numbers).reshape(points, count)
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: non-finite values")
-    return {_bare(name): data[:, index].copy() for index, name in enumerate(names)}
-
-
-def _bare(name):
-    match = re.fullmatch(r"v\((.*)\)", name)
-    return match.group(1) if match else name
+        return read_raw(raw), cpu
+    except WaveError as err:
+        raise ModelError(str(err)) from err
 
 
 # Measurement

@@ -11,8 +11,7 @@ import numpy as np
 
 from pll import loop_measure as lm
 from pll import vco_measure
-from pll.model import read_raw
-from pll.waves import read_wrdata
+from pll.waves import WaveError, read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells/pll_top.spice"
@@ -445,7 +444,10 @@ class StartState:
             _ngspice(divider_deck(self.header, self.netlist, self.vdd, self.vdd33,
                                   (hint["xtop.divp"], hint["xtop.divn"]), raw_file),
                      "divider", self.workdir, raw_file)
-            state = read_raw(raw_file)
+            try:
+                state = read_raw(raw_file)
+            except WaveError as err:
+                raise SimulationError(str(err)) from err
             self.divider = {"xtop." + node: float(values[-1]) for node, values in state.items()
                             if node.startswith("xdiv.")}
             self.divider["div"] = float(state["div"][-1])

@@ -112,27 +112,6 @@ def test_missing_or_garbled_input_raises(loop_waves):
         measure(dict(loop_waves, refd=bad))
 
 
-def test_raw_ascii_and_binary_agree_on_a_known_answer():
-    ascii_raw = model.read_raw(CASES / "model_raw_ascii.txt")
-    binary_raw = model.read_raw(CASES / "model_raw_binary.bin")
-    assert set(ascii_raw) == {"time", "a", "b"}
-    assert np.allclose(ascii_raw["b"], binary_raw["b"], atol=1e-15)
-    # a 1 V, 1 ns ramp into 1 kohm and 1 pF ends at exp(-1)
-    assert binary_raw["time"][-1] == pytest.approx(1e-9)
-    assert binary_raw["b"][-1] == pytest.approx(np.exp(-1), rel=1e-4)
-
-
-def test_raw_truncated_or_missing_raises(tmp_path):
-    with pytest.raises(model.ModelError):
-        model.read_raw(CASES / "model_raw_truncated.bin")
-    with pytest.raises(model.ModelError):
-        model.read_raw(tmp_path / "none.raw")
-    text = (CASES / "model_raw_ascii.txt").read_text().replace("No. Points: 59", "No. Points: 60")
-    (tmp_path / "bad.raw").write_text(text)
-    with pytest.raises(model.ModelError):
-        model.read_raw(tmp_path / "bad.raw")
-
-
 def test_tuning_curve_and_plan():
     fit = typical(k2=-8e6)
     v = model.locked_vctrl(fit, 29.7)
