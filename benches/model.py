@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-# Model bench: block fits at the corner, loop bandwidth and margin over bands and N
+# Model bench: block fits at the corner, loop bandwidth and margin over bands and N, hops from a warm start
 
 import argparse
+import dataclasses
 import resource
 import sys
 from pathlib import Path
@@ -29,13 +30,17 @@ def print_fit(fit, details):
     tuning = details["tuning"]
     for band in blocks.FIT_BANDS:
         freqs = " ".join(f"{f / 1e9:.5f}" for f in details["table"][band])
-        print(f"band {band:2d}: {freqs} GHz at {blocks.FIT_VCTRL} V, "
-              f"KVCO {tuning.kvco(band, 0.6) / 1e6:.1f} MHz/V at 0.6 V")
+        slopes = " ".join(f"{tuning.kvco(band, v) / 1e6:.1f}" for v in SETTLED_VCTRL)
+        print(f"band {band:2d}: {freqs} GHz at {blocks.KVCO_VCTRL} V, "
+              f"KVCO {slopes} MHz/V at {SETTLED_VCTRL} V")
     for (code, volts), pump in sorted(details["pump"].items()):
         low, high = pump["window"]
         print(f"pump code {code} at {volts} V: {pump['icp'] * 1e6:.1f} uA, offset {pump['q0'] * 1e15:.2f} fC, "
               f"reset overlap {pump['treset'] * 1e12:.0f} ps, worst residual {pump['residual'] * 1e15:.2f} fC, "
               f"in window at {low * 1e12:.0f} ps, out at {high * 1e12:.0f} ps")
+    for (band, volts), (r1, c1, c2, c_vco) in sorted(details["filters"].items()):
+        print(f"filter at band {band} and {volts} V: R1 {r1 / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, "
+              f"C2 {c2 * 1e12:.3f} pF, bank {c_vco * 1e15:.1f} fF")
     if details["divider_error"]:
         print(f"divider: {details['divider_error']}")
     for bit, (low, high) in enumerate(details["windows"]):
@@ -66,70 +71,143 @@ def bandwidth_rows(fit, details):
                     # the pump's sag across the window, from its runs at code 16
                     icp = fit.icp(code) * pump[(16, volts)]["icp"] / centre
                     kvco = tuning.kvco(band, volts)
-                    fc, margin = loop.crossover(fit, icp, kvco, n)
+                    r1, c1, c2, _ = blocks.filter_at(details["filters"], band, volts)
+                    here = dataclasses.replace(fit, r1=r1, c1=c1, c2=c2)
+                    fc, margin = loop.crossover(here, icp, kvco, n)
                     print(f"band {band} N {n} calibration {error:+.0%} vctrl {volts} V: code {code}, "
-                          f"Icp {icp * 1e6:.0f} uA, KVCO {kvco / 1e6:.1f} MHz/V")
+                          f"Icp {icp * 1e6:.0f} uA, KVCO {kvco / 1e6:.1f} MHz/V, C2 {c2 * 1e12:.3f} pF")
                     print(f"bandwidth_mhz = {fc / 1e6:.3f}")
                     print(f"phase_margin_deg = {margin:.2f}")
 
 
 HOP_START = 28.8
 HOP_END = 30.24
-HOP_SPACING = 8e-6
-HOP_FIRST = 1e-6
-# simulated time allowed for the cold start (band search, lock, race offset and gain calibration)
+HOP_SPACING = 7e-6
+HOP_FIRST = 0.5e-6
+# simulated time allowed for the warm start's search and lock, and for a cold start
+WARM_START = 6e-6
 COLD_START = 600e-6
+# ends of the warm start's errors: the KVCO races (the bandwidth rows' calibration error), the
+# restart phase of the race offset's 32-cycle races, and the DTC gain that LMS leaves (the
+# jitter budget's 1%)
+KVCO_ERROR = blocks.CAL_ERRORS[1]
+GAIN_ERROR = 0.01
+KVCO_STEP = 0.15625e6
 
 
-def hop_targets(tuning):
-    """3.60 to 3.78 GHz and back, then 0.5 MHz either side of the band boundaries nearest 3.62,
-    3.69 and 3.76 GHz."""
-    targets = [HOP_END, HOP_START]
-    for centre in (3.62e9, 3.69e9, 3.76e9):
-        band = blocks.band_for(tuning, centre)
-        boundary = (tuning.frequency(band, 0.6) + tuning.frequency(band + 1, 0.6)) / 2
-        targets += [(boundary - 0.5e6) / loop.FREF, (boundary + 0.5e6) / loop.FREF]
-    return targets
+def boundary_target(tuning, side):
+    """N beside the band boundary nearest 3.69 GHz that an early race decides, 0.5 MHz to one side.
+
+    Bands b and b + 1 with b + 1 a multiple of 4 differ in band bit 2 or above, which the
+    32-cycle races set.
+    """
+    centre = blocks.band_for(tuning, 3.69e9)
+    lower = min((b for b in range(3, 63, 4)), key=lambda b: abs(b + 0.5 - centre))
+    boundary = (tuning.frequency(lower, 0.6) + tuning.frequency(lower + 1, 0.6)) / 2
+    return (boundary + side * 0.5e6) / loop.FREF, lower
 
 
-def hop_rows(fit, details, corner, invert_early=False):
+def warm_values(fit, tuning, end):
+    """KVCO and OFFSET register values from the fits, at one end (-1 or +1) of their errors."""
+    spans = []
+    for target in blocks.SEGMENT_TARGETS:
+        band = blocks.band_for(tuning, target)
+        span = (tuning.frequency(band, 0.9) - tuning.frequency(band, 0.3)) * (1 + end * KVCO_ERROR)
+        spans.append(int(round(span / KVCO_STEP)))
+    if not all(0 < s < 256 for s in spans):
+        raise loop.ModelError(f"KVCO spans {spans} do not fit the register's bytes")
+    offset = hops.race_offset(fit) + end * hops.OFFSET_ERROR
+    return {"kvco": spans[0] | spans[1] << 8 | spans[2] << 16, "offset": offset & 0xFFFFFF,
+            "spans": spans, "signed_offset": offset}
+
+
+def hop_rows(fit, details, corner, cold=False, invert_early=False):
+    """Hops 3.60 to 3.78 GHz and back and to a channel beside a band boundary, from a warm start
+    at both ends of its values' errors, or once from the logic's cold start."""
     tuning = details["tuning"]
-    targets = hop_targets(tuning)
     centre = blocks.band_for(tuning, 3.69e9)
     step = tuning.frequency(centre, 0.6) - tuning.frequency(centre + 1, 0.6)
     half_step = int(round(step / 2 / loop.FREF * 2**hops.FRAC_BITS))
-    gain = loop.dtc_gain(fit, HOP_START)
-    stop = COLD_START + HOP_FIRST + len(targets) * HOP_SPACING
     window = hops.window_from(details["pump"][(16, 0.6)]["window"])
-    waves, cpu, writes = hops.run(fit, tuning, targets, HOP_START, stop, corner.workdir / "hops", gain,
-                                  half_step, first=HOP_FIRST, spacing=HOP_SPACING, window=window,
-                                  invert_early=invert_early)
-    print(f"hop run: {cpu / 60:.2f} CPU minutes, half band step {step / 2e6:.2f} MHz, DTC gain {gain}, "
-          f"in-window flag {window * 1e12:.0f} ps" + (", early flag inverted at the logic" if invert_early else ""))
-    t, vctrl = waves["time"], waves["vctrl"]
-    if np.any(waves["band_fail"] > 0.6) or np.any(waves["cal_fail"] > 0.6):
-        raise hops.ModelError("the logic flagged a band or calibration failure")
-    ends = writes[1:] + [stop]
-    for k, (n, start, end) in enumerate(zip(targets, writes, ends)):
-        target = n * loop.FREF
-        try:
-            settle = hops.settle_time_loop(t, waves["c1"], waves["bandcode"], tuning, start, end, target)
-            note = ""
-        except hops.ModelError as err:
-            settle, note = end - start, f" (not settled before the next write: {err})"
-        volts = hops.settled_vctrl(t, vctrl, end)
-        print(f"hop {k} to {target / 1e9:.6f} GHz written at {start * 1e6:.2f} us: settled in "
-              f"{settle * 1e6:.2f} us{note}, vctrl {volts:.3f} V")
-        # a diagnostic run with the flag inverted is not the design, so it prints other names
-        prefix = "inverted_early_" if invert_early else ""
-        if k < 2:
+    ends = (None,) if cold else (-1, 1)
+    cpu = 0.0
+    for end in ends:
+        side = 1 if end is None else end
+        boundary, lower = boundary_target(tuning, side)
+        targets = [HOP_END, HOP_START, boundary]
+        gain = loop.dtc_gain(fit, HOP_START)
+        warm = None
+        if end is not None:
+            gain = int(round(gain * (1 + end * GAIN_ERROR)))
+            warm = warm_values(fit, tuning, end)
+        stop = (COLD_START if cold else WARM_START) + HOP_FIRST + len(targets) * HOP_SPACING
+        name = "cold" if cold else f"warm_{'low' if end < 0 else 'high'}"
+        waves, run_cpu, writes = hops.run(fit, tuning, targets, HOP_START, stop, corner.workdir / name,
+                                          gain, half_step, first=HOP_FIRST, spacing=HOP_SPACING,
+                                          window=window, invert_early=invert_early, warm=warm)
+        cpu += run_cpu
+        start_note = "cold start" if warm is None else (
+            f"warm start at the {'low' if end < 0 else 'high'} end: segment spans {warm['spans']} "
+            f"x 0.15625 MHz, race offset {warm['signed_offset']}, DTC gain {gain}")
+        print(f"hop run {name}: {run_cpu / 60:.2f} CPU minutes, {start_note}, half band step "
+              f"{step / 2e6:.2f} MHz, in-window flag {window * 1e12:.0f} ps, boundary between bands "
+              f"{lower} and {lower + 1}" + (", early flag inverted at the logic" if invert_early else ""))
+        t, vctrl = waves["time"], waves["vctrl"]
+        if np.any(waves["band_fail"] > 0.6) or np.any(waves["cal_fail"] > 0.6):
+            raise hops.ModelError(f"{name}: the logic flagged a band or calibration failure")
+        for k, (n, start, finish) in enumerate(zip(targets, writes, writes[1:] + [stop])):
+            target = n * loop.FREF
+            try:
+                settle = hops.settle_time_phase(t, waves["ph"], start, finish, target)
+                note = ""
+            except hops.ModelError as err:
+                # never settled: the whole hop, which is longer than the row allows, stands
+                if finish - start < HOP_SPACING * 0.999:
+                    raise hops.ModelError(f"{name}: hop {k} was cut short by the run's end") from err
+                settle, note = finish - start, f" (not settled before the next write: {err})"
+            volts = hops.settled_vctrl(t, vctrl, finish)
+            band = int(round(np.interp(finish, t, waves["bandcode"])))
+            print(f"hop {k} to {target / 1e9:.6f} GHz written at {start * 1e6:.2f} us: band {band}, "
+                  f"1 ppm on the phase after {settle * 1e6:.2f} us{note}, vctrl {volts:.3f} V")
+            # a diagnostic run with the flag inverted is not the design, so it prints other names
+            prefix = "inverted_early_" if invert_early else ""
             print(f"{prefix}lock_time_us = {settle * 1e6:.3f}")
-        print(f"{prefix}vctrl_margin_mv = {min(volts - 0.3, 0.9 - volts) * 1e3:.1f}")
+            # an unsettled hop has no settled vctrl (the logic may be back in preset at 0.6 V),
+            # and its lock time above already fails the bench
+            if not note:
+                print(f"{prefix}vctrl_margin_mv = {min(volts - 0.3, 0.9 - volts) * 1e3:.1f}")
+    print(f"hop_cpu_min = {cpu / 60:.2f}")
+
+
+# a 100 ps step as the loop brings it back, about 5 ps a cycle, down and then up
+STEP_ERRORS = [0.0] + [-100e-12 + 5e-12 * k for k in range(6)] + [100e-12 - 5e-12 * k for k in range(6)]
+
+
+def step_pump_rows(fit, details, corner):
+    """Same-sign pulses as a phase step gives them, against the pump fitted with alternating
+    errors at C1's voltage, to show whether the drop across R1 moves the pump's charge."""
+    runner = blocks.Runner(corner, klu=True)
+    runner.bias = details["bias"]
+    static = -fit.q_offset / fit.icp(16)
+    run = blocks.pump_step_run(runner, 16, 0.6, static, STEP_ERRORS)
+    pump = details["pump"]
+    volts = sorted(v for c, v in pump if c == 16)
+    amps = [pump[(16, v)]["icp"] for v in volts]
+    offsets = [pump[(16, v)]["q0"] for v in volts]
+    for error, charge, vctrl, c1 in zip(run["error"], run["charge"], run["vctrl"], run["c1"]):
+        fitted = np.interp(c1, volts, amps) * error + np.interp(c1, volts, offsets)
+        print(f"step pump: error {error * 1e12:6.1f} ps, vctrl {vctrl:.3f} V, C1 {c1:.3f} V, "
+              f"drop {(vctrl - c1) * 1e3:6.1f} mV, charge {charge * 1e15:7.2f} fC, fitted pump "
+              f"{fitted * 1e15:7.2f} fC, {(charge - fitted) / abs(fitted):+.1%}")
+    print(f"step_pump_cpu_min = {runner.cpu / 60:.2f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--hops", action="store_true", help="run the hops after the fits")
+    parser.add_argument("--step-pump", action="store_true",
+                        help="run the pump with same-sign errors after the fits, outside CI")
+    parser.add_argument("--cold-hops", action="store_true",
+                        help="run the hops from the logic's cold start instead of the warm start")
     parser.add_argument("--invert-early", action="store_true",
                         help="diagnostic: invert the detector's early flag at the logic's input")
     args = parser.parse_args()
@@ -138,8 +216,10 @@ def main():
     fit, details = blocks.fit_corner(corner, log=lambda text: print(text, flush=True), strict=False)
     print_fit(fit, details)
     bandwidth_rows(fit, details)
-    if args.hops and not details["divider_error"]:
-        hop_rows(fit, details, corner, args.invert_early)
+    if args.step_pump:
+        step_pump_rows(fit, details, corner)
+    if not details["divider_error"]:
+        hop_rows(fit, details, corner, args.cold_hops, args.invert_early)
     print(f"block_cpu_min = {details['cpu_s'] / 60:.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     # The hops need the divider's sampling moment, so a divider that ignores p fails the bench

@@ -22,8 +22,11 @@ EDGE = 30e-12
 TREF = 1 / FREF
 
 # oscillator runs
-FIT_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+# Between them these bands set each band bit, and band 0 and 63 carry the fewest and most
+# unit varactors on vctrl. The model bench reads KVCO at five points, the loop bench at three.
+FIT_BANDS = (0, 9, 18, 28, 37, 46, 56, 63)
 FIT_VCTRL = (0.3, 0.6, 0.9)
+KVCO_VCTRL = (0.3, 0.36, 0.6, 0.84, 0.9)
 # Against 6 ns of start, 4 ns of settling and 50 steps a cycle, these move KVCO by 0.3% at
 # bands 0 and 32 and 0.8% at band 63 (tt), for half the CPU time.
 OSC_START = 4e-9
@@ -87,8 +90,9 @@ def corner_from_env():
 class Runner:
     """Writes and runs the block decks of one corner, one ngspice at a time."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, klu=False):
         self.corner = corner
+        self.options = ".options method=trap klu" if klu else ".options method=trap"
         self.folder = Path(corner.workdir) / "blocks"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.text = Path(corner.netlist).read_text(errors="replace")
@@ -116,7 +120,7 @@ class Runner:
         if self.stdcells:
             lines.append(f".include {os.path.expandvars(STDCELLS)}")
         lines += [f".include {self.corner.netlist}", f".include {ROOT / 'cells' / 'coil.spice'}", ""]
-        lines += body + ["", ".options method=trap", ".control", "set num_threads=1",
+        lines += body + ["", self.options, ".control", "set num_threads=1",
                          "set filetype=binary"] + control + [".endc", ".end", ""]
         deck.write_text("\n".join(lines))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -223,11 +227,11 @@ def oscillator_body(runner, band, control_pwl):
     return body
 
 
-def oscillator_band(runner, band):
-    """f at FIT_VCTRL in one band, corrected for the trapezoidal step."""
-    points, t = [(0.0, FIT_VCTRL[0])], OSC_START + OSC_SETTLE + OSC_WINDOW
+def oscillator_band(runner, band, volts_list=FIT_VCTRL):
+    """f at each control voltage in one band, corrected for the trapezoidal step."""
+    points, t = [(0.0, volts_list[0])], OSC_START + OSC_SETTLE + OSC_WINDOW
     ends = [t]
-    for volts in FIT_VCTRL[1:]:
+    for volts in volts_list[1:]:
         points += [(t, points[-1][1]), (t + 100e-12, volts)]
         t += OSC_SETTLE + OSC_WINDOW
         ends.append(t)
@@ -253,35 +257,32 @@ def oscillator_band(runner, band):
     return freqs, swing
 
 
-def fit_oscillator(runner, bands=FIT_BANDS):
+def fit_oscillator(runner, bands=FIT_BANDS, volts_list=FIT_VCTRL):
     runner.bias = bias_point(runner)
     table, swings = {}, {}
     for band in bands:
-        table[band], swings[band] = oscillator_band(runner, band)
-    coeffs = [mf.fit_tuning(FIT_VCTRL, table[b]) for b in bands]
-    tuning = mf.Tuning(bands, *zip(*coeffs))
+        table[band], swings[band] = oscillator_band(runner, band, volts_list)
+    coeffs = [mf.fit_tuning(volts_list, table[b]) for b in bands]
+    tuning = mf.Tuning(bands, *zip(*coeffs), span=(min(volts_list), max(volts_list)))
     return tuning, table, swings
 
 
 # Pump
 
-def pump_run(runner, code, vctrl, static=0.0):
-    """Charge per reference cycle that the detector and pump deliver into the loop's own
-    filter, the bank's control network and the top-level wire, with div behind refd by
-    PUMP_ERRORS.
+def pump_waves(runner, code, vctrl, static, errors, name):
+    """The detector and pump into the loop's own filter, the bank's control network and the
+    top-level wire, with div behind refd by each of errors (about static) in turn.
 
     vctrl and C1 start at vctrl from an initial condition and move with the charge, as in
-    the loop. The charge is the integral of the pump's output current through a meter, so
-    the pump's own output capacitance is not counted as delivered charge. Every error is
-    taken about static, the error at which the pump's offset is cancelled as in lock;
-    otherwise the offset lifts vctrl about 40 mV above C1 and the run sits off its vctrl.
+    the loop. Returns the waves and the charge of each cycle through the pump's meter, so the
+    pump's own output capacitance is not counted as delivered charge.
     """
     pts = ["0 0"]
-    for k, error in enumerate(PUMP_ERRORS):
+    for k, error in enumerate(errors):
         t = 2e-9 + k * TREF + static + error
         pts += [f"{t:.6e} 0", f"{t + EDGE:.6e} {{vdd}}", f"{t + TREF / 2:.6e} {{vdd}}",
                 f"{t + TREF / 2 + EDGE:.6e} 0"]
-    stop = 2e-9 + (len(PUMP_ERRORS) - 0.5) * TREF
+    stop = 2e-9 + (len(errors) - 0.5) * TREF
     bias = runner.bias
     body = supplies(runner.corner) + [
         "", "** bias, from its own operating point", f"Iib vdd ib_cp {bias['ib_cp']:.6g}",
@@ -304,14 +305,24 @@ def pump_run(runner, code, vctrl, static=0.0):
              "", "** loads on vctrl", runner.cell("Xlpf", "lpf", vss="0"),
              runner.cell("Xbank", "vco_bank", vss="0"), "Xcoil tankp tankn vosc coil", top_wire("vctrl"),
              f".ic v(vctrl)={vctrl} v(c1)={vctrl}"]
-    name = f"pump_c{code}_v{int(round(vctrl * 100))}"
     waves = runner.run(name, f"Detector and pump into the loop filter, code {code}, vctrl {vctrl} V", body,
-                       ["save i(vmeter) up inwin", f"tran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}",
-                        f"write {name}.raw i(vmeter) up inwin"])
-    bounds = 2e-9 + (np.arange(len(PUMP_ERRORS) + 1) - 0.5) * TREF
+                       ["save i(vmeter) up inwin vctrl c1", f"tran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}",
+                        f"write {name}.raw i(vmeter) up inwin vctrl c1"])
+    bounds = 2e-9 + (np.arange(len(errors) + 1) - 0.5) * TREF
     bounds[0], bounds[-1] = waves["time"][0], min(bounds[-1], waves["time"][-1])
     # the meter's current flows from the pump into vctrl
-    charges = mf.cycle_charges(waves["time"], waves["i(vmeter)"], bounds)
+    return waves, mf.cycle_charges(waves["time"], waves["i(vmeter)"], bounds)
+
+
+def pump_run(runner, code, vctrl, static=0.0):
+    """Charge per reference cycle against the error, with div behind refd by PUMP_ERRORS.
+
+    Every error is taken about static, the error at which the pump's offset is cancelled as
+    in lock; otherwise the offset lifts vctrl about 40 mV above C1 and the run sits off its
+    vctrl.
+    """
+    name = f"pump_c{code}_v{int(round(vctrl * 100))}"
+    waves, charges = pump_waves(runner, code, vctrl, static, PUMP_ERRORS, name)
     errors = static + np.array(PUMP_ERRORS)[1:]
     icp, q0, residual = mf.fit_pump(errors, charges[1:], about=static)
     # up's width in the first cycle, at zero error, is the detector's reset overlap
@@ -338,11 +349,26 @@ def pump_static_error(runner, code=16, vctrl=0.6):
     return -first["q0"] / first["icp"]
 
 
+def pump_step_run(runner, code, vctrl, static, errors):
+    """Charge, vctrl and C1 of each cycle for errors of one sign, as a phase step gives them.
+
+    The pump runs above alternate the error's sign, so the drop across R1 that a step builds
+    between vctrl and C1 never appears there. Returns arrays of error, charge, and vctrl and
+    C1 at each refd edge, from the second cycle on.
+    """
+    errors = np.asarray(errors, dtype=float)
+    waves, charges = pump_waves(runner, code, vctrl, static, errors, f"pump_step_c{code}")
+    edges = 2e-9 + np.arange(1, len(errors)) * TREF
+    return {"error": static + errors[1:], "charge": charges[1:],
+            "vctrl": np.interp(edges, waves["time"], waves["vctrl"]),
+            "c1": np.interp(edges, waves["time"], waves["c1"])}
+
+
 # Filter
 
-def filter_admittance(runner):
+def filter_admittance(runner, band=32, vctrl=0.6):
     """Y(f) of vctrl with the filter, the idle pump, the bank and the top-level wire; of the
-    bank alone; and of the same network without the pump."""
+    bank alone; and of the same network without the pump, at a band and a bias on vctrl."""
     body = supplies(runner.corner) + [
         "", "** bias, from its own operating point", f"Iib vdd ib_cp {runner.bias['ib_cp']:.6g}",
         f"Vpre vpre 0 {runner.bias['vpre']:.6g}", f"Vosc vosc 0 {runner.bias['vosc']:.6g}",
@@ -351,7 +377,7 @@ def filter_admittance(runner):
     for bit in range(5):
         body += driven(f"icp{bit}", "{vdd}" if bit == 4 else 0)
     body += driven("preset", 0)
-    body += [*band_lines(32),
+    body += [*band_lines(band),
              "", "** blocks on vctrl",
              runner.cell("Xpfd", "pfd", vss="0"), runner.cell("Xcp", "cp", vss="0"),
              runner.cell("Xlpf", "lpf", vss="0"), runner.cell("Xbank", "vco_bank", vss="0"),
@@ -363,15 +389,16 @@ def filter_admittance(runner):
              runner.cell("Xlpff", "lpf", vss="0", vctrl="vctrlf", c1="c1f"),
              runner.cell("Xbankf", "vco_bank", vss="0", vctrl="vctrlf", tankp="tankpf", tankn="tanknf"),
              "Xcoilf tankpf tanknf vosc coil", top_wire("vctrl").replace("Xw_vctrl vctrl ", "Xw_vctrlf vctrlf ", 1),
-             "", "** probes", "Vprobe vctrl 0 dc 0.6 ac 1", "Vprobeb vctrlb 0 dc 0.6 ac 1",
-             "Vprobef vctrlf 0 dc 0.6 ac 1"]
-    runner.run("filter", "Loop filter admittance at vctrl", body,
+             "", "** probes", f"Vprobe vctrl 0 dc {vctrl:g} ac 1", f"Vprobeb vctrlb 0 dc {vctrl:g} ac 1",
+             f"Vprobef vctrlf 0 dc {vctrl:g} ac 1"]
+    name = "filter" if (band, vctrl) == (32, 0.6) else f"filter_b{band:02d}_v{int(round(vctrl * 100))}"
+    runner.run(name, f"Loop filter admittance at vctrl, band {band}, {vctrl:g} V", body,
                ["save i(vprobe) i(vprobeb) i(vprobef)", "ac dec 5 30k 30meg", "set wr_singlescale",
-                "wrdata filter.txt real(i(vprobe)) imag(i(vprobe)) real(i(vprobeb)) imag(i(vprobeb))"
+                f"wrdata {name}.txt real(i(vprobe)) imag(i(vprobe)) real(i(vprobeb)) imag(i(vprobeb))"
                 " real(i(vprobef)) imag(i(vprobef))"],
                raw=False)
     try:
-        data = np.loadtxt(runner.folder / "filter.txt", ndmin=2)
+        data = np.loadtxt(runner.folder / f"{name}.txt", ndmin=2)
     except ValueError as err:
         raise BlockError(f"filter: garbled AC output ({err})") from err
     if data.shape[1] != 7 or data.shape[0] < 6:
@@ -381,10 +408,10 @@ def filter_admittance(runner):
             -(data[:, 5] + 1j * data[:, 6]))
 
 
-def fit_filter(runner):
+def fit_filter(runner, band=32, vctrl=0.6):
     """R1, C1 and C2 at vctrl (C2 with every parasitic), the bank's own part of C2, and the
     idle pump's own output capacitance, which the pump's charge through its meter leaves out."""
-    freqs, admittance, bank, without_pump = filter_admittance(runner)
+    freqs, admittance, bank, without_pump = filter_admittance(runner, band, vctrl)
     r1, c1, c2 = mf.fit_filter(freqs, admittance)
     c_vco = float(np.median(bank.imag / (2 * np.pi * freqs)))
     if not 0 < c_vco < c2:
@@ -408,11 +435,13 @@ def top_wire(net):
 # DTC
 
 DTC_CODES = (0, 0, 1023, 512, 256, 768)
+# The model takes only the straight line through the code range, so it runs three codes.
+LINE_CODES = (0, 0, 1023, 512)
 # 10 ps moves the fitted step by 0.02% and the delay by 0.1 ps against 5 ps, at half the time
 DTC_STEP = 10e-12
 
 
-def fit_dtc(runner):
+def fit_dtc(runner, codes=DTC_CODES):
     """Delay from ref to refd at each code, one code a reference period, launched after the fall.
 
     At the fast corner the solver finds no operating point of the converter with the detector
@@ -425,7 +454,7 @@ def fit_dtc(runner):
         "Rref refsrc refin 50", "Xrefbuf ref refin vdd 0 sg13g2_buf_2", "", "** code"]
     for bit in range(10):
         pts, level = ["0 0"], 0
-        for k, code in enumerate(DTC_CODES):
+        for k, code in enumerate(codes):
             new = (code >> bit) & 1
             if new != level:
                 t = 2e-9 + (k - 0.5) * TREF + 0.2e-9
@@ -435,17 +464,17 @@ def fit_dtc(runner):
                  f"Xcode{bit}_buf code{bit} code{bit}_src vdd 0 sg13g2_buf_2"]
     body += ["", "** converter and detector load", runner.cell("Xdtc", "dtc", vss="0"),
              *driven("div", 0), runner.cell("Xpfd", "pfd", vss="0")]
-    stop = 2e-9 + (len(DTC_CODES) - 0.4) * TREF
+    stop = 2e-9 + (len(codes) - 0.4) * TREF
     waves = runner.run("dtc", "DTC delay against code", body,
                        ["save ref refd", f"tran {DTC_STEP:.3g} {stop:.4g} 0 {DTC_STEP:.3g} uic",
                         "write dtc.raw ref refd"])
     half = runner.corner.vdd / 2
     t_ref = crossings(waves["time"], waves["ref"], half)
     t_refd = crossings(waves["time"], waves["refd"], half)
-    if t_ref.size < len(DTC_CODES) or t_refd.size < len(DTC_CODES):
+    if t_ref.size < len(codes) or t_refd.size < len(codes):
         raise BlockError("dtc: too few edges")
-    delays = t_refd[:len(DTC_CODES)] - t_ref[:len(DTC_CODES)]
-    return mf.fit_dtc(DTC_CODES[1:], delays[1:])
+    delays = t_refd[:len(codes)] - t_ref[:len(codes)]
+    return mf.fit_dtc(codes[1:], delays[1:])
 
 
 # Divider
@@ -570,15 +599,15 @@ def fit_corner(corner, band=None, n=29.6, log=print, strict=True):
     divider whose count does not follow p leaves tsample NaN and its reason in
     details['divider_error'], for a bench whose equations need only the divider's delay.
     """
-    runner = Runner(corner)
-    tuning, table, swings = fit_oscillator(runner)
+    runner = Runner(corner, klu=True)
+    tuning, table, swings = fit_oscillator(runner, FIT_BANDS, KVCO_VCTRL)
     log(f"oscillator fitted in {len(table)} bands, {runner.cpu:.0f} CPU s")
 
     # band nearest N at 0.6 V
     target = n * FREF
     if band is None:
         band = band_for(tuning, target)
-    f0, k1, k2 = tuning.coefficients(band)
+    f0, k1, k2 = tuning.quadratic(band)
 
     # pump at the codes the calibration can choose, and across the window at code 16
     codes = set()
@@ -588,18 +617,22 @@ def fit_corner(corner, band=None, n=29.6, log=print, strict=True):
                 codes.add(icp_code(calibration_kvco(tuning, b) * (1 + error), n_edge))
     low, high = min(codes | {16}), max(codes | {16})
     fitted_codes = sorted({low if low < 16 else 15, 16, high if high > 16 else 17})
-    pump = {}
-    static = pump_static_error(runner)
+    # The run at code 16 and 0.6 V is taken about zero and gives the static error that the
+    # others are centred on.
+    pump = {(16, 0.6): pump_run(runner, 16, 0.6)}
+    static = -pump[(16, 0.6)]["q0"] / pump[(16, 0.6)]["icp"]
     for code in fitted_codes:
-        pump[(code, 0.6)] = pump_run(runner, code, 0.6, static)
+        if code != 16:
+            pump[(code, 0.6)] = pump_run(runner, code, 0.6, static)
     for volts in PUMP_VCTRL:
         if volts != 0.6:
             pump[(16, volts)] = pump_run(runner, 16, volts, static)
     log(f"pump fitted at codes {fitted_codes} about a static error of {static * 1e12:.1f} ps, "
         f"{runner.cpu:.0f} CPU s")
 
-    r1, c1, c2, c_vco, _ = fit_filter(runner)
-    dtc_t0, dtc_lsb = fit_dtc(runner)
+    filters = {(b, volts): fit_filter(runner, b, volts)[:4] for b in LOAD_BANDS for volts in PUMP_VCTRL}
+    r1, c1, c2, c_vco = filter_at(filters, band, 0.6)
+    dtc_t0, dtc_lsb = fit_dtc(runner, LINE_CODES)
     log(f"filter and DTC fitted, {runner.cpu:.0f} CPU s")
 
     nearest = min(swings, key=lambda b: abs(tuning.frequency(b, 0.6) - target))
@@ -621,8 +654,8 @@ def fit_corner(corner, band=None, n=29.6, log=print, strict=True):
               dtc_lsb=dtc_lsb, treset=centre["treset"], r1=r1, c1=c1, c2=c2, c_vco=c_vco,
               icp_codes=tuple(fitted_codes), icp_amps=tuple(pump[(c, 0.6)]["icp"] for c in fitted_codes),
               q_offset=centre["q0"])
-    details = {"band": band, "tuning": tuning, "table": table, "swings": swings, "pump": pump,
-               "windows": windows, "counts": counts, "cpu_s": runner.cpu,
+    details = {"band": band, "tuning": tuning, "table": table, "swings": swings, "pump": pump, "bias": runner.bias,
+               "filters": filters, "windows": windows, "counts": counts, "cpu_s": runner.cpu,
                "divider_error": divider_error}
     return fit, details
 
@@ -630,6 +663,26 @@ def fit_corner(corner, band=None, n=29.6, log=print, strict=True):
 N_EDGES = (28.8, 30.24)
 CAL_ERRORS = (-0.02, 0.02)
 PUMP_VCTRL = (0.36, 0.6, 0.84)
+# fewest and most unit varactors on vctrl
+LOAD_BANDS = (0, 63)
+
+
+def units(band):
+    """Unit varactors on vctrl, set by the top three band bits."""
+    return int(band) >> 3
+
+
+def filter_at(filters, band, vctrl):
+    """(R1, C1, C2, C_vco) at a band, linear in its unit varactors between the fits at LOAD_BANDS.
+
+    Each unit adds the same varactor to vctrl, so the bank's load moves in equal steps with
+    the unit count at a given vctrl.
+    """
+    fewest, most = LOAD_BANDS
+    if (fewest, vctrl) not in filters or (most, vctrl) not in filters:
+        raise BlockError(f"no filter fit at {vctrl} V")
+    share = (units(band) - units(fewest)) / (units(most) - units(fewest))
+    return tuple((1 - share) * a + share * b for a, b in zip(filters[(fewest, vctrl)], filters[(most, vctrl)]))
 
 
 SEGMENT_TARGETS = (3.60e9, 3.69e9, 3.78e9)

@@ -34,45 +34,84 @@ def trap_corrected(f_sim, step):
 
 
 def fit_tuning(vctrl, freqs, v0=0.6):
-    """f(vctrl) = f0 + k1 (vctrl - v0) + k2 (vctrl - v0)^2 through three or more points."""
+    """f(vctrl) = f0 + k1 (vctrl - v0) + k2 (vctrl - v0)^2 + ..., the polynomial through every point.
+
+    Three points give (f0, k1, k2), five a quartic whose slope near the window's edges comes
+    from the points beside them. Returns the coefficients in rising powers of (vctrl - v0).
+    """
     vctrl, freqs = _finite("tuning curve", vctrl, freqs)
-    if vctrl.size != freqs.size or vctrl.size < 3:
-        raise FitError(f"tuning curve: {freqs.size} frequencies at {vctrl.size} control points, need 3")
-    if np.unique(vctrl).size < 3:
+    if vctrl.size != freqs.size or not 3 <= vctrl.size <= 5:
+        raise FitError(f"tuning curve: {freqs.size} frequencies at {vctrl.size} control points, need 3 to 5")
+    if np.unique(vctrl).size != vctrl.size:
         raise FitError("tuning curve: control points repeat")
-    k2, k1, f0 = np.polyfit(vctrl - v0, freqs, 2)
-    if k1 <= 0:
-        raise FitError(f"tuning curve falls with vctrl ({k1 / 1e6:.1f} MHz/V)")
-    return f0, k1, k2
+    coeffs = np.polyfit(vctrl - v0, freqs, vctrl.size - 1)[::-1]
+    slopes = np.polyval(np.polyder(coeffs[::-1]), vctrl - v0)
+    if np.any(slopes <= 0):
+        raise FitError(f"tuning curve falls with vctrl ({np.min(slopes) / 1e6:.1f} MHz/V)")
+    return tuple(float(c) for c in coeffs)
 
 
 class Tuning:
-    """f(band, vctrl) from the fitted bands, linear in band between them."""
+    """f(band, vctrl) from the fitted bands, linear in band between them.
 
-    def __init__(self, bands, f0, k1, k2, v0=0.6):
+    Each band's curve is a polynomial in (vctrl - v0) over span, the fitted points' range, and
+    goes on with its edge slope beyond it, so that a curve of five points does not run away
+    outside the window.
+    """
+
+    def __init__(self, bands, *coefficients, v0=0.6, span=(0.3, 0.9)):
         order = np.argsort(bands)
         self.bands = np.asarray(bands, dtype=float)[order]
-        self.f0 = np.asarray(f0, dtype=float)[order]
-        self.k1 = np.asarray(k1, dtype=float)[order]
-        self.k2 = np.asarray(k2, dtype=float)[order]
+        if len(coefficients) < 2:
+            raise FitError("tuning table needs two or more coefficients a band")
+        self.coeffs = np.array([np.asarray(c, dtype=float)[order] for c in coefficients])
         self.v0 = v0
+        self.span = span
         if self.bands.size < 2 or np.unique(self.bands).size != self.bands.size:
             raise FitError("tuning table needs two or more distinct bands")
+
+    @property
+    def f0(self):
+        return self.coeffs[0]
+
+    @property
+    def k1(self):
+        return self.coeffs[1]
+
+    @property
+    def k2(self):
+        return self.coeffs[2] if len(self.coeffs) > 2 else np.zeros_like(self.coeffs[0])
 
     def coefficients(self, band):
         if not self.bands[0] <= band <= self.bands[-1]:
             raise FitError(f"band {band} is outside the fitted bands {self.bands[0]:.0f} to {self.bands[-1]:.0f}")
-        return tuple(float(np.interp(band, self.bands, c)) for c in (self.f0, self.k1, self.k2))
+        return tuple(float(np.interp(band, self.bands, c)) for c in self.coeffs)
+
+    def quadratic(self, band, points=7):
+        """(f0, k1, k2) of the least-squares quadratic through the band's curve over span."""
+        volts = np.linspace(*self.span, points)
+        k2, k1, f0 = np.polyfit(volts - self.v0, self.frequency(band, volts), 2)
+        return float(f0), float(k1), float(k2)
+
+    def _polynomial(self, band):
+        return np.asarray(self.coefficients(band))[::-1]
 
     def frequency(self, band, vctrl):
-        f0, k1, k2 = self.coefficients(band)
-        dv = np.asarray(vctrl, dtype=float) - self.v0
-        return f0 + k1 * dv + k2 * dv * dv
+        poly = self._polynomial(band)
+        volts = np.asarray(vctrl, dtype=float)
+        inside = np.clip(volts, *self.span)
+        slope = np.polyval(np.polyder(poly), inside - self.v0)
+        return _scalar(np.polyval(poly, inside - self.v0) + slope * (volts - inside))
 
     def kvco(self, band, vctrl):
-        """df/dvctrl = k1 + 2 k2 (vctrl - v0)."""
-        _, k1, k2 = self.coefficients(band)
-        return k1 + 2 * k2 * (vctrl - self.v0)
+        """df/dvctrl, the edge slope beyond span."""
+        poly = self._polynomial(band)
+        inside = np.clip(np.asarray(vctrl, dtype=float), *self.span)
+        return _scalar(np.polyval(np.polyder(poly), inside - self.v0))
+
+
+def _scalar(values):
+    return float(values) if np.ndim(values) == 0 else values
 
 
 # Pump

@@ -28,6 +28,27 @@ VPRE_LEVELS = (0.6, 0.3, 0.9)
 INWIN = 200e-12
 
 
+# Latency from a rising reference edge to the deck's hold of the divider's phase: the logic's
+# co-simulation delay and the bridges. It stands for the divider's restart flop, which has no
+# block run yet.
+RESTART_LATENCY = 319e-12
+# The divider starts at a random phase of the oscillator, so a race's start moves by up to half
+# an oscillator period either way.
+RACE_CYCLES = 32
+OFFSET_ERROR = 2**FRAC_BITS // (2 * RACE_CYCLES)
+
+
+def race_offset(fit, frequency=FNOM):
+    """The OFFSET register's value for the model: a 32-cycle race's fixed start error in N.
+
+    A race's first div edge comes the restart latency and the divider's delay after the start
+    edge, and is paired with the next refd edge, the DTC's delay after the next reference edge.
+    A race of M cycles then reads the oscillator f * delta / M high in N.
+    """
+    delta = RESTART_LATENCY + fit.tdiv - fit.dtc_t0
+    return int(round(delta * frequency / RACE_CYCLES * 2**FRAC_BITS))
+
+
 def window_from(bounds):
     low, high = bounds
     return (low + high) / 2 if math.isfinite(high) else max(INWIN, low)
@@ -59,19 +80,27 @@ def _pwl_over_bands(tuning, values):
 
 
 def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e-6, spacing=8e-6,
-               tstep=0.5e-9, vdd=1.2, invert_early=False, window=INWIN):
-    """The hop deck: reference, DTC, detector, pump, filter, phase oscillator and the logic."""
-    f0 = _pwl_over_bands(tuning, (tuning.f0 - FNOM) / 1e6)
-    k1 = _pwl_over_bands(tuning, tuning.k1 / 1e6)
-    k2 = _pwl_over_bands(tuning, tuning.k2 / 1e6)
+               tstep=0.5e-9, vdd=1.2, invert_early=False, window=INWIN, warm=None):
+    """The hop deck: reference, DTC, detector, pump, filter, phase oscillator and the logic.
+
+    warm holds the KVCO and OFFSET register values of a warm start; None runs the cold start.
+    """
+    coeffs = [(tuning.coeffs[0] - FNOM) / 1e6] + [c / 1e6 for c in tuning.coeffs[1:]]
+    low, high = tuning.span
+    # ngspice's ^ takes the magnitude of its base, so odd powers are written as products
+    x = f"(v(vclamp)-{tuning.v0})"
+    curve = " + ".join(["v(k0)"] + [f"v(k{i})" + f"*{x}" * i for i in range(1, len(coeffs))])
+    slope = " + ".join(["v(k1)"] + [f"{i}*v(k{i})" + f"*{x}" * (i - 1) for i in range(2, len(coeffs))])
     args = [f'"{vvp}"', f'"+channel={channel_code(n0)}"', f'"+half_step={half_step}"', f'"+gain={gain}"',
             f'"+tsample_ps={int(round(fit.tsample * 1e12))}"', f'"+first_ps={int(round(first * 1e12))}"',
             f'"+spacing_ps={int(round(spacing * 1e12))}"']
     args += [f'"+hop{k}={channel_code(n)}"' for k, n in enumerate(hops)]
+    if warm is not None:
+        args += ['"+warm=1"', f'"+kvco={warm["kvco"]}"', f'"+offset={warm["offset"]}"']
     loop_bits = (["p1", "p0"] + [f"code{b}" for b in range(9, -1, -1)] + ["restart"]
                  + [f"band{b}" for b in range(5, -1, -1)] + [f"icp{b}" for b in range(4, -1, -1)]
                  + ["preset", "vpre1", "vpre0"])
-    count_bits = ["track"] + [f"s{b}" for b in range(23, -1, -1)]
+    count_bits = ["pfdhold", "track"] + [f"s{b}" for b in range(23, -1, -1)]
     status_bits = ["lock", "band_fail", "cal_fail", "loss"]
     digital = lambda names: " ".join(f"{n}_d" for n in names)  # noqa: E731
     analog = lambda names: " ".join(names)  # noqa: E731
@@ -107,8 +136,10 @@ def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e
         "** reference path and detector",
         f"Xdtc vdd 0 ref {' '.join(f'code{b}' for b in range(10))} refd dtc_model "
         f"t0={fit.dtc_t0:.6g} lsb={fit.dtc_lsb:.6g}",
-        f"Xpfd vdd 0 refd div up upb dn dnb early pfd_model treset={fit.treset:.6g}",
-        f"Xwin vdd 0 refd div up dn inwin inwin_model window={window:.6g}",
+        "* the detector is held through a restart and its start edge, which leaves that refd unpaired",
+        "Brefdheld refdheld 0 v=v(refd)*(1 - v(pfdhold))",
+        f"Xpfd vdd 0 refdheld div up upb dn dnb early pfd_model treset={fit.treset:.6g}",
+        f"Xwin vdd 0 refdheld div up dn inwin inwin_model window={window:.6g}",
         "",
         "** pump",
         "Bvpre vpre 0 v=" + f"{VPRE_LEVELS[0]} + ({VPRE_LEVELS[1] - VPRE_LEVELS[0]:.6g})*u(v(vpre0)-{vdd / 2})"
@@ -125,8 +156,11 @@ def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e
         "",
         "** oscillator phase",
         f"Bbandcode bandcode 0 v=" + " + ".join(f"{2**b}*u(v(band{b})-{vdd / 2})" for b in range(6)),
-        "* df = f(band, vctrl) - fnom, in MHz; ph = integral of df, in cycles",
-        f"Bdf df 0 v={f0} + {k1}*(v(vctrl)-{tuning.v0}) + {k2}*(v(vctrl)-{tuning.v0})^2",
+        "* df = f(band, vctrl) - fnom, in MHz, the fitted curve over its span and its edge slope",
+        "* beyond; ph = integral of df, in cycles",
+        *(f"Bk{i} k{i} 0 v={_pwl_over_bands(tuning, c)}" for i, c in enumerate(coeffs)),
+        f"Bvclamp vclamp 0 v=min(max(v(vctrl), {low}), {high})",
+        f"Bdf df 0 v={curve} + ({slope})*(v(vctrl)-v(vclamp))",
         "Bph 0 ph i=v(df)*1e-3",
         "Cph ph 0 1n",
         "",
@@ -135,13 +169,13 @@ def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e
         "* the target less the divider's delay, and div rises as u crosses zero",
         f"Btarget target 0 v={target}",
         "Bphase phase 0 v=fnom*time + v(ph) - (fnom + v(df)*1e6)*tdiv - v(target)",
-        "Btrack htrack 0 v=v(phase) + 29",
+        "Btrack htrack 0 v=v(phase) + 28 + (fnom + v(df)*1e6)*tdiv",
         ".model hold_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e15",
         "Shold htrack hold track 0 hold_switch",
         "Chold hold 0 1p",
         "Bdiv div 0 v={vdd}*min(max(0.5 + (v(phase) - v(hold))/(fnom*tedge), 0), 1)",
         "",
-        ".ic v(ph)=0 v(vctrl)=0.6 v(c1)=0.6 v(hold)=29",
+        ".ic v(ph)=0 v(vctrl)=0.6 v(c1)=0.6 v(hold)=28",
         ".options method=trap reltol=1e-5 interp",
         "",
         ".control",
@@ -210,6 +244,32 @@ def settle_time(t, ph, start, stop, target, tolerance=1e-6):
     return _settled(edges, cycle_frequency(t, ph, edges), start, stop, target, tolerance)
 
 
+def phase_frequency(t, ph, edges, window=64):
+    """The oscillator's frequency from its phase: the least-squares slope of ph at the edges over
+    each run of window edges. Returns the last edge of each window and its frequency.
+
+    A fit over half a microsecond averages the per-cycle ripple and most of the accumulator's
+    pattern, where a difference of two phases would read them as frequency.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < window + 1:
+        raise ModelError(f"{edges.size} reference edges, fewer than the {window}-cycle window")
+    cycles = np.interp(edges, t, ph)
+    x = np.arange(window) - (window - 1) / 2
+    slopes = np.correlate(cycles, x, mode="valid") / np.dot(x, x)
+    return edges[window - 1:], FNOM + slopes / TREF
+
+
+def settle_time_phase(t, ph, start, stop, target, tolerance=1e-6, window=64):
+    """Register write to the end of the last window whose phase slope is outside tolerance.
+
+    The first window ends at the write. Fails when the run ends before the frequency has held
+    for 20 cycles.
+    """
+    ends, freqs = phase_frequency(t, ph, _edges(start - (window - 1) * TREF, stop), window)
+    return _settled(ends, freqs, start, stop, target, tolerance)
+
+
 def loop_frequency(t, c1, bandcode, tuning, edges, window=32):
     """f(band, v(C1)) with v(C1) averaged over the window cycles before each edge.
 
@@ -242,23 +302,23 @@ def settled_vctrl(t, vctrl, stop, cycles=20):
 
 
 def run(fit, tuning, hops, n0, stop, workdir, gain, half_step, first=1e-6, spacing=8e-6, tstep=0.5e-9,
-        invert_early=False, window=INWIN):
+        invert_early=False, window=INWIN, warm=None):
     """Builds and runs the hop deck. Returns (waves, cpu seconds, write times of the hops)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vvp = build(workdir)
     deck = workdir / "hops.sp"
     write_deck(deck, fit, tuning, hops, n0, stop, vvp, gain, half_step, first, spacing, tstep,
-               invert_early=invert_early, window=window)
+               invert_early=invert_early, window=window, warm=warm)
     waves, cpu = simulate(deck, workdir)
     return waves, cpu, hop_writes((workdir / "hops.log").read_text(errors="replace"), len(hops))
 
 
 def hop_writes(log, count):
-    """Times of the channel writes after the cold start, from the wrapper's messages."""
-    done = re.search(r"pll_model_cosim: cold start done at (\d+)", log)
+    """Times of the channel writes after the start, from the wrapper's messages."""
+    done = re.search(r"pll_model_cosim: start done at (\d+)", log)
     if not done:
-        raise ModelError("the cold start did not end in lock within the run")
+        raise ModelError("the start did not end in lock within the run")
     writes = [int(t) * 1e-12 for t in re.findall(r"pll_model_cosim: write 1 = \d+ at (\d+)", log)]
     writes = [t for t in writes if t > int(done.group(1)) * 1e-12]
     if len(writes) < count:

@@ -3,14 +3,15 @@
 // phase must reach for the next div edge, raised by each period's modulus when the divider takes
 // p, tsample after div. While the logic holds the divider in restart, track asks the deck to hold
 // the phase's offset, which it keeps from the rising reference edge after restart falls; that
-// edge counts as a div edge, as in pll_sdm.
+// edge counts as a div edge, as in pll_sdm. hold keeps refd from the detector through the
+// restart and that start edge, so that div edge k pairs with reference edge k + 1.
 
 `timescale 1ps/1ps
 
 module pll_model_cosim (
   input  logic [4:0]  in_i,
   output logic [26:0] loop_o,
-  output logic [24:0] count_o,
+  output logic [25:0] count_o,
   output logic [3:0]  status_o
 );
 
@@ -44,12 +45,12 @@ module pll_model_cosim (
 
   // divider count
   integer     tsample_ps;
-  logic       track;
+  logic       track, hold;
   logic [23:0] target;
   logic       restart_seen;
 
-  // The deck holds the offset 29 cycles ahead at a restart, so the first period there adds
-  // only what its modulus has above 28.
+  // The deck holds the offset 28 cycles and the divider's delay ahead at a restart, so the
+  // first period there adds only what its modulus has above 28.
   task automatic take_modulus(input integer held);
     #(tsample_ps);
     target = target + 24'(28 + 2 * p[1] + p[0] - held);
@@ -58,6 +59,7 @@ module pll_model_cosim (
   initial begin
     if (!$value$plusargs("tsample_ps=%d", tsample_ps)) tsample_ps = 2400;
     track        = 1'b1;
+    hold         = 1'b1;
     target       = '0;
     restart_seen = 1'b0;
   end
@@ -68,16 +70,20 @@ module pll_model_cosim (
     if (restart) begin
       restart_seen = 1'b1;
       track        = 1'b1;
+      hold         = 1'b1;
     end else if (restart_seen) begin
       restart_seen = 1'b0;
       track        = 1'b0;
       fork take_modulus(28); join_none
+    end else begin
+      hold = 1'b0;
     end
   end
 
-  // register writes: the channel, then up to eight hops, the first hop_ps after the cold
-  // start has ended in lock and each next one spacing_ps later
-  integer channel_arg, half_step_arg, gain_arg;
+  // register writes: the channel, then up to eight hops, the first hop_ps after the start has
+  // ended in lock and each next one spacing_ps later. With +warm the start skips calibration
+  // and takes the race offset and the segments' KVCO from +offset and +kvco.
+  integer channel_arg, half_step_arg, gain_arg, warm_arg, kvco_arg, offset_arg;
   integer hop_channel [8];
   integer hops;
   integer channel;
@@ -100,6 +106,9 @@ module pll_model_cosim (
     if (!$value$plusargs("channel=%d", channel_arg)) $fatal(1, "pll_model_cosim: no +channel");
     if (!$value$plusargs("half_step=%d", half_step_arg)) $fatal(1, "pll_model_cosim: no +half_step");
     if (!$value$plusargs("gain=%d", gain_arg)) $fatal(1, "pll_model_cosim: no +gain");
+    if (!$value$plusargs("warm=%d", warm_arg)) warm_arg = 0;
+    if (warm_arg != 0 && !$value$plusargs("kvco=%d", kvco_arg)) $fatal(1, "pll_model_cosim: no +kvco");
+    if (warm_arg != 0 && !$value$plusargs("offset=%d", offset_arg)) $fatal(1, "pll_model_cosim: no +offset");
     if (!$value$plusargs("first_ps=%d", first_ps)) first_ps = 1000000;
     if (!$value$plusargs("spacing_ps=%d", spacing_ps)) spacing_ps = 8000000;
     hops = 0;
@@ -115,11 +124,17 @@ module pll_model_cosim (
     write(4'h1, channel_arg);
     write(4'h2, half_step_arg);
     write(4'h3, gain_arg);
-    write(4'h0, 32'd3);
+    if (warm_arg != 0) begin
+      write(4'h6, kvco_arg);
+      write(4'h7, offset_arg);
+      write(4'h0, 32'd7);
+    end else begin
+      write(4'h0, 32'd3);
+    end
 
     // the sequencer ignores channel writes until its cold start is over
     wait (u_logic.u_seq.cold_q === 1'b0 && lock === 1'b1);
-    $display("pll_model_cosim: cold start done at %0t", $time);
+    $display("pll_model_cosim: start done at %0t", $time);
     #(first_ps);
     for (int k = 0; k < hops; k++) begin
       write(4'h1, hop_channel[k]);
@@ -153,7 +168,7 @@ module pll_model_cosim (
   );
 
   assign loop_o   = {p, code, restart, band, icp, preset, vpre};
-  assign count_o  = {track, target};
+  assign count_o  = {hold, track, target};
   assign status_o = {lock, band_fail, cal_fail, loss};
 
 endmodule

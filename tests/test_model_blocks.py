@@ -52,3 +52,14 @@ def test_top_wire_is_read_from_the_top_level():
     assert line.startswith("Xw_vctrl vctrl 0 cparasitic c=")
     with pytest.raises(blocks.BlockError):
         blocks.top_wire("no_such_net")
+
+
+def test_filter_follows_the_unit_count_between_the_load_bands():
+    fewest, most = blocks.LOAD_BANDS
+    filters = {(fewest, 0.6): (31e3, 9.5e-12, 0.6e-12, 0.1e-12), (most, 0.6): (31e3, 9.5e-12, 0.9e-12, 0.4e-12)}
+    assert blocks.units(fewest) == 0 and blocks.units(most) == 7 and blocks.units(37) == 4
+    assert blocks.filter_at(filters, 37, 0.6)[2] == pytest.approx(0.6e-12 + 4 / 7 * 0.3e-12)
+    assert blocks.filter_at(filters, 63, 0.6)[3] == pytest.approx(0.4e-12)
+    assert blocks.filter_at(filters, 5, 0.6)[2] == pytest.approx(0.6e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_at(filters, 37, 0.36)

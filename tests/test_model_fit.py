@@ -199,3 +199,29 @@ def test_calibration_code():
     assert loop.icp_code(32e6 * 1.25, 29.6) == 13
     assert loop.icp_code(32e6, 29.6 * 1.25) == 20
     assert loop.icp_code(1e6, 29.6) == 31
+
+
+def test_five_point_tuning_takes_the_edge_slopes():
+    # a curve that flattens at both edges: a quadratic through 0.3, 0.6 and 0.9 V misses its
+    # slope at 0.36 and 0.84 V, the quartic through five points does not
+    def curve(v):
+        return 3.69e9 + 32e6 * (v - 0.6) - 60e6 * (v - 0.6) ** 3
+
+    volts = [0.3, 0.36, 0.6, 0.84, 0.9]
+    coeffs = fit.fit_tuning(volts, [curve(v) for v in volts])
+    assert len(coeffs) == 5
+    table = fit.Tuning([0, 8], *zip(coeffs, coeffs))
+    for v in (0.36, 0.6, 0.84):
+        assert table.kvco(4, v) == pytest.approx(32e6 - 180e6 * (v - 0.6) ** 2, rel=1e-6)
+    three = fit.Tuning([0, 8], *zip(fit.fit_tuning([0.3, 0.6, 0.9], [curve(v) for v in (0.3, 0.6, 0.9)]),
+                                   fit.fit_tuning([0.3, 0.6, 0.9], [curve(v) for v in (0.3, 0.6, 0.9)])))
+    assert abs(three.kvco(4, 0.84) / (32e6 - 180e6 * 0.24**2) - 1) > 0.2
+    # beyond the window the curve goes on with its edge slope
+    assert table.frequency(4, 1.0) == pytest.approx(curve(0.9) + 0.1 * table.kvco(4, 0.9), rel=1e-12)
+    assert table.kvco(4, 0.1) == pytest.approx(table.kvco(4, 0.3))
+    f0, k1, k2 = table.quadratic(4)
+    assert k1 == pytest.approx(32e6 - 60e6 * 3 * 0.06 * 0.5, rel=0.2)
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning([0.3, 0.36, 0.36, 0.84, 0.9], [curve(v) for v in volts])
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(volts, [curve(v) for v in volts][::-1])

@@ -41,14 +41,14 @@ def test_settled_vctrl_and_its_missing_input():
 
 def test_hop_writes_after_the_cold_start():
     log = ("pll_model_cosim: write 1 = 483183821 at 14023\n"
-           "pll_model_cosim: cold start done at 500000000\n"
+           "pll_model_cosim: start done at 500000000\n"
            "pll_model_cosim: write 1 = 507343503 at 501000000\n"
            "pll_model_cosim: write 1 = 483183821 at 509000000\n")
     assert hops.hop_writes(log, 2) == pytest.approx([501e-6, 509e-6])
     with pytest.raises(ModelError):
         hops.hop_writes(log, 3)
     with pytest.raises(ModelError):
-        hops.hop_writes(log.replace("cold start done", "garbled"), 1)
+        hops.hop_writes(log.replace("start done", "garbled"), 1)
 
 
 def test_channel_code():
@@ -71,3 +71,34 @@ def test_loop_frequency_averages_c1_over_the_window():
     stepped = np.where(t < 1e-6, 0.6, c1)
     settle = hops.settle_time_loop(t, stepped, bandcode, tuning, 1e-6, 3.9e-6, 3.8635e9, 1e-6)
     assert settle == pytest.approx(32 * TREF, abs=2 * TREF)
+
+
+def test_phase_slope_reads_a_known_decay_through_a_fractional_ripple():
+    t = np.arange(0, 12e-6, 0.5e-9)
+    target = 3.78e9
+    # 7 MHz off at the write (1 us), decaying with 0.5 us, under a 1 ps ripple at 25 MHz
+    f = lambda x: target + 7e6 * np.exp(-np.clip(x - 1e-6, 0, None) / 0.5e-6)  # noqa: E731
+    ripple = 1e-12 * target * np.sin(2 * np.pi * 25e6 * t)
+    settle = hops.settle_time_phase(t, phase_of(t, f) + ripple, 1e-6, 11e-6, target)
+    # the 64-cycle window ends up to half a microsecond after the decay reaches 1 ppm
+    decay = 0.5e-6 * np.log(7e6 / 3780)
+    assert decay < settle < decay + 64 * TREF
+    slower = lambda x: target + 7e6 * np.exp(-np.clip(x - 1e-6, 0, None) / 1e-6)  # noqa: E731
+    assert hops.settle_time_phase(t, phase_of(t, slower), 1e-6, 11e-6, target) > settle + 2.5e-6
+    # a frequency 1 ppm low for good never settles
+    low = lambda x: target * (1 - 2e-6) + 0 * x  # noqa: E731
+    with pytest.raises(ModelError):
+        hops.settle_time_phase(t, phase_of(t, low), 1e-6, 11e-6, target)
+    with pytest.raises(ModelError):
+        hops.settle_time_phase(t, phase_of(t, f), 1e-6, 1.2e-6, target)
+
+
+def test_race_offset_follows_the_delays():
+    class Delays:
+        tdiv, dtc_t0 = 1.25e-9, 1.30e-9
+
+    offset = hops.race_offset(Delays())
+    assert offset == round((hops.RESTART_LATENCY + 1.25e-9 - 1.30e-9) * hops.FNOM / 32 * 2**24)
+    Delays.dtc_t0 = 2.30e-9
+    assert hops.race_offset(Delays()) < 0 < offset
+    assert hops.OFFSET_ERROR == 2**24 // 64
