@@ -142,9 +142,16 @@ def hop_rows(fit, details, corner, cold=False, invert_early=False):
             warm = warm_values(fit, tuning, end)
         stop = (COLD_START if cold else WARM_START) + HOP_FIRST + len(targets) * HOP_SPACING
         name = "cold" if cold else f"warm_{'low' if end < 0 else 'high'}"
-        waves, run_cpu, writes = hops.run(fit, tuning, targets, HOP_START, stop, corner.workdir / name,
-                                          gain, half_step, first=HOP_FIRST, spacing=HOP_SPACING,
-                                          window=window, invert_early=invert_early, warm=warm)
+        try:
+            waves, run_cpu, writes = hops.run(fit, tuning, targets, HOP_START, stop, corner.workdir / name,
+                                              gain, half_step, first=HOP_FIRST, spacing=HOP_SPACING,
+                                              window=window, invert_early=invert_early, warm=warm)
+        except hops.ModelError as err:
+            # A start that never locks writes no hop: the whole run stands as the lock time, which
+            # is over the row's limit, so the bandwidth rows above are still judged.
+            print(f"hop run {name} failed: {err}")
+            print(f"lock_time_us = {stop * 1e6:.3f}")
+            continue
         cpu += run_cpu
         start_note = "cold start" if warm is None else (
             f"warm start at the {'low' if end < 0 else 'high'} end: segment spans {warm['spans']} "
