@@ -110,20 +110,12 @@ def main():
         waves = read_raw(folder / "startup.raw")
         devices = ratings.flatten(cells, ratings.instance_lines(text, CELLS))
         found = ratings.stresses(devices, waves)
+        lines = ratings.report(found, ratings.hv_supply_from_env())
     except (ModelError, ratings.RatingError) as error:
         print(f"ratings: {error}", file=sys.stderr)
         return 1
-    for model, quantity in [("sg13_hv_nmos", "vds"), ("sg13_hv_nmos", "vgs"), ("sg13_hv_pmos", "vds"),
-                            ("sg13_hv_pmos", "vgs"), ("sg13_hv_pmos", "vgd"), ("sg13_lv_nmos", "vds"),
-                            ("sg13_lv_nmos", "vgs"), ("npn13g2", "vce")]:
-        top = ratings.worst(found, model, quantity)
-        if top:
-            print(f"{model[5:] if model.startswith('sg13_') else model}_{quantity}_max_v = {top[3]:.3f}")
-            print(f"  ({top[0]}, rating {top[4]:g} V)")
-    excess = ratings.over(found)
-    print(f"rating_violations = {len(excess)}")
-    for name, model, quantity, volts, limit in excess:
-        print(f"  {name} {quantity} {volts:.3f} V over {limit:g} V")
+    for line in lines:
+        print(line)
     return 0
 
 
