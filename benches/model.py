@@ -138,6 +138,17 @@ def main():
     fit, details = blocks.fit_corner(corner, log=lambda text: print(text, flush=True), strict=False)
     print_fit(fit, details)
     bandwidth_rows(fit, details)
+    # detector alone: restart hold and the early flag's sampler code (thresholds from the
+    # sampler clock's delay after dnq, against code 32's)
+    pfd = blocks.detector_run(corner)
+    rise, steps = pfd["rise_ps"], pfd["steps_ps"]
+    print("early flag threshold from code 32's, ps: " + ", ".join(f"{c} {v:+.2f}" for c, v in rise.items()))
+    for name, value in [("flag_span_ps", rise[63] - rise[0]), ("flag_below_32_ps", -rise[0]),
+                        ("flag_above_32_ps", rise[63]), ("flag_step_min_ps", min(steps.values())),
+                        ("flag_step_max_ps", max(steps.values())), ("flag_monotonic", pfd["monotonic"]),
+                        *((f"hold_{key}", value) for key, value in pfd.items() if key.startswith(("hold", "pair"))),
+                        ("detector_cpu_min", pfd["cpu_s"] / 60)]:
+        print(f"{name.replace('hold_hold', 'hold')} = {float(value):.2f}")
     if args.hops and not details["divider_error"]:
         hop_rows(fit, details, corner, args.invert_early)
     print(f"block_cpu_min = {details['cpu_s'] / 60:.2f}")

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+from model import blocks  # noqa: E402
 from pll import pump_measure  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -61,6 +62,14 @@ def logic_input(name, level_or_pwl):
         f"R{name} {name}_src {name}_in 50",
         f"X{name}buf {name} {name}_in vdd 0 sg13g2_buf_2",
     ]
+
+
+def detector_controls(flag_code=32):
+    """restart low and the early flag's sampler delay code, through kit buffers."""
+    lines = logic_input("restart", "0")
+    for bit in range(6):
+        lines += logic_input(f"fd{bit}", "{vdd}" if (flag_code >> bit) & 1 else "0")
+    return lines
 
 
 def code_inputs(code_of_time):
@@ -159,7 +168,8 @@ def main_deck(folder, header, netlist, add_stdcells):
     lines += [
         "",
         "** detector, pump and filter",
-        "Xpfd vdd 0 refd div up upb dn dnb early inwin pfd",
+        "Xpfd vdd 0 refd div up upb dn dnb early inwin restart fd0 fd1 fd2 fd3 fd4 fd5 pfd",
+        *detector_controls(),
         "Xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp vctrl_cp c1 cp",
         "Vmeas vctrl_cp vctrl 0",
         "Xlpf vctrl c1 0 lpf",
@@ -203,7 +213,8 @@ def window_deck(folder, header, netlist, add_stdcells):
     lines += [
         "",
         "** detector, loaded by the pump's input gates and the logic",
-        "Xpfd vdd 0 refd div up upb dn dnb early inwin pfd",
+        "Xpfd vdd 0 refd div up upb dn dnb early inwin restart fd0 fd1 fd2 fd3 fd4 fd5 pfd",
+        *detector_controls(),
         "Xupload upload up vdd vdd 0 sg13g2_nand2_1",
         "Xupbload upbload upb 0 vdd 0 sg13g2_nor2_2",
         "Xdnload dnload dn vdd vdd 0 sg13g2_nand2_1",
@@ -282,6 +293,45 @@ def early_offset(errors, early):
     if changes.size != 1 or early[0] or not early[-1]:
         raise ValueError("early flag does not change once from low to high across the sweep")
     return 0.5 * (errors[changes[0]] + errors[changes[0] + 1])
+
+
+# every carry of the sampler code, at a 4 ps step
+SWEEP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 31, 32, 33, 39, 40, 47, 48, 55, 56, 62, 63)
+
+
+def flag_sweep():
+    """Sampler delay at every carry, then the early flag's threshold found by sweeping the
+    error at code 32 coarsely and at codes 0, 31, 32 and 63 finely."""
+    corner = blocks.corner_from_env()
+    cpu = 0.0
+    delays = blocks.detector_run(corner, codes=SWEEP_CODES, step=4e-12, name="flag_delays")
+    cpu += delays["cpu_s"]
+    rise, steps = delays["rise_ps"], delays["steps_ps"]
+    print("sampler threshold from code 32's, ps: " + ", ".join(f"{c} {v:+.2f}" for c, v in rise.items()))
+    print("steps, ps: " + ", ".join(f"{c - 1}-{c} {v:.2f}" for c, v in steps.items()))
+    print(f"flag_delay_span_ps = {rise[63] - rise[0]:.2f}")
+    print(f"flag_delay_step_min_ps = {min(steps.values()):.2f}")
+    print(f"flag_delay_step_max_ps = {max(steps.values()):.2f}")
+    print(f"flag_delay_monotonic = {int(delays['monotonic'])}")
+
+    coarse = list(np.arange(-20, 81, 4) * 1e-12)
+    found = blocks.detector_run(corner, codes=(31, 32), sweep={32: coarse}, name="flag_coarse")
+    cpu += found["cpu_s"]
+    centre = found["thresholds_ps"][32]
+    fine = {}
+    for code in (0, 31, 32, 63):
+        guess = centre + rise[code]
+        fine[code] = list((np.round(guess) + np.arange(-5, 6)) * 1e-12)
+    found = blocks.detector_run(corner, codes=(31, 32), sweep=fine, name="flag_fine")
+    cpu += found["cpu_s"]
+    thresholds = found["thresholds_ps"]
+    for code, value in thresholds.items():
+        print(f"flag_threshold_code{code}_ps = {value:.1f}")
+    print(f"flag_span_ps = {thresholds[63] - thresholds[0]:.1f}")
+    print(f"flag_below_32_ps = {thresholds[32] - thresholds[0]:.1f}")
+    print(f"flag_above_32_ps = {thresholds[63] - thresholds[32]:.1f}")
+    print(f"flag_step_31_32_ps = {thresholds[32] - thresholds[31]:.1f}")
+    return cpu
 
 
 def main():
@@ -384,6 +434,14 @@ def main():
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"flags: {problem}", file=sys.stderr)
         failed = True
+
+    # early flag against its sampler code, a design run (FLAG_SWEEP=1, about 8 CPU minutes)
+    if os.environ.get("FLAG_SWEEP") == "1":
+        try:
+            cpu_total += flag_sweep()
+        except (blocks.BlockError, OSError) as problem:
+            print(f"flag sweep: {problem}", file=sys.stderr)
+            failed = True
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu_total += (own.ru_utime - start.ru_utime) + (own.ru_stime - start.ru_stime)

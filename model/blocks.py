@@ -292,7 +292,7 @@ def pump_run(runner, code, vctrl, static=0.0):
     body += driven("preset", 0)
     body += band_lines(32)
     body += ["", "** detector, pump and meter",
-             runner.cell("Xpfd", "pfd", vss="0"),
+             runner.cell("Xpfd", "pfd", vss="0"), *pfd_controls(),
              runner.cell("Xcp", "cp", vss="0", vctrl="vctrl_cp"),
              "Vmeter vctrl_cp vctrl 0",
              "", "** loads on vctrl", runner.cell("Xlpf", "lpf", vss="0"),
@@ -347,7 +347,7 @@ def filter_admittance(runner):
     body += driven("preset", 0)
     body += [*band_lines(32),
              "", "** blocks on vctrl",
-             runner.cell("Xpfd", "pfd", vss="0"), runner.cell("Xcp", "cp", vss="0"),
+             runner.cell("Xpfd", "pfd", vss="0"), *pfd_controls(), runner.cell("Xcp", "cp", vss="0"),
              runner.cell("Xlpf", "lpf", vss="0"), runner.cell("Xbank", "vco_bank", vss="0"),
              "Xcoil tankp tankn vosc coil", top_wire("vctrl"),
              "", "** bank alone",
@@ -428,7 +428,7 @@ def fit_dtc(runner):
         body += [f"Vcode{bit} code{bit}_src 0 pwl({' '.join(pts)})",
                  f"Xcode{bit}_buf code{bit} code{bit}_src vdd 0 sg13g2_buf_2"]
     body += ["", "** converter and detector load", runner.cell("Xdtc", "dtc", vss="0"),
-             *driven("div", 0), runner.cell("Xpfd", "pfd", vss="0")]
+             *driven("div", 0), runner.cell("Xpfd", "pfd", vss="0"), *pfd_controls()]
     stop = 2e-9 + (len(DTC_CODES) - 0.4) * TREF
     waves = runner.run("dtc", "DTC delay against code", body,
                        ["save ref refd", f"tran {DTC_STEP:.3g} {stop:.4g} 0 {DTC_STEP:.3g} uic",
@@ -470,7 +470,7 @@ def divider_run(runner, f_clock, amplitude, vosc):
         "XQbufp vdd33 bufp bufp_e 0 npn13G2 Nx=1", "XRbufp bufp_e 0 0 rppd w=0.5u l=7.6u",
         "XQbufn vdd33 bufn bufn_e 0 npn13G2 Nx=1", "XRbufn bufn_e 0 0 rppd w=0.5u l=7.6u",
         f"Xdiv vdd33 vdd 0 divp divn p0 p1 div ib_div1 ib_div2 ib_c2c divider",
-        "", "** detector load", *driven("refd", 0), runner.cell("Xpfd", "pfd", vss="0"),
+        "", "** detector load", *driven("refd", 0), runner.cell("Xpfd", "pfd", vss="0"), *pfd_controls(),
         "", "** modulus bits"]
     for bit, step in enumerate(P_STEPS):
         pts, level, t = ["0 0"], 0, DIV_START
@@ -643,3 +643,146 @@ def calibration_kvco(tuning, band):
     segments = [band_for(tuning, target) for target in SEGMENT_TARGETS]
     entry = min(segments, key=lambda s: abs(s - band))
     return float((tuning.frequency(entry, 0.9) - tuning.frequency(entry, 0.3)) / 0.6)
+
+
+# Detector alone
+
+def pfd_controls(restart=0, flag_code=32):
+    """restart and the early flag's sampler delay code, static, through kit buffers."""
+    lines = driven("restart", "{vdd}" if restart else 0)
+    for bit in range(6):
+        lines += driven(f"fd{bit}", "{vdd}" if (flag_code >> bit) & 1 else 0)
+    return lines
+
+
+# restart is held over two refd edges and a stray div edge, falls 0.5 ns before the next
+# refd edge (the DTC's least delay less the logic's), the refd edge after that must find no
+# partner, and the two pairs after it are judged; then one pair at each sampler code
+FLAG_CODES = (0, 1, 31, 32, 62, 63)
+DETECTOR_PERIOD = 3e-9
+HOLD_ERROR = 100e-12
+DELAY_ERROR = 60e-12
+# Against a 2 ps step, 10 ps moves a code's sampler delay by up to 0.15 ps and 4 ps by 0.04 ps
+# (tt); 50 ps moves it by 14 ps.
+DETECTOR_STEP = 10e-12
+
+
+def detector_run(corner, codes=FLAG_CODES, sweep=None, step=DETECTOR_STEP, name="detector"):
+    """pfd alone through its restart hold, then the sampler clock's delay at each code.
+
+    refd and div come through the buf_4 that drives each of them in the chip, and the
+    outputs drive the pump's input gates and the logic's flag inputs. sweep, for design
+    runs, adds {code: errors} pairs whose early flags give each code's threshold.
+    Returns the figures as a dict.
+    """
+    from pll import detector_measure as dm
+
+    runner = Runner(corner)
+    vdd, period = corner.vdd, DETECTOR_PERIOD
+    first = 2e-9
+    # (error or None, code) a cycle
+    plan = [(None, 32)] * 4 + [(HOLD_ERROR, 32), (-HOLD_ERROR, 32)]
+    plan += [(DELAY_ERROR, code) for code in codes]
+    for code, errors in (sweep or {}).items():
+        plan += [(error, code) for error in errors]
+    refd = first + period * np.arange(len(plan))
+    div = [t + e for t, (e, _) in zip(refd, plan) if e is not None]
+    div.insert(0, refd[1] + 0.5e-9)  # a stray div edge while restart is high
+    restart_fall = refd[2] - 0.5e-9
+
+    def clock(edges):
+        pts = ["0 0"]
+        for t in sorted(edges):
+            pts += [f"{t:.6e} 0", f"{t + EDGE:.6e} {vdd}", f"{t + 1e-9:.6e} {vdd}", f"{t + 1e-9 + EDGE:.6e} 0"]
+        return f"pwl({' '.join(pts)})"
+
+    body = ["** supply, ramped so the flip-flops start from a state of their own",
+            f"Vdd vdd 0 pwl(0 0 1n {vdd})",
+            "", "** refd and div through the chip's own output stages",
+            f"Vrefd refdsrc 0 {clock(refd)}", "Rrefd refdsrc refdin 50", "Xrefdbuf refd refdin vdd 0 sg13g2_buf_4",
+            f"Vdiv divsrc 0 {clock(div)}", "Rdiv divsrc divin 50", "Xdivbuf div divin vdd 0 sg13g2_buf_4",
+            "", "** restart and sampler code",
+            f"Vrestart restartsrc 0 pwl(0 {vdd} {restart_fall:.6e} {vdd} {restart_fall + EDGE:.6e} 0)",
+            "Xrestartbuf restart restartsrc vdd 0 sg13g2_buf_2"]
+    for bit in range(6):
+        level = (plan[0][1] >> bit) & 1
+        pts = [f"0 {vdd * level}"]
+        for t, (_, code) in zip(refd, plan):
+            new = (code >> bit) & 1
+            if new != level:
+                change = t - period / 2
+                pts += [f"{change:.6e} {vdd * level}", f"{change + EDGE:.6e} {vdd * new}"]
+                level = new
+        body += [f"Vfd{bit} fd{bit}src 0 pwl({' '.join(pts)})", f"Xfd{bit}buf fd{bit} fd{bit}src vdd 0 sg13g2_buf_2"]
+    body += ["", "** detector", runner.cell("Xpfd", "pfd", vss="0"),
+             "", "** the pump's input gates, preset off, and the logic's flag inputs",
+             "Xgup0 gup0 up vdd vdd 0 sg13g2_nand2_1", "Xgup1 gup1 gup0 vdd 0 sg13g2_inv_8",
+             "Xgud0 gud0 upb 0 vdd 0 sg13g2_nor2_2", "Xgud1 gud1 gud0 vdd 0 sg13g2_inv_8",
+             "Xgdn0 gdn0 dnb 0 vdd 0 sg13g2_nor2_2", "Xgdn1 gdn1 gdn0 vdd 0 sg13g2_inv_4",
+             "Xgdd0 gdd0 dn vdd vdd 0 sg13g2_nand2_1", "Xgdd1 gdd1 gdd0 vdd 0 sg13g2_inv_2",
+             "Xearlyin earlyq early vdd 0 sg13g2_buf_1", "Xinwinin inwinq inwin vdd 0 sg13g2_buf_1"]
+    nets = "refd div up dn early xpfd.dnq xpfd.fdc xpfd.resetb"
+    stop = refd[-1] + period
+    waves = runner.run(name, "Detector alone: restart hold and early-flag sampler delay", body,
+                       [f"save {nets}", f"tran {step:.3g} {stop:.6e} 0 {step:.3g} uic",
+                        f"write {name}.raw {nets}"])
+    time, half = waves["time"], vdd / 2
+    t_refd = crossings(time, waves["refd"], half)
+    t_div = crossings(time, waves["div"], half)
+    if t_refd.size != len(refd) or t_div.size != len(div):
+        raise BlockError(f"detector: {t_refd.size} refd and {t_div.size} div edges, "
+                         f"{len(refd)} and {len(div)} planned")
+    figures = {}
+
+    # hold: nothing from the edges under restart nor from the refd edge after it falls
+    try:
+        held = (refd[0] - 0.5e-9, t_refd[4] - 0.3e-9)
+        figures["hold_up_ps"] = 1e12 * dm.high_time(time, waves["up"], half, *held)
+        figures["hold_dn_ps"] = 1e12 * dm.high_time(time, waves["dn"], half, *held)
+        release = crossings(time, waves["xpfd.resetb"], half)
+        release = release[(release > t_refd[3]) & (release < t_refd[4])]
+        if release.size != 1:
+            raise dm.DetectorError(f"{release.size} releases of the flip-flops' reset after the unpaired edge")
+        figures["hold_release_ps"] = 1e12 * (release[0] - t_refd[3])
+        for k in (4, 5):
+            window = (t_refd[k] - 0.5e-9, t_refd[k] + 1.5e-9)
+            width = dm.high_time(time, waves["up"], half, *window) - dm.high_time(time, waves["dn"], half, *window)
+            figures[f"pair{k - 3}_up_less_dn_ps"] = 1e12 * width
+            figures[f"pair{k - 3}_early"] = int(np.interp(t_refd[k] + 2.5e-9, time, waves["early"]) > half)
+    except dm.DetectorError as err:
+        raise BlockError(f"detector hold: {err}") from err
+
+    # sampler clock's delay after dnq at each code
+    t_dnq = crossings(time, waves["xpfd.dnq"], half)
+    t_clk = crossings(time, waves["xpfd.fdc"], half)
+    delays = {}
+    for k, (_, code) in enumerate(plan[6:6 + len(codes)], start=6):
+        rise = t_dnq[(t_dnq > t_refd[k] - 0.3e-9) & (t_dnq < t_refd[k] + 1e-9)]
+        clk = t_clk[(t_clk > t_refd[k] - 0.3e-9) & (t_clk < t_refd[k] + 1.5e-9)]
+        if rise.size != 1 or clk.size != 1:
+            raise BlockError(f"detector: no single sampler clock edge at code {code}")
+        delays[code] = float(clk[0] - rise[0])
+    try:
+        rise = dm.code_thresholds(delays)
+        steps = dm.code_steps(rise)
+    except dm.DetectorError as err:
+        raise BlockError(f"detector codes: {err}") from err
+    figures["delays_ps"] = {code: 1e12 * delay for code, delay in delays.items()}
+    figures["rise_ps"] = {code: 1e12 * value for code, value in rise.items()}
+    figures["steps_ps"] = {code: 1e12 * value for code, value in steps.items()}
+    figures["monotonic"] = dm.monotonic(rise)
+
+    # thresholds of the design sweep
+    if sweep:
+        early = np.interp(t_refd + 2.5e-9, time, waves["early"]) > half
+        start = 6 + len(codes)
+        found = {}
+        for code, errors in sweep.items():
+            try:
+                found[code] = dm.threshold(errors, early[start:start + len(errors)])
+            except dm.DetectorError as err:
+                raise BlockError(f"detector sweep at code {code}: {err}") from err
+            start += len(errors)
+        figures["thresholds_ps"] = {code: 1e12 * value for code, value in found.items()}
+    figures["cpu_s"] = runner.cpu
+    return figures

@@ -315,6 +315,11 @@ def write_deck(path, mode, fit, n, icp_code, vctrl0, t_crossing, stop, tstep, vv
     lines += ["", "** detector"]
     if mixed:
         lines.append(cell("Xpfd", "pfd"))
+        # restart low and the early flag's sampler delay at mid-range (code 32)
+        for net in ports["pfd"]:
+            if net == "restart" or re.fullmatch(r"fd\d", net):
+                level = "{vdd}" if net == "fd5" else "0"
+                lines += [f"V{net} {net}src 0 {level}", f"X{net}buf {net} {net}src vdd vss sg13g2_buf_2"]
     else:
         lines.append(f"Xpfd vdd vss refd div up upb dn dnb early pfd_model "
                      f"treset={_spice(fit.treset)}")
