@@ -28,6 +28,9 @@ NPN_OPTIONAL = ("vbc",)
 SUPPLY_HELD = ("vdb", "vsb")
 SUPPLY_BOUND = ("vds", "vdb", "vsb")
 
+# A node tied to a supply reads a few units in the last place above it in the raw file.
+ROUNDING = 1e-6
+
 
 class RatingError(ValueError):
     """A netlist, model card or waveform that the check cannot use."""
@@ -255,7 +258,7 @@ def stresses(devices, waves, hv_supply=None, limits=None):
 
 def over(found):
     """The stresses above their limit, largest excess first."""
-    return sorted((s for s in found if s[3] > s[4]), key=lambda s: s[4] - s[3])
+    return sorted((s for s in found if s[3] > s[4] + ROUNDING), key=lambda s: s[4] - s[3])
 
 
 def worst(found, model, quantity):
@@ -270,7 +273,7 @@ def over_card(found, limits=None):
     limits = card_limits() if limits is None else limits
     chosen = [(name, model, quantity, volts, limits[model][quantity])
               for name, model, quantity, volts, _ in found
-              if is_hv(model) and quantity in SUPPLY_HELD and volts > limits[model][quantity]]
+              if is_hv(model) and quantity in SUPPLY_HELD and volts > limits[model][quantity] + ROUNDING]
     return sorted(chosen, key=lambda s: s[4] - s[3])
 
 
@@ -278,7 +281,7 @@ def supply_bound(stress, hv_supply):
     """True for an hv drain-source, drain-bulk or source-bulk stress over its limit by no
     more than the supply itself: the supply exceeds the card, not the circuit."""
     name, model, quantity, volts, limit = stress
-    return is_hv(model) and quantity in SUPPLY_BOUND and limit < volts <= hv_supply
+    return is_hv(model) and quantity in SUPPLY_BOUND and limit + ROUNDING < volts <= hv_supply + ROUNDING
 
 
 def report(found, hv_supply, limits=None):

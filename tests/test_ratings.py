@@ -273,6 +273,12 @@ def test_worst_in_either_order():
     assert ratings.worst(high_first, "sg13_hv_nmos", "vds") is None
 
 
+def test_supply_read_in_the_last_place_is_not_over():
+    at_supply = [("a", "sg13_hv_nmos", "vdb", 3.4650000000000003, 3.465)]
+    assert ratings.over(at_supply) == []
+    assert ratings.over([("a", "sg13_hv_nmos", "vdb", 3.466, 3.465)]) != []
+
+
 def test_over_in_either_order():
     found = [("a", "sg13_lv_nmos", "vsb", 1.7, 1.6), ("b", "sg13_lv_nmos", "vgb", 1.9, 1.6)]
     for order in (found, found[::-1]):
