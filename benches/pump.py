@@ -226,7 +226,7 @@ def window_deck(folder, header, netlist, add_stdcells):
         ".control",
         "set num_threads=1",
         "save refd div early inwin",
-        f"tran 10p {stop:.6g} 0 100p uic",
+        f"tran 10p {stop:.6g} 0 10p uic",
         "wrdata pump_window.dat v(refd) v(div) v(early) v(inwin)",
         ".endc",
         ".end",
@@ -295,7 +295,7 @@ def early_offset(errors, early):
     return 0.5 * (errors[changes[0]] + errors[changes[0] + 1])
 
 
-# every carry of the sampler code, at a 4 ps step
+# every carry of the sampler code
 SWEEP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 31, 32, 33, 39, 40, 47, 48, 55, 56, 62, 63)
 
 
@@ -304,7 +304,7 @@ def flag_sweep():
     error at code 32 coarsely and at codes 0, 31, 32 and 63 finely."""
     corner = blocks.corner_from_env()
     cpu = 0.0
-    delays = blocks.detector_run(corner, codes=SWEEP_CODES, step=4e-12, name="flag_delays")
+    delays = blocks.detector_run(corner, codes=SWEEP_CODES, name="flag_delays")
     cpu += delays["cpu_s"]
     rise, steps = delays["rise_ps"], delays["steps_ps"]
     print("sampler threshold from code 32's, ps: " + ", ".join(f"{c} {v:+.2f}" for c, v in rise.items()))
