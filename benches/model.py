@@ -230,6 +230,17 @@ def main():
               f"at {level:.4f} V")
         print(f"preset_settle_ns = {settle * 1e9:.1f}")
         print(f"preset_level_v = {level:.4f}")
+    # detector alone: restart hold and the early flag's sampler code (thresholds from the
+    # sampler clock's delay after dnq, against code 32's)
+    pfd = blocks.detector_run(corner)
+    rise, steps = pfd["rise_ps"], pfd["steps_ps"]
+    print("early flag threshold from code 32's, ps: " + ", ".join(f"{c} {v:+.2f}" for c, v in rise.items()))
+    for name, value in [("flag_span_ps", rise[63] - rise[0]), ("flag_below_32_ps", -rise[0]),
+                        ("flag_above_32_ps", rise[63]), ("flag_step_min_ps", min(steps.values())),
+                        ("flag_step_max_ps", max(steps.values())), ("flag_monotonic", pfd["monotonic"]),
+                        *((f"hold_{key}", value) for key, value in pfd.items() if key.startswith(("hold", "pair"))),
+                        ("detector_cpu_min", pfd["cpu_s"] / 60)]:
+        print(f"{name.replace('hold_hold', 'hold')} = {float(value):.2f}")
     if args.step_pump:
         step_pump_rows(fit, details, corner)
     if not details["divider_error"]:
