@@ -2,18 +2,18 @@
 
 import argparse
 import multiprocessing
-import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import divider  # noqa: E402
+from model import blocks  # noqa: E402
+from pll import tank  # noqa: E402
 from pll.divider_measure import count_periods  # noqa: E402
-from pll.waves import read_wrdata  # noqa: E402
 
 # knob: (instance, its modulus pins, the same pins delayed, clock periods of the input a sampling period)
 KNOBS = {
@@ -22,14 +22,6 @@ KNOBS = {
     "return": ("Xconv", "clk3 mod3 ", "clk3 mod3_d ", 2),
     "cell3": ("Xcell3", "mod4 high out3", "mod4_d high out3", 4),
 }
-
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-# the bench's tank steps, with five judged periods a frequency
-STEPS = [(3.2e9, 0.0), (3.7e9, 62e-9), (4.3e9, 110e-9)]
-T_STOP = 150e-9
-SEGMENTS = [(3.2e9, 12e-9, 62e-9), (3.7e9, 70e-9, 110e-9), (4.3e9, 117e-9, 150e-9)]
-MIN_PERIODS = 4
 
 
 def delayed_divider(knob, delay):
@@ -65,49 +57,27 @@ def delayed_divider(knob, delay):
     return "\n".join(lines) + "\n"
 
 
-def bench_deck(header, netlist, subckt_path, waves):
-    """benches/divider.sp with the delayed chain and a shorter record."""
-    text = (ROOT / "benches" / "divider.sp").read_text()
-    includes = [f".include {header}", f".include {netlist}"]
-    known = Path(header).read_text(errors="replace") + Path(netlist).read_text(errors="replace")
-    if "sg13g2_stdcell" not in known:
-        includes.append(f".include {os.path.expandvars(STDCELLS)}")
-    includes.append(f".include {subckt_path}")
-    text = text.replace(".include ../cells/divider.spice", "\n".join(includes))
-    (f1, _), (f2, t1), (f3, t2) = STEPS
-    text = re.sub(r"^\.param f1=.*$", f".param f1={f1:g} f2={f2:g} f3={f3:g} t1={t1:g} t2={t2:g} tstop={T_STOP:g}",
-                  text, count=1, flags=re.M)
-    text = text.replace(" divider\n", " divider_window\n")
-    text = text.replace("divider_waves.txt", waves)
-    return text
-
-
 def run_point(job):
-    folder, header, netlist, vdd, knob, delay = job
+    """The divider bench's run with one modulus input delayed: (knob, delay, miscounts, CPU s, error)."""
+    corner, drives, nodesets, knob, delay = job
+    runner = blocks.Runner(corner)
     name = f"{knob}_{round(delay * 1e12):04d}ps"
-    subckt = folder / f"{name}.spice"
+    subckt = runner.folder / f"{name}.spice"
     subckt.write_text(delayed_divider(knob, delay))
-    deck = folder / f"{name}.sp"
-    deck.write_text(bench_deck(header, netlist, subckt.name, f"{name}.txt"))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / f"{name}.log", "w") as log:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if code != 0:
-        return knob, delay, None, cpu, f"ngspice failed, see {name}.log"
-    names = ["div", "p0", "p1", "clk", "out1", "out2", "clk3", "out3"]
+    body, segments, stop = divider.deck(corner, drives, nodesets, subckt, cell="divider_window")
     try:
-        data = read_wrdata(folder / f"{name}.txt", names)
-        waves = {key: (data["time"], data[key]) for key in names}
+        waves = runner.run(name, f"Divider window, {knob} delayed {delay * 1e12:.0f} ps", body,
+                           divider.control(stop, name, checks=False))
+        time = waves["time"]
+        wave = {key: (time, waves[key]) for key in ("div", "p0", "p1")}
         result = []
-        for f_in, t_from, t_to in SEGMENTS:
-            miscounts, _ = count_periods(waves["div"], waves["p0"], waves["p1"], f_in, vdd,
-                                         t_from, MIN_PERIODS, t_stop=t_to)
+        for f_in, t_start, t_end, _ in segments:
+            miscounts, _ = count_periods(wave["div"], wave["p0"], wave["p1"], f_in, corner.vdd,
+                                         t_start, divider.JUDGED, t_stop=t_end)
             result.append(miscounts)
-    except ValueError as error:
-        return knob, delay, None, cpu, f"{name}: {error}"
-    return knob, delay, result, cpu, None
+    except (blocks.BlockError, ValueError) as error:
+        return knob, delay, None, runner.cpu, f"{name}: {error}"
+    return knob, delay, result, runner.cpu, None
 
 
 def main():
@@ -117,19 +87,18 @@ def main():
     parser.add_argument("--processes", type=int, default=2)
     args = parser.parse_args()
 
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
+    corner = blocks.corner_from_env()
+    runner = blocks.Runner(corner)
+    drives = tank.tank_drives(runner, divider.FREQUENCIES)
+    nodesets = tank.bias_nodesets(runner)
 
     jobs = []
     for knob in args.knobs.split(","):
-        period = KNOBS[knob][3] / STEPS[0][0]
+        period = KNOBS[knob][3] / divider.FREQUENCIES[0]
         for index in range(args.points):
-            jobs.append((folder, header, netlist, vdd, knob, period * index / args.points))
+            jobs.append((corner, drives, nodesets, knob, period * index / args.points))
 
-    results, errors, cpu_total = [], [], 0.0
+    results, errors, cpu_total = [], [], runner.cpu
     with multiprocessing.Pool(args.processes) as pool:
         for knob, delay, result, cpu, error in pool.imap_unordered(run_point, jobs):
             cpu_total += cpu
@@ -139,9 +108,9 @@ def main():
                 results.append((knob, delay, result))
 
     # a row per point, delays also as a fraction of the sampling period at each frequency
-    print("# knob delay_ps " + " ".join(f"miscounts_{f / 1e9:.1f}g frac_{f / 1e9:.1f}g" for f, _, _ in SEGMENTS))
+    print("# knob delay_ps " + " ".join(f"miscounts_{f / 1e9:.1f}g frac_{f / 1e9:.1f}g" for f in divider.FREQUENCIES))
     for knob, delay, result in sorted(results):
-        cells = " ".join(f"{m} {delay * f / KNOBS[knob][3]:.2f}" for m, (f, _, _) in zip(result, SEGMENTS))
+        cells = " ".join(f"{m} {delay * f / KNOBS[knob][3]:.2f}" for m, f in zip(result, divider.FREQUENCIES))
         print(f"# {knob} {delay * 1e12:.0f} {cells}")
     failing = sum(1 for _, delay, result in results if delay == 0 and any(result))
     print(f"window_points = {len(results)}")

@@ -1,6 +1,6 @@
 * cml2cmos
 
-.subckt cml2cmos vdd33 vdd vss inp inn ckp ckn clkout modin modoutp modoutn ibias
+.subckt cml2cmos vdd33 vdd vss inp inn ckp ckn clkout modin modoutp modoutn ibias stop
 
 ** bias mirror
 XQbias ibias ibias ebias vss npn13G2 Nx=1                   $ 100 uA reference
@@ -119,6 +119,21 @@ XRebtail ebtail vss vss rppd w=1u l=3.62u                   $ 1 kohm
 XRheldp vdd33 heldp vss rppd w=1u l=11.4u                   $ 3 kohm, 0.3 V swing
 XRheldn vdd33 heldn vss rppd w=1u l=11.4u                   $ 3 kohm, 0.3 V swing
 
+* stop: held pulled low, so previous and sample rest at zero while the clock stands high
+XQfhtop heldp tap2 fh1 vss npn13G2 Nx=1                     $ upper cascode
+XQfhmid fh1 tap1 fh0 vss npn13G2 Nx=1                       $ lower cascode
+XQfh fh0 ibias efh vss npn13G2 Nx=2                         $ 0.2 mA, twice the latch tail
+XRefh efh sfh vss rppd w=1u l=1.67u                         $ 500 ohm, Nx=2 copy of the reference
+XMfh sfh stop vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ about 60 ohm, small against 500 ohm
+* While stopped the pair's current sits on the dump side and the sense diode would drift off,
+* so its 70 fF would make the first fall of clkout 0.2 ns late and cut the first low phase to a
+* runt at 4.3 GHz. A bleed of half the pull-up keeps sense biased and y still high.
+XQbltop sense tap2 bl1 vss npn13G2 Nx=1                     $ upper cascode
+XQblmid bl1 tap1 bl0 vss npn13G2 Nx=1                       $ lower cascode
+XQbl bl0 ibias ebl vss npn13G2 Nx=1                         $ about 25 uA, half the pull-up
+XRebl ebl sfh vss rppd w=1u l=23.1u                         $ 6 kohm at a fifth of the reference density
+XRkeepfh sfh vss vss rhigh w=0.5u l=33.5u                   $ 100 kohm holds the emitter while the switch is open
+
 * previous = held, transparent on clock high, so one period behind sample
 XQctrack ctrack rckp ctail vss npn13G2 Nx=1                 $ 0.1 mA, as the sampler
 XQchold chold rckn ctail vss npn13G2 Nx=1
@@ -220,4 +235,12 @@ Xw_heldn heldn vss cparasitic c=2f
 Xw_previousp previousp vss cparasitic c=2f
 Xw_previousn previousn vss cparasitic c=2f
 Xw_vref vref vss cparasitic c=3f
+Xw_fh1 fh1 vss cparasitic c=1f
+Xw_fh0 fh0 vss cparasitic c=1f
+Xw_efh efh vss cparasitic c=1f
+Xw_sfh sfh vss cparasitic c=1f
+Xw_bl1 bl1 vss cparasitic c=1f
+Xw_bl0 bl0 vss cparasitic c=1f
+Xw_ebl ebl vss cparasitic c=1f
+Xw_stop stop vss cparasitic c=3f
 .ends cml2cmos

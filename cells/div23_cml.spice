@@ -1,6 +1,6 @@
 * div23_cml
 
-.subckt div23_cml vdd33 vss clkp clkn modinp modinn p outp outn modoutp modoutn ibias
+.subckt div23_cml vdd33 vss clkp clkn modinp modinn p outp outn modoutp modoutn ibias stop
 
 ** bias mirror
 XQbias ibias ibias ebias vss npn13G2 Nx=1                   $ 100 uA reference, 0.1 mA/unit in every mirror
@@ -94,6 +94,21 @@ XRsemit semit vss vss rppd w=1u l=1.02u                     $ 333 ohm
 XRsp vdd33 sp vss rppd w=1u l=3.62u                         $ 1 kohm, 0.3 V swing
 XRsn vdd33 sn vss rppd w=1u l=3.62u                         $ 1 kohm, 0.3 V swing
 
+** stop
+* While stop is high two sinks pull qab and modoutp down with twice a latch's current, so the
+* cell rests with qa high and modout low whatever its clock does. Their cascodes sit on the
+* modulus taps, so no transistor passes vce_max while the switch is open.
+XQfatop qab tap2 fa1 vss npn13G2 Nx=1                       $ upper cascode
+XQfamid fa1 tap1 fa0 vss npn13G2 Nx=1                       $ lower cascode
+XQfa fa0 ibias efa vss npn13G2 Nx=6                         $ 0.6 mA, twice the latch tail
+XRefa efa sf vss rppd w=2u l=1.02u                          $ 167 ohm, Nx=6 copy of the reference
+XQfmtop modoutp tap2 fm1 vss npn13G2 Nx=1                   $ upper cascode
+XQfmmid fm1 tap1 fm0 vss npn13G2 Nx=1                       $ lower cascode
+XQfm fm0 ibias efm vss npn13G2 Nx=6                         $ 0.6 mA, twice the latch tail
+XRefm efm sf vss rppd w=2u l=1.02u                          $ 167 ohm, Nx=6 copy of the reference
+XMf sf stop vss vss sg13_lv_nmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u  $ about 15 ohm at 1.2 mA, small against 167 ohm
+XRkeepf sf vss vss rhigh w=0.5u l=33.5u                     $ 100 kohm holds the emitters while the switch is open
+
 ** wire load
 Xw_ckp ckp vss cparasitic c=5f
 Xw_ckn ckn vss cparasitic c=5f
@@ -142,4 +157,12 @@ Xw_sn sn vss cparasitic c=3f
 Xw_modinp modinp vss cparasitic c=2f
 Xw_modinn modinn vss cparasitic c=2f
 Xw_p p vss cparasitic c=2f
+Xw_fa1 fa1 vss cparasitic c=1f
+Xw_fa0 fa0 vss cparasitic c=1f
+Xw_efa efa vss cparasitic c=1f
+Xw_fm1 fm1 vss cparasitic c=1f
+Xw_fm0 fm0 vss cparasitic c=1f
+Xw_efm efm vss cparasitic c=1f
+Xw_sf sf vss cparasitic c=2f
+Xw_stop stop vss cparasitic c=3f
 .ends div23_cml

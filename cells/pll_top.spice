@@ -14,7 +14,7 @@ xbank vdd vss tankp tankn vctrl band0 band1 band2 band3 band4 band5 vb1 vb2 vb3 
 xvbuf vdd33 vss tankp tankn ib_buf divp divn bufp bufn vco_buf
 
 ** divider
-xdiv vdd33 vdd vss divp divn p0 p1 div ib_div1 ib_div2 ib_c2c divider
+xdiv vdd33 vdd vss divp divn p0 p1 ref restart div ib_div1 ib_div2 ib_c2c divider
 
 ** reference path and detector
 xdtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 refd dtc

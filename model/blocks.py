@@ -469,7 +469,11 @@ def divider_run(runner, f_clock, amplitude, vosc):
         runner.cell("Xbuf", "vco_buf", vss="0", ibias="ib_buf"),
         "XQbufp vdd33 bufp bufp_e 0 npn13G2 Nx=1", "XRbufp bufp_e 0 0 rppd w=0.5u l=7.6u",
         "XQbufn vdd33 bufn bufn_e 0 npn13G2 Nx=1", "XRbufn bufn_e 0 0 rppd w=0.5u l=7.6u",
-        f"Xdiv vdd33 vdd 0 divp divn p0 p1 div ib_div1 ib_div2 ib_c2c divider",
+        f"Xdiv vdd33 vdd 0 divp divn p0 p1 ref restart div ib_div1 ib_div2 ib_c2c divider",
+        "", "** restart low, and reference edges that let the divider's restart flop run the chain",
+        *driven("restart", 0),
+        f"Vref ref_src 0 pulse(0 {runner.corner.vdd} 4n {EDGE} {EDGE} {TREF / 2:.6e} {TREF:.6e})",
+        "Xref_buf ref ref_src vdd 0 sg13g2_buf_2",
         "", "** detector load", *driven("refd", 0), runner.cell("Xpfd", "pfd", vss="0"),
         "", "** modulus bits"]
     for bit, step in enumerate(P_STEPS):

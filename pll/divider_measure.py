@@ -8,6 +8,12 @@ from pll.waves import read_wrdata
 
 BASE_MODULUS = 28
 TOLERANCE = 0.25
+# every modulus held for a period, and the widest changes either way
+REQUIRED_PAIRS = ((28, 28), (29, 29), (30, 30), (31, 31), (28, 31), (31, 28))
+# The first count runs from the first input edge after the chain lets go to the edge that
+# launches the first div edge. A release close before an input edge can leave that edge to the
+# next one, which reads one more; that is the start's random phase, not a miscount.
+LATE_RELEASE = 0.5
 
 
 def crossings(time, value, level, rising=True):
@@ -102,6 +108,127 @@ def taken_after(div, modout, vdd, t_start, t_stop):
             raise ValueError(f"{len(inside)} modout falls in the div period from {start:g} s")
         delays.append(inside[0] - start)
     return np.array(delays)
+
+
+def missing_pairs(periods, required=REQUIRED_PAIRS):
+    """Required (previous, present) moduli that no two consecutive judged periods show.
+
+    periods are (start, counted, expected) in time order; a period whose bits could not be
+    read breaks the chain.
+    """
+    seen = set()
+    for (_, _, before), (_, _, after) in zip(periods[:-1], periods[1:]):
+        if before is not None and after is not None:
+            seen.add((before, after))
+    return [pair for pair in required if pair not in seen]
+
+
+def first_count(div, p0, p1, release, t_start, f_in, stages, vdd, guard=20e-12):
+    """(error, phase, modulus, first div edge) of the first count after a start.
+
+    div rests high while stopped, so its first rising edge after t_start ends the first
+    count; stages trace that edge back to the input edge that launched it, and stages[-1]
+    holds the input's rising edges. The count runs from the first input edge after release,
+    in input periods, and error is the count less the modulus presented. phase is the time
+    from release to that first input edge, in input periods.
+    """
+    edges = crossings(*div, vdd / 2)
+    edges = edges[edges > t_start]
+    if len(edges) == 0:
+        raise ValueError(f"no div edge after the start at {t_start:g} s")
+    end = edges[0]
+    bit0 = logic_level(*p0, end - guard, vdd)
+    bit1 = logic_level(*p1, end - guard, vdd)
+    if bit0 is None or bit1 is None:
+        raise ValueError(f"modulus bits unreadable at the first div edge, {end:g} s")
+    modulus = BASE_MODULUS + 2 * bit1 + bit0
+    launch = end - chain_delay(end, stages)
+    clock = np.asarray(stages[-1][0])
+    first = clock[clock > release]
+    if len(first) == 0 or first[0] > launch:
+        raise ValueError(f"no input edge between the release at {release:g} s and the first count's end")
+    periods = (launch - first[0]) * f_in
+    if abs(periods - round(periods)) > TOLERANCE:
+        raise ValueError(f"{periods:.2f} input periods between two input edges")
+    count = round(periods) + 1
+    return count - modulus, (first[0] - release) * f_in, modulus, end
+
+
+def start_right(error, phase):
+    """True for a first count of the modulus, or one more after a release just before an edge."""
+    return error == 0 or (error == 1 and phase < LATE_RELEASE)
+
+
+def judge_segments(waves, vdd, segments, judged):
+    """Lines of figures for each segment of constant input frequency that a restart opens.
+
+    segments are (f_in, start edge, end of the judged window, unused); waves holds div, p0,
+    p1, the cell 1 stop gate xdiv.stop1 and the chain's nets. Every period from the first
+    count's div edge to the window's end is judged, and a required pair of moduli that none
+    shows counts as a miscount.
+    """
+    needed = ("time", "div", "p0", "p1", "clkp", "clkn", "xdiv.stop1", "xdiv.out1p", "xdiv.out1n",
+              "xdiv.out2p", "xdiv.out2n", "xdiv.clk3", "xdiv.out3")
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise ValueError(f"the run saved no {', '.join(missing)}")
+    if not all(np.all(np.isfinite(waves[name])) for name in needed):
+        raise ValueError("non-finite values in the run's waveforms")
+    time = waves["time"]
+    div, p0, p1 = (time, waves["div"]), (time, waves["p0"]), (time, waves["p1"])
+    stages = [
+        (crossings(time, waves["xdiv.out3"], vdd / 2, rising=False), "out3 falling"),
+        (crossings(time, waves["xdiv.clk3"], vdd / 2), "clk3 rising"),
+        (crossings(time, waves["xdiv.out2p"] - waves["xdiv.out2n"], 0.0), "out2 rising"),
+        (crossings(time, waves["xdiv.out1p"] - waves["xdiv.out1n"], 0.0), "out1 rising"),
+        (crossings(time, waves["clkp"] - waves["clkn"], 0.0), "clock rising"),
+    ]
+    releases = crossings(time, waves["xdiv.stop1"], vdd / 2, rising=False)
+    lines, total, measured, start_misses, stray = [], 0, 0, 0, 0
+    for index, (f_in, t_start, t_end, _) in enumerate(segments):
+        label = f"{f_in / 1e9:.2f} GHz"
+        edges = crossings(*div, vdd / 2)
+        after = edges[edges > t_start]
+        if len(after) == 0:
+            raise ValueError(f"no div edge after the start at {t_start:g} s")
+        miscounts, periods = count_periods(div, p0, p1, f_in, vdd, after[0] - 1e-12, judged, t_stop=t_end)
+        delays = [chain_delay(end, stages) for _, end in zip(periods, after[1:len(periods) + 1])]
+        latency = float(np.median(delays))
+        if not 0 < latency < 30 / f_in:
+            raise ValueError(f"implausible latency {latency:g} s at {label}")
+        missing = missing_pairs(periods)
+        for start, counted, expected in periods:
+            lines.append(f"# {label} period at {start * 1e9:.3f} ns: {counted:.2f} cycles for {expected}")
+        for before, present in missing:
+            lines.append(f"# {label}: no period of {present} after {before}")
+        total += miscounts + len(missing)
+        measured += len(periods)
+        lines.append(f"div_delay_ps = {latency * 1e12:.1f}")
+
+        # the start: the cell 1 release between the start edge and the first div edge
+        let_go = releases[(releases > t_start) & (releases < after[0])]
+        if len(let_go) != 1:
+            raise ValueError(f"{len(let_go)} releases of cell 1 after the start at {t_start:g} s")
+        error, phase, modulus, end = first_count(div, p0, p1, let_go[0], t_start, f_in, stages, vdd)
+        lines.append(f"# {label} start at {t_start * 1e9:.3f} ns: first count {modulus} ends at {end * 1e9:.3f} ns, "
+                     f"first input edge {phase:.2f} periods after the release")
+        lines.append(f"restart_first_count_error = {error}")
+        lines.append(f"restart_release_ps = {(let_go[0] - t_start) * 1e12:.1f}")
+        lines.append(f"restart_offset_ps = {(end - t_start - modulus / f_in) * 1e12:.1f}")
+        if not start_right(error, phase):
+            start_misses += 1
+
+        # while stopped, div rests high: one rise as the chain stops and none after it
+        if index + 1 < len(segments):
+            t_next = segments[index + 1][1]
+            held = edges[(edges > t_end + 1e-9) & (edges < t_next)]
+            stray += len(held)
+
+    lines.append(f"periods_measured = {measured}")
+    lines.append(f"miscounts = {total}")
+    lines.append(f"restart_miscounts = {start_misses}")
+    lines.append(f"restart_stray_edges = {stray}")
+    return lines
 
 
 def parse_segment(text):

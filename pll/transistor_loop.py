@@ -97,7 +97,7 @@ HINT_STANDINS = """\
 .subckt ldo vdd33 vss vref vosc
 vhold vosc vss dc {vosc}
 .ends ldo
-.subckt divider vdd33 vdd vss clkp clkn p0 p1 div ib_div1 ib_div2 ib_c2c
+.subckt divider vdd33 vdd vss clkp clkn p0 p1 ref restart div ib_div1 ib_div2 ib_c2c
 rp clkp vdd33 1k
 rn clkn vdd33 1k
 r1 ib_div1 vss 7k
@@ -307,10 +307,13 @@ def divider_deck(header, netlist, vdd, vdd33, clock, raw_file):
         f"vdivn divn 0 pwl(0 0 1n {clock[1]})",
         "vp0 p0 0 dc 0",
         "vp1 p1 0 dc 0",
+        # restart low and one reference edge, so the divider's restart flop lets the chain run
+        "vrestart restart 0 dc 0",
+        f"vref ref 0 pwl(0 0 4n 0 4.05n {vdd})",
     ]
     lines += [f"i{net} 0 {net} pwl(0 0 1n 100u)" for net in ("ib_div1", "ib_div2", "ib_c2c")]
     lines += [
-        "xdiv vdd33 vdd vss divp divn p0 p1 div ib_div1 ib_div2 ib_c2c divider",
+        "xdiv vdd33 vdd vss divp divn p0 p1 ref restart div ib_div1 ib_div2 ib_c2c divider",
         ".options method=trap klu",
         ".control",
         "set num_threads=1",

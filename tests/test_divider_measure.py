@@ -7,7 +7,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pll.divider_measure import chain_delay, count_periods, crossings, main, parse_segment, taken_after  # noqa: E402
+from pll.divider_measure import (REQUIRED_PAIRS, chain_delay, count_periods, crossings,  # noqa: E402
+                                 first_count, judge_segments, main, missing_pairs, parse_segment,
+                                 start_right,
+                                 taken_after)
 from pll.waves import WaveError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -249,3 +252,105 @@ def test_window_unknown_pins_raise(monkeypatch):
     monkeypatch.setitem(window.KNOBS, "cell1", ("Xcell1", "nosuch pins", "nosuch_d pins", 1))
     with pytest.raises(ValueError):
         window.delayed_divider("cell1", 1e-10)
+
+
+# restarts and coverage of the modulus sequence
+
+def periods_of(moduli):
+    return [(k * 8e-9, float(m), m) for k, m in enumerate(moduli)]
+
+
+def test_missing_pairs_full_sequence():
+    assert missing_pairs(periods_of([28, 28, 31, 31, 28, 29, 29, 30, 30, 28])) == []
+
+
+def test_missing_pairs_each_order():
+    # 28 to 31 without 31 to 28, and the other way round
+    assert missing_pairs(periods_of([28, 28, 31, 31, 29, 29, 30, 30])) == [(31, 28)]
+    assert missing_pairs(periods_of([31, 31, 28, 28, 29, 29, 30, 30])) == [(28, 31)]
+
+
+def test_missing_pairs_unread_bits_break_the_chain():
+    periods = periods_of([28, 28, 31, 31, 28, 29, 29, 30, 30])
+    periods[2] = (periods[2][0], 31.0, None)
+    assert set(missing_pairs(periods)) == {(28, 31), (31, 31)}
+
+
+def test_missing_pairs_empty_record():
+    assert len(missing_pairs([])) == len(REQUIRED_PAIRS)
+
+
+def start_waves(modulus, release, lag=0.3, f_in=F_IN, t_end=40e-9, step=1e-12):
+    """div high while stopped, rising lag input periods after the modulus-th input edge after release.
+
+    The input's rising edges fall on whole periods; the function returns them as the chain's
+    only stage, so chain_delay traces div back to its launching edge.
+    """
+    time = np.arange(0, t_end, step)
+    clock = np.arange(1, int(t_end * f_in)) / f_in
+    first_edge = clock[clock > release][0]
+    first = first_edge + (modulus - 1 + lag) / f_in
+    div = np.where(time < first - 2e-9, VDD, 0.0)
+    div[(time >= first) & (time < first + 2e-9)] = VDD
+    p0 = np.full_like(time, VDD * ((modulus - 28) & 1))
+    p1 = np.full_like(time, VDD * ((modulus - 28) >> 1))
+    return (time, div), (time, p0), (time, p1), first, [(clock, "clock rising")]
+
+
+@pytest.mark.parametrize("modulus", [28, 29, 30, 31])
+def test_first_count_known_answer(modulus):
+    release = 10.2e-9
+    div, p0, p1, first, stages = start_waves(modulus, release)
+    error, phase, found, end = first_count(div, p0, p1, release, 10e-9, F_IN, stages, VDD)
+    assert (error, found) == (0, modulus)
+    assert end == pytest.approx(first, abs=5e-12)
+    # the first edge after 10.2 ns is 43/4.2 GHz = 10.238 ns
+    assert phase == pytest.approx((43 / F_IN - release) * F_IN, abs=1e-3)
+    assert start_right(error, phase)
+
+
+def test_first_count_one_short_or_long():
+    release = 10.2e-9
+    for extra in (-1, 1, 2):
+        div, p0, p1, _, stages = start_waves(30 + extra, release)
+        # the bits still say 30
+        p0 = (p0[0], np.zeros_like(p0[1]))
+        p1 = (p1[0], np.full_like(p1[1], VDD))
+        error, phase, found, _ = first_count(div, p0, p1, release, 10e-9, F_IN, stages, VDD)
+        assert (error, found) == (extra, 30)
+        assert not start_right(error, phase) or extra == 1
+
+
+def test_start_right_late_release():
+    assert start_right(0, 0.9)
+    assert start_right(1, 0.2)
+    assert not start_right(1, 0.8)
+    assert not start_right(-1, 0.2)
+    assert not start_right(2, 0.1)
+
+
+def test_first_count_without_div_edge_raises():
+    div, p0, p1, _, stages = start_waves(30, 10.2e-9, t_end=15e-9)
+    with pytest.raises(ValueError):
+        first_count(div, p0, p1, 10.2e-9, 10e-9, F_IN, stages, VDD)
+
+
+def test_first_count_unreadable_bits_raise():
+    div, p0, p1, _, stages = start_waves(30, 10.2e-9)
+    with pytest.raises(ValueError):
+        first_count(div, (p0[0], np.full_like(p0[1], VDD / 2)), p1, 10.2e-9, 10e-9, F_IN, stages, VDD)
+
+
+def test_judge_segments_missing_or_garbled_waves_raise():
+    div, p0, p1, _, stages = start_waves(30, 10.2e-9)
+    time = div[0]
+    waves = {"time": time, "div": div[1], "p0": p0[1], "p1": p1[1]}
+    with pytest.raises(ValueError):
+        judge_segments(waves, VDD, [(F_IN, 10e-9, 30e-9, None)], 10)
+    names = ("clkp", "clkn", "xdiv.stop1", "xdiv.out1p", "xdiv.out1n", "xdiv.out2p", "xdiv.out2n",
+             "xdiv.clk3", "xdiv.out3")
+    waves.update({name: np.zeros_like(time) for name in names})
+    waves["p0"] = p0[1].copy()
+    waves["p0"][5] = np.nan
+    with pytest.raises(ValueError):
+        judge_segments(waves, VDD, [(F_IN, 10e-9, 30e-9, None)], 10)
