@@ -28,6 +28,9 @@ REF_EDGE = 50e-12
 LAUNCH = 0.3e-9     # restart changes this long after a reference edge, as from the logic's flop
 HOLD = 2            # reference periods with restart high
 LATENCY = 2e-9      # from the tank's edge to div, with room to spare
+# A late first count must not cut the periods judged after it, so each segment runs this many
+# input periods longer; the start itself is judged on its own.
+START_SPARE = 8
 
 MAX_STEP = 7e-12
 RAMP = 2e-9
@@ -50,7 +53,7 @@ def timeline():
     segments, k_start = [], 1
     for index, f in enumerate(FREQUENCIES):
         t_start = ref_edge(k_start)
-        t_run = t_start + worst / f + LATENCY
+        t_run = t_start + (worst + START_SPARE) / f + LATENCY
         if index == len(FREQUENCIES) - 1:
             segments.append((f, t_start, t_run, None))
             return segments, t_run

@@ -14,6 +14,8 @@ REQUIRED_PAIRS = ((28, 28), (29, 29), (30, 30), (31, 31), (28, 31), (31, 28))
 # launches the first div edge. A release close before an input edge can leave that edge to the
 # next one, which reads one more; that is the start's random phase, not a miscount.
 LATE_RELEASE = 0.5
+# the chain's rise to rest high comes up to the release and the chain's delay after the stop edge
+STOP_SETTLE = 4e-9
 
 
 def crossings(time, value, level, rising=True):
@@ -221,7 +223,7 @@ def judge_segments(waves, vdd, segments, judged):
         # while stopped, div rests high: one rise as the chain stops and none after it
         if index + 1 < len(segments):
             t_next = segments[index + 1][1]
-            held = edges[(edges > t_end + 1e-9) & (edges < t_next)]
+            held = edges[(edges > t_end + STOP_SETTLE) & (edges < t_next)]
             stray += len(held)
 
     lines.append(f"periods_measured = {measured}")
