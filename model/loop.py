@@ -3,6 +3,7 @@
 import math
 import os
 import resource
+import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path

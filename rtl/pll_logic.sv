@@ -190,9 +190,9 @@ module pll_logic (
     .state_o         (state)
   );
 
-  // Band search clock: a request, a race or the cycle that clears done. Idle and without a
-  // request, pll_band holds every register, so it needs no edge then.
-  assign band_enable = search || offset_start || gain_race || racing || band_done;
+  // Band search clock: a request, a race, the cycle that clears done or a write of the race
+  // offset. Idle and without a request, pll_band holds every register, so it needs no edge then.
+  assign band_enable = search || offset_start || gain_race || racing || band_done || offset_we;
 
   sg13g2_lgcp_1 u_band_gate (
     .GCLK (band_clk),
@@ -226,8 +226,8 @@ module pll_logic (
     .offset_o    (race_offset)
   );
 
-  // gain calibration clock, from a request until pll_gain is idle again
-  assign gain_enable = gain_clear || gain_start || gain_calc || gain_busy;
+  // gain calibration clock, from a request until pll_gain is idle again, and on a KVCO write
+  assign gain_enable = gain_clear || gain_start || gain_calc || gain_busy || kvco_we;
 
   sg13g2_lgcp_1 u_gain_gate (
     .GCLK (gain_clk),
