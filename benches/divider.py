@@ -138,7 +138,7 @@ def deck_body(corner, segments, drives, cell="divider"):
         f"Vdd vdd 0 pwl(0 0 {RAMP:.3g} {vdd})",
         "",
         "** bias block",
-        "Xbias vdd33_bias 0 vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
+        "Xbias vdd33_bias 0 vbg vref vb1 vb2 vb3 vpre_low vpre vpre_high ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
         "* receivers outside the bench, as their diode voltage at the unit current",
         "XRl_cp ib_cp 0 0 rppd w=0.5u l=60u",
         "XRl_vco ib_vco 0 0 rppd w=0.5u l=15u",

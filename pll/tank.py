@@ -93,7 +93,7 @@ def tank_drives(runner, targets, log=print):
     return drives
 
 
-BIAS_OUTPUTS = ("vbg", "vref", "vb1", "vb2", "vb3", "vpre")
+BIAS_OUTPUTS = ("vbg", "vref", "vb1", "vb2", "vb3", "vpre_low", "vpre", "vpre_high")
 
 
 def bias_nodesets(runner):
@@ -104,7 +104,7 @@ def bias_nodesets(runner):
     """
     body = blocks.supplies(runner.corner) + [
         "", "** bias block and its receivers",
-        "Xbias vdd33 0 vbg vref vb1 vb2 vb3 vpre ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
+        "Xbias vdd33 0 vbg vref vb1 vb2 vb3 vpre_low vpre vpre_high ib_cp ib_vco ib_buf ib_div1 ib_div2 ib_c2c ib_out bias",
         "XRl_cp ib_cp 0 0 rppd w=0.5u l=60u", "XRl_vco ib_vco 0 0 rppd w=0.5u l=15u"]
     body += [f"V{net} {net} 0 0.85" for net in ("ib_buf", "ib_div1", "ib_div2", "ib_c2c", "ib_out")]
     runner.run("bias_start", "Bias block operating point", body, ["op", "print all > bias_start.txt"], raw=False)
