@@ -151,8 +151,9 @@ cpu_min = 20.1
 DTC_LOG = "range_ps = 616.6\nlsb_ps = 0.6027\ninl_ps = 0.86\ndelay0_ps = 1880\n"
 PUMP_LOG = """inwin_lag_ps = 1100
 inwin_lead_ps = 1000
-preset_vctrl_ns = 40.0
-preset_c1_ns = 60.0
+preset_settle_ns = 40.0
+preset_settle_ns = 60.0
+preset_settle_ns = 20.0
 charge_slope_up_ua = 344.0
 charge_slope_dn_ua = 320.0
 icp_mismatch_pct = 2.00
@@ -179,14 +180,14 @@ def test_case_lines_known_answer(tmp_path):
     # each side of the window keeps its own width, narrow and wide
     assert lines["window_lag"] == pytest.approx(880) and lines["window_lead"] == pytest.approx(800)
     assert lines["wide_window_lag"] == pytest.approx(1320)
-    # the slower of the two presets, with margin
+    # the slowest preset step, with margin
     assert lines["t_preset"] == pytest.approx(90e-9)
     assert lines["icp_unit"] == pytest.approx(332e-6 / 16)
     assert lines["pump_mismatch"] == pytest.approx(0.04)
 
 
 def test_preset_time_is_capped_at_its_allowance(tmp_path):
-    run_folders(tmp_path, pump=PUMP_LOG.replace("preset_c1_ns = 60.0", "preset_c1_ns = 90.0"))
+    run_folders(tmp_path, pump=PUMP_LOG.replace("preset_settle_ns = 20.0", "preset_settle_ns = 90.0"))
     figures, _ = logic_cases.corner_figures(tmp_path, "slow")
     lines = {name: value for name, value, _ in logic_cases.case_lines("slow", figures)}
     assert lines["t_preset"] == pytest.approx(100e-9)
@@ -310,3 +311,20 @@ def test_lock_time_measure_known_answer(measure_vvp, offset_ppm, step_us):
     _, values = logic.parse_run(out, "measure")
     assert values[0][0] == "settle_us"
     assert values[0][1] == pytest.approx(reference_settle_us(offset_ppm, step_us), abs=1e-3)
+
+
+def test_figures_record_from_run_folders_gives_the_same_files(tmp_path):
+    build = tmp_path / "build"
+    for corner in logic_cases.CORNERS:
+        run_folders(build, corner=corner)
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    logic_cases.main(["--build", str(build), "--out", str(first)])
+    record = (first / "logic_figures.txt").read_text()
+    assert "slow vco.kvco_ratio 1.24" in record and "slow pump.preset_settle_ns 60" in record
+    logic_cases.main(["--figures", str(first / "logic_figures.txt"), "--out", str(second)])
+    for corner in logic_cases.CORNERS:
+        lines = [line for line in (first / f"logic_{corner}.txt").read_text().splitlines()[2:]]
+        again = [line for line in (second / f"logic_{corner}.txt").read_text().splitlines()[2:]]
+        assert lines == again
