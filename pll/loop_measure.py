@@ -85,6 +85,29 @@ def settled_error(errors, static, last=10):
     return max(lock_error(errors, last), abs(float(static)))
 
 
+def settled_error_parts(errors, run_static, statics, last=10):
+    """Worst settled error at any operating point in the window, and the terms that set it.
+
+    The run's last cycles are taken about its own static point run_static, which leaves the
+    dynamic residue, and that residue is added with its sign to each static error in statics
+    (the errors at which the pump's offset is cancelled over the window). Returns (settled,
+    residue, static): the worst |residue + static| and the two terms that give it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    statics = np.asarray(statics, dtype=float)
+    if errors.size < last:
+        raise MeasureError(f"{errors.size} cycles measured, {last} needed")
+    if statics.size == 0:
+        raise MeasureError("no static error to add")
+    if not (np.all(np.isfinite(errors[-last:])) and np.all(np.isfinite(statics))
+            and np.isfinite(run_static)):
+        raise MeasureError("non-finite phase or static error")
+    residues = errors[-last:] - float(run_static)
+    totals = np.abs(residues[:, None] + statics[None, :])
+    k, m = np.unravel_index(np.argmax(totals), totals.shape)
+    return float(totals[k, m]), float(residues[k]), float(statics[m])
+
+
 def modulus(p1, p0):
     """Divider modulus of the bits p1, p0."""
     return N_BASE + 2 * int(p1) + int(p0)
@@ -174,6 +197,33 @@ def charge_ratio(errors, charges, min_error):
         raise MeasureError("non-finite error or charge")
     slope, _ = np.polyfit(errors[judged], charges[judged], 1)
     return float(slope)
+
+
+def charge_zero(errors, charges, min_error):
+    """Error at which the fitted charge per cycle is zero, the loop's own static error.
+
+    The line is fitted over the judged cycles as in charge_ratio.
+    """
+    slope = charge_ratio(errors, charges, min_error)
+    if slope <= 0:
+        raise MeasureError(f"charge falls with a late div edge ({slope * 1e6:.1f} uA)")
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    judged = np.abs(errors) >= min_error
+    _, intercept = np.polyfit(errors[judged], charges[judged], 1)
+    return float(-intercept / slope)
+
+
+def metered_charges(t, current, bounds):
+    """Charge that a meter's current carries between successive bounds (trapezoidal)."""
+    t, current = _check_wave(t, current, "meter current")
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("cycle bounds must rise")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise MeasureError("cycle bounds outside the waveform")
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    return np.diff(np.interp(bounds, t, cumulative))
 
 
 def outside_window(vctrl, low=0.3, high=0.9):

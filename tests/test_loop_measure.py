@@ -203,3 +203,68 @@ def test_settled_error_fails_on_missing_static_or_short_run():
         lm.settled_error(errors, float("nan"))
     with pytest.raises(lm.MeasureError):
         lm.settled_error(errors[:4], 1e-12)
+
+
+def test_settled_error_parts_known_answer():
+    # the run settles about its own static point of -1 ps with a residue of -2 to +3 ps
+    tail = np.array([0, 2, -3, 1, 0, -1, 2, 1, 0, 1]) * 1e-12
+    errors = np.concatenate((np.full(5, 100e-12), tail))
+    settled, residue, static = lm.settled_error_parts(errors, -1e-12, [-21e-12, 1.5e-12, 4e-12])
+    # the worst point adds the residue of -2 ps (-3 about -1) to the -21 ps static error
+    assert settled == pytest.approx(23e-12)
+    assert residue == pytest.approx(-2e-12)
+    assert static == pytest.approx(-21e-12)
+    # a positive static error picks the largest positive residue instead
+    settled, residue, static = lm.settled_error_parts(errors, -1e-12, [21e-12, -1.5e-12])
+    assert settled == pytest.approx(24e-12)
+    assert (residue, static) == pytest.approx((3e-12, 21e-12))
+
+
+def test_settled_error_parts_both_orders():
+    errors = np.array([5, -4, 3, -2, 1, 0, -1, 2, -3, 4]) * 1e-12
+    one = lm.settled_error_parts(errors, 0.0, [-8e-12, 10e-12])
+    other = lm.settled_error_parts(errors[::-1], 0.0, [10e-12, -8e-12])
+    assert one == pytest.approx(other)
+    assert one[0] == pytest.approx(15e-12)
+    # only the last ten cycles count, so an earlier 100 ps leaves it alone
+    longer = np.concatenate(([100e-12], errors))
+    assert lm.settled_error_parts(longer, 0.0, [-8e-12, 10e-12]) == pytest.approx(one)
+
+
+def test_settled_error_parts_fails_on_missing_input():
+    errors = np.full(10, 1e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.settled_error_parts(errors, 0.0, [])
+    with pytest.raises(lm.MeasureError):
+        lm.settled_error_parts(errors[:9], 0.0, [1e-12])
+    with pytest.raises(lm.MeasureError):
+        lm.settled_error_parts(errors, float("nan"), [1e-12])
+    with pytest.raises(lm.MeasureError):
+        lm.settled_error_parts(errors, 0.0, [1e-12, float("nan")])
+
+
+def test_charge_zero_is_the_loop_static_error():
+    errors = np.array([40, 35, 30, -40, -35, -30, 1]) * 1e-12
+    # 2 fC of offset at 400 uA puts the zero at -5 ps; swapping the offset's sign moves it to +5
+    charges = 400e-6 * errors + 2e-15
+    assert lm.charge_zero(errors, charges, 5e-12) == pytest.approx(-5e-12, rel=1e-6)
+    assert lm.charge_zero(errors[::-1], (400e-6 * errors - 2e-15)[::-1], 5e-12) == pytest.approx(5e-12, rel=1e-6)
+    with pytest.raises(lm.MeasureError):
+        lm.charge_zero(errors, -charges, 5e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.charge_zero(np.abs(errors), charges, 5e-12)
+
+
+def test_metered_charges():
+    t = np.linspace(0, 3 * PERIOD, 24001)
+    # 400 uA for 100 ps in the first cycle, -400 uA for 50 ps in the third
+    current = np.where((t >= 1e-9) & (t < 1.1e-9), 400e-6, 0.0)
+    current += np.where((t >= 2 * PERIOD + 1e-9) & (t < 2 * PERIOD + 1.05e-9), -400e-6, 0.0)
+    q = lm.metered_charges(t, current, np.arange(4) * PERIOD)
+    assert q == pytest.approx([40e-15, 0, -20e-15], abs=1e-15)
+    with pytest.raises(lm.MeasureError):
+        lm.metered_charges(t, current, [0, 4 * PERIOD])
+    with pytest.raises(lm.MeasureError):
+        lm.metered_charges(t, current, [PERIOD, 0])
+    with pytest.raises(lm.MeasureError):
+        lm.metered_charges(t, current[:-1], [0, PERIOD])
