@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.netlist import NetlistError, subckt_ports
 from pll import loop_measure as lm
 from pll import vco_measure
 from pll.model import read_raw
@@ -27,7 +28,8 @@ DRIVEN = {"ref", "preset", "p0", "p1"} | {f"code{i}" for i in range(10)} | {
     "restart", "vpre0", "vpre1"} | {f"fd{i}" for i in range(6)}
 SUPPLIES = {"vdd", "vdd33", "vss"}
 OUTPUTS = {"div", "early", "inwin", "outp", "outn"}
-SAVED = ["tankp", "tankn", "refd", "div", "vctrl", "c1", "p0", "p1", "i_vdd", "i_vdd33", "vbg", "vosc"]
+SAVED = ["tankp", "tankn", "refd", "div", "vctrl", "c1", "p0", "p1", "i_vdd", "i_vdd33", "vbg", "vosc",
+         "i_cp"]
 
 
 class SimulationError(RuntimeError):
@@ -87,6 +89,45 @@ def top_ports(path=TOP):
     if unknown:
         raise SimulationError(f"pll_top has ports the bench does not know: {unknown}")
     return ports
+
+
+METER = "vmeter_cp"
+
+
+def metered_top(netlist, path=TOP):
+    """pll_top with a 0 V source between the pump's output and vctrl.
+
+    The source meters the charge that the pump delivers past its own output capacitance, as
+    the pump run meters it, so that neither the bank's load nor the pump's own capacitance
+    enters a charge per cycle.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise SimulationError(f"no top level: {err}") from err
+    try:
+        ports = subckt_ports(Path(netlist).read_text(errors="replace"), "cp")
+    except (OSError, NetlistError) as err:
+        raise SimulationError(f"no pump ports: {err}") from err
+    if "vctrl" not in ports:
+        raise SimulationError("the pump has no vctrl port")
+    slot = ports.index("vctrl")
+    out, found = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xcp":
+            nets = words[1:-1]
+            if len(nets) != len(ports) or nets[slot] != "vctrl":
+                raise SimulationError(f"the top level's pump does not drive vctrl on its port {slot + 1}")
+            nets[slot] = "vctrl_cp"
+            line = " ".join([words[0]] + nets + [words[-1]])
+            out += [line, f"{METER} vctrl_cp vctrl 0"]
+            found += 1
+            continue
+        out.append(line)
+    if found != 1:
+        raise SimulationError(f"the top level has {found} pump instances")
+    return "\n".join(out) + "\n"
 
 
 # Stand-ins used only to find a start state: the solver reaches no operating point for the
@@ -231,7 +272,7 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
     lines += [f".include {netlist}", f".include {STDCELLS}", f".include {ROOT / 'cells/coil.spice'}"]
     if not op_file:
         lines.append(f".include {ROOT / 'cells/divider.spice'}")
-    lines += [f".include {TOP}", ""]
+    lines += [f".include {TOP}" if op_file else metered_top(netlist), ""]
     lines += _sources(setup, vvp, vdd, vdd33)
     lines += ["", "** synthesiser", f"xtop {' '.join(ports)} pll_top", "",
               "** converter input", "rload outp outn 100", "cpadp outp vss 80f", "cpadn outn vss 80f",
@@ -260,7 +301,8 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
         "set wr_singlescale",
         f"tran {step} {setup.stop:.6e} 0 {step}",
         f"wrdata {wave_file} v(xtop.tankp) v(xtop.tankn) v(xtop.refd) v(div) v(xtop.vctrl)"
-        " v(xtop.c1) v(p0) v(p1) i(vdd) i(vdd33) v(xtop.vbg) v(xtop.vosc)",
+        " v(xtop.c1) v(p0) v(p1) i(vdd) i(vdd33) v(xtop.vbg) v(xtop.vosc)"
+        f" i(v.xtop.{METER})",
         "quit",
         ".endc",
         ".end",

@@ -237,3 +237,37 @@ def test_bias_nodes_keep_the_block_and_its_taps():
              "xldo.mid": 2.9, "vosc": 2.41}
     assert tl.bias_nodes(volts) == {"xbias.core": 1.03, "xbias.xq1.t": 0.17, "vbg": 1.2, "vpre": 0.6}
     assert "xtop.vbg" in tl.bias_nodes(volts, "xtop.")
+
+
+CP_LINE = (".subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp\n"
+           "+ vctrl c1\n.ends cp\n")
+
+
+def test_metered_top_puts_the_meter_at_the_pump(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CP_LINE)
+    text = tl.metered_top(netlist)
+    pump = [line for line in text.splitlines() if line.startswith("xcp ")]
+    assert len(pump) == 1
+    assert pump[0].split()[-3:] == ["vctrl_cp", "c1", "cp"]
+    assert f"{tl.METER} vctrl_cp vctrl 0" in text.splitlines()
+    # the filter and the bank stay on vctrl
+    assert any(line.startswith("xlpf vctrl ") for line in text.splitlines())
+    assert ".subckt pll_top" in text and ".ends pll_top" in text
+
+
+def test_metered_top_fails_on_a_wrong_pump(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CP_LINE.replace("vctrl c1", "out c1"))
+    with pytest.raises(tl.SimulationError):
+        tl.metered_top(netlist)
+    netlist.write_text(CP_LINE.replace("+ vctrl c1", "+ c1 vctrl"))
+    with pytest.raises(tl.SimulationError):
+        tl.metered_top(netlist)
+    netlist.write_text(CP_LINE)
+    top = tmp_path / "top.spice"
+    top.write_text(tl.TOP.read_text().replace("\nxcp ", "\n*xcp "))
+    with pytest.raises(tl.SimulationError):
+        tl.metered_top(netlist, top)
+    with pytest.raises(tl.SimulationError):
+        tl.metered_top(tmp_path / "missing.spice")
