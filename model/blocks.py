@@ -214,7 +214,12 @@ def oscillator_body(runner, band, control_pwl):
     for net in ("divp", "divn", "bufp", "bufn"):
         body += [f"XQ{net} vdd33 {net} {net}_e 0 npn13G2 Nx=1",
                  f"XR{net} {net}_e 0 0 rppd w=0.5u l=7.6u"]
+    # The top level's wires load the tank, 8 fF a side or about 4 MHz at 3.7 GHz.
+    body += ["", "** top-level wires"] + [top_wire(net) for net in TANK_WIRES]
     return body
+
+
+TANK_WIRES = ("tankp", "tankn", "divp", "divn", "bufp", "bufn")
 
 
 def oscillator_band(runner, band):
