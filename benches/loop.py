@@ -5,9 +5,10 @@ A whole transistor loop settling from a 100 ps phase error takes far over 30 min
 core, so the loop is judged by the specification's two runs: the settling run (transistor
 DTC, detector, pump, filter and bias with the oscillator and divider as behavioural blocks
 fitted here at this corner) and ten reference cycles of the whole synthesiser on transistors,
-started in lock. Each figure below names its run. The settled error is the larger of the
-settling run's last ten cycles and the static error that the pump's offset sets at this code
-and vctrl, since the run starts from the model's locked vctrl and not from the pump's.
+started in lock. Each figure below names its run. lock_error_ps is the larger of the settling
+run's last ten cycles and the static error that the pump's offset sets at this code and vctrl.
+settled_error_ps adds the run's residue about its own static point to the worst static error
+over the control window, so it holds for a channel that locks anywhere in the window.
 """
 
 import os
@@ -39,8 +40,9 @@ TREF = 1 / FREF
 STEP = 5.0618034e-12
 MIN_ERROR = 5e-12
 FIT_FROM = 3.0e-9
-COARSE_BANDS = (0, 21, 42, 63)
+SEED_BANDS = (16, 48)
 BAND_TRIES = 4
+BANDS = 64
 
 # Ten-cycle run: the pump is switched on after reference edge 0, runs through edges 1 to 3,
 # and edge 4 meets its div edge. The reference then moves late and early by OFFSET.
@@ -66,6 +68,8 @@ SETTLE_CYCLES = 100
 SETTLE_STEP = 2 * STEP
 STEP_OFFSETS = [0.0] * (ALIGNED + STEP_EDGE) + [STEP_SIZE] * SETTLE_CYCLES
 WINDOW = (0.3, 0.9)
+# pump runs for the static error over the window the rows judge
+STATIC_VOLTS = (0.36, 0.6, 0.84)
 FIRST_LIMIT = 100e-12
 RATIO_LIMIT = 0.10
 
@@ -109,65 +113,81 @@ def transistor_cpu(folder, name):
 # Block fits at the corner
 
 def fit_blocks(env):
-    """The model's fits at this corner, from fewer oscillator bands and one pump point.
+    """The model's fits at this corner, in the loop's own band and at its own code.
 
-    Four bands a quarter of the range apart find the band, which is then fitted on its own.
-    The pump runs at the code that the gain calibration would choose for that band and at the
-    codes beside it, at the control voltage nearest the locked one. Returns the Fit, the band,
-    the code, the pump's control voltage and static error, the pump's own output capacitance
-    and the runner, which holds the CPU seconds of the block runs.
+    Two bands find the band by the secant on their frequencies at 0.6 V, and each band picked
+    is fitted until the pick settles. The pump runs at the code that the gain calibration would
+    choose for that band, at the control voltage nearest the locked one. Returns the Fit, the
+    band, the code, the pump's control voltage and static error, the pump's own output
+    capacitance and the runner, which holds the CPU seconds of the block runs.
     """
     runner = blocks.Runner(blocks.Corner(env["header"], env["netlist"], env["work"], env["vdd"],
                                          env["vdd33"]))
     target = tl.unwarped(N * FREF, STEP)
-    _, table, swings = blocks.fit_oscillator(runner, bands=COARSE_BANDS)
-    # The band is linear between fitted bands, so each band picked is fitted and the pick
-    # made again until it settles.
-    band = blocks.band_for(tuning_of(table), target)
+    runner.bias = blocks.bias_point(runner)
+    table = {}
+    swings = {}
+    for band in SEED_BANDS:
+        table[band], swings[band] = blocks.oscillator_band(runner, band)
     for _ in range(BAND_TRIES):
+        band = next_band({b: f[1] for b, f in table.items()}, target)
         if band in table:
             break
         table[band], swings[band] = blocks.oscillator_band(runner, band)
-        band = blocks.band_for(tuning_of(table), target)
     else:
         raise lm.MeasureError(f"no band settles for {target / 1e9:.3f} GHz")
-    tuning = tuning_of(table)
-    f0, k1, k2 = tuning.coefficients(band)
-    code = model_loop.icp_code(blocks.calibration_kvco(tuning, band), N)
+    f0, k1, k2 = model_fit.fit_tuning(blocks.FIT_VCTRL, table[band])
+    v0 = 0.6
+    # The calibration races its segment's entry band, a band or two from this one at 3.70 GHz;
+    # the band's own gain stands in for it, so no other band is fitted.
+    freqs = table[band]
+    code = model_loop.icp_code((freqs[2] - freqs[0]) / (blocks.FIT_VCTRL[2] - blocks.FIT_VCTRL[0]), N)
     print(f"fit_oscillator_cpu_min = {runner.cpu / 60:.1f}")
     print(f"fit_oscillator_bands = {len(table)}")
     mark = runner.cpu
 
     dtc_t0, dtc_lsb = blocks.fit_dtc(runner)
     r1, c1, c2, c_vco, c_pump = blocks.fit_filter(runner)
-    partial = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=0.0, tsample=0.0, dtc_t0=dtc_t0,
+    partial = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=v0, tdiv=0.0, tsample=0.0, dtc_t0=dtc_t0,
                              dtc_lsb=dtc_lsb, treset=0.0, r1=r1, c1=c1, c2=c2, c_vco=c_vco,
                              icp_codes=(code,), icp_amps=(code * 25e-6,), q_offset=0.0)
     vlock = model_loop.locked_vctrl(partial, N)
     pump_volts = round(min(max(vlock, WINDOW[0]), WINDOW[1]), 2)
-    # Errors are taken about the pump's static error, as in lock. The model's pump takes three
-    # codes, so the codes beside the calibrated one are run too.
+    # Errors are taken about the pump's static error, as in lock.
     static = blocks.pump_static_error(runner, code, pump_volts)
-    codes = (code - 1, code, code + 1)
-    pumps = {each: blocks.pump_run(runner, each, pump_volts, static) for each in codes}
-    pump = pumps[code]
+    pump = blocks.pump_run(runner, code, pump_volts, static)
     print(f"fit_dtc_filter_pump_cpu_min = {(runner.cpu - mark) / 60:.1f}")
     mark = runner.cpu
     tdiv, windows, _ = blocks.fit_divider(runner, N * FREF, swings[band]["amplitude"], swings[band]["common"])
     # the later bit decides when p must be stable, as in the model bench
     tsample = max((a + b) / 2 for a, b in windows)
     print(f"fit_divider_cpu_min = {(runner.cpu - mark) / 60:.1f}")
-    fit = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=tdiv, tsample=tsample, dtc_t0=dtc_t0,
+    # Every run holds the code fixed, so the pump model's two neighbouring codes never carry
+    # current; they scale the fitted one by code only to fill the model's table.
+    codes = (code - 1, code, code + 1)
+    fit = model_loop.Fit(f0=f0, k1=k1, k2=k2, v0=v0, tdiv=tdiv, tsample=tsample, dtc_t0=dtc_t0,
                          dtc_lsb=dtc_lsb, treset=pump["treset"], r1=r1, c1=c1, c2=c2, c_vco=c_vco,
-                         icp_codes=codes, icp_amps=tuple(pumps[each]["icp"] for each in codes),
+                         icp_codes=codes, icp_amps=tuple(pump["icp"] * each / code for each in codes),
                          q_offset=pump["q0"])
     return fit, band, code, pump_volts, static, c_pump, runner
 
 
-def tuning_of(table):
-    bands = sorted(table)
-    coeffs = [model_fit.fit_tuning(blocks.FIT_VCTRL, table[b]) for b in bands]
-    return model_fit.Tuning(bands, *zip(*coeffs))
+def next_band(freqs, target):
+    """The band nearest target, on the line through the two fitted bands nearest it.
+
+    freqs holds each fitted band's frequency at 0.6 V. The line may reach past the fitted
+    bands, and the band is held to 0 to 63.
+    """
+    if len(freqs) < 2:
+        raise lm.MeasureError("the band search needs two fitted bands")
+    values = {band: float(f) for band, f in freqs.items()}
+    if not all(np.isfinite(list(values.values()))):
+        raise lm.MeasureError("non-finite band frequency")
+    (b1, f1), (b2, f2) = sorted(values.items(), key=lambda item: abs(item[1] - target))[:2]
+    if f1 == f2:
+        raise lm.MeasureError(f"bands {b1} and {b2} run at the same frequency")
+    band = b1 + (target - f1) * (b2 - b1) / (f2 - f1)
+    return int(min(max(round(band), 0), BANDS - 1))
 
 
 # Ten cycles on transistors
@@ -185,7 +205,10 @@ def prerun(state, band, vctrl, gain):
     if errors.size < PRE_EDGES + 1:
         raise lm.MeasureError(f"open-loop run paired {errors.size} edges")
     freq = tl.frequency(waves, FIT_FROM)
-    return {"errors": errors, "refd": refd, "freq": freq, "div": div, "stop": float(waves["time"][-1])}
+    span = waves["time"] >= FIT_FROM
+    held = waves["vctrl"][span]
+    return {"errors": errors, "refd": refd, "freq": freq, "div": div, "stop": float(waves["time"][-1]),
+            "vctrl": float(np.mean(held)), "drift": float(held[-1] - held[0])}
 
 
 def ten_cycles(state, band, code, vctrl, gain, shift, delay):
@@ -206,7 +229,7 @@ def ten_cycles(state, band, code, vctrl, gain, shift, delay):
     return tl.run(setup, "ten_cycles", state), ref_edges
 
 
-def judge_ten(waves, vdd, vdd33, fit, c_pump):
+def judge_ten(waves, vdd, vdd33):
     """Figures of the ten-cycle run from its waveforms."""
     t_refd = tl.rising(waves, "refd", vdd)
     t_div = tl.rising(waves, "div", vdd)
@@ -216,19 +239,10 @@ def judge_ten(waves, vdd, vdd33, fit, c_pump):
     inside = bounds[-1] <= t[-1]
     if not inside:
         t_refd, errors_all, bounds = t_refd[:-1], errors_all[:-1], bounds[:-1]
-    vc, v1 = waves["vctrl"], waves["c1"]
+    vc = waves["vctrl"]
 
-    # Charge per cycle is what the pump delivers past its own output capacitance, as its fit
-    # counts it through a meter: what lands on vctrl's capacitance without the pump's (bank,
-    # wire and C2) plus what R1 carries on to C1.
-    r1, c2 = fit.r1, fit.c2 - c_pump
-    charges = []
-    for a, b in zip(bounds[:-1], bounds[1:]):
-        m = (t >= a) & (t <= b)
-        grid = np.concatenate(([a], t[m], [b]))
-        current = np.interp(grid, t, (vc - v1) / r1)
-        charges.append(c2 * (np.interp(b, t, vc) - np.interp(a, t, vc)) + np.trapezoid(current, grid))
-    charges = np.array(charges)
+    # the pump's charge through the meter at its output, as the pump run counts it
+    charges = lm.metered_charges(t, waves["i_cp"], bounds)
     vctrl_edges = np.interp(t_refd, t, vc)
 
     counted_div = t_div[t_div > t_refd[0] - TREF / 2]
@@ -324,7 +338,6 @@ def main():
 
     # block fits at this corner
     fit, band, code, pump_volts, static, c_pump, runner = fit_blocks(env)
-    fit_cpu = runner.cpu
     kvco = fit.k1
     gain = model_loop.dtc_gain(fit, N)
     vlock = model_loop.locked_vctrl(fit, N)
@@ -334,6 +347,7 @@ def main():
     print(f"fit_band = {band}")
     print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"fit_vctrl_lock_v = {vlock:.4f}")
+    print(f"fit_vctrl_at_step_v = {vguess:.4f}")
     print(f"fit_dtc_lsb_ps = {fit.dtc_lsb * 1e12:.4f}")
     print(f"dtc_gain_code = {gain}")
     print(f"fit_r1_kohm = {fit.r1 / 1e3:.3f}")
@@ -346,19 +360,28 @@ def main():
     print(f"fit_icp_ua = {fit.icp(code) * 1e6:.1f}")
     print(f"fit_icp_vctrl_v = {pump_volts:.2f}")
     print(f"fit_q_offset_fc = {fit.q_offset * 1e15:.2f}")
-    print(f"fit_cpu_min = {fit_cpu / 60:.1f}")
+    print(f"fit_cpu_min = {runner.cpu / 60:.1f}", flush=True)
 
+    # The settling run is the longest, so it starts first; the transistor runs, the model
+    # runs and the remaining pump runs go beside it.
     state = tl.StartState(env["work"] / "transistor", env["header"], env["netlist"], vvp,
                           env["vdd"], env["vdd33"])
-    state.nodes(tl.Setup(band=band, vctrl=vguess, icp=0), "first")
     with ProcessPoolExecutor(max_workers=2) as pool:
-        transistor_job = pool.submit(transistor_runs, state, band, code, vguess, kvco, gain)
         mixed_job = pool.submit(step_run, "mixed", fit, code, STEP_OFFSETS, ALIGNED, env["work"] / "settling",
                                 env, SETTLE_STEP)
+        transistor_job = pool.submit(transistor_runs, state, band, code, vguess, kvco, gain)
         model = step_run("behavioural", fit, code, STEP_OFFSETS, ALIGNED, env["work"] / "model_step", env,
                          SETTLE_STEP)
         replay = step_run("behavioural", fit, code, OFFSETS, ALIGNED, env["work"] / "model_ten", env)
+        window = {}
+        for volts in STATIC_VOLTS:
+            if volts != pump_volts:
+                window[volts] = blocks.pump_static_error(runner, code, volts)
         pre, vpreset, waves = transistor_job.result()
+        # The step lowers the transistor oscillator, so the ten-cycle run sits at a vctrl of
+        # its own, and its charge per error is judged against the pump run there.
+        check_volts = round(min(max(vpreset, WINDOW[0]), WINDOW[1]), 2)
+        check = blocks.pump_run(runner, code, check_volts, static)
         mixed = mixed_job.result()
     pre_span, ten_span = pre["stop"], float(waves["time"][-1])
 
@@ -373,6 +396,7 @@ def main():
     print(f"static_error_ps = {static_error * 1e12:.3f}")
     print(f"lock_error_ps = {lm.settled_error(settled, static_error) * 1e12:.3f}")
     print(f"model_lock_error_ps = {lm.lock_error(model['error'][start:last]) * 1e12:.3f}")
+    # the model against the settling run, which shares its oscillator and divider
     print(f"agreement_pct = {lm.agreement_pct(model['error'][start:last], settled, STEP_SIZE):.2f}")
     for k in range(start, last):
         print(f"step cycle {k - start}: settling run {mixed['error'][k] * 1e12:.1f} ps, "
@@ -382,16 +406,14 @@ def main():
     print(f"prerun_f_ghz = {pre['freq'] / 1e9:.6f}")
     for k, err in enumerate(pre["errors"]):
         print(f"prerun cycle {k}: error {err * 1e12:.1f} ps")
+    print(f"prerun_vctrl_v = {pre['vctrl']:.4f}")
+    print(f"prerun_vctrl_drift_mv = {pre['drift'] * 1e3:.1f}")
     print(f"preset_vctrl_v = {vpreset:.4f}")
-    # The step lowers the transistor oscillator, so the ten-cycle run sits at a vctrl of its
-    # own, and its charge per error is judged against the pump run there.
-    check_volts = round(min(max(vpreset, WINDOW[0]), WINDOW[1]), 2)
-    check = blocks.pump_run(runner, code, check_volts, static)
     pump = check["icp"]
     print(f"pump_current_ua = {pump * 1e6:.1f}")
     print(f"pump_current_vctrl_v = {check_volts:.2f}")
 
-    ten = judge_ten(waves, env["vdd"], env["vdd33"], fit, c_pump)
+    ten = judge_ten(waves, env["vdd"], env["vdd33"])
     errors, charges, vctrl = ten["errors"], ten["charges"], ten["vctrl"]
     count = min(errors.size, charges.size)
     for k in range(count):
@@ -401,8 +423,14 @@ def main():
               f"vctrl {vctrl[k]:.4f} V, model {model_error * 1e12:.1f} ps, {mark}")
     j_err, j_charge, j_vctrl = errors[ALIGNED:count], charges[ALIGNED:count], vctrl[ALIGNED:count]
     both = min(count, replay["error"].size)
-    print(f"ten_cycle_model_pct = "
+    # the model against the whole synthesiser on transistors, cycle by cycle
+    print(f"agreement_pct = "
           f"{lm.agreement_pct(replay['error'][ALIGNED:both], errors[ALIGNED:both], OFFSET):.2f}")
+
+    # the fitted oscillator's vctrl in lock against the transistor loop's
+    loop_vctrl = float(np.mean(j_vctrl)) if j_vctrl.size else float("nan")
+    print(f"transistor_vctrl_lock_v = {loop_vctrl:.4f}")
+    print(f"vctrl_gap_mv = {1e3 * (loop_vctrl - vguess):.1f}")
 
     first = j_err[0] if j_err.size else float("nan")
     print(f"aligned_error_ps = {first * 1e12:.1f}")
@@ -417,6 +445,7 @@ def main():
     print(f"transistor_periods_counted = {ten['counted'].size}")
     for k, (got, want) in enumerate(zip(ten["counted"], ten["expected"])):
         print(f"transistor period {k}: counted {got}, modulus {want}")
+    zero = float("nan")
     try:
         wrong, judged = lm.wrong_sign_cycles(j_err, j_charge, MIN_ERROR)
         print(f"wrong_sign_cycles = {wrong}")
@@ -427,11 +456,28 @@ def main():
         if abs(ratio / pump - 1) > RATIO_LIMIT:
             failures.append(f"charge per error {ratio * 1e6:.1f} uA is not within 10% of the pump's "
                             f"{pump * 1e6:.1f} uA")
+        zero = lm.charge_zero(j_err, j_charge, MIN_ERROR)
     except lm.MeasureError as err:
         failures.append(str(err))
     print(f"power_mw = {ten['power'] * 1e3:.2f}")
 
+    # settled error over the window: the run's residue about its own static point, with its
+    # sign, on the worst static error of the pump runs and the ten-cycle run's own zero
+    window[pump_volts] = static_error
+    window[check_volts] = -check["q0"] / check["icp"]
+    for volts in sorted(window):
+        print(f"pump static error at {volts:.2f} V: {window[volts] * 1e12:.3f} ps")
+    print(f"ten_cycle_zero_ps = {zero * 1e12:.3f}")
+    try:
+        total, residue, worst = lm.settled_error_parts(settled, static_error, list(window.values()) + [zero])
+        print(f"settled_residue_ps = {residue * 1e12:.3f}")
+        print(f"settled_static_ps = {worst * 1e12:.3f}")
+        print(f"settled_error_ps = {total * 1e12:.3f}")
+    except lm.MeasureError as err:
+        failures.append(f"settled error: {err}")
+
     # CPU by run
+    print(f"fit_and_pump_cpu_min = {runner.cpu / 60:.1f}")
     print(f"settling_cpu_min = {mixed['cpu_s'] / 60:.1f}")
     print(f"model_cpu_min = {(model['cpu_s'] + replay['cpu_s']) / 60:.1f}")
     for name, simulated in (("prerun", pre_span), ("ten_cycles", ten_span)):
@@ -441,7 +487,7 @@ def main():
     print(f"cpu_min = {cpu_minutes():.1f}")
     if failures:
         for text in failures:
-            print(f"ten-cycle run fails: {text}", file=sys.stderr)
+            print(f"loop bench fails: {text}", file=sys.stderr)
         sys.exit(1)
 
 

@@ -49,3 +49,28 @@ def test_step_is_off_the_picosecond_grid():
     for step in (loop.STEP, loop.SETTLE_STEP):
         multiples = np.arange(1, 10000) * step / 1e-12
         assert np.min(np.abs(multiples - np.round(multiples))) > 1e-5
+
+
+def test_next_band_follows_the_line_through_the_nearest_bands():
+    loop = bench()
+    # 9.5 MHz a band, falling with the band code: 3.70 GHz lies at band 30
+    line = {band: 3.985e9 - 9.5e6 * band for band in range(64)}
+    assert loop.next_band({16: line[16], 48: line[48]}, 3.70e9) == 30
+    assert loop.next_band({48: line[48], 16: line[16]}, 3.70e9) == 30
+    # past the fitted bands the line reaches on, and is held to 0 to 63
+    assert loop.next_band({16: line[16], 20: line[20]}, 3.60e9) == 41
+    assert loop.next_band({16: line[16], 48: line[48]}, 3.20e9) == 63
+    assert loop.next_band({16: line[16], 48: line[48]}, 4.20e9) == 0
+    # a fitted band nearer the target takes over from the seeds
+    bent = {16: line[16], 48: line[48], 30: line[30] + 4e6}
+    assert loop.next_band(bent, 3.70e9) in (30, 31)
+
+
+def test_next_band_fails_on_bad_fits():
+    loop = bench()
+    with pytest.raises(loop.lm.MeasureError):
+        loop.next_band({16: 3.8e9}, 3.7e9)
+    with pytest.raises(loop.lm.MeasureError):
+        loop.next_band({16: 3.8e9, 48: 3.8e9}, 3.7e9)
+    with pytest.raises(loop.lm.MeasureError):
+        loop.next_band({16: 3.8e9, 48: float("nan")}, 3.7e9)
