@@ -239,7 +239,8 @@ def test_bias_nodes_keep_the_block_and_its_taps():
     assert "xtop.vbg" in tl.bias_nodes(volts, "xtop.")
 
 
-CP_LINE = (".subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre ib_cp\n"
+CP_LINE = (".subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 preset vpre0 vpre1 vpre_low\n"
+           "+ vpre vpre_high ib_cp\n"
            "+ vctrl c1\n.ends cp\n")
 
 
