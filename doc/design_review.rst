@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases through it. The first table holds the findings of that review, the second the cases of a later reading of the plan, and the third the findings of a reading of the first closed loop. Each row gives the failing case, its severity, the fix that is now in the design (or the reason for none) and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reading it against the specification and working concrete cases through it. The first table holds the findings of that review, the second the cases of a later reading of the plan, the third the findings of a reading of the first closed loop, and the fourth the findings of a reading of the calibrated loop and of the plan revised for it. Each row gives the failing case, its severity, the fix that is now in the design (or the reason for none) and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -173,3 +173,113 @@ The first closed loop was read against the specification: its netlists, its benc
      - serious
      - The ten-cycle run fails when vctrl leaves the 0.3 to 0.9 V window in a judged cycle, prints vctrl at each judged edge and the charge per cycle against the error, and fails when their ratio is more than 10% off the pump current measured at that code and corner in the same bench.
      - Ten-cycle run at tt: vctrl stays in the window in every judged cycle, and the charge per error is 328.3 uA against 338.9 uA from the pump run at the same code and vctrl, -3.1% (within 10%), and 9.8% at fast. At slow it is 418.1 uA against 369.5 uA (13.2%), so the bench fails there (pending). The check counts what passes the pump's own output capacitance, as the pump fit's meter does.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop and the plan revised for it were read again for the circuits that calibration needs, the hop, and the operating points each figure holds at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The loop bench's settled error was taken at one operating point (locked vctrl 0.42 V at tt, band 32, N 29.6), while at code 16 the pump's offset runs 0.9 to -8.4 fC over 0.36 to 0.84 V, about -22 ps at 0.84 V.
+     - serious
+     - ``pll/loop_measure.py`` forms the settled error as the settling run's last ten cycles about the run's own static point plus the worst static error over the window (pump runs at the calibrated code over 0.36 to 0.84 V and the ten-cycle run's own zero), with signs, and the loop bench prints it as ``loop.settled_error_ps`` beside ``loop.lock_error_ps``. The pump's offset is not yet within 2 fC (three attempts recorded in the failures notes), so lock_typical still reads the former figure.
+     - Loop bench at every corner (CI run), both figures printed; lock_typical moves to the new figure with the pump's offset fix (pending cp_offset).
+   * - S2
+     - The logic calibrated circuits that were not built: presets at 0.3 and 0.9 V, the sampler delay, the divider restart and the detector hold.
+     - serious
+     - Preset select from bias taps at 0.3, 0.6 and 0.9 V in ``cells/cp.spice``; a 6-bit switched-load delay on the early flag's sampling clock and a refd-clocked restart hold in ``cells/pfd.spice``; a ref-retimed restart that holds the chain in the state after a div edge in ``cells/divider.spice``. The logic bench models each as built, with the sampler servoed and fixed.
+     - Model bench block runs at every corner: preset settling 20 to 61 ns to within 5 mV; sampler step 0.81 to 1.40 ps at the codes run, about 33/35 ps below and above code 32 at tt; no up or dn pulse under restart or on the unpaired edge. Divider bench restart: first count right at tt and fast, +4 periods at slow and 4.3 GHz (pending). Logic bench: the fixed-sampler cold cases are listed misses (LMS biased 11 to 15%).
+   * - S3
+     - A channel write during the cold search hung the sequencer with no status.
+     - serious
+     - A write during calibration is held and taken at the hop that ends it, the accumulator follows the sequencer's target until then, and a loop not locked 2048 cycles after closure sets STATUS bit 5 and searches once more.
+     - Logic bench cases calwrite (a write in each of states 1 to 7) and nolock at every corner (pass).
+   * - S4
+     - No hop ran in CI, and in the event model the slow hops reached 1 ppm at 6.6 to 6.8 us.
+     - serious
+     - Warm start: KVCO, OFFSET and GAIN writable, CONTROL bit 2 starts from them. Hop and preset one state, 8-cycle early races, 64-cycle last races, the recheck only where the deciding race ended in window, 1 ppm judged on the oscillator's phase. The model bench runs warm-started hops at both ends of its fits' errors.
+     - Model bench hops at every corner (lock_time, settled_control; CI run, pending). Logic bench case hoptime prints logic.hop_us; the tt and fast up-hops are listed misses at 6.44 and 6.91 us.
+   * - S5
+     - Model agreement was judged only against the settling run, which shares the model's oscillator and divider.
+     - serious
+     - The loop bench prints loop.agreement_pct for the settling run and for the all-transistor ten-cycle run, cycle by cycle.
+     - model_agreement at every corner (CI run).
+   * - S6
+     - At slow the transistor loop sat at vctrl 0.85 V where the fitted oscillator put 0.557 V.
+     - serious
+     - The oscillator fit carries the top level's wire loads on the tank and vco_buf's outputs, as in the loop, and the loop bench prints both vctrl values.
+     - Loop bench at every corner (CI run); settled_control stays pending while they lie more than 50 mV apart.
+   * - S7
+     - The bank's load on vctrl moves by a third of C2 and was fitted at one band and vctrl; the charge check used the fitted C2.
+     - serious
+     - The filter is fitted at band 0 and band 63 (no unit varactors and all of them) at 0.36, 0.6 and 0.84 V, and bands between are read by their unit count. The ten-cycle run meters the pump's output with a 0 V source. The filter's re-size for the heaviest load is not done.
+     - loop_bandwidth and phase_margin over 96 points a corner (model bench, CI run); the ten-cycle charge check (loop bench).
+   * - S8
+     - The divider and buffer benches took ideal bias currents and a typed tank swing.
+     - serious
+     - Both are command benches with the bias block in the deck and the tank's swing and common mode from a core run at the corner in the band nearest each frequency. The divider's modulus bits come from kit flops clocked by div through a buf_4, and each frequency judges every modulus and both 28 to 31 changes.
+     - divider_count and output_swing at every corner (CI run).
+   * - S9
+     - The committed logic kept a half-period path from the accumulator's inputs, and the near-integer LMS case missed at several seeds.
+     - serious
+     - Adder and multiply rising edge to rising edge, with the carry and code launched one register later on the falling edge and the residue tap moved by the same stage. Near an integer LMS updates on the residue's wrap.
+     - Logic bench LMS at N = 29.001 over seeds 1 to 8 at slow and fast (pass). Flow: setup -0.000 ns at slow before routing, so the flow repairs to 0.2 ns; no routed figure yet (pending).
+   * - S10
+     - Power (91.1 mW with the logic's 10.1 mW) and CI time (340 CPU minutes) over their budgets.
+     - serious
+     - Six sg13g2_lgcp_1 clock gates and an unregistered read port. Each bench prints its CPU minutes against the architecture's table.
+     - Flow power 1.44 mW before routing (pending). CI's CPU minutes and wall time in the README's bench notes and in ci_cpu.
+   * - S11
+     - The pump fit never saw the drop across R1 that a step builds.
+     - moderate
+     - One run of same-sign pulses at tt (outside CI): 9 to 16.5% less down charge and 10 to 22% less up charge than the fit with -77 to +69 mV across R1. The model's pump does not carry it yet.
+     - make model-hops runs the step pump run; model_agreement (pending).
+   * - S12
+     - The logic bench's corner cases were typed and stale.
+     - moderate
+     - ``design/logic_cases.py`` (make logic-cases) writes the case files from the vco, dtc and pump benches' printed figures with margin, and records the figures it read. The committed files still come from a figures file typed from earlier results, because no run folders of all three benches at all three corners were at hand in this round.
+     - Logic bench at each corner's files; div swept 0.9 to 2.5 ns (pass). Regeneration from runs is pending.
+   * - S13
+     - The rating check left out the bulk terminals.
+     - moderate
+     - ``pll/ratings.py`` checks every MOS terminal pair and npn Vbe, Vce and Vbc against the limits read from each model card, and holds hv drain-bulk and source-bulk to vdd33 while listing every hv device over the card's 1.6 V.
+     - Startup bench at fast: no violation of a card limit other than the hv bulk pairs; 26 hv devices of the regulator and bias block over the card's 1.6 V drain-bulk, up to 3.465 V (pending hv_bulk_card).
+   * - S14
+     - The bandwidth row read 9 of 64 bands from three-point KVCO fits.
+     - moderate
+     - KVCO fitted at 0.3, 0.36, 0.6, 0.84 and 0.9 V in bands 0, 9, 18, 28, 37, 46, 56 and 63, which set every band bit.
+     - loop_bandwidth and phase_margin at every corner (CI run).
+   * - P1
+     - The hop budget left out the worst channel's path, and the recheck had no signal.
+     - serious
+     - 8-cycle early races, 64-cycle last races, the recheck where the deciding race ended with the in-window flag set, and a lock-time hop beside a boundary that an early race decides.
+     - Logic bench hoptime at every corner (the recheck ran in both boundary hops); model bench lock_time.
+   * - P2
+     - The CPU budget did not add up.
+     - serious
+     - Benches budgeted from measured rates (400 CPU minutes and 75 minutes of wall time on 8 cores), the loop bench cut to its own band and code with the settling run first.
+     - CI's CPU minutes and wall time (README bench notes, ci_cpu).
+   * - P3
+     - The largest of three terms understated the settled error.
+     - serious
+     - As S1.
+     - As S1.
+   * - P4
+     - A wide in-window flag let a loop held 2 MHz off declare lock.
+     - serious
+     - Lock also needs the servoed early flag to change sign at least once in every 16 of the 64 in-window cycles.
+     - Logic bench stuck cases at 10 MHz, 2 MHz and 500 kHz off (pass, no lock).
+   * - P5
+     - The bank's heaviest load takes the margin to about 55 deg at fast.
+     - serious
+     - The margin is read with the filter at the heaviest load. The filter's re-size (larger C2, R1, C1 and pump rescaled, for 57 deg) is not done.
+     - phase_margin at band 63 and 0.36 V at every corner (model bench, 55.43 deg at fast in a single run; pending filter_resize).

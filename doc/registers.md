@@ -1,6 +1,6 @@
 # Registers and programming
 
-The logic has one synchronous register port on the buffered reference clock (125 MHz). A write takes effect on the rising reference edge that samples `reg_we_i`, and a read returns the addressed register one cycle after the address is set. The channel is written as N = f / 125 MHz in units of 2^-24, so 3.70 GHz is 29.6 × 2^24 = 496607642.
+The logic has one synchronous register port on the buffered reference clock (125 MHz). A write takes effect on the rising reference edge that samples `reg_we_i`, and a read returns the addressed register in the same cycle, through a multiplexer with no register, so the reader samples it on the next rising edge. The channel is written as N = f / 125 MHz in units of 2^-24, so 3.70 GHz is 29.6 × 2^24 = 496607642.
 
 ## Register map
 
