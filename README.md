@@ -39,6 +39,8 @@ Every figure is from ngspice on the schematic netlists with the kit's models (no
 | Failed checks of the logic bench | 0 | 0 of 579 | | | RTL in Icarus around an event model of the loop at each corner's figures, logic bench |
 | Logic outputs unknown after reset | 0 | 0 of 70 bits | | | RTL in Icarus, reset bench |
 
+The synthesiser now has the circuits its calibration uses: the pump's preset at 0.3, 0.6 and 0.9 V (settled within 20 to 61 ns at every corner), a 6-bit delay on the detector's early-flag sampler (0.81 to 1.40 ps a step at the codes run), the detector's hold through a restart, and the divider's restart on the first reference edge after it falls. The logic has a warm start, clock gates and no half-period path, and the model bench runs warm-started hops. The last whole CI run of this design was stopped before its verdict, so the table above still gives the figures of the run before. That run's finished benches gave: divider 0 miscounts at every corner, output swing 523.0, 476.2 and 566.2 mVppd, bandwidth 1.63 to 2.05, 1.58 to 1.99 and 1.54 to 2.07 MHz, phase margin 57.22, 57.81 and 54.97 deg (fast missed at the bank's heaviest load), lock time 27.5 us at every corner (missed), logic bench 0 failures with 8 listed misses, and a vco bench at fast that stopped on bands 40 to 63. Each miss stands in `signoff/pending`.
+
 The fast KVCO ratio is set by the 0.3 to 0.4 V step of the top and bottom bands against the 0.8 to 0.9 V step of bands 40 to 60. The pump's charge per error, measured through a meter into the real filter, bank and wire at code 16, is 362 to 394 uA at tt over vctrl 0.36 to 0.84 V, 320 to 344 uA at slow and 391 to 427 uA at fast, so the gain calibration's code holds the bandwidth inside its row over every band, both ends of N and the control window.
 
 The loop bench runs at the code that the gain calibration chooses for its band (14, 19 and 12 at tt, slow and fast). At tt it places the whole synthesiser in lock on transistors with the accumulator running, holds a fixed 5.06 ps step with the band and preset picked for the frequency that step shows, and moves the reference 40 ps late and then early for three cycles each. It counts every period right, judges three cycles of each sign with none wrong, keeps vctrl in its window, and draws 81.04 mW. Its charge per error (328.3 uA) lies within 3.1% of a pump run at the same code and vctrl (338.9 uA). The settling run follows a 100 ps step for 100 cycles and ends within 2.857 ps over its last ten, and the pump run's static error at the locked code and vctrl is -0.692 ps, so the settled error meets its row. At fast the same runs give 6.586 ps (the pump run's static error, the settling run's last ten cycles being within 6.409 ps), 0 miscounts and 0 wrong of 6, with charge per error within 9.8% of the pump run. The model comes back from the step faster than the settling run (36.50% at tt and 31.39% at fast), because the step pulls vctrl from the locked 0.42 V to 0.353 V at tt, where the pump's down current is compressed and the charge per error falls to about 180 uA, while the model's pump is fitted at the locked vctrl. At slow the whole synthesiser needs vctrl 0.85 V in the band that the fitted oscillator picks, where the up switch is compressed, so the ten-cycle run's charge per error (418.1 uA) lies 13.2% from the pump run's and the bench fails at slow, although that run counts every period right and judges none of six cycles wrong and the settling run ends within 14.257 ps. The DTC drives refd through a buf_4, the divider's own output stage, because the detector's flip-flops trip on their clock's edge and the unequal edges of the DTC's restore inverter and the divider's buffer had moved the loop's zero by 7 to 20 ps from the pump run's. The first loop's loop figures (6.85 ps, 0 wrong of 10, 76.35 mW) came from runs that the review of the first loop found out of lock or built on typed numbers, and they are not repeated here.
