@@ -241,6 +241,10 @@ def judge_ten(waves, vdd, vdd33):
         t_refd, errors_all, bounds = t_refd[:-1], errors_all[:-1], bounds[:-1]
     vc = waves["vctrl"]
 
+    # The first cycle opens before the run starts; it comes before the alignment and is not
+    # judged, so it is counted from the run's start.
+    bounds[0] = max(bounds[0], t[0])
+
     # the pump's charge through the meter at its output, as the pump run counts it
     charges = lm.metered_charges(t, waves["i_cp"], bounds)
     vctrl_edges = np.interp(t_refd, t, vc)
