@@ -39,7 +39,7 @@ Every figure is from ngspice on the schematic netlists with the kit's models (no
 | Failed checks of the logic bench | 0 | 0 of 579 | | | RTL in Icarus around an event model of the loop at each corner's figures, logic bench |
 | Logic outputs unknown after reset | 0 | 0 of 70 bits | | | RTL in Icarus, reset bench |
 
-The synthesiser now has the circuits its calibration uses: the pump's preset at 0.3, 0.6 and 0.9 V (settled within 20 to 61 ns at every corner), a 6-bit delay on the detector's early-flag sampler (0.81 to 1.40 ps a step at the codes run), the detector's hold through a restart, and the divider's restart on the first reference edge after it falls. The logic has a warm start, clock gates and no half-period path, and the model bench runs warm-started hops. The last whole CI run of this design was stopped before its verdict, so the table above still gives the figures of the run before. That run's finished benches gave: divider 0 miscounts at every corner, output swing 523.0, 476.2 and 566.2 mVppd, bandwidth 1.63 to 2.05, 1.58 to 1.99 and 1.54 to 2.07 MHz, phase margin 57.22, 57.81 and 54.97 deg (fast missed at the bank's heaviest load), lock time 27.5 us at every corner (missed), logic bench 0 failures with 8 listed misses, and a vco bench at fast that stopped on bands 40 to 63. Each miss stands in `signoff/pending`.
+The synthesiser now has the circuits its calibration uses: the pump's preset at 0.3, 0.6 and 0.9 V (settled within 20 to 61 ns at every corner), a 6-bit delay on the detector's early-flag sampler (0.81 to 1.40 ps a step at the codes run), the detector's hold through a restart, and the divider's restart on the first reference edge after it falls. The logic has a warm start, clock gates and no half-period path, and the model bench runs warm-started hops. The last whole CI run of this design was stopped before its verdict, so the table above still gives the figures of the run before. That run's finished benches gave: divider 0 miscounts at every corner, output swing 523.0, 476.2 and 566.2 mVppd, bandwidth 1.63 to 2.05, 1.58 to 1.99 and 1.54 to 2.07 MHz, phase margin 57.22, 57.81 and 54.97 deg (fast missed at the bank's heaviest load), lock time 27.5 us at every corner (missed), logic bench 0 failures with 8 listed misses, and a vco bench at fast that stopped on bands 40 to 63. Each miss stands in `signoff/pending`. One loop bench run at tt after the oscillator fit gained the top level's tank wires read lock_error_ps 14.835 ps (the fitted lock point moved from 0.42 to 0.54 V) and 25.04% agreement; the fix for that run's stop on the metered charge is not yet run in the bench.
 
 The fast KVCO ratio is set by the 0.3 to 0.4 V step of the top and bottom bands against the 0.8 to 0.9 V step of bands 40 to 60. The pump's charge per error, measured through a meter into the real filter, bank and wire at code 16, is 362 to 394 uA at tt over vctrl 0.36 to 0.84 V, 320 to 344 uA at slow and 391 to 427 uA at fast, so the gain calibration's code holds the bandwidth inside its row over every band, both ends of N and the control window.
 

@@ -171,3 +171,5 @@ Each failure met while designing, with its cause and its fix.
 - **Settling run too short for the filter's zero.** Fifty cycles after the 100 ps step the loop is still on its way back (the model needs about 90 cycles to come within 8 ps), so the run now goes on for 100 cycles, at about 17 CPU s a cycle. A phase-integral oscillator with the divider's count in the co-simulation, which frees the time step, was tried to cut that cost. Over 28 cycles at tt it took 240 CPU s against 378 s for the quadrature oscillator at its fixed 10 ps step, but with a 100 ps largest step its errors scattered by about 4 ps from cycle to cycle and returned from the step about 8 ps faster by cycle 19. A fixed 20 ps step on that oscillator took 280 s with the same faster return, and with the charge tolerance at 0.1 fC and trtol 1 the run took longer than the fixed 10 ps step. The transistor DTC, detector and pump set the cost, so the settling run keeps the fixed step.
 - **Model slower than the loop's answer to a step at the window's bottom (open).** With the pump's offset fixed again (the up switch widened) the settling runs come back from the 100 ps step at about 4 to 5 ps a cycle against the model's 7, for 36.50% at tt and 31.39% at fast against 20%. At tt the loop locks at 0.42 V, and the step's down pulses pull vctrl to 0.353 V, where the pump's down current is compressed: the charge per error falls from 311 uA in the step's first cycle to about 180 uA over the next ten. The model's pump is fitted at the locked vctrl with errors within 20 ps, so it keeps about 330 uA. The same run with the DTC's old output stage or with a buf_2 on div moves by under 6 ps over the first 14 cycles, so the pump sets it. With the first offset fix the same 100-cycle runs gave 17.97% at tt and 13.59% at fast. A pump whose down current holds below 0.36 V, or a model pump fitted over the window, is owed.
 - **Ten-cycle run at slow over its charge check (open).** At slow the whole synthesiser on transistors needs vctrl 0.85 V in the band that the fitted oscillator picks for 3.70 GHz (the fitted oscillator puts it at 0.557 V), where the up switch is compressed. Its charge per error is 418.1 uA against the pump run's 369.5 uA at that code and vctrl (13.2%, limit 10%), and its charges at +3 ps of error are already negative, so the bench exits and no loop row counts at slow. The run counts 0 of 10 periods wrong and judges 0 of 6 cycles wrong. With the first offset fix and the DTC's old output stage it read 10.7% with one wrong cycle at +5 ps.
+- **Fitted oscillator about 4 MHz above the loop.** The oscillator fit had none of the top level's tank wires (8 fF a side). With them, band 14 at slow comes within 0.8 MHz of the whole synthesiser. At tt the fitted lock point moved from 0.42 to 0.54 V, where the pump's offset gives +11 ps, so lock_error_ps rose to 14.835 ps in one run (still met).
+- **Metered charge refused the ten-cycle run's first window,** which began before time zero. That cycle is before alignment and not judged; its window now starts at the run's start.
