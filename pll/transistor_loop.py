@@ -254,13 +254,14 @@ def _sources(setup, vvp, vdd, vdd33):
 
 
 def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, initial=None,
-         bias=None):
+         bias=None, nodeset=None):
     """Deck text of one run of the whole synthesiser, pll_top included as written.
 
     With op_file, the deck is the start-state hint: an operating point with the bias block,
     regulator and divider replaced by stand-ins and vctrl held, printed to op_file. bias holds
     the bias block's own operating point for its stand-in. Otherwise the deck is the transient
-    from initial (node voltages), at a fixed step, written to wave_file.
+    from initial (node voltages), at a fixed step, written to wave_file. nodeset (node voltages)
+    seeds the operating point's search.
     """
     ports = top_ports()
     lines = ["whole synthesiser on transistors", f".include {header}"]
@@ -278,6 +279,11 @@ def deck(setup, header, netlist, vvp, vdd, vdd33, wave_file=None, op_file=None, 
               "", ".options method=trap"]
     if op_file:
         # An operating point ignores .ic, so a source holds vctrl (and C1 through R1)
+        seeds = {node: value for node, value in (nodeset or {}).items()
+                 if node not in ("xtop.vctrl", "xtop.c1")}
+        items = [f"v({node})={value:.9g}" for node, value in sorted(seeds.items())]
+        for index in range(0, len(items), 8):
+            lines.append(".nodeset " + " ".join(items[index:index + 8]))
         lines += [f"vop_ctrl xtop.vctrl vss dc {setup.vctrl}", ".control", "set num_threads=1", "op",
                   f"print all > {op_file}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -465,6 +471,7 @@ class StartState:
         self.vvp = cosim_path(vvp, self.workdir)
         self.vdd, self.vdd33 = vdd, vdd33
         self.divider = None
+        self.hint = None
 
     def _regulator(self, name, load, held=None):
         return bias_point(self.workdir, self.header, self.netlist, self.vdd33, name, load, held)
@@ -474,9 +481,13 @@ class StartState:
         bias = self._regulator(f"{name}_bias", REGULATOR_LOAD)
         op_file = self.workdir / f"{name}_op.txt"
         op_file.unlink(missing_ok=True)
+        # A later hint starts from the last one found: from zero, the search at a second
+        # vctrl can lose itself in the core's transistors where the first one did not.
+        seeds = circuit_nodes(self.hint) if self.hint else None
         _ngspice(deck(setup, self.header, self.netlist, self.vvp, self.vdd, self.vdd33, op_file=op_file,
-                      bias=bias), f"{name}_op", self.workdir, op_file)
+                      bias=bias, nodeset=seeds), f"{name}_op", self.workdir, op_file)
         hint = read_op(op_file)
+        self.hint = hint
         start = {node: value for node, value in circuit_nodes(hint).items()
                  if not node.startswith(("xtop.xbias.", "xtop.xldo.", "xtop.xdiv."))}
         held = {net: hint[f"xtop.{net}"] for net in BIAS_CURRENTS}
