@@ -173,3 +173,11 @@ Each failure met while designing, with its cause and its fix.
 - **Ten-cycle run at slow over its charge check (open).** At slow the whole synthesiser on transistors needs vctrl 0.85 V in the band that the fitted oscillator picks for 3.70 GHz (the fitted oscillator puts it at 0.557 V), where the up switch is compressed. Its charge per error is 418.1 uA against the pump run's 369.5 uA at that code and vctrl (13.2%, limit 10%), and its charges at +3 ps of error are already negative, so the bench exits and no loop row counts at slow. The run counts 0 of 10 periods wrong and judges 0 of 6 cycles wrong. With the first offset fix and the DTC's old output stage it read 10.7% with one wrong cycle at +5 ps.
 - **Fitted oscillator about 4 MHz above the loop.** The oscillator fit had none of the top level's tank wires (8 fF a side). With them, band 14 at slow comes within 0.8 MHz of the whole synthesiser. At tt the fitted lock point moved from 0.42 to 0.54 V, where the pump's offset gives +11 ps, so lock_error_ps rose to 14.835 ps in one run (still met).
 - **Metered charge refused the ten-cycle run's first window,** which began before time zero. That cycle is before alignment and not judged; its window now starts at the run's start.
+
+## Ten-cycle run's operating point lost at a second vctrl
+
+In CI the loop bench stopped at tt on the ten-cycle run's start-state hint: the whole synthesiser's
+operating point at 0.614 V failed gmin and source stepping on the core's npn (timestep too small),
+where the open-loop run's at 0.656 V had converged. The hint now seeds its search with the last
+operating point found in the same run (.nodeset of every circuit node), and the same deck converges
+in 6 s of CPU instead of failing after 300.
