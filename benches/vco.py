@@ -26,7 +26,7 @@ RATED_CELLS = ("bias", "ldo", "vco_core", "vco_bank")
 RATED_BANDS = {0, 21, 42, 63}
 
 # timing of one band, seconds
-STARTUP = 3e-9
+STARTUP = 2.5e-9
 SETTLE = 1.3e-9
 WINDOW = 1.3e-9
 RAMP = 100e-12
@@ -38,14 +38,32 @@ def band_estimate(band):
 
 
 def point_end(index):
-    return STARTUP + (index + 1) * (SETTLE + WINDOW)
+    """End of the window of the index-th control point in time."""
+    return STARTUP + WINDOW + index * (SETTLE + WINDOW)
+
+
+def sweep():
+    """Control points in the order the transient visits them, from the top down.
+
+    The varactors use the kit's NQS model (rfmode=1), whose channel charge does not carry
+    over from the operating point into the first time point. Started low in the window,
+    where the channels are inverted, vctrl jumps by about 0.5 V at the first step, and at
+    the fast corner bands 40 to 63 fail there. Above 0.9 V the channels hold almost no charge.
+    """
+    return VCTRL[::-1]
 
 
 def control_source():
-    points = [(0.0, VCTRL[0])]
-    for index, volts in enumerate(VCTRL[1:], start=1):
-        start = point_end(index - 1)
-        points += [(start, VCTRL[index - 1]), (start + RAMP, volts)]
+    """vctrl from one step above the window, so every point settles from the same step.
+
+    The first step falls within the start-up, which the oscillator needs anyway.
+    """
+    volts = sweep()
+    volts = [2 * volts[0] - volts[1]] + volts
+    points = [(0.0, volts[0])]
+    for index in range(1, len(volts)):
+        start = point_end(index - 1) - WINDOW - SETTLE
+        points += [(start, volts[index - 1]), (start + RAMP, volts[index])]
     return " ".join(f"{t:.4g} {v:g}" for t, v in points)
 
 
@@ -83,7 +101,9 @@ def core_and_buffer_lines(bank=True):
     if bank:
         lines += [
             "** start-up kick",
-            "Ikick tankp tankn PWL(0 0 20p 1m 70p 1m 90p 0)",
+            "* 11 mA for 60 ps puts the tank near its final swing, so swing and frequency settle",
+            "* within the start-up.",
+            "Ikick tankp tankn PWL(0 0 20p 11m 70p 11m 90p 0)",
             "",
         ]
     lines += [
@@ -153,7 +173,7 @@ def write_deck(folder, band, header, netlist, steps_per_cycle, rated, seed, optr
         "* point search loses itself in many bands at slow and fast, where the smaller deck does not.",
         *seed,
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         "",
         ".control",
         "set num_threads=1",
@@ -203,7 +223,8 @@ def band_frequencies(path):
     wave = read_wrdata(path, ["tank", "vosc", "vbg"])
     vco_measure.check_operating_point(wave["vosc"][0], wave["vbg"][0])
     windows = [(point_end(index) - WINDOW, point_end(index)) for index in range(len(VCTRL))]
-    return vco_measure.band_frequencies(wave["time"], wave["tank"], windows)
+    freqs = dict(zip(sweep(), vco_measure.band_frequencies(wave["time"], wave["tank"], windows)))
+    return [freqs[volts] for volts in VCTRL]
 
 
 def band_stresses(folder, band, deck, netlist):

@@ -173,3 +173,5 @@ Each failure met while designing, with its cause and its fix.
 - **Ten-cycle run at slow over its charge check (open).** At slow the whole synthesiser on transistors needs vctrl 0.85 V in the band that the fitted oscillator picks for 3.70 GHz (the fitted oscillator puts it at 0.557 V), where the up switch is compressed. Its charge per error is 418.1 uA against the pump run's 369.5 uA at that code and vctrl (13.2%, limit 10%), and its charges at +3 ps of error are already negative, so the bench exits and no loop row counts at slow. The run counts 0 of 10 periods wrong and judges 0 of 6 cycles wrong. With the first offset fix and the DTC's old output stage it read 10.7% with one wrong cycle at +5 ps.
 - **Fitted oscillator about 4 MHz above the loop.** The oscillator fit had none of the top level's tank wires (8 fF a side). With them, band 14 at slow comes within 0.8 MHz of the whole synthesiser. At tt the fitted lock point moved from 0.42 to 0.54 V, where the pump's offset gives +11 ps, so lock_error_ps rose to 14.835 ps in one run (still met).
 - **Metered charge refused the ten-cycle run's first window,** which began before time zero. That cycle is before alignment and not judged; its window now starts at the run's start.
+- **vco bench stopped at fast on bands 40 to 63.** Each of those bands failed at its first time point with a time step too small on vctrl. The varactors use the kit's NQS model (rfmode=1), whose channel charge is not carried from the operating point into the first time point. Started at 0.3 V, where the channels are inverted, vctrl jumped by about 0.5 V within 10 fs in every band, and with rfmode=0 it did not move. At fast, where two unit groups sit on vctrl, the first time point did not solve at all, and small changes (vctrl at 0.2999 V, or no wire load on vctrl) moved the failure from band to band, so the bias block's new taps only reshuffled the solver. The sweep now runs from the top of the window down and starts at 1.0 V, where the channels hold almost no charge (started at 0.9 V the jump is 0.35 mV), and every point settles from the same 0.1 V step.
+- **vco bench over its CPU budget.** It read 26.0 to 36.5 CPU minutes a corner against 20. The band decks now use KLU, which gave the same frequencies within 10 kHz in 21% less CPU time. A start-up kick of 11 mA for 60 ps leaves the tank near its final swing, so the first window starts 2.5 ns after the operating point instead of 4.3 ns. Each band then simulates 19.4 ns instead of 21.2 ns, at the same time step, 1.3 ns of settling and 1.3 ns of window at every point.
