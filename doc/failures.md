@@ -175,3 +175,4 @@ Each failure met while designing, with its cause and its fix.
 - **Metered charge refused the ten-cycle run's first window,** which began before time zero. That cycle is before alignment and not judged; its window now starts at the run's start.
 - **vco bench stopped at fast on bands 40 to 63.** Each of those bands failed at its first time point with a time step too small on vctrl. The varactors use the kit's NQS model (rfmode=1), whose channel charge is not carried from the operating point into the first time point. Started at 0.3 V, where the channels are inverted, vctrl jumped by about 0.5 V within 10 fs in every band, and with rfmode=0 it did not move. At fast, where two unit groups sit on vctrl, the first time point did not solve at all, and small changes (vctrl at 0.2999 V, or no wire load on vctrl) moved the failure from band to band, so the bias block's new taps only reshuffled the solver. The sweep now runs from the top of the window down and starts at 1.0 V, where the channels hold almost no charge (started at 0.9 V the jump is 0.35 mV), and every point settles from the same 0.1 V step.
 - **vco bench over its CPU budget.** It read 26.0 to 36.5 CPU minutes a corner against 20. The band decks now use KLU, which gave the same frequencies within 10 kHz in 21% less CPU time. A start-up kick of 11 mA for 60 ps leaves the tank near its final swing, so the first window starts 2.5 ns after the operating point instead of 4.3 ns. Each band then simulates 19.4 ns instead of 21.2 ns, at the same time step, 1.3 ns of settling and 1.3 ns of window at every point.
+- **KVCO ratio depends on the direction of the sweep (open).** Each control point settles for 1.3 ns after its 0.1 V step, against the varactor gates' time constant of about 1 ns, so every point still carries part of the step before it. Swept up, the bench read 1.280 at tt and 1.240 at slow. Swept down as above, it read 1.369 at tt, 1.385 at slow and 1.465 at fast. Runs of one transient per control point, with vctrl held from the operating point and the window 4.0 to 5.3 ns after it, read 1.332 at tt on bands 1 and 63 and 1.298 at slow on bands 40 and 63, the bands that set both sweeps' extremes. The same runs with the window at 2.5 ns moved one point by 0.16 MHz, which alone moves a gain by 5%. The taps also follow vctrl through the varactors: vb3 moved by 7 to 10 mV over a run at fast, held there by its 10 pF filter. The ratio row is therefore measured to about 5% as the bench stands, and settling that holds each point within 0.02 MHz is owed.
