@@ -5,7 +5,8 @@ Each run is one case of tests/logic/pll_logic_tb.sv with the loop model of one c
 (tests/cases/logic_CORNER.txt, written by design/logic_cases.py). The bench prints every failed
 check and the number of failed checks, where a run that crashes or stops without its closing line
 counts as a failure. Cases named in tests/cases/logic_misses.txt are listed misses: their failed
-checks are printed and counted apart.
+checks are printed and counted apart. The runs go side by side in a pool of LOGIC_PROCESSES
+processes (3 by default), and their reports come out in the order of the plan.
 """
 
 import os
@@ -14,6 +15,8 @@ import resource
 import subprocess
 import sys
 import tempfile
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,6 +56,12 @@ LMS_CORNERS = ["slow", "fast"]
 LMS_SEEDS = range(1, 9)
 KVCO_VALUES = [24e6, 32e6, 40e6]
 KVCO_SEEDS = range(1, 21)
+
+# Runs at a time, at most three in CI
+DEFAULT_PROCESSES = 3
+# Rough seconds a run of each case takes, so that the pool starts the long ones first
+CASE_WEIGHT = {"icprange": 9, "dtcshort": 9, "calwrite": 8, "cold": 7, "kvco": 7, "warm": 7,
+               "lms": 5, "divsweep": 3, "beyond": 3, "hoptime": 2, "stuck": 2, "integer": 2}
 
 CHECK = re.compile(r"^check (\S+) (\S+) (PASS|FAIL)(?: (.*))?$")
 DONE = re.compile(r"^done (\S+): (\d+) checks, (\d+) failed$")
@@ -202,12 +211,95 @@ def runs():
                    [f"+kvco={kvco:g}", f"+seed={seed}", "+case=kvco"] + corner_args(params), False)
 
 
-def run(vvp, args, log):
+def processes():
+    """Size of the run pool, from LOGIC_PROCESSES."""
+    text = os.environ.get("LOGIC_PROCESSES", str(DEFAULT_PROCESSES))
+    try:
+        count = int(text)
+    except ValueError:
+        raise BenchError(f"LOGIC_PROCESSES={text!r} is not a whole number") from None
+    if count < 1:
+        raise BenchError(f"LOGIC_PROCESSES={count} runs nothing")
+    return count
+
+
+def run(vvp, args):
+    """One vvp run as (stdout, log text, seconds); a run that exits non-zero raises."""
+    start = time.monotonic()
     result = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True)
-    log.write(f"$ vvp -n {vvp.name} {' '.join(args)}\n{result.stdout}{result.stderr}\n")
+    seconds = time.monotonic() - start
+    log = f"$ vvp -n {vvp.name} {' '.join(args)}\n{result.stdout}{result.stderr}\n"
     if result.returncode != 0:
-        raise BenchError(f"vvp exited with {result.returncode}")
-    return result.stdout
+        raise RunError(f"vvp exited with {result.returncode}", log, seconds)
+    return result.stdout, log, seconds
+
+
+class RunError(BenchError):
+    def __init__(self, message, log="", seconds=0.0):
+        super().__init__(message)
+        self.log = log
+        self.seconds = seconds
+
+
+def order(plan):
+    """Indices of the plan in the order the pool takes them: the cold cases that the warm starts
+    wait for, then the rest by their usual length, longest first."""
+    def rank(index):
+        label, case, corner, args, warm_start = plan[index]
+        if case == "cold" and "+flag_fixed=1" not in args:
+            return (0, 0)
+        return (1, -CASE_WEIGHT.get(case, 1))
+    return sorted(range(len(plan)), key=rank)
+
+
+def run_all(plan, vvp, count, report):
+    """Runs the plan in a pool of count processes and hands each run's outcome to report in plan
+    order. A warm case starts once its corner's cold case has left its calibration."""
+    outcomes = {}
+    warm = {}
+    queue = order(plan)
+    running = {}
+    reported = 0
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        while queue or running:
+            for index in list(queue):
+                if len(running) >= count:
+                    break
+                label, case, corner, args, warm_start = plan[index]
+                if warm_start:
+                    if corner not in warm:
+                        continue
+                    if warm[corner] is None:
+                        queue.remove(index)
+                        outcomes[index] = BenchError(f"no calibration of the cold case at {corner}")
+                        continue
+                    kvco, offset = warm[corner]
+                    args = [f"+warm_kvco={kvco}", f"+warm_offset={offset}"] + args
+                queue.remove(index)
+                running[pool.submit(run, vvp, args)] = index
+            if running:
+                finished, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in finished:
+                    index = running.pop(future)
+                    label, case, corner, args, warm_start = plan[index]
+                    try:
+                        outcomes[index] = future.result()
+                    except BenchError as error:
+                        outcomes[index] = error
+                    if case == "cold" and "+flag_fixed=1" not in args:
+                        warm[corner] = None
+                        if not isinstance(outcomes[index], BenchError):
+                            try:
+                                parse_run(outcomes[index][0], case)
+                                warm[corner] = calibration(outcomes[index][0])
+                            except BenchError:
+                                pass
+            elif queue:
+                label = plan[queue[0]][0]
+                raise BenchError(f"{label} waits for a cold case that never ran")
+            while reported in outcomes:
+                report(reported, outcomes.pop(reported))
+                reported += 1
 
 
 def main():
@@ -220,33 +312,35 @@ def main():
     unknown = sorted(set(misses) - {label for label, *_ in plan})
     if unknown:
         raise BenchError(f"listed misses that are no case of the bench: {', '.join(unknown)}")
+    count = processes()
 
     vvp = build(folder)
-    failures = 0
-    listed = 0
-    broken = 0
-    total = 0
+    tally = {"failures": 0, "listed": 0, "broken": 0, "total": 0}
     hop_times = []
-    warm = {}
+
     with open(folder / "logic_runs.log", "w") as log:
-        for label, case, corner, args, warm_start in plan:
+        def report(index, outcome):
+            label, case, corner, args, warm_start = plan[index]
+            if isinstance(outcome, RunError):
+                log.write(outcome.log + f"# {outcome.seconds:.1f} s\n\n")
+            if isinstance(outcome, BenchError):
+                print(f"{label}: {outcome}", flush=True)
+                tally["failures"] += 1
+                tally["broken"] += 1
+                return
+            text, run_log, seconds = outcome
+            log.write(run_log + f"# {seconds:.1f} s\n\n")
             try:
-                if warm_start:
-                    if corner not in warm:
-                        raise BenchError(f"no calibration of the cold case at {corner}")
-                    kvco, offset = warm[corner]
-                    args = [f"+warm_kvco={kvco}", f"+warm_offset={offset}"] + args
-                text = run(vvp, args, log)
                 checks, values = parse_run(text, case)
                 if case == "cold" and "+flag_fixed=1" not in args:
-                    warm[corner] = calibration(text)
+                    calibration(text)
             except BenchError as error:
-                print(f"{label}: {error}")
-                failures += 1
-                broken += 1
-                continue
-            total += len(checks)
-            hop_times += [value for name, value in values if name == "hop_us"]
+                print(f"{label}: {error}", flush=True)
+                tally["failures"] += 1
+                tally["broken"] += 1
+                return
+            tally["total"] += len(checks)
+            hop_times.extend(value for name, value in values if name == "hop_us")
             missed = [(name, detail) for name, passed, detail in checks if not passed]
             where = "listed miss" if label in misses else "checks"
             print(f"{label}: {len(checks) - len(missed)} of {len(checks)} checks pass"
@@ -254,11 +348,14 @@ def main():
             for name, detail in missed:
                 print(f"  FAIL {name}: {detail}")
             if label in misses:
-                listed += len(missed)
+                tally["listed"] += len(missed)
                 if not missed:
                     print(f"  note: listed miss {label!r} passes now")
             else:
-                failures += len(missed)
+                tally["failures"] += len(missed)
+            sys.stdout.flush()
+
+        run_all(plan, vvp, count, report)
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -266,11 +363,11 @@ def main():
         print(f"hop_us = {value:.3f}")
     if hop_times:
         print(f"hop_us_worst = {max(hop_times):.3f}")
-    print(f"checks = {total}")
-    print(f"listed_misses = {listed}")
-    print(f"failures = {failures}")
+    print(f"checks = {tally['total']}")
+    print(f"listed_misses = {tally['listed']}")
+    print(f"failures = {tally['failures']}")
     print(f"cpu_min = {cpu / 60:.2f}")
-    return 1 if broken else 0
+    return 1 if tally["broken"] else 0
 
 
 if __name__ == "__main__":

@@ -139,6 +139,61 @@ def test_misses_file_known_answer_and_garbled(tmp_path):
         logic.read_misses(path)
 
 
+def test_pool_size_from_the_environment(monkeypatch):
+    monkeypatch.delenv("LOGIC_PROCESSES", raising=False)
+    assert logic.processes() == 3
+    monkeypatch.setenv("LOGIC_PROCESSES", "2")
+    assert logic.processes() == 2
+    for garbled in ("two", "0", ""):
+        monkeypatch.setenv("LOGIC_PROCESSES", garbled)
+        with pytest.raises(logic.BenchError):
+            logic.processes()
+
+
+PLAN = [
+    ("tt hop", "hop", "tt", ["+case=hop"], True),
+    ("tt kvco", "kvco", "tt", ["+case=kvco"], False),
+    ("tt cold", "cold", "tt", ["+case=cold"], False),
+    ("slow cold", "cold", "slow", ["+case=cold"], False),
+    ("slow hop", "hop", "slow", ["+case=hop"], True),
+]
+
+
+def fake_run(broken=()):
+    def run(vvp, args):
+        case = [a for a in args if a.startswith("+case=")][0][6:]
+        if case == "cold" and any(a in broken for a in args):
+            return "nothing\n", "", 0.0
+        text = RUN.replace("cold", case) if case != "cold" else RUN
+        return text + " ".join(args) + "\n", "", 0.0
+    return run
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_pool_reports_in_plan_order_with_warm_starts(monkeypatch, count):
+    monkeypatch.setattr(logic, "run", fake_run())
+    seen = []
+    logic.run_all(PLAN, Path("x.vvp"), count, lambda index, outcome: seen.append((index, outcome)))
+    assert [index for index, _ in seen] == list(range(len(PLAN)))
+    assert "+warm_kvco=8586849 +warm_offset=-1179648 +case=hop" in seen[0][1][0]
+    assert "+warm_kvco" not in seen[1][1][0]
+
+
+def test_pool_fails_the_warm_cases_of_a_broken_cold_case(monkeypatch):
+    PLAN_SLOW = [row if row[2] != "slow" else (row[0], row[1], row[2], row[3] + ["+bad"], row[4])
+                 for row in PLAN]
+    monkeypatch.setattr(logic, "run", fake_run(broken=("+bad",)))
+    seen = {}
+    logic.run_all(PLAN_SLOW, Path("x.vvp"), 2, lambda index, outcome: seen.update({index: outcome}))
+    assert isinstance(seen[4], logic.BenchError) and "no calibration" in str(seen[4])
+    assert not isinstance(seen[0], logic.BenchError)
+
+
+def test_pool_takes_the_cold_cases_first():
+    order = logic.order(PLAN)
+    assert order[:2] == [2, 3]
+
+
 # corner files from the block benches' figures
 
 VCO_LOG = """band  0: 4.03600 4.03100

@@ -173,3 +173,5 @@ Each failure met while designing, with its cause and its fix.
 - **Ten-cycle run at slow over its charge check (open).** At slow the whole synthesiser on transistors needs vctrl 0.85 V in the band that the fitted oscillator picks for 3.70 GHz (the fitted oscillator puts it at 0.557 V), where the up switch is compressed. Its charge per error is 418.1 uA against the pump run's 369.5 uA at that code and vctrl (13.2%, limit 10%), and its charges at +3 ps of error are already negative, so the bench exits and no loop row counts at slow. The run counts 0 of 10 periods wrong and judges 0 of 6 cycles wrong. With the first offset fix and the DTC's old output stage it read 10.7% with one wrong cycle at +5 ps.
 - **Fitted oscillator about 4 MHz above the loop.** The oscillator fit had none of the top level's tank wires (8 fF a side). With them, band 14 at slow comes within 0.8 MHz of the whole synthesiser. At tt the fitted lock point moved from 0.42 to 0.54 V, where the pump's offset gives +11 ps, so lock_error_ps rose to 14.835 ps in one run (still met).
 - **Metered charge refused the ten-cycle run's first window,** which began before time zero. That cycle is before alignment and not judged; its window now starts at the run's start.
+- **Hops over 6 us to 1 ppm in the logic bench (open).** Once the retimed accumulator joined the one-state hop, the hop from 3.60 to 3.78 GHz reached 1 ppm in 6.44 us at tt and 6.91 us at fast. The retiming is not at fault. It moved the race offset that the cold start measures, and the lock time follows that offset: with the old offset the joined logic reaches 1 ppm in 4.74 us at tt, and the logic before the retiming takes 6.65 us with the new one. The cause is the DTC code, gain * (1 - residue), whose mean is half the gain. Every LMS step therefore moves the mean reference delay by half a code (about 0.2 ps), and while LMS takes up the few codes left after the hop's gain scaling, the loop follows a phase walk of about 1 ps a microsecond, which is 1 ppm. Holding the mean delay in the bench's DTC while LMS ran brought the hop to 3.71 us whatever the offset. A code centred on mid-scale, 512 + gain * (1/2 - residue), gave 3.58 to 4.80 us in every hop at tt, slow and fast in a trial, but it puts div about 0.1 ns later, so the divsweep case no longer spans 0.9 to 2.5 ns at tt and slow, and the model's race offset moves with it. That change is not made.
+- **Cold start one band from the nearest at slow (open).** The 1024-cycle search picks band 14 for 3.70 GHz, but the hop search that ends the cold start settles on band 13. Its last 64-cycle race rejects band 14, which lies only 0.17 MHz above the race's threshold at 0.6 V, because the fixed half step of 4.75 MHz is smaller than the half step between bands 13 and 14 at slow (5.18 MHz). That is inside the 1 MHz of restart phase that a 64-cycle race resolves, so the side follows the restart phase and the race offset, which the retiming moved.
