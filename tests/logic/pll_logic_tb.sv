@@ -447,6 +447,10 @@ module pll_logic_tb;
   int warm_kvco = -1;
   int warm_offset = 0;
 
+  // A warm start reaches the run state in about 550 cycles, and this bound leaves room for a lock
+  // timeout and one more search, so that a start that cannot succeed ends early.
+  localparam int WarmRunLimit = 8000;
+
   task automatic cold_start(input real n, input int autorelock, output int taken,
                             input int gain_init = 0, input bit force_cold = 0);
     bit warm;
@@ -464,7 +468,7 @@ module pll_logic_tb;
       reg_write(4'h7, warm_offset);
     end
     reg_write(4'h0, {29'd0, warm, autorelock[0], 1'b1});
-    wait_state(StateRun, 100000, taken);
+    wait_state(StateRun, warm ? WarmRunLimit : 100000, taken);
     $display("note %s %s start to run in %0d cycles, band %0d, icp %0d, calibration kvco %0d offset %0d",
              case_name, warm ? "warm" : "cold", taken, band, icp, dut.u_gain.span_q,
              $signed(dut.u_band.offset_q));
@@ -975,12 +979,16 @@ module pll_logic_tb;
   // cycles. Convergence has no time limit at a cold start, and 4 ms bounds the run.
   task automatic case_lms(input real n);
     int  taken;
+    bit  started;
     real gain_ideal;
     cold_start(n, 1, taken);
     check("run", taken >= 0, $sformatf("run state after %0d cycles", taken));
     gain_ideal = ideal_gain(n);
-    taken = -1;
-    for (int i = 0; i < 500000; i++) begin
+
+    // LMS runs only in the run state, so a start that never got there is not waited on
+    started = taken >= 0;
+    taken   = -1;
+    for (int i = 0; started && i < 500000; i++) begin
       @(posedge clk);
       if ((dut.gain - gain_ideal) ** 2 <= (0.02 * gain_ideal) ** 2) begin
         taken = i;
