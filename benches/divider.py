@@ -16,10 +16,12 @@ from model.loop import read_raw  # noqa: E402
 from pll import divider_measure, tank  # noqa: E402
 
 FREQUENCIES = (3.2e9, 3.7e9, 4.3e9)
-# p1 p0 of 28 28 31 31 28 29 29 30 30, so ten periods in a row hold every modulus and change
-# 28 to 31 and 31 to 28 whatever the phase of the sequence
+# Nine periods that hold every modulus twice in a row and change 28 to 31 and 31 to 28. The
+# rings go back to the first entry while the divider is stopped, so the periods after each
+# first count run through the sequence once in order.
 SEQUENCE = (28, 28, 31, 31, 28, 29, 29, 30, 30)
-JUDGED = 10
+JUDGED = len(SEQUENCE)
+RING_RESET = 2e-9   # before each start, well after the chain's rest-high edge
 
 # reference and restart
 TREF = 8e-9
@@ -28,11 +30,14 @@ REF_EDGE = 50e-12
 LAUNCH = 0.3e-9     # restart changes this long after a reference edge, as from the logic's flop
 HOLD = 2            # reference periods with restart high
 LATENCY = 2e-9      # from the tank's edge to div, with room to spare
-# A late first count must not cut the periods judged after it, so each segment runs this many
-# input periods longer; the start itself is judged on its own.
-START_SPARE = 8
+# A late first count must not cut the periods judged after it, so each segment has room for a
+# first count this many input periods long beyond 31; the start itself is judged on its own.
+START_SPARE = 5
 
-MAX_STEP = 7e-12
+# Over the first 40 ns at tt, 10 ps moves the chain's edges by at most 1.4 ps against 7 ps with
+# trtol at 1, for 0.7 of the CPU time; 12 ps stops at the first start with a time step too
+# small in cell 1.
+MAX_STEP = 10e-12
 RAMP = 2e-9
 RTANK = 100         # half of the tank's 232 ohm parallel loss
 
@@ -44,23 +49,23 @@ def ref_edge(k):
 def timeline():
     """Segments of (f, start edge time, judged window end, tank switch time) and the stop time.
 
-    Each segment starts on a reference edge after restart falls. restart rises after the
-    reference edge that follows the segment's periods, the divider stops on the next edge,
-    the tank moves to the next frequency half a reference period later, and restart falls
+    Each segment starts on a reference edge after restart falls and stops on the first
+    reference edge after its periods. restart rises after the edge before the stop, the tank
+    moves to the next frequency half a reference period after the stop, and restart falls
     HOLD periods after it rose.
     """
-    worst = max(sum(SEQUENCE[(k + j) % len(SEQUENCE)] for j in range(JUDGED + 1)) for k in range(len(SEQUENCE)))
+    periods = max(SEQUENCE) + sum(SEQUENCE) + START_SPARE
     segments, k_start = [], 1
     for index, f in enumerate(FREQUENCIES):
         t_start = ref_edge(k_start)
-        t_run = t_start + (worst + START_SPARE) / f + LATENCY
+        t_run = t_start + periods / f + LATENCY
         if index == len(FREQUENCIES) - 1:
             segments.append((f, t_start, t_run, None))
             return segments, t_run
-        k_rise = math.ceil((t_run - REF0) / TREF)
-        t_stop = ref_edge(k_rise + 1)
+        k_stop = math.ceil((t_run - REF0) / TREF)
+        t_stop = ref_edge(k_stop)
         segments.append((f, t_start, t_stop, t_stop + TREF / 2))
-        k_start = k_rise + HOLD + 1
+        k_start = k_stop + HOLD
     raise AssertionError("unreachable")
 
 
@@ -98,7 +103,16 @@ def tank_expression(segments, drives, side):
     return f"min(time / {RAMP:.3g}, 1) * ({common} {sign} {amplitude} * sin(2 * pi * {phase}))"
 
 
-def sequence_lines(vdd):
+def ring_reset_source(segments, vdd):
+    """seqinit high at the start and for 0.5 ns RING_RESET before each segment's start edge."""
+    points = [(0.0, vdd), (1e-9, vdd), (1.05e-9, 0.0)]
+    for _, t_start, _, _ in segments:
+        rise = t_start - RING_RESET
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (rise + 0.5e-9, vdd), (rise + 0.5e-9 + REF_EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def sequence_lines(segments, vdd):
     lines = [
         "** modulus sequence",
         "* Two nine-stage rings of event-driven flops hold p0 and p1 of the sequence and step on",
@@ -107,7 +121,7 @@ def sequence_lines(vdd):
         ".model seq_in adc_bridge in_low=0.4 in_high=0.8 rise_delay=10p fall_delay=10p",
         f".model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
         ".model seq_flop d_dff clk_delay=100p set_delay=100p reset_delay=100p rise_delay=1p fall_delay=1p",
-        f"Vseqinit seqinit 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
+        f"Vseqinit seqinit 0 pwl({ring_reset_source(segments, vdd)})",
         "Aseqin [divclk seqinit] [divclk_d seqinit_d] seq_in",
     ]
     for bit in (0, 1):
@@ -181,7 +195,7 @@ def deck_body(corner, segments, drives, cell="divider"):
         "Xdivclk divclk div vdd 0 sg13g2_buf_4",
         "Xw_divclk divclk 0 cparasitic c=10f",
         "",
-        *sequence_lines(vdd),
+        *sequence_lines(segments, vdd),
     ]
     return body
 
@@ -216,7 +230,8 @@ def control(stop, name="divider", checks=True):
                      "xdiv.xcell2.sf xdiv.xconv.sfh")
     else:
         lines.append(f"save {saves}")
-    lines += [f"tran 2p {stop:.6e} 0 {MAX_STEP:.3g}", "rusage time"]
+    # ngspice lowers trtol to 1 for a deck with XSPICE devices, here only the stimulus rings
+    lines += ["set xtrtol=7", f"tran 2p {stop:.6e} 0 {MAX_STEP:.3g}", "rusage time"]
     if checks:
         for check, expression in MOS_CHECKS:
             lines += [f"let {check} = vecmax(abs({expression}))",
@@ -255,8 +270,9 @@ def npn_ratings(log, running):
 
 def main():
     corner = blocks.corner_from_env()
-    runner = blocks.Runner(corner)
+    runner = blocks.Runner(corner, klu=True)
     drives = tank.tank_drives(runner, FREQUENCIES)
+    print(f"tank_cpu_min = {runner.cpu / 60:.2f}")
     for f, (band, amplitude, common, frequency) in drives.items():
         label = f"{round(f / 1e8):02d}"
         print(f"tank_band_{label} = {band}")
