@@ -34,10 +34,10 @@ LATENCY = 2e-9      # from the tank's edge to div, with room to spare
 # first count this many input periods long beyond 31; the start itself is judged on its own.
 START_SPARE = 5
 
-# Over the first 40 ns at tt, 10 ps moves the chain's edges by at most 1.4 ps against 7 ps with
-# trtol at 1, for 0.7 of the CPU time; 12 ps stops at the first start with a time step too
-# small in cell 1.
-MAX_STEP = 10e-12
+# Over the first 40 ns at tt, 10 ps moved the chain's edges by at most 1.4 ps against 7 ps with
+# trtol at 1. 10 ps once stopped at the end of the ramp with a time step too small in vco_buf,
+# and 12 ps at the first start in cell 1, so the step is kept below both.
+MAX_STEP = 9e-12
 RAMP = 2e-9
 RTANK = 100         # half of the tank's 232 ohm parallel loss
 
