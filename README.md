@@ -50,7 +50,7 @@ The loop bench runs at the code that the gain calibration chooses for its band (
 | Bench | What it runs | CPU a corner |
 |---|---|---|
 | vco | 64 bands with bias block and regulator in the deck, one transient each with vctrl stepped through seven values, 50 steps a cycle with the tan() correction, over two processes, from an operating point seeded by the deck without the bank | 19.3 to 22.6 min |
-| divider | vco_buf and the divider from a tank-like source stepped 3.2, 3.7 and 4.3 GHz in one 114 ns transient, moduli 28 to 31 changed every period | 5.0 min at tt, 4.5 at slow, 6.7 at fast |
+| divider | vco_buf and the divider from a tank-like source with the core's swing, stepped 3.2, 3.7 and 4.3 GHz in one 298 ns transient with the bias block and a restart at each frequency, nine periods at each that hold every modulus and change 28 to 31 and back | 9.0 min at tt, 8.3 at slow, 12.3 at fast, on a machine loaded with 4 to 8 other runs |
 | dtc | codes 0 to 1023, memory and ratings in one transient | 3.0 to 3.1 min |
 | buffer | 262 cycles at 3.78 GHz | 0.5 to 0.8 min |
 | pump | pump current and mismatch over codes 12 to 22 and 0.3 to 0.9 V, charge per cycle, preset, flags (outside CI) | 3.0 to 3.3 min |

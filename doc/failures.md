@@ -173,3 +173,4 @@ Each failure met while designing, with its cause and its fix.
 - **Ten-cycle run at slow over its charge check (open).** At slow the whole synthesiser on transistors needs vctrl 0.85 V in the band that the fitted oscillator picks for 3.70 GHz (the fitted oscillator puts it at 0.557 V), where the up switch is compressed. Its charge per error is 418.1 uA against the pump run's 369.5 uA at that code and vctrl (13.2%, limit 10%), and its charges at +3 ps of error are already negative, so the bench exits and no loop row counts at slow. The run counts 0 of 10 periods wrong and judges 0 of 6 cycles wrong. With the first offset fix and the DTC's old output stage it read 10.7% with one wrong cycle at +5 ps.
 - **Fitted oscillator about 4 MHz above the loop.** The oscillator fit had none of the top level's tank wires (8 fF a side). With them, band 14 at slow comes within 0.8 MHz of the whole synthesiser. At tt the fitted lock point moved from 0.42 to 0.54 V, where the pump's offset gives +11 ps, so lock_error_ps rose to 14.835 ps in one run (still met).
 - **Metered charge refused the ten-cycle run's first window,** which began before time zero. That cycle is before alignment and not judged; its window now starts at the run's start.
+- **Divider bench at 22.5 to 35.1 CPU minutes.** The core runs for the tank's swing and the bias block's operating points took 0.2 to 0.25 CPU minutes, so the 346 ns transient set the time, at about 3 CPU s a simulated ns at tt. The kit's PSP model took about half of it, and every device is evaluated at every step, whether the divider runs or is held. The npn rating check, the saved vectors and the detector's flip-flops as clock loads cost nothing measurable. ngspice lowers trtol to 1 in any deck with XSPICE devices, here only the stimulus rings, which took a third more iterations, so trtol is set back to its default of 7. KLU solves the same steps 10 to 13% faster than the sparse solver. The largest step is 9 ps in place of 7 ps. Over the first 40 ns at tt a 10 ps step moved the chain's edges by at most 1.4 ps, but with the modulus fault applied it stopped at the end of the ramp with a time step too small in vco_buf. The transient is also shorter. The stimulus rings are set back to the sequence's start while the divider is stopped, so nine judged periods at each frequency hold every modulus and both changes (ten were needed for an unknown phase), and each frequency stops on the first reference edge after its periods instead of one later. The holds, restarts, bias block and ratings are unchanged. The transient is now 298 ns, for 9.0, 8.3 and 12.3 CPU minutes at tt, slow and fast on a loaded machine, still over the 6 budgeted (open).
