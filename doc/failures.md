@@ -188,3 +188,5 @@ in 6 s of CPU instead of failing after 300.
 
 - **Hops over 6 us to 1 ppm in the logic bench (open).** Once the retimed accumulator joined the one-state hop, the hop from 3.60 to 3.78 GHz reached 1 ppm in 6.44 us at tt and 6.91 us at fast. The retiming is not at fault. It moved the race offset that the cold start measures, and the lock time follows that offset: with the old offset the joined logic reaches 1 ppm in 4.74 us at tt, and the logic before the retiming takes 6.65 us with the new one. The cause is the DTC code, gain * (1 - residue), whose mean is half the gain. Every LMS step therefore moves the mean reference delay by half a code (about 0.2 ps), and while LMS takes up the few codes left after the hop's gain scaling, the loop follows a phase walk of about 1 ps a microsecond, which is 1 ppm. Holding the mean delay in the bench's DTC while LMS ran brought the hop to 3.71 us whatever the offset. A code centred on mid-scale, 512 + gain * (1/2 - residue), gave 3.58 to 4.80 us in every hop at tt, slow and fast in a trial, but it puts div about 0.1 ns later, so the divsweep case no longer spans 0.9 to 2.5 ns at tt and slow, and the model's race offset moves with it. That change is not made.
 - **Cold start one band from the nearest at slow (open).** The 1024-cycle search picks band 14 for 3.70 GHz, but the hop search that ends the cold start settles on band 13. Its last 64-cycle race rejects band 14, which lies only 0.17 MHz above the race's threshold at 0.6 V, because the fixed half step of 4.75 MHz is smaller than the half step between bands 13 and 14 at slow (5.18 MHz). That is inside the 1 MHz of restart phase that a 64-cycle race resolves, so the side follows the restart phase and the race offset, which the retiming moved.
+
+- **Divider bench at 22.5 to 35.1 CPU minutes.** The core runs for the tank's swing and the bias block's operating points took 0.2 to 0.25 CPU minutes, so the 346 ns transient set the time, at about 3 CPU s a simulated ns at tt. The kit's PSP model took about half of it, and every device is evaluated at every step, whether the divider runs or is held. The npn rating check, the saved vectors and the detector's flip-flops as clock loads cost nothing measurable. ngspice lowers trtol to 1 in any deck with XSPICE devices, here only the stimulus rings, which took a third more iterations, so trtol is set back to its default of 7. KLU solves the same steps 10 to 13% faster than the sparse solver. The largest step is 9 ps in place of 7 ps. Over the first 40 ns at tt a 10 ps step moved the chain's edges by at most 1.4 ps, but with the modulus fault applied it stopped at the end of the ramp with a time step too small in vco_buf. The transient is also shorter. The stimulus rings are set back to the sequence's start while the divider is stopped, so nine judged periods at each frequency hold every modulus and both changes (ten were needed for an unknown phase), and each frequency stops on the first reference edge after its periods instead of one later. The holds, restarts, bias block and ratings are unchanged. The transient is now 298 ns, for 9.0, 8.3 and 12.3 CPU minutes at tt, slow and fast on a loaded machine, still over the 6 budgeted (open).
