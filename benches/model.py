@@ -5,6 +5,7 @@ import argparse
 import dataclasses
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -121,16 +122,16 @@ def warm_values(fit, tuning, end):
             "spans": spans, "signed_offset": offset}
 
 
-def hop_rows(fit, details, corner, cold=False, invert_early=False):
+def hop_rows(fit, details, corner, cold=False, invert_early=False, pool=None):
     """Hops 3.60 to 3.78 GHz and back and to a channel beside a band boundary, from a warm start
-    at both ends of its values' errors, or once from the logic's cold start."""
+    at both ends of its values' errors side by side, or once from the logic's cold start."""
     tuning = details["tuning"]
     centre = blocks.band_for(tuning, 3.69e9)
     step = tuning.frequency(centre, 0.6) - tuning.frequency(centre + 1, 0.6)
     half_step = int(round(step / 2 / loop.FREF * 2**hops.FRAC_BITS))
     window = hops.window_from(details["pump"][(16, 0.6)]["window"])
     ends = (None,) if cold else (-1, 1)
-    cpu = 0.0
+    plans = []
     for end in ends:
         side = 1 if end is None else end
         boundary, lower = boundary_target(tuning, side)
@@ -142,16 +143,28 @@ def hop_rows(fit, details, corner, cold=False, invert_early=False):
             warm = warm_values(fit, tuning, end)
         stop = (COLD_START if cold else WARM_START) + HOP_FIRST + len(targets) * HOP_SPACING
         name = "cold" if cold else f"warm_{'low' if end < 0 else 'high'}"
+        plans.append((end, lower, targets, gain, warm, stop, name))
+
+    def attempt(plan):
+        end, lower, targets, gain, warm, stop, name = plan
         try:
-            waves, run_cpu, writes = hops.run(fit, tuning, targets, HOP_START, stop, corner.workdir / name,
-                                              gain, half_step, first=HOP_FIRST, spacing=HOP_SPACING,
-                                              window=window, invert_early=invert_early, warm=warm)
+            return hops.run(fit, tuning, targets, HOP_START, stop, corner.workdir / name, gain, half_step,
+                            first=HOP_FIRST, spacing=HOP_SPACING, window=window, invert_early=invert_early,
+                            warm=warm)
         except hops.ModelError as err:
+            return err
+
+    cpu = 0.0
+    for plan, result in zip(plans, blocks.side_by_side([lambda p=p: attempt(p) for p in plans], pool)):
+        end, lower, targets, gain, warm, stop, name = plan
+        if isinstance(result, hops.ModelError):
+            err = result
             # A start that never locks writes no hop: the whole run stands as the lock time, which
             # is over the row's limit, so the bandwidth rows above are still judged.
             print(f"hop run {name} failed: {err}")
             print(f"lock_time_us = {stop * 1e6:.3f}")
             continue
+        waves, run_cpu, writes = result
         cpu += run_cpu
         start_note = "cold start" if warm is None else (
             f"warm start at the {'low' if end < 0 else 'high'} end: segment spans {warm['spans']} "
@@ -220,10 +233,18 @@ def main():
     args = parser.parse_args()
     corner = blocks.corner_from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
-    fit, details = blocks.fit_corner(corner, log=lambda text: print(text, flush=True), strict=False)
+    with ThreadPoolExecutor(blocks.THREADS) as pool:
+        return bench(corner, args, pool)
+
+
+def bench(corner, args, pool):
+    # the preset and the detector alone go first, beside the fits
+    preset_run = pool.submit(blocks.preset_settling, corner)
+    detector = pool.submit(blocks.detector_run, corner)
+    fit, details = blocks.fit_corner(corner, log=lambda text: print(text, flush=True), strict=False, pool=pool)
     print_fit(fit, details)
     bandwidth_rows(fit, details)
-    preset, preset_cpu = blocks.preset_settling(corner)
+    preset, preset_cpu = preset_run.result()
     print(f"preset run: {preset_cpu / 60:.2f} CPU minutes")
     for code, settle, level in preset:
         print(f"preset code {code}: within {blocks.PRESET_TOLERANCE * 1e3:.0f} mV in {settle * 1e9:.1f} ns, "
@@ -232,7 +253,7 @@ def main():
         print(f"preset_level_v = {level:.4f}")
     # detector alone: restart hold and the early flag's sampler code (thresholds from the
     # sampler clock's delay after dnq, against code 32's)
-    pfd = blocks.detector_run(corner)
+    pfd = detector.result()
     rise, steps = pfd["rise_ps"], pfd["steps_ps"]
     print("early flag threshold from code 32's, ps: " + ", ".join(f"{c} {v:+.2f}" for c, v in rise.items()))
     for name, value in [("flag_span_ps", rise[63] - rise[0]), ("flag_below_32_ps", -rise[0]),
@@ -244,7 +265,7 @@ def main():
     if args.step_pump:
         step_pump_rows(fit, details, corner)
     if not details["divider_error"]:
-        hop_rows(fit, details, corner, args.cold_hops, args.invert_early)
+        hop_rows(fit, details, corner, args.cold_hops, args.invert_early, pool)
     print(f"block_cpu_min = {details['cpu_s'] / 60:.2f}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     # The hops need the divider's sampling moment, so a divider that ignores p fails the bench

@@ -2,8 +2,9 @@
 
 import os
 import re
-import resource
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -99,6 +100,7 @@ class Runner:
         header = Path(corner.header).read_text(errors="replace")
         self.stdcells = "sg13g2_stdcell" not in header + self.text
         self.cpu = 0.0
+        self.lock = threading.Lock()
         self.env = dict(os.environ)
         if "SPICE_USERINIT_DIR" not in self.env:
             kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -123,13 +125,10 @@ class Runner:
         lines += body + ["", self.options, ".control", "set num_threads=1",
                          "set filetype=binary"] + control + [".endc", ".end", ""]
         deck.write_text("\n".join(lines))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = self.folder / f"{name}.log"
-        with open(log, "w") as out:
-            code = subprocess.call(["ngspice", "-b", deck.name], cwd=self.folder, env=self.env,
-                                   stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        code, cpu = call(["ngspice", "-b", deck.name], self.folder, self.env, log)
+        with self.lock:
+            self.cpu += cpu
         text = log.read_text(errors="replace")
         if code != 0 or re.search(r"^Error|aborted|simulation interrupted|doAnalyses", text,
                                   re.IGNORECASE | re.MULTILINE):
@@ -143,6 +142,32 @@ class Runner:
 
 
 DEFAULT_NETS = {"vss": "0"}
+
+
+def call(command, folder, env, log):
+    """Runs command in folder with its output in log. Returns its exit code and CPU seconds.
+
+    The CPU time is the child's own, so that runs side by side are not counted twice.
+    """
+    with open(log, "w") as out:
+        process = subprocess.Popen(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+# Two block runs go side by side, one ngspice thread each.
+THREADS = 2
+
+
+def side_by_side(jobs, pool=None):
+    """Results of the callables in jobs, run on pool or on a pool of THREADS of its own."""
+    if pool is None:
+        with ThreadPoolExecutor(THREADS) as own:
+            return side_by_side(jobs, own)
+    futures = [pool.submit(job) for job in jobs]
+    return [future.result() for future in futures]
 
 
 def supplies(corner):
@@ -263,11 +288,15 @@ def oscillator_band(runner, band, volts_list=FIT_VCTRL):
     return freqs, swing
 
 
-def fit_oscillator(runner, bands=FIT_BANDS, volts_list=FIT_VCTRL):
+def fit_oscillator(runner, bands=FIT_BANDS, volts_list=FIT_VCTRL, pool=None):
     runner.bias = bias_point(runner)
-    table, swings = {}, {}
-    for band in bands:
-        table[band], swings[band] = oscillator_band(runner, band, volts_list)
+    runs = side_by_side([lambda b=b: oscillator_band(runner, b, volts_list) for b in bands], pool)
+    table = {b: run[0] for b, run in zip(bands, runs)}
+    swings = {b: run[1] for b, run in zip(bands, runs)}
+    return tuning_from(bands, volts_list, table, swings)
+
+
+def tuning_from(bands, volts_list, table, swings):
     coeffs = [mf.fit_tuning(volts_list, table[b]) for b in bands]
     tuning = mf.Tuning(bands, *zip(*coeffs), span=(min(volts_list), max(volts_list)))
     return tuning, table, swings
@@ -320,16 +349,16 @@ def pump_waves(runner, code, vctrl, static, errors, name):
     return waves, mf.cycle_charges(waves["time"], waves["i(vmeter)"], bounds)
 
 
-def pump_run(runner, code, vctrl, static=0.0):
-    """Charge per reference cycle against the error, with div behind refd by PUMP_ERRORS.
+def pump_run(runner, code, vctrl, static=0.0, plan=PUMP_ERRORS):
+    """Charge per reference cycle against the error, with div behind refd by plan.
 
     Every error is taken about static, the error at which the pump's offset is cancelled as
     in lock; otherwise the offset lifts vctrl about 40 mV above C1 and the run sits off its
     vctrl.
     """
     name = f"pump_c{code}_v{int(round(vctrl * 100))}"
-    waves, charges = pump_waves(runner, code, vctrl, static, PUMP_ERRORS, name)
-    errors = static + np.array(PUMP_ERRORS)[1:]
+    waves, charges = pump_waves(runner, code, vctrl, static, plan, name)
+    errors = static + np.array(plan)[1:]
     icp, q0, residual = mf.fit_pump(errors, charges[1:], about=static)
     # up's width in the first cycle, at zero error, is the detector's reset overlap
     half = runner.corner.vdd / 2
@@ -340,7 +369,7 @@ def pump_run(runner, code, vctrl, static=0.0):
     if rise.size == 0 or fall.size == 0 or fall[0] < rise[0]:
         raise BlockError(f"{name}: no up pulse at zero error")
     # the in-window flag late in each cycle, judged on that cycle's edges
-    late = 2e-9 + np.arange(1, len(PUMP_ERRORS)) * TREF + 0.45 * TREF
+    late = 2e-9 + np.arange(1, len(plan)) * TREF + 0.45 * TREF
     flags = np.interp(late, waves["time"], waves["inwin"]) > half
     inside = [abs(e) for e, f in zip(errors, flags) if f]
     outside = [abs(e) for e, f in zip(errors, flags) if not f]
@@ -375,6 +404,13 @@ def pump_step_run(runner, code, vctrl, static, errors):
 def filter_admittance(runner, band=32, vctrl=0.6):
     """Y(f) of vctrl with the filter, the idle pump, the bank and the top-level wire; of the
     bank alone; and of the same network without the pump, at a band and a bias on vctrl."""
+    return filter_admittances(runner, band, (vctrl,))[vctrl]
+
+
+def filter_admittances(runner, band, volts_list):
+    """filter_admittance at each bias in volts_list, from one ngspice session, so that the
+    deck is read once and only the probes' levels change between the AC runs."""
+    vctrl = volts_list[0]
     body = supplies(runner.corner) + [
         "", "** bias, from its own operating point", f"Iib vdd ib_cp {runner.bias['ib_cp']:.6g}",
         *(f"V{tap} {tap} 0 {runner.bias[tap]:.6g}" for tap in PRESET_TAPS), f"Vosc vosc 0 {runner.bias['vosc']:.6g}",
@@ -397,27 +433,42 @@ def filter_admittance(runner, band=32, vctrl=0.6):
              "Xcoilf tankpf tanknf vosc coil", top_wire("vctrl").replace("Xw_vctrl vctrl ", "Xw_vctrlf vctrlf ", 1),
              "", "** probes", f"Vprobe vctrl 0 dc {vctrl:g} ac 1", f"Vprobeb vctrlb 0 dc {vctrl:g} ac 1",
              f"Vprobef vctrlf 0 dc {vctrl:g} ac 1"]
-    name = "filter" if (band, vctrl) == (32, 0.6) else f"filter_b{band:02d}_v{int(round(vctrl * 100))}"
-    runner.run(name, f"Loop filter admittance at vctrl, band {band}, {vctrl:g} V", body,
-               ["save i(vprobe) i(vprobeb) i(vprobef)", "ac dec 5 30k 30meg", "set wr_singlescale",
-                f"wrdata {name}.txt real(i(vprobe)) imag(i(vprobe)) real(i(vprobeb)) imag(i(vprobeb))"
-                " real(i(vprobef)) imag(i(vprobef))"],
-               raw=False)
-    try:
-        data = np.loadtxt(runner.folder / f"{name}.txt", ndmin=2)
-    except ValueError as err:
-        raise BlockError(f"filter: garbled AC output ({err})") from err
-    if data.shape[1] != 7 or data.shape[0] < 6:
-        raise BlockError("filter: garbled AC output")
-    # each probe's current flows out of its node into the source, so Y = -I / V
-    return (data[:, 0], -(data[:, 1] + 1j * data[:, 2]), -(data[:, 3] + 1j * data[:, 4]),
-            -(data[:, 5] + 1j * data[:, 6]))
+    def label(volts):
+        return "filter" if (band, volts) == (32, 0.6) else f"filter_b{band:02d}_v{int(round(volts * 100))}"
+
+    control = ["save i(vprobe) i(vprobeb) i(vprobef)", "set wr_singlescale"]
+    for volts in volts_list:
+        control += [f"alter {probe} dc={volts:g}" for probe in ("vprobe", "vprobeb", "vprobef")]
+        control += ["ac dec 5 30k 30meg",
+                    f"wrdata {label(volts)}.txt real(i(vprobe)) imag(i(vprobe)) real(i(vprobeb))"
+                    " imag(i(vprobeb)) real(i(vprobef)) imag(i(vprobef))", "destroy all"]
+    runner.run(label(vctrl), f"Loop filter admittance at vctrl, band {band}", body, control, raw=False)
+    found = {}
+    for volts in volts_list:
+        try:
+            data = np.loadtxt(runner.folder / f"{label(volts)}.txt", ndmin=2)
+        except (OSError, ValueError) as err:
+            raise BlockError(f"filter: garbled AC output ({err})") from err
+        if data.ndim != 2 or data.shape[1] != 7 or data.shape[0] < 6:
+            raise BlockError("filter: garbled AC output")
+        # each probe's current flows out of its node into the source, so Y = -I / V
+        found[volts] = (data[:, 0], -(data[:, 1] + 1j * data[:, 2]), -(data[:, 3] + 1j * data[:, 4]),
+                        -(data[:, 5] + 1j * data[:, 6]))
+    return found
 
 
 def fit_filter(runner, band=32, vctrl=0.6):
     """R1, C1 and C2 at vctrl (C2 with every parasitic), the bank's own part of C2, and the
     idle pump's own output capacitance, which the pump's charge through its meter leaves out."""
-    freqs, admittance, bank, without_pump = filter_admittance(runner, band, vctrl)
+    return filter_from(*filter_admittance(runner, band, vctrl))
+
+
+def fit_filters(runner, band, volts_list):
+    """fit_filter at each bias in volts_list, from one session: {vctrl: fit}."""
+    return {volts: filter_from(*data) for volts, data in filter_admittances(runner, band, volts_list).items()}
+
+
+def filter_from(freqs, admittance, bank, without_pump):
     r1, c1, c2 = mf.fit_filter(freqs, admittance)
     c_vco = float(np.median(bank.imag / (2 * np.pi * freqs)))
     if not 0 < c_vco < c2:
@@ -601,25 +652,44 @@ def fit_divider(runner, f_clock, amplitude, vosc):
 
 # Whole corner
 
-def fit_corner(corner, band=None, n=29.6, log=print, strict=True):
+def fit_corner(corner, band=None, n=29.6, log=print, strict=True, pool=None):
     """Runs every block at the corner and returns (Fit for the band nearest N at 0.6 V, details).
 
     details holds the tuning table (model.fit.Tuning), the pump fit per code and vctrl, the
     divider's sampling windows and the CPU seconds of the block runs. With strict False a
     divider whose count does not follow p leaves tsample NaN and its reason in
     details['divider_error'], for a bench whose equations need only the divider's delay.
+    Runs that need nothing from each other go side by side on pool.
     """
+    if pool is None:
+        with ThreadPoolExecutor(THREADS) as own:
+            return fit_corner(corner, band, n, log, strict, own)
     runner = Runner(corner, klu=True)
-    tuning, table, swings = fit_oscillator(runner, FIT_BANDS, KVCO_VCTRL)
-    log(f"oscillator fitted in {len(table)} bands, {runner.cpu:.0f} CPU s")
+    runner.bias = bias_point(runner)
+
+    # oscillator bands, the pump about zero error, the filter at both loads and the DTC
+    jobs = [lambda b=b: oscillator_band(runner, b, KVCO_VCTRL) for b in FIT_BANDS]
+    jobs += [lambda: pump_run(runner, 16, 0.6)]
+    jobs += [lambda b=b: fit_filters(runner, b, PUMP_VCTRL) for b in LOAD_BANDS]
+    jobs += [lambda: fit_dtc(runner, LINE_CODES)]
+    runs = side_by_side(jobs, pool)
+    oscillator, centre, loads, (dtc_t0, dtc_lsb) = (runs[:len(FIT_BANDS)], runs[len(FIT_BANDS)],
+                                                    runs[len(FIT_BANDS) + 1:-1], runs[-1])
+    table = {b: run[0] for b, run in zip(FIT_BANDS, oscillator)}
+    swings = {b: run[1] for b, run in zip(FIT_BANDS, oscillator)}
+    tuning, table, swings = tuning_from(FIT_BANDS, KVCO_VCTRL, table, swings)
+    filters = {(b, volts): fit[:4] for b, fits in zip(LOAD_BANDS, loads) for volts, fit in fits.items()}
+    log(f"oscillator fitted in {len(table)} bands, filter and DTC fitted, {runner.cpu:.0f} CPU s")
 
     # band nearest N at 0.6 V
     target = n * FREF
     if band is None:
         band = band_for(tuning, target)
     f0, k1, k2 = tuning.quadratic(band)
+    r1, c1, c2, c_vco = filter_at(filters, band, 0.6)
 
-    # pump at the codes the calibration can choose, and across the window at code 16
+    # pump at the codes the calibration can choose and across the window at code 16, each
+    # about the static error of the run at code 16 and 0.6 V; the divider beside them
     codes = set()
     for b in FIT_BANDS:
         for n_edge in N_EDGES:
@@ -627,39 +697,27 @@ def fit_corner(corner, band=None, n=29.6, log=print, strict=True):
                 codes.add(icp_code(calibration_kvco(tuning, b) * (1 + error), n_edge))
     low, high = min(codes | {16}), max(codes | {16})
     fitted_codes = sorted({low if low < 16 else 15, 16, high if high > 16 else 17})
-    # The run at code 16 and 0.6 V is taken about zero and gives the static error that the
-    # others are centred on.
-    pump = {(16, 0.6): pump_run(runner, 16, 0.6)}
-    static = -pump[(16, 0.6)]["q0"] / pump[(16, 0.6)]["icp"]
-    for code in fitted_codes:
-        if code != 16:
-            pump[(code, 0.6)] = pump_run(runner, code, 0.6, static)
-    for volts in PUMP_VCTRL:
-        if volts != 0.6:
-            pump[(16, volts)] = pump_run(runner, 16, volts, static)
-    log(f"pump fitted at codes {fitted_codes} about a static error of {static * 1e12:.1f} ps, "
-        f"{runner.cpu:.0f} CPU s")
-
-    filters = {(b, volts): fit_filter(runner, b, volts)[:4] for b in LOAD_BANDS for volts in PUMP_VCTRL}
-    r1, c1, c2, c_vco = filter_at(filters, band, 0.6)
-    dtc_t0, dtc_lsb = fit_dtc(runner, LINE_CODES)
-    log(f"filter and DTC fitted, {runner.cpu:.0f} CPU s")
-
+    static = -centre["q0"] / centre["icp"]
+    points = [(code, 0.6) for code in fitted_codes if code != 16] + [(16, v) for v in PUMP_VCTRL if v != 0.6]
     nearest = min(swings, key=lambda b: abs(tuning.frequency(b, 0.6) - target))
-    try:
-        tdiv, windows, counts = fit_divider(runner, target, swings[nearest]["amplitude"],
-                                            swings[nearest]["common"])
-    except DividerError as err:
-        if strict:
-            raise
-        tdiv, windows, counts, divider_error = err.delay, [], [], str(err)
-    else:
-        divider_error = None
-    log(f"divider run done, {runner.cpu:.0f} CPU s")
+
+    def divider():
+        try:
+            return fit_divider(runner, target, swings[nearest]["amplitude"], swings[nearest]["common"]), None
+        except DividerError as err:
+            if strict:
+                raise
+            return (err.delay, [], []), str(err)
+
+    jobs = [divider] + [lambda c=c, v=v: pump_run(runner, c, v, static) for c, v in points]
+    runs = side_by_side(jobs, pool)
+    (tdiv, windows, counts), divider_error = runs[0]
+    pump = {(16, 0.6): centre} | dict(zip(points, runs[1:]))
+    log(f"pump fitted at codes {fitted_codes} about a static error of {static * 1e12:.1f} ps, "
+        f"divider run done, {runner.cpu:.0f} CPU s")
     # the later bit decides when p must be stable, so the model takes p at the middle of its window
     tsample = max((a + b) / 2 for a, b in windows) if windows else float("nan")
 
-    centre = pump[(16, 0.6)]
     fit = Fit(f0=f0, k1=k1, k2=k2, v0=tuning.v0, tdiv=tdiv, tsample=tsample, dtc_t0=dtc_t0,
               dtc_lsb=dtc_lsb, treset=centre["treset"], r1=r1, c1=c1, c2=c2, c_vco=c_vco,
               icp_codes=tuple(fitted_codes), icp_amps=tuple(pump[(c, 0.6)]["icp"] for c in fitted_codes),
@@ -724,6 +782,9 @@ PRESET_TAIL = 5e-9
 # 1% of the 0.6 V span of the KVCO races
 PRESET_TOLERANCE = 5e-3
 PRESET_BAND = 63
+# Against 0.1 ns, a 1 ns step moves each settling time by under 1 ns and no level by 0.1 mV
+# (tt), for a third of the CPU time.
+PRESET_STEP = 1e-9
 
 
 def preset_settling(corner):
@@ -762,7 +823,7 @@ def preset_settling(corner):
              "Xcoil tankp tankn vosc coil", top_wire("vctrl")]
     before = runner.cpu
     waves = runner.run("preset", "Preset select through the loop filter", body,
-                       ["save vctrl c1", f"tran 10p {stop:.4g} 0 100p", "write preset.raw vctrl c1"])
+                       ["save vctrl c1", f"tran 10p {stop:.4g} 0 {PRESET_STEP:.3g}", "write preset.raw vctrl c1"])
     # the buffers' edges reach the pump about 0.1 ns after the sources'
     try:
         steps = pump_measure.preset_steps(waves["time"], [waves["vctrl"], waves["c1"]], switches,

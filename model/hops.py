@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -67,8 +66,12 @@ def build(out):
     rtl = ROOT / "rtl"
     sources = [ROOT / "model" / "pll_model_cosim.sv"] + sorted(
         p for p in rtl.glob("pll_*.sv") if not p.name.endswith("_cosim.sv"))
+    # the logic's clock gates are the kit's cells
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    libraries = [arg for name in ("sg13g2_stdcell.v", "sg13g2_udp.v") for arg in ("-l", str(cells / name))]
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "pll_model_cosim",
-                           "-o", str(vvp)] + [str(s) for s in sources], capture_output=True, text=True)
+                           "-o", str(vvp)] + [str(s) for s in sources] + libraries,
+                          capture_output=True, text=True)
     if done.returncode != 0:
         raise ModelError(f"iverilog failed:\n{done.stdout}{done.stderr}")
     return vvp
@@ -194,14 +197,11 @@ def write_deck(path, fit, tuning, hops, n0, stop, vvp, gain, half_step, first=1e
 
 
 def simulate(deck, workdir):
+    from model.blocks import call
+
     workdir = Path(workdir)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = workdir / "hops.log"
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", Path(deck).name], cwd=workdir, stdin=subprocess.DEVNULL,
-                               stdout=out, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    code, cpu = call(["ngspice", "-b", Path(deck).name], workdir, None, log)
     raw = workdir / "hops.raw"
     text = log.read_text(errors="replace")
     if code != 0 or not raw.exists() or "ERROR" in text or "fatal" in text.lower():
