@@ -190,3 +190,7 @@ in 6 s of CPU instead of failing after 300.
 - **Cold start one band from the nearest at slow (open).** The 1024-cycle search picks band 14 for 3.70 GHz, but the hop search that ends the cold start settles on band 13. Its last 64-cycle race rejects band 14, which lies only 0.17 MHz above the race's threshold at 0.6 V, because the fixed half step of 4.75 MHz is smaller than the half step between bands 13 and 14 at slow (5.18 MHz). That is inside the 1 MHz of restart phase that a 64-cycle race resolves, so the side follows the restart phase and the race offset, which the retiming moved.
 
 - **Divider bench at 22.5 to 35.1 CPU minutes.** The core runs for the tank's swing and the bias block's operating points took 0.2 to 0.25 CPU minutes, so the 346 ns transient set the time, at about 3 CPU s a simulated ns at tt. The kit's PSP model took about half of it, and every device is evaluated at every step, whether the divider runs or is held. The npn rating check, the saved vectors and the detector's flip-flops as clock loads cost nothing measurable. ngspice lowers trtol to 1 in any deck with XSPICE devices, here only the stimulus rings, which took a third more iterations, so trtol is set back to its default of 7. KLU solves the same steps 10 to 13% faster than the sparse solver. The largest step is 9 ps in place of 7 ps. Over the first 40 ns at tt a 10 ps step moved the chain's edges by at most 1.4 ps, but with the modulus fault applied it stopped at the end of the ramp with a time step too small in vco_buf. The transient is also shorter. The stimulus rings are set back to the sequence's start while the divider is stopped, so nine judged periods at each frequency hold every modulus and both changes (ten were needed for an unknown phase), and each frequency stops on the first reference edge after its periods instead of one later. The holds, restarts, bias block and ratings are unchanged. The transient is now 298 ns, for 9.0, 8.3 and 12.3 CPU minutes at tt, slow and fast on a loaded machine, still over the 6 budgeted (open).
+
+- **Model hops not built.** The logic gained the kit's clock gate (sg13g2_lgcp_1), but the hop run still compiled the logic without the kit's cell models, so iverilog stopped and every hop printed the whole run as its lock time. The hop build now reads the kit's Verilog cells as libraries, as the logic bench does. With it the warm start at tt did not end in lock within its 27.5 us.
+- **Model bench over its CPU budget.** At tt on a loaded machine the block runs took 15.6 CPU minutes before the hops: five pump runs 5.5, the divider 3.5, the preset 1.9, the oscillator bands 1.7, the six filter points 1.1, the DTC 1.0 and the detector 0.9. Each transistor run also pays about 4 s of reading and an operating point that needs gmin stepping (about 10 s for the pump decks). The preset run now takes 1 ns steps (settling times within 1 ns and levels within 0.1 mV of the 0.1 ns run, a third of the CPU), the filter's three control voltages at each load share one ngspice session, and independent runs go side by side on two threads, which shortens the wall time but not the CPU time. Three errors instead of four for the pump's sag and its other codes moved their fitted current by 1.5 to 3.4% at tt, so every pump run keeps four. A larger pump step does not serve either: 20 ps read the charge slope 1.8% high and 50 ps 7%, and a tighter trtol at 50 ps took more time than the 10 ps step.
+- **Sampler delay in the model's detector (open).** An early flag that samples the detector's up output delayed by the measured threshold of the logic's sampler code (linear between the detector run's six codes) was tried in the hop deck, with the code brought out of the co-simulation. The hop run then made almost no progress (0.2 us of simulated time took minutes against 0.2 s), and no time was left to trace why, so the hop deck keeps the flag clocked by div.
