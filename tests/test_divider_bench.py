@@ -1,20 +1,13 @@
-import importlib.util
-import sys
-from pathlib import Path
 
 import pytest
+from bench_module import load
 
 from pll.divider_measure import REQUIRED_PAIRS, STOP_SETTLE
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("divider_bench", ROOT / "benches" / "divider.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["divider_bench"] = module
-    spec.loader.exec_module(module)
-    return module
+    return load("divider", alias="divider_bench")
 
 
 def test_sequence_covers_every_pair_in_order():

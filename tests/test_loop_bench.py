@@ -1,21 +1,14 @@
-import importlib.util
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
+from bench_module import load
 
 from model import loop as model
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["loop_bench"] = module
-    spec.loader.exec_module(module)
-    return module
+    return load("loop", alias="loop_bench")
 
 
 def fit(**changes):

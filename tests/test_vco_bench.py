@@ -1,7 +1,6 @@
 """Control sweep of the oscillator bench and its reading of one band's waveform."""
 
-import importlib.util
-from pathlib import Path
+from bench_module import load
 
 import numpy as np
 import pytest
@@ -9,11 +8,8 @@ import pytest
 from pll import vco_measure
 from pll.waves import WaveError
 
-ROOT = Path(__file__).resolve().parent.parent
 
-spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
-vco = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(vco)
+vco = load("vco", alias="vco_bench")
 
 
 def band_file(path, freqs_in_time, vosc=2.4, vbg=1.2):
