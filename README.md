@@ -30,15 +30,15 @@ Every figure is from ngspice on the schematic netlists with the kit's models (no
 | Phase margin (deg) | at least 55 | 57.24 to 61.92 | 57.81 (last CI run) | 54.97 (miss) | model fitted to block runs at the corner, model bench |
 | Lock time, hops 3.60 to 3.78 GHz (us) | at most 6 | no figure | no figure | no figure | model bench: the warm start does not reach lock |
 | Settled vctrl margin (mV) | at least 50 | no figure | no figure | no figure | model bench: no hop settles |
-| Largest detector error after settling (ps) | at most 20 | 17.515 | 58.971 (miss) | not run | pump run's static error at the locked code and the settling run's last ten cycles, loop bench |
-| Divider periods off the modulus sequence | 0 | 0 of 10 | 0 of 10 | not run | schematic, loop bench, ten-cycle run |
-| Cycles whose pump charge opposes the error | 0 | 0 of 6 | 1 of 6 (miss) | not run | schematic, loop bench, ten-cycle run |
-| Model against transistors (%) | at most 20 | 21.32 (miss) | 40.10 (miss) | not run | model and settling run, loop bench |
+| Largest detector error after settling (ps) | at most 20 | 17.515 | 58.971 (miss) | no figure (14.375 in a failed run) | pump run's static error at the locked code and the settling run's last ten cycles, loop bench |
+| Divider periods off the modulus sequence | 0 | 0 of 10 | 0 of 10 | no figure (0 of 10 in a failed run) | schematic, loop bench, ten-cycle run |
+| Cycles whose pump charge opposes the error | 0 | 0 of 6 | 1 of 6 (miss) | no figure (0 of 6 in a failed run) | schematic, loop bench, ten-cycle run |
+| Model against transistors (%) | at most 20 | 21.32 (miss) | 40.10 (miss) | no figure (21.37 in a failed run) | model and settling run, loop bench |
 | Power, both supplies, 3.70 GHz, in lock (mW) | at most 90 | 80.93 | | | schematic, loop bench, ten-cycle run |
 | Failed checks of the logic bench | 0 | 0 of 764, 7 listed cases left out | | | RTL in Icarus around an event model of the loop at each corner's figures, logic bench |
 | Logic outputs unknown after reset | 0 | 0 of 70 bits | | | RTL in Icarus, reset bench |
 
-The synthesiser has the circuits its calibration uses: the pump's preset at 0.3, 0.6 and 0.9 V (settled within 20 to 61 ns at every corner), a 6-bit delay on the detector's early-flag sampler (0.81 to 1.40 ps a step at the codes run), the detector's hold through a restart, and the divider's restart on the first reference edge after it falls. The logic has a warm start, clock gates and no half-period path. The vco bench sweeps vctrl down from the top of the window, because the kit's non-quasi-static varactors carry no channel charge into the first step from an inverted start, and its KVCO ratio depends on the sweep's direction by about 5% (1.280 and 1.240 at tt and slow swept up). The pump's static offset now reaches -11.5 fC at the window's low end at tt, which sets the loop's settled error and its zero (see `cp_offset` in `signoff/pending`).
+The synthesiser has the circuits its calibration uses: the pump's preset at 0.3, 0.6 and 0.9 V (settled within 20 to 61 ns at every corner), a 6-bit delay on the detector's early-flag sampler (0.81 to 1.40 ps a step at the codes run), the detector's hold through a restart, and the divider's restart on the first reference edge after it falls. The logic has a warm start, clock gates and no half-period path. The vco bench sweeps vctrl down from the top of the window, because the kit's non-quasi-static varactors carry no channel charge into the first step from an inverted start, and its KVCO ratio depends on the sweep's direction by about 5% (1.280 and 1.240 at tt and slow swept up). At fast the loop bench fails its ten-cycle run's charge check (341.3 uA of charge per error against the pump run's 308.2 uA, 10.7% where 10% is allowed), so its figures there do not count. The pump's static offset now reaches -11.5 fC at the window's low end at tt, which sets the loop's settled error and its zero (see `cp_offset` in `signoff/pending`).
 
 ### Bench notes
 
