@@ -100,6 +100,7 @@ class Runner:
         header = Path(corner.header).read_text(errors="replace")
         self.stdcells = "sg13g2_stdcell" not in header + self.text
         self.cpu = 0.0
+        self.bias = None
         self.lock = threading.Lock()
         self.env = dict(os.environ)
         if "SPICE_USERINIT_DIR" not in self.env:
@@ -207,7 +208,11 @@ PRESET_TAPS = ("vpre_low", "vpre", "vpre_high")
 BIAS_NETS = ("ib_cp", "ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_c2c", "ib_out")
 
 
-def bias_point(runner):
+def bias_point(runner, name="bias"):
+    """Operating point of the bias block and regulator, in decks of the given name.
+
+    Runs side by side in one folder need names of their own.
+    """
     body = supplies(runner.corner) + [
         "", "** bias and regulator", runner.cell("Xbias", "bias", vss="0"),
         runner.cell("Xldo", "ldo", vss="0"), f"Iload vosc 0 {CORE_LOAD}", "", "** receivers"]
@@ -215,9 +220,9 @@ def bias_point(runner):
     names = ["vosc", "vb1", "vb2", "vb3", "vpre_low", "vpre", "vpre_high"]
     lets = [f"let {n}_op = v({n})" for n in names] + [f"let {n}_op = i(v{n})" for n in BIAS_NETS]
     echo = " ".join(f"{n} = $&{n}_op" for n in names + list(BIAS_NETS))
-    runner.run("bias", "Bias and regulator operating point", body,
-               ["op", *lets, f"echo {echo} > bias.txt"], raw=False)
-    text = (runner.folder / "bias.txt").read_text()
+    runner.run(name, "Bias and regulator operating point", body,
+               ["op", *lets, f"echo {echo} > {name}.txt"], raw=False)
+    text = (runner.folder / f"{name}.txt").read_text()
     point = {}
     for name in names + list(BIAS_NETS):
         match = re.search(rf"\b{name} = ([-+0-9.eE]+)", text)
@@ -289,7 +294,8 @@ def oscillator_band(runner, band, volts_list=FIT_VCTRL):
 
 
 def fit_oscillator(runner, bands=FIT_BANDS, volts_list=FIT_VCTRL, pool=None):
-    runner.bias = bias_point(runner)
+    if runner.bias is None:
+        runner.bias = bias_point(runner)
     runs = side_by_side([lambda b=b: oscillator_band(runner, b, volts_list) for b in bands], pool)
     table = {b: run[0] for b, run in zip(bands, runs)}
     swings = {b: run[1] for b, run in zip(bands, runs)}
@@ -798,7 +804,7 @@ def preset_settling(corner):
     from pll import pump_measure
 
     runner = Runner(corner)
-    runner.bias = bias_point(runner)
+    runner.bias = bias_point(runner, "preset_bias")
     switches = PRESET_START + PRESET_HOLD * np.arange(len(PRESET_CODES) - 1)
     stop = PRESET_START + PRESET_HOLD * (len(PRESET_CODES) - 1)
     vdd = corner.vdd

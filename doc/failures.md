@@ -194,3 +194,10 @@ in 6 s of CPU instead of failing after 300.
 - **Model hops not built.** The logic gained the kit's clock gate (sg13g2_lgcp_1), but the hop run still compiled the logic without the kit's cell models, so iverilog stopped and every hop printed the whole run as its lock time. The hop build now reads the kit's Verilog cells as libraries, as the logic bench does. With it the warm start at tt did not end in lock within its 27.5 us.
 - **Model bench over its CPU budget.** At tt on a loaded machine the block runs took 15.6 CPU minutes before the hops: five pump runs 5.5, the divider 3.5, the preset 1.9, the oscillator bands 1.7, the six filter points 1.1, the DTC 1.0 and the detector 0.9. Each transistor run also pays about 4 s of reading and an operating point that needs gmin stepping (about 10 s for the pump decks). The preset run now takes 1 ns steps (settling times within 1 ns and levels within 0.1 mV of the 0.1 ns run, a third of the CPU), the filter's three control voltages at each load share one ngspice session, and independent runs go side by side on two threads, which shortens the wall time but not the CPU time. Three errors instead of four for the pump's sag and its other codes moved their fitted current by 1.5 to 3.4% at tt, so every pump run keeps four. A larger pump step does not serve either: 20 ps read the charge slope 1.8% high and 50 ps 7%, and a tighter trtol at 50 ps took more time than the 10 ps step.
 - **Sampler delay in the model's detector (open).** An early flag that samples the detector's up output delayed by the measured threshold of the logic's sampler code (linear between the detector run's six codes) was tried in the hop deck, with the code brought out of the co-simulation. The hop run then made almost no progress (0.2 us of simulated time took minutes against 0.2 s), and no time was left to trace why, so the hop deck keeps the flag clocked by div.
+
+## Model bench's bias deck written twice at once
+
+Under the planted pump fault at tt, the model bench stopped on a bias deck with a stray `end` after
+`.end`. Since its block runs go side by side, the preset run and the oscillator fit each wrote and
+ran `bias.sp` in the same folder, and one write cut into the other. The preset run now names its
+own bias deck, and the oscillator fit takes the operating point that its runner already holds.
