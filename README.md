@@ -34,7 +34,7 @@ Every figure is from ngspice on the schematic netlists with the kit's models (no
 | Divider periods off the modulus sequence | 0 | 0 of 10 | 0 of 10 | no figure (0 of 10 in a failed run) | schematic, loop bench, ten-cycle run |
 | Cycles whose pump charge opposes the error | 0 | 0 of 6 | 1 of 6 (miss) | no figure (0 of 6 in a failed run) | schematic, loop bench, ten-cycle run |
 | Model against transistors (%) | at most 20 | 21.32 (miss) | 40.10 (miss) | no figure (21.37 in a failed run) | model and settling run, loop bench |
-| Power, both supplies, 3.70 GHz, in lock (mW) | at most 90 | 80.93 | | | schematic, loop bench, ten-cycle run |
+| Power, both supplies, 3.70 GHz, in lock (mW) | at most 90 | 80.93 | | | schematic, loop bench, ten-cycle run: analog blocks and dividers, logic not included; with the logic's 10.1 mW from the flow trial the IP comes to about 91 mW against 90, a miss in `signoff/pending` (`ip_power_mw`) |
 | Failed checks of the logic bench | 0 | 0 of 764, 7 listed cases left out | | | RTL in Icarus around an event model of the loop at each corner's figures, logic bench |
 | Logic outputs unknown after reset | 0 | 0 of 70 bits | | | RTL in Icarus, reset bench |
 

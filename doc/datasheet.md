@@ -24,7 +24,10 @@ Every figure below is from a schematic simulation (no layout is drawn yet) in ng
 | p1, p0 | in | divider modulus, N = 28 + 2 p1 + p0, launched on the rising edge of div |
 | band[5:0] | in | oscillator band, code 0 the highest frequency |
 | icp[4:0] | in | pump current, 25 uA a step, 400 uA at code 16 |
-| preset | in | drives vctrl and C1 to vpre (0.6 V) |
+| preset | in | drives vctrl and C1 to the level vpre[1:0] chooses |
+| vpre[1:0] | in | preset level: 0 for 0.6 V, 1 for 0.3 V, 2 (and 3) for 0.9 V |
+| restart | in | high stops the divider and holds the detector; the divider starts on the first rising reference edge after it falls |
+| fd[5:0] | in | delay code of the detector's early-flag sampler, 32 at mid-range |
 | div | out | divided clock, one rising edge a period |
 | early | out | refd led div at the last edge pair |
 | inwin | out | refd and div of the last edge pair fell within the detector's window of each other |
@@ -46,4 +49,4 @@ Every figure below is from a schematic simulation (no layout is drawn yet) in ng
 
 ## Performance
 
-The rows of the specification, with the run behind each figure, are in the README's results table. The power of the whole synthesiser from both supplies at tt and 3.70 GHz comes from the loop bench's ten-cycle run on transistors, in lock, and stands in the README's results table with the run that made it.
+The rows of the specification, with the run behind each figure, are in the README's results table. The power of the analog blocks and dividers from both supplies at tt and 3.70 GHz, logic not included, comes from the loop bench's ten-cycle run on transistors, in lock, and stands in the README's results table with the run that made it. With the logic's 10.1 mW from the flow trial the IP comes to about 91 mW against 90, a miss listed in `signoff/pending`.
